@@ -1,0 +1,221 @@
+"""Cell spec loader"""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from glideramp.rules import Rules, on_grid
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+WIDTHS = ("eval", "latch_n", "latch_p")
+TOLERANCE = 1e-9
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    function: str
+    inputs: list[tuple[str, str]]
+    outputs: tuple[str, str]
+    pins: list[str]
+    f: list[list[str]]
+    dual: list[list[str]]
+    widths: dict[str, float]
+
+
+def tokenize(text: str) -> list[str]:
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise SpecError(f"unexpected {text[position:].strip()[:1]!r} in {text!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+    return tokens
+
+
+def evaluate(function_text: str, values: dict[str, bool]) -> bool:
+    tokens = tokenize(function_text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    # parse by Liberty precedence: ! then ^ then & then |
+    def parse_or():
+        result = parse_and()
+        while peek() == "|":
+            take()
+            result = result | parse_and()
+        return result
+
+    def parse_and():
+        result = parse_xor()
+        while peek() == "&":
+            take()
+            result = result & parse_xor()
+        return result
+
+    def parse_xor():
+        result = parse_not()
+        while peek() == "^":
+            take()
+            result = result ^ parse_not()
+        return result
+
+    def parse_not():
+        if peek() == "!":
+            take()
+            return not parse_not()
+        return parse_atom()
+
+    def parse_atom():
+        token = peek()
+        if token == "(":
+            take()
+            result = parse_or()
+            if peek() != ")":
+                raise SpecError(f"missing ')' in {function_text!r}")
+            take()
+            return result
+        if token is None:
+            raise SpecError(f"expression ends early in {function_text!r}")
+        if not NAME.match(token):
+            raise SpecError(f"expected a signal at {token!r} in {function_text!r}")
+        take()
+        if token not in values:
+            raise SpecError(f"unknown signal {token!r} in {function_text!r}")
+        return bool(values[token])
+
+    result = parse_or()
+    if peek() is not None:
+        raise SpecError(f"unexpected {peek()!r} in {function_text!r}")
+    return result
+
+
+def parse_network(text: str) -> list[list[str]]:
+    products = [term.split() for term in text.split("+")]
+    for product in products:
+        if not product:
+            raise SpecError(f"empty product term in {text!r}")
+        for literal in product:
+            if not NAME.match(literal):
+                raise SpecError(f"bad literal {literal!r} in {text!r}")
+    return products
+
+
+def conducts(network: list[list[str]], values: dict[str, bool]) -> bool:
+    return any(all(values[literal] for literal in product) for product in network)
+
+
+def load_spec(path: Path, rules: Rules) -> CellSpec:
+    path = Path(path)
+
+    # read the file
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path}: cell spec not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML: {error}") from None
+
+    def fail(field, message):
+        raise SpecError(f"{path}: {field}: {message}")
+
+    def field(key, kind):
+        if key not in table:
+            fail(key, "missing")
+        if not isinstance(table[key], kind):
+            fail(key, f"expected a {kind.__name__}, got {table[key]!r}")
+        return table[key]
+
+    def names(key, value):
+        if not all(isinstance(name, str) and NAME.match(name) for name in value):
+            fail(key, f"{value!r} holds a name that is not a signal name")
+        return value
+
+    # check the names
+    name = field("name", str)
+    if name != path.stem:
+        fail("name", f"{name!r} differs from the file name {path.stem!r}")
+    function = field("function", str)
+    inputs = []
+    for pair in field("inputs", list):
+        if not isinstance(pair, list) or len(pair) != 2:
+            fail("inputs", f"{pair!r} is not a (true, complement) pair")
+        inputs.append(tuple(names("inputs", pair)))
+    if not inputs:
+        fail("inputs", "empty")
+    outputs = names("outputs", field("outputs", list))
+    if len(outputs) != 2:
+        fail("outputs", f"{outputs!r} is not a (true, complement) pair")
+    rails = [rail for pair in inputs for rail in pair]
+    signals = rails + outputs + ["PC", "VSS"]
+    if len(set(signals)) != len(signals):
+        fail("inputs", f"input, output and supply names must all differ: {signals}")
+
+    # check the pins
+    pins = names("pins", field("pins", list))
+    if sorted(pins) != sorted(signals):
+        fail("pins", f"{pins} must hold exactly {signals}, each once")
+
+    # parse the networks
+    network = field("network", dict)
+    networks = {}
+    for key in ("f", "dual"):
+        if not isinstance(network.get(key), str):
+            fail(f"network.{key}", "missing or not a string")
+        try:
+            networks[key] = parse_network(network[key])
+        except SpecError as error:
+            fail(f"network.{key}", str(error))
+        for product in networks[key]:
+            for literal in product:
+                if literal not in rails:
+                    fail(f"network.{key}", f"literal {literal!r} is not an input rail")
+
+    # compare the networks with the function on every dual-rail vector
+    for bits in itertools.product((False, True), repeat=len(inputs)):
+        values = {}
+        for (true, complement), bit in zip(inputs, bits):
+            values[true], values[complement] = bit, not bit
+        vector = " ".join(f"{true}={int(bit)}" for (true, _), bit in zip(inputs, bits))
+        try:
+            expected = evaluate(function, values)
+        except SpecError as error:
+            fail("function", str(error))
+        if conducts(networks["f"], values) != expected:
+            fail("network.f", f"conducts {int(not expected)} but function is {int(expected)} at {vector}")
+        if conducts(networks["dual"], values) != (not expected):
+            fail("network.dual", f"conducts {int(expected)} but !function is {int(not expected)} at {vector}")
+
+    # check the widths
+    width = field("width", dict)
+    widths = {}
+    minimum = rules.r("mos_width_min")
+    for key in WIDTHS:
+        value = width.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            fail(f"width.{key}", f"missing or not a number: {value!r}")
+        if value < minimum - TOLERANCE:
+            fail(f"width.{key}", f"{value} um is below mos_width_min {minimum} um")
+        if not on_grid(value, rules.grid):
+            fail(f"width.{key}", f"{value} um is off the {rules.grid} um grid")
+        widths[key] = float(value)
+
+    return CellSpec(name, function, inputs, tuple(outputs), pins,
+                    networks["f"], networks["dual"], widths)

@@ -1,0 +1,16 @@
+# function_unparsed: a function that does not parse
+
+name = "function_unparsed"
+function = "A &"
+inputs = [["A", "A_N"]]
+outputs = ["Y", "Y_N"]
+pins = ["A", "A_N", "Y", "Y_N", "PC", "VSS"]
+
+[network]
+f = "A"
+dual = "A_N"
+
+[width]
+eval = 0.8
+latch_n = 0.5
+latch_p = 0.5

@@ -1,0 +1,5 @@
+# garbled: an unclosed table header
+
+name = "garbled"
+[network
+f = "A"

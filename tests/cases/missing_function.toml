@@ -1,0 +1,15 @@
+# missing_function: no function field
+
+name = "missing_function"
+inputs = [["A", "A_N"]]
+outputs = ["Y", "Y_N"]
+pins = ["A", "A_N", "Y", "Y_N", "PC", "VSS"]
+
+[network]
+f = "A"
+dual = "A_N"
+
+[width]
+eval = 0.8
+latch_n = 0.5
+latch_p = 0.5

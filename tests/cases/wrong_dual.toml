@@ -1,0 +1,16 @@
+# wrong_dual: the dual network is not the negated function
+
+name = "wrong_dual"
+function = "A"
+inputs = [["A", "A_N"]]
+outputs = ["Y", "Y_N"]
+pins = ["A", "A_N", "Y", "Y_N", "PC", "VSS"]
+
+[network]
+f = "A"
+dual = "A"
+
+[width]
+eval = 0.8
+latch_n = 0.5
+latch_p = 0.5
