@@ -240,7 +240,7 @@ class Gate:
 
         # input contacts above the strip, one per gate line
         contact, poly, endcap = self.r("cont_size"), self.r("cont_poly_enclosure"), self.r("poly_endcap")
-        low_contact = top + self.r("poly_cont_activ_space")
+        low_contact = max(top + self.r("poly_cont_activ_space"), high + self.r("metal1_space"))
         self.inputs = {}
         for x, name in ((self.g[3], self.true_input), (self.g[5], self.complement_input)):
             self.gate_line(x, bottom - endcap, top + endcap)
@@ -289,10 +289,10 @@ class Gate:
         # inputs: a Metal2 pin on the track above each pad
         for name, (track, y, _, _) in self.input_vias.items():
             self.via1(track, y, metal1=False)
-            top = ceiling
-            if top - length > y - half_via - metal2_endcap or top < y + half_via + metal2_endcap:
+            top, bottom = ceiling, min(ceiling - length, y - half_via - metal2_endcap)
+            if top < y + half_via + metal2_endcap:
                 raise LayoutError(f"the pin of {name} does not cover its via")
-            self.drawing.pin(name, "Metal2", db.Box(track - half, top - length, track + half, top), "INPUT")
+            self.drawing.pin(name, "Metal2", db.Box(track - half, bottom, track + half, top), "INPUT")
 
         # outputs: a Metal2 pin that joins the pMOS drain and the evaluation drain
         tracks = self.frame.signal_tracks
@@ -320,7 +320,10 @@ class Gate:
         self.drawing.add("Metal1", self.c[4] - self.r("metal1_width") // 2, y - cap, pc_track + cap, y + cap)
         if not riser_low <= y - half_via - metal2_endcap and y + half_via + metal2_endcap <= riser_high:
             raise LayoutError("the PC via lies off the riser")
-        self.drawing.pin("PC", "Metal2", db.Box(pc_track - half, riser_low, pc_track + half, riser_high), "INPUT", "CLOCK")
+        riser = db.Box(pc_track - half, riser_low, pc_track + half, riser_high)
+        if any(pin.box.enlarged(0, self.r("metal2_space") - 1).touches(riser) for pin in self.drawing.pins):
+            raise LayoutError("the PC riser comes too close to a signal pin")
+        self.drawing.pin("PC", "Metal2", riser, "INPUT", "CLOCK")
 
         # VSS: the rail
         half_rail = self.frame.rail_width // 2

@@ -47,7 +47,10 @@ def site_lef(rules) -> str:
 
 def macro_lef(gds: Path, spec, rules) -> str:
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise AbstractError(f"cannot read {gds}: {error}") from None
     if not layout.has_cell(spec.name):
         raise AbstractError(f"{gds} has no cell {spec.name}")
     if abs(layout.dbu - 0.001) > 1e-12:
@@ -104,6 +107,63 @@ def macro_lef(gds: Path, spec, rules) -> str:
 
 def cell_lef(gds: Path, spec, rules) -> str:
     return HEADER.format(what=spec.name, source=gds.as_posix()) + "VERSION 5.8 ;\n\n" + macro_lef(gds, spec, rules) + "\nEND LIBRARY\n"
+
+
+def read_macro(text: str) -> dict:
+    """SIZE, SITE and the pins (USE and Metal1 rectangles) of the one MACRO in a LEF text."""
+    words = text.replace(";", " ; ").split()
+    if "MACRO" not in words:
+        raise AbstractError("the LEF holds no MACRO")
+    macro = {"size": None, "site": None, "pins": {}}
+    pin, name, layer = None, None, None
+    for at, word in enumerate(words):
+        try:
+            if word == "SIZE" and pin is None:
+                if words[at + 2] != "BY":
+                    raise AbstractError("SIZE is not written as W BY H")
+                macro["size"] = (float(words[at + 1]), float(words[at + 3]))
+            elif word == "SITE" and pin is None and words[at - 1] != "END":
+                macro["site"] = words[at + 1]
+            elif word == "PIN":
+                name = words[at + 1]
+                pin = macro["pins"].setdefault(name, {"use": "SIGNAL", "rects": []})
+            elif word == "END" and pin is not None and words[at + 1] == name:
+                pin = None
+            elif word == "USE" and pin is not None:
+                pin["use"] = words[at + 1]
+            elif word == "LAYER" and pin is not None:
+                layer = words[at + 1]
+            elif word == "RECT" and pin is not None:
+                x1, y1, x2, y2 = (float(value) for value in words[at + 1:at + 5])
+                pin["rects"].append((layer, (x1, y1, x2, y2)))
+        except (IndexError, ValueError) as error:
+            raise AbstractError(f"the LEF is garbled near word {at} ({word}): {error}") from None
+    if macro["size"] is None or macro["site"] is None:
+        raise AbstractError("the MACRO has no SIZE or no SITE")
+    return macro
+
+
+def frame_faults(macro_text: str, site_text: str, boundary: db.Box) -> list:
+    """What the abstract of a row cell gets wrong about the frame: size, site and the VSS rail."""
+    macro, faults = read_macro(macro_text), []
+    width, height = macro["size"]
+    if (round(width * 1000), round(height * 1000)) != (boundary.width(), boundary.height()):
+        faults.append(f"SIZE {width:g} BY {height:g} is not the drawn boundary {boundary}")
+    sites = {}
+    words = site_text.replace(";", " ; ").split()
+    for at, word in enumerate(words):
+        if word == "SITE" and words[at - 1:at] != ["END"] and "SIZE" in words[at:]:
+            size = words.index("SIZE", at)
+            sites[words[at + 1]] = (float(words[size + 1]), float(words[size + 3]))
+    site = sites.get(macro["site"])
+    if site is None:
+        faults.append(f"SITE {macro['site']} is not defined in the site LEF")
+    elif round(width * 1000) % round(site[0] * 1000) or round(height * 1000) != round(site[1] * 1000):
+        faults.append(f"SIZE {width:g} BY {height:g} is not one row of whole {macro['site']} sites")
+    rails = [box for pin in macro["pins"].values() if pin["use"] == "GROUND" for layer, box in pin["rects"] if layer == "Metal1"]
+    if not any(box[0] <= 0 and box[2] >= width and box[1] <= 0 <= box[3] for box in rails):
+        faults.append("no USE GROUND pin has a Metal1 rail across the whole width on the lower edge")
+    return faults
 
 
 def main(argv=None):

@@ -48,7 +48,7 @@ class GlideRamp(db.Library):
 
 
 def register(root: Path = ROOT) -> db.Library:
-    return db.Library.library_by_name(LIBRARY) or GlideRamp(root)
+    return db.Library.library_by_name(LIBRARY, TECHNOLOGY) or GlideRamp(root)
 
 
 def static_cell(name: str, root: Path = ROOT) -> db.Layout:

@@ -1,0 +1,53 @@
+# glideramp-pcells build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/glideramp.toml
+CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
+SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
+
+.PHONY: all gds lef cdl verilog liberty update unit extract signoff test clean
+
+all: gds lef cdl verilog liberty
+
+gds:
+	$(PYTHON) -m glideramp.build --to build/gds $(CELLS)
+
+lef: gds
+	$(PYTHON) -m glideramp.lef --site --gds build/gds --to build/lef $(SPECS)
+
+cdl:
+	mkdir -p build/cdl
+	for name in $(CELLS); do $(PYTHON) -m glideramp.netlist cells/$$name.toml -o build/cdl/$$name.cdl || exit 1; done
+
+verilog:
+	mkdir -p build/verilog
+	for name in $(CELLS); do $(PYTHON) -m glideramp.verilog cells/$$name.toml -o build/verilog/$$name.v || exit 1; done
+
+liberty:
+	mkdir -p build/lib
+	$(PYTHON) -m glideramp.liberty --corner tt -o build/lib/glideramp_tt.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner ss -o build/lib/glideramp_ss.lib $(SPECS)
+
+# copy the built views over the committed ones
+update: all
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cells/
+	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
+
+unit:
+	$(PYTHON) -m pytest -q -s tests
+
+extract: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: extract
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit all extract
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
