@@ -1,0 +1,44 @@
+# glideramp-pcells
+
+glideramp-pcells is a library of positive-feedback adiabatic logic (PFAL) cells for IHP SG13G2. Each cell is a klayout.db PCell in Python, drawn from a cell spec (`cells/NAME.toml`) and the kit's rule values (`rules/sg13g2.toml`). The cells share one frame, described in `doc/frame.rst`, so they abut in rows. Each cell comes with a CDL schematic, a LEF abstract, a Verilog model and Liberty at the tt and ss corners.
+
+A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its power clock PC, with two nMOS evaluation networks that choose which output follows PC up. Inputs and outputs are dual rail. The only DC rail is VSS.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| pfal_buf | Y = A, Y_N = !A | drawn, DRC and LVS clean; timing tables are placeholders |
+
+The cells still to come are listed in `signoff/pending`.
+
+## Setting up and running
+
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Magic, Netgen, ngspice, KLayout and `signoff` on the path. Two commands set up a fresh machine and run everything:
+
+```sh
+bash .ci/install && make   # install the package and build every cell and view into build/
+make test                  # unit tests, rebuild, extraction and the full sign-off
+```
+
+`make` writes GDS, LEF, CDL, Verilog and Liberty into `build/`. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
+
+## Sign-off
+
+The project needs the command `signoff`, the sign-off tool of this machine. `make test` runs `signoff run signoff/glideramp.toml` after extracting every cell with `signoff extract`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. The locked specification is `signoff/glideramp.limits.toml`.
+
+## Using the cells in KLayout
+
+The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `GLIDERAMP_ROOT` to this checkout and run the macro `klayout/glideramp.lym` (or copy it into your `pymacros` folder, where it runs at start-up). KLayout's own Python must find the `glideramp` package, which the macro adds from `GLIDERAMP_ROOT`. Each cell has parameters for its evaluation, latch nMOS and latch pMOS widths, within the ranges of `doc/frame.rst`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers |
+| `cells/` | cell specs and their generated CDL |
+| `rules/` | the kit's layout values, each with its rule name |
+| `lef/`, `lib/`, `verilog/` | generated views |
+| `signoff/` | sign-off configuration, locked limits and the list of open items |
+| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | frame, design review and datasheets |
