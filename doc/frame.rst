@@ -57,8 +57,10 @@ Input contacts                  one poly contact per input, Via1 to its pin
 ==============================  ==============================================
 
 The device widths of a cell spec must fit this stack. With one device in each
-network, as in pfal_buf, the generator accepts these widths and refuses others
-with a message:
+network, as in pfal_buf, the generator accepts the widths below when the other
+two widths keep the values of pfal_buf (0.8, 0.5 and 0.5 um). It refuses a
+stack that does not fit with a message, for example both latch strips at
+0.545 um.
 
 =====================  ========  ========
 Width                  Least     Greatest

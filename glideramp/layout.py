@@ -74,6 +74,7 @@ class Gate:
         self.cross_coupling()
         self.pmos_and_tie()
         self.evaluation()
+        self.check_height()
         self.pins()
         self.boundary()
         return self.drawing
@@ -89,15 +90,21 @@ class Gate:
         self.strip_left = self.c[2] - contact // 2 - enclosure
         self.strip_right = self.c[6] + contact // 2 + enclosure
 
+    def contact_offset(self, width):
+        """(count, distance from the strip's lower edge to its first contact) of a column of contacts."""
+        size, space, enclosure = self.r("cont_size"), self.r("cont_space"), self.r("cont_activ_enclosure")
+        count = (width - 2 * enclosure + space) // (size + space)
+        if count < 1:
+            raise LayoutError(f"a strip {width} nm wide has no room for a contact")
+        span = count * size + (count - 1) * space
+        return count, self.snap((width - span) // 2)
+
     def contacts(self, x, bottom, top):
         """Contacts in one column of a strip; returns the extent of the Metal1 over them."""
-        size, space, enclosure = self.r("cont_size"), self.r("cont_space"), self.r("cont_activ_enclosure")
-        room = top - bottom - 2 * enclosure
-        count = (room + space) // (size + space)
-        if count < 1:
-            raise LayoutError(f"a strip {top - bottom} nm wide has no room for a contact")
+        size, space = self.r("cont_size"), self.r("cont_space")
+        count, offset = self.contact_offset(top - bottom)
         span = count * size + (count - 1) * space
-        first = (bottom + top - span) // 2
+        first = bottom + offset
         for k in range(count):
             y = first + k * (size + space)
             self.drawing.add("Cont", x - size // 2, y, x + size // 2, y + size)
@@ -160,7 +167,7 @@ class Gate:
         half_gate = self.r("gate_length") // 2
 
         # the Y_N wire to the gates of the Y side, MN1 and MP1
-        low = self.latch_n[1] + self.r("poly_cont_activ_space")
+        low = max(self.latch_n[1] + self.r("poly_cont_activ_space"), self.n_metal[1] + space + endcap)
         left = self.c[2] + half_metal + space
         self.drawing.add("GatPoly", self.g[3] - half_gate, low - poly, left + contact + poly, low + contact + poly)
         self.drawing.add("Cont", left, low, left + contact, low + contact)
@@ -175,12 +182,14 @@ class Gate:
         self.drawing.add("Metal1", self.c[2] - half_metal, high - endcap, right, high + contact + endcap)
         if min(right - contact - poly - (self.g[3] + half_gate), self.g[5] - half_gate - (left + contact + poly)) < self.r("poly_space"):
             raise LayoutError("the cross-coupling arms come too close to the gate lines")
-        self.coupling_top = (high + contact, high + contact + poly)
+        self.coupling_top = (high + contact, high + contact + poly, high + contact + endcap)
 
     def pmos_and_tie(self):
-        contact_top, arm_top = self.coupling_top
+        contact_top, arm_top, wire_top = self.coupling_top
+        _, offset = self.contact_offset(self.widths["latch_p"])
         bottom = max(contact_top + self.r("poly_cont_activ_space"), arm_top + self.r("poly_activ_space"),
-                     self.latch_n[1] + self.r("nwell_nactiv_space") + self.r("nwell_pactiv_enclosure"))
+                     self.latch_n[1] + self.r("nwell_nactiv_space") + self.r("nwell_pactiv_enclosure"),
+                     wire_top + self.r("metal1_space") + self.r("metal1_endcap") - offset)
         top = self.strip(bottom, self.widths["latch_p"])
         self.latch_p = (bottom, top)
         low, high = self.contacts(self.c[2], bottom, top)
@@ -205,7 +214,7 @@ class Gate:
         size, activ_enclosure = self.r("cont_size"), self.r("cont_activ_enclosure")
         tie_bottom = max(psd_high + self.r("psd_ntap_space"), top + endcap + self.r("poly_activ_space"))
         side = size + 2 * activ_enclosure
-        tie_height = self.on_grid(max(side, -(-self.r("activ_area") * 1000 // side)))
+        tie_height = self.on_grid(max(side, -(-self.r("activ_area") * 1000 // side)), step=2)
         x = self.c[4]
         self.drawing.add("Activ", x - side // 2, tie_bottom, x + side // 2, tie_bottom + tie_height)
         middle = tie_bottom + tie_height // 2
@@ -219,6 +228,10 @@ class Gate:
         inset = self.frame.well_inset
         if min(self.well[0], self.well[1]) < inset or min(self.frame.width - self.well[2], self.frame.height - self.well[3]) < inset:
             raise LayoutError(f"the n-well {self.well} comes closer than {inset} nm to the cell edge")
+
+    def snap(self, length):
+        unit = round(self.rules.grid * 1000)
+        return length // unit * unit
 
     def on_grid(self, length, step=1):
         unit = step * round(self.rules.grid * 1000)
@@ -314,12 +327,17 @@ class Gate:
         pc_track = min((t for t in tracks if t > self.c[4] and t not in output_tracks.values()), key=lambda t: t - self.c[4])
         via2_cap = self.r("via2_size") // 2 + self.r("via2_metal2_endcap")
         riser_low, riser_high = self.frame.pc_tracks[0] - via2_cap, self.frame.pc_tracks[-1] + via2_cap
-        cap = half_via + self.r("via1_metal1_endcap")
-        y = min((self.tie[1] + self.eval[0]) // 2, riser_high - half_via - metal2_endcap)
+        cap, space = half_via + self.r("via1_metal1_endcap"), self.r("metal1_space")
+
+        # keep the feed's pad clear of the drain columns and pads of Y_N above and below it
+        below = max(self.p_metal[1], (self.p_metal[0] + self.p_metal[1]) // 2 + cap)
+        lowest = max(riser_low + half_via + metal2_endcap, below + space + cap)
+        highest = min(riser_high - half_via - metal2_endcap, self.e_metal[0] - space - cap)
+        if lowest > highest:
+            raise LayoutError("the PC feed has no room between the pMOS and the evaluation strip")
+        y = self.snap(min(highest, max(lowest, (self.tie[1] + self.eval[0]) // 2)))
         self.via1(pc_track, y)
         self.drawing.add("Metal1", self.c[4] - self.r("metal1_width") // 2, y - cap, pc_track + cap, y + cap)
-        if not riser_low <= y - half_via - metal2_endcap and y + half_via + metal2_endcap <= riser_high:
-            raise LayoutError("the PC via lies off the riser")
         riser = db.Box(pc_track - half, riser_low, pc_track + half, riser_high)
         if any(pin.box.enlarged(0, self.r("metal2_space") - 1).touches(riser) for pin in self.drawing.pins):
             raise LayoutError("the PC riser comes too close to a signal pin")
@@ -331,6 +349,8 @@ class Gate:
 
     def boundary(self):
         self.drawing.add("prBoundary", 0, 0, self.frame.width, self.frame.height)
+
+    def check_height(self):
         top = max(box.top for layer in ("Metal1", "GatPoly", "Activ") for box in [self.drawing.region(layer).bbox()])
         half_space = max(self.r("metal1_space"), self.r("poly_space"), self.r("activ_space")) // 2
         if top + half_space > self.frame.height:

@@ -97,3 +97,21 @@ def test_klayout_loads_the_library():
     assert result.returncode == 0, result.stderr
     assert "library GlideRamp cells pfal_buf" in result.stdout
     assert "placed pfal_buf" in result.stdout
+
+
+@pytest.mark.parametrize("key, top", [("eval", 0.85), ("latch_n", 0.545), ("latch_p", 0.545)])
+def test_every_width_stays_on_the_grid(key, top):
+    unit = round(RULES.grid * 1000)
+    for step in range(300, round(top * 1000) + 1, unit):
+        drawing = draw(**{key: step / 1000})
+        for name, region in drawing.shapes.items():
+            for polygon in region.each():
+                off = [point for point in polygon.each_point_hull() if point.x % unit or point.y % unit]
+                assert not off, f"{name} off the grid at {off[0]} with {key} {step} nm"
+    print(key, "on the grid from 0.3 to", top, "um")
+
+
+def test_both_latch_strips_at_their_widest_do_not_fit():
+    print("latch strips of 0.545 um together")
+    with pytest.raises(layout.LayoutError, match="frame height"):
+        draw(latch_n=0.545, latch_p=0.545)
