@@ -8,7 +8,7 @@ SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 
 .PHONY: all gds lef cdl verilog liberty update unit extract signoff test clean
 
-all: gds lef cdl verilog liberty
+all: gds lef cdl liberty verilog
 
 gds:
 	$(PYTHON) -m glideramp.build --to build/gds $(CELLS)
@@ -20,14 +20,15 @@ cdl:
 	mkdir -p build/cdl
 	for name in $(CELLS); do $(PYTHON) -m glideramp.netlist cells/$$name.toml -o build/cdl/$$name.cdl || exit 1; done
 
-verilog:
+verilog: liberty
 	mkdir -p build/verilog
-	for name in $(CELLS); do $(PYTHON) -m glideramp.verilog cells/$$name.toml -o build/verilog/$$name.v || exit 1; done
+	for name in $(CELLS); do $(PYTHON) -m glideramp.verilog cells/$$name.toml --liberty build/lib/glideramp_tt.lib -o build/verilog/$$name.v || exit 1; done
 
-liberty:
+# characterise the netlists that signoff extracts and simulates
+liberty: extract
 	mkdir -p build/lib
-	$(PYTHON) -m glideramp.liberty --corner tt -o build/lib/glideramp_tt.lib $(SPECS)
-	$(PYTHON) -m glideramp.liberty --corner ss -o build/lib/glideramp_ss.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' -o build/lib/glideramp_tt.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' -o build/lib/glideramp_ss.lib $(SPECS)
 
 # copy the built views over the committed ones
 update: all
@@ -45,7 +46,7 @@ extract: gds
 signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit all extract
+test: unit all
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

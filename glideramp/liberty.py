@@ -12,14 +12,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from glideramp import fourphase
 from glideramp.frame import frame
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, evaluate, load_spec
 
 LIMITS = Path("signoff/glideramp.limits.toml")
 LIBRARY = "glideramp"
-TRANSITIONS_NS = (0.4, 2.0, 8.0)
 LOADS_PF = (0.001, 0.004, 0.016)
+RAMPS_NS = (0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
+LONGEST_TRANSITION_NS = 8.0
 BISECTION_STEPS = 8
 INPUT_PCT = 50
 OUTPUT_RISE_PCT = 90
@@ -176,6 +178,38 @@ def ramp_of(transition_ns: float) -> float:
     return transition_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
 
 
+def slew_of(ramp_ns: float) -> float:
+    return round(ramp_ns * (SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100, 6)
+
+
+def transition_index(first_ns: float) -> tuple:
+    if first_ns >= 4.0:
+        raise LibertyError(f"the first transition {first_ns:g} ns leaves no room below {LONGEST_TRANSITION_NS:g} ns")
+    middle = 2.0 if first_ns < 2.0 else 4.0
+    return (first_ns, middle, LONGEST_TRANSITION_NS)
+
+
+def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf: float, folder: Path) -> float:
+    # search with alternating data at the given load, from the longest listed ramp down
+    header = fourphase.corner_header(corner.process, corner.temp)
+    init = fourphase.kit_init()
+    load_ff = load_pf * 1e3
+
+    def works(ramp_ns):
+        run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff,
+                                 folder / f"ramp_{ramp_ns:g}ns", init)
+        wrong = run.wrong()
+        print(f"liberty: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
+              + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"))
+        return not wrong
+
+    ramp = fourphase.shortest_working_ramp(RAMPS_NS, works)
+    if ramp is None:
+        raise LibertyError(f"{spec.name} {corner.name}: no listed ramp up to {max(RAMPS_NS):g} ns works "
+                           f"with alternating data at {load_ff:g} fF")
+    return ramp
+
+
 def measure_delays(sim: Simulator, transition: float, load: float) -> dict:
     vdd = sim.corner.vdd
     ramp = ramp_of(transition)
@@ -265,8 +299,8 @@ def measure_capacitance(sim: Simulator, pin: str) -> tuple[float, float]:
     return -found["charge_rise"] / vdd * 1e12, found["charge_fall"] / vdd * 1e12
 
 
-def characterise(spec: CellSpec, corner: Corner, netlist: str) -> Tables:
-    tables = Tables(TRANSITIONS_NS, LOADS_PF)
+def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple) -> Tables:
+    tables = Tables(transitions, LOADS_PF)
     with tempfile.TemporaryDirectory(prefix=f"liberty_{spec.name}_{corner.name}_") as scratch:
         def simulator(tag):
             folder = Path(scratch) / tag
@@ -274,17 +308,17 @@ def characterise(spec: CellSpec, corner: Corner, netlist: str) -> Tables:
             return Simulator(spec, corner, netlist, folder)
 
         # run every point side by side, one ngspice thread each
-        steps = range(len(TRANSITIONS_NS))
+        steps = range(len(transitions))
         points = [(i, j) for i in steps for j in range(len(LOADS_PF))]
         rails = [rail for pair in spec.inputs for rail in pair] + ["PC"]
         windows = [(i, pair, new) for i in steps for pair in range(len(spec.inputs)) for new in (True, False)]
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             delays = {point: pool.submit(measure_delays, simulator(f"delay_{point[0]}_{point[1]}"),
-                                         TRANSITIONS_NS[point[0]], LOADS_PF[point[1]])
+                                         transitions[point[0]], LOADS_PF[point[1]])
                       for point in points}
             charges = {pin: pool.submit(measure_capacitance, simulator(f"charge_{pin}"), pin) for pin in rails}
             bounds = {key: pool.submit(measure_window, simulator(f"window_{key[0]}_{key[1]}_{int(key[2])}"),
-                                       TRANSITIONS_NS[key[0]], key[1], key[2])
+                                       transitions[key[0]], key[1], key[2])
                       for key in windows}
             delays = {key: value.result() for key, value in delays.items()}
             charges = {key: value.result() for key, value in charges.items()}
@@ -560,14 +594,29 @@ def main(argv: list[str] | None = None) -> int:
             raise LibertyError(f"corner {arguments.corner!r} is not in {arguments.limits}: "
                                f"{', '.join(corners)}")
         corner = corners[arguments.corner]
-        cells = []
+        found = []
         for path in arguments.specs:
             spec = read_spec(path)
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.exists():
                 raise LibertyError(f"{netlist}: netlist of {spec.name} not found")
+            found.append((spec, netlist))
+
+        # start the shared transition index at the slowest cell's shortest working ramp
+        ramps = {}
+        with tempfile.TemporaryDirectory(prefix=f"liberty_ramp_{corner.name}_") as scratch:
+            for spec, netlist in found:
+                ramps[spec.name] = shortest_working_ramp(spec, corner, netlist, max(LOADS_PF),
+                                                         Path(scratch) / spec.name)
+                print(f"liberty: {spec.name} at {corner.name} works from T = {ramps[spec.name]:g} ns "
+                      f"at {max(LOADS_PF) * 1e3:g} fF")
+        transitions = transition_index(slew_of(max(ramps.values())))
+        print(f"liberty: transition index at {corner.name}: {', '.join(f'{value:g}' for value in transitions)} ns")
+
+        cells = []
+        for spec, netlist in found:
             print(f"liberty: simulating {spec.name} at {corner.name} from {netlist}")
-            tables = characterise(spec, corner, netlist.read_text())
+            tables = characterise(spec, corner, netlist.read_text(), transitions)
             cells.append((spec, tables, cell_area(spec.name, arguments.lef)))
         text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, [str(path) for path in arguments.specs])
     except ValueError as error:

@@ -120,8 +120,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if not arguments.liberty.exists():
             raise VerilogError(f"{arguments.liberty}: Liberty file not found")
+        # name the committed twin of a Liberty built under build/
+        named = LIBERTY.parent / arguments.liberty.name if arguments.liberty.parts[:1] == ("build",) else arguments.liberty
         text = module_text(read_spec(arguments.spec), str(arguments.spec),
-                           arguments.liberty.read_text(), str(arguments.liberty))
+                           arguments.liberty.read_text(), str(named))
     except ValueError as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

@@ -20,11 +20,11 @@ module pfal_buf (A, A_N, Y, Y_N, PC);
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.029, 1.0069);
-    (PC => Y_N) = (1.029, 1.0069);
-    $setuphold(posedge PC, posedge A, -0.068359, 0.068359);
-    $setuphold(posedge PC, negedge A, -0.068359, 0.068359);
-    $setuphold(posedge PC, posedge A_N, -0.068359, 0.068359);
-    $setuphold(posedge PC, negedge A_N, -0.068359, 0.068359);
+    (PC => Y) = (1.0296, 1.0071);
+    (PC => Y_N) = (1.0298, 1.0071);
+    $setuphold(posedge PC, posedge A, 0.048828, -0.048828);
+    $setuphold(posedge PC, negedge A, 0.029297, -0.029297);
+    $setuphold(posedge PC, posedge A_N, 0.029297, -0.029297);
+    $setuphold(posedge PC, negedge A_N, 0.048828, -0.048828);
   endspecify
 endmodule
