@@ -46,7 +46,8 @@ First review
      - Each corner has a shortest working ramp, measured with alternating
        data, where the transition index starts. pfal_buf has 0.8 um
        evaluation devices.
-     - ``project:characterisation:pfal_buf``
+     - spec row ``first_ramp_ok`` (bench ``benches/first_ramp.py``) at tt
+       and ss on the extracted netlist; ``tests/test_fourphase.py``
    * - 4
      - R_PCN read from pfal_pcstrap alone can never approach the bound, and
        the strap fault could not be drawn.
@@ -97,9 +98,23 @@ First review
 Second review
 -------------
 
-All three cases hold for the plan. None of the parts they concern is built
+All three cases hold for the plan. Case 1 also held for the first Liberty of
+pfal_buf and was fixed there. Cases 2 and 3 concern parts that are not built
 yet, so each stands in ``signoff/pending`` with the rule that the part must
 follow.
+
+The study in ``studies/review2`` simulated cases 1 and 2 on the pfal_buf
+schematic and on an ideal RC. With alternating data in a pipeline, the
+shortest working ramp at ss grew from 0.38 ns at 2 fF to 0.58 ns at 10 fF and
+0.8 ns at 16 fF (at tt from 0.20 to 0.32 and 0.5 ns). That is about 1.5 times
+for five times the load, less than pure RC scaling predicts, but enough that
+the first Liberty, whose transition index started at a 0.5 ns ramp at both
+corners with loads up to 16 fF, offered points at ss where the cell evaluates
+wrongly. On the extracted netlist the ss limit at 16 fF is 0.82 ns. For case 2,
+the ideal RC (10 kOhm, 2 fF) gave R = 9.80 kOhm from the fitted a with the
+true C and 61.25 kOhm with 0.8 fF, and signoff's pex item of pfal_buf lists
+2.58 fF of wiring capacitors and no device capacitance, so C from the
+extracted netlist alone is too small.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +132,13 @@ follow.
        evaluates wrongly in a pipeline, and the arcs check cannot see it
        because it holds the data.
      - high
-     - Measure the shortest working ramp with alternating data at the
-       largest load of the table, start the index there, set
-       max_capacitance to that load and state both in the datasheet.
-     - ``project:characterisation:pfal_buf``
+     - Fixed. ``glideramp/liberty.py`` measures the shortest working ramp
+       with alternating data at the largest load of the table (16 fF) on
+       the extracted netlist and starts each corner's transition index there
+       (0.4 ns at tt, 0.8 ns at ss, as 10 to 90 % slews). max_capacitance is
+       that load. The datasheet must state both.
+     - spec row ``first_ramp_ok`` at tt and ss; ``tests/test_fourphase.py``;
+       ``project:view:pfal_buf/datasheet``
    * - 2
      - R_GATE = a / (2 C^2 VDD^2) takes C from the extracted netlist, which
        lists only the wiring. With 0.8 fF listed of 2 fF switched, R_GATE
