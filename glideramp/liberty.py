@@ -97,20 +97,10 @@ def spice_subcircuit(cdl: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def model_folder() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LibertyError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").exists():
-        raise LibertyError(f"{folder}: no ngspice models of ihp-sg13g2")
-    return folder
-
-
 class Simulator:
     def __init__(self, spec: CellSpec, corner: Corner, netlist: str, folder: Path):
         self.spec, self.corner, self.folder = spec, corner, folder
-        models = model_folder()
+        models = fourphase.model_folder()
         (folder / ".spiceinit").write_text(
             f"osdi '{models / 'osdi' / 'psp103.osdi'}'\nset rndseed=1\n")
         (folder / "cell.spice").write_text(spice_subcircuit(netlist))
