@@ -8,7 +8,7 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 | Cell | Function | Status |
 |---|---|---|
-| pfal_buf | Y = A, Y_N = !A | drawn, DRC and LVS clean; timing tables are placeholders |
+| pfal_buf | Y = A, Y_N = !A | drawn, DRC and LVS clean; a first 3 by 3 characterisation, whose setup values are still open |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -40,5 +40,7 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `rules/` | the kit's layout values, each with its rule name |
 | `lef/`, `lib/`, `verilog/` | generated views |
 | `signoff/` | sign-off configuration, locked limits and the list of open items |
+| `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
+| `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | frame, design review and datasheets |
