@@ -10,7 +10,10 @@ a glideramp cell's PC wiring and well.
 The frame has a single DC rail. VSS runs on Metal1 along the lower edge, 0.44 um
 wide and centred on the edge, as wide as the kit's rails. A p+ tap strip lies
 under it in every cell. There is no VDD: the pMOS bodies sit on the gate's own
-power clock PC, through an n-well island and an n+ tie inside each cell.
+power clock PC, through an n-well island and an n+ tie inside each cell. The
+taps carry no recognition text, so the kit's KLayout LVS reads them as plain
+ties rather than ntap1 and ptap1 devices. The schematics hold no tap devices
+either, and signoff treats both kinds of tap as wires.
 
 Sizes
 -----
