@@ -608,7 +608,8 @@ def main(argv: list[str] | None = None) -> int:
             print(f"liberty: simulating {spec.name} at {corner.name} from {netlist}")
             tables = characterise(spec, corner, netlist.read_text(), transitions)
             cells.append((spec, tables, cell_area(spec.name, arguments.lef)))
-        text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, [str(path) for path in arguments.specs])
+        sources = [", ".join(str(path) for path in arguments.specs) + f" and the netlists {arguments.netlist}"]
+        text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, sources)
     except ValueError as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
