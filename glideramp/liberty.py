@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from glideramp import fourphase
+from glideramp import fourphase, lef
 from glideramp.frame import frame
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, evaluate, load_spec
@@ -28,7 +29,6 @@ OUTPUT_RISE_PCT = 90
 OUTPUT_FALL_PCT = 10
 SLEW_LOWER_PCT = 10
 SLEW_UPPER_PCT = 90
-MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
 class LibertyError(ValueError):
@@ -77,35 +77,22 @@ def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
 
 
 def cell_area(name: str, lef_folder: Path) -> float:
-    lef = lef_folder / f"{name}.lef"
-    if lef.exists():
-        match = re.search(rf"MACRO\s+{name}\b.*?\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(), re.S)
-        if not match:
-            raise LibertyError(f"{lef}: no SIZE for {name}")
-        return float(match.group(1)) * float(match.group(2))
+    path = lef_folder / f"{name}.lef"
+    if path.exists():
+        width, height = lef.read_macro(path.read_text())["size"]
+        return width * height
 
     # take the frame until the LEF is built
     cell_frame = frame(load_rules())
     return cell_frame.width * cell_frame.height / 1e6
 
 
-def spice_subcircuit(cdl: str) -> str:
-    # the kit's MOS models are subcircuits, so CDL M devices become X instances
-    lines = []
-    for line in cdl.splitlines():
-        lines.append("X" + line if line[:1] in "Mm" else line)
-    return "\n".join(lines) + "\n"
-
-
 class Simulator:
     def __init__(self, spec: CellSpec, corner: Corner, netlist: str, folder: Path):
         self.spec, self.corner, self.folder = spec, corner, folder
-        models = fourphase.model_folder()
-        (folder / ".spiceinit").write_text(
-            f"osdi '{models / 'osdi' / 'psp103.osdi'}'\nset rndseed=1\n")
-        (folder / "cell.spice").write_text(spice_subcircuit(netlist))
-        self.header = (f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}\n"
-                       f".include cell.spice\n.temp {corner.temp}\n")
+        (folder / ".spiceinit").write_text(fourphase.kit_init())
+        (folder / "cell.spice").write_text(fourphase.subcircuit(netlist))
+        self.header = fourphase.corner_header(corner.process, corner.temp) + ".include cell.spice\n"
         self.count = 0
 
     def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str]) -> dict:
@@ -121,10 +108,23 @@ class Simulator:
         deck.write_text("\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
                                 text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-            raise LibertyError(f"ngspice failed on {deck}: " + " | ".join(tail))
-        return {name: float(value) for name, value in MEASURE.findall(result.stdout)}
+        output = result.stdout + result.stderr
+        if result.returncode != 0 or fourphase.FAILURE.search(output):
+            raise LibertyError(f"ngspice failed on {deck}: " + " | ".join(output.strip().splitlines()[-5:]))
+
+        # every measurement asked for must come back as a finite number
+        found = {}
+        for line in measures:
+            name = line.split()[2]
+            match = re.search(rf"^\s*{name}\s*=\s*(\S+)", result.stdout, re.MULTILINE | re.IGNORECASE)
+            try:
+                value = float(match.group(1)) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise LibertyError(f"ngspice gave no {name} in {deck}")
+            found[name] = value
+        return found
 
 
 def pulse(start_ns, ramp_ns, high_ns, low, high):
@@ -133,15 +133,8 @@ def pulse(start_ns, ramp_ns, high_ns, low, high):
     return f"pwl(0 {low} {start_ns}n {low} {up}n {high} {down}n {high} {down + ramp_ns}n {low})"
 
 
-def rail_levels(spec: CellSpec, bits: tuple) -> dict[str, bool]:
-    levels = {}
-    for (true, complement), bit in zip(spec.inputs, bits):
-        levels[true], levels[complement] = bit, not bit
-    return levels
-
-
 def output_of(spec: CellSpec, bits: tuple) -> bool:
-    return evaluate(spec.function, rail_levels(spec, bits))
+    return evaluate(spec.function, fourphase.rail_levels(spec, bits))
 
 
 def vectors(spec: CellSpec) -> list[tuple]:
@@ -220,10 +213,6 @@ def measure_delays(sim: Simulator, transition: float, load: float) -> dict:
             f"meas tran slew_fall trig {out} val={upper} fall=1 targ {out} val={lower} fall=1",
         ]
         found = sim.run(sources, {output: load}, stop, ramp / 50, measures)
-        missing = [name for name in ("delay_rise", "slew_rise", "delay_fall", "slew_fall") if name not in found]
-        if missing:
-            raise LibertyError(f"{sim.spec.name} {sim.corner.name}: {output} gave no {', '.join(missing)} "
-                               f"at transition {transition} ns, load {load} pF")
         results[output] = {key: found[key] * 1e9 for key in found}
     return results
 

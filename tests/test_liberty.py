@@ -1,5 +1,6 @@
 """Liberty writer tests"""
 
+import os
 import shutil
 from pathlib import Path
 
@@ -179,3 +180,33 @@ def test_limits_without_corners(tmp_path):
         read_corners(limits)
     print(f"rejected: {caught.value}")
     assert "no [[corner]]" in str(caught.value)
+
+
+@pytest.mark.parametrize("printed, code, words", [
+    ("level = 0.54\n", 0, None),
+    ("", 0, "gave no level"),
+    ("level = nan\n", 0, "gave no level"),
+    ("level = 0.5.4\n", 0, "gave no level"),
+    ("other = 0.54\n", 0, "gave no level"),
+    ("level = 0.54\n", 1, "ngspice failed"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09\nlevel = 0.54\n", 0, "ngspice failed"),
+])
+def test_quick_run_wants_every_measurement(tmp_path, monkeypatch, printed, code, words):
+    from glideramp.liberty import Simulator
+
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    simulator = Simulator(read_spec(BUFFER), CORNERS["tt"], (ROOT / "cells" / "pfal_buf.cdl").read_text(), run)
+    measures = ["meas tran level find v(Y) at=1n"]
+    if words is None:
+        assert simulator.run(["vpc PC 0 0"], {}, 2.0, 0.01, measures) == {"level": 0.54}
+        return
+    with pytest.raises(LibertyError, match=words) as caught:
+        simulator.run(["vpc PC 0 0"], {}, 2.0, 0.01, measures)
+    print(f"rejected: {caught.value}")
