@@ -106,9 +106,23 @@ def ports(netlist: str, name: str) -> list[str]:
     return [word for word in match.group(1).split() if "=" not in word]
 
 
+TAPS = ("ntap1", "ptap1")
+
+
 def subcircuit(netlist: str) -> str:
-    # the kit's MOS models are subcircuits, so CDL M devices become X instances
-    return "\n".join("X" + line if line[:1] in "Mm" else line for line in netlist.splitlines()) + "\n"
+    lines = []
+    for line in netlist.splitlines():
+        words = line.split()
+
+        # the kit's MOS models are subcircuits, so CDL M devices become X instances
+        if line[:1] in "Mm":
+            line = "X" + line
+
+        # a tap has no model in ngspice; it joins its tie and well as a 0 V source
+        elif line[:1] in "Rr" and len(words) >= 4 and words[3].lower() in TAPS:
+            line = f"V{words[0]} {words[1]} {words[2]} 0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: float, load_ff: float,

@@ -5,10 +5,9 @@ import dataclasses
 from glideramp.rules import Rules
 
 SITE_NAME = "GlideRampSite"
-HEIGHT_NM = 5040
-SITES = 8
+HEIGHT_NM = 5880
 PC_TRACKS = 4
-PC_TRACK_FIRST = 5
+PC_TRACK_FIRST = 2
 
 
 class FrameError(ValueError):
@@ -21,26 +20,32 @@ class Frame:
 
     site_width: int
     height: int
-    width: int
     rail_width: int
     well_inset: int
-    signal_tracks: tuple
+    tap_inset: int
     pc_tracks: tuple
 
     @property
-    def rail(self):
-        return (0, -self.rail_width // 2, self.width, self.rail_width // 2)
+    def half_rail(self):
+        return self.rail_width // 2
+
+    def signal_tracks(self, width):
+        return tuple(range(self.site_width // 2, width, self.site_width))
 
 
-def frame(rules: Rules, sites: int = SITES) -> Frame:
+def frame(rules: Rules, height: int = HEIGHT_NM) -> Frame:
     site = rules.nm("site_width")
     pitch3 = rules.nm("metal3_pitch")
+    if height % pitch3:
+        raise FrameError(f"frame height {height} nm is not a multiple of the Metal3 pitch {pitch3} nm")
 
     # keep wells of any two phases NW.b1 apart across every edge
-    inset = rules.nm("nwell_space_other_net") // 2
+    well_inset = rules.nm("nwell_space_other_net") // 2
 
-    if HEIGHT_NM % pitch3:
-        raise FrameError(f"frame height {HEIGHT_NM} nm is not a multiple of the Metal3 pitch {pitch3} nm")
-    tracks = tuple(site // 2 + site * k for k in range(sites))
-    pc = tuple(pitch3 * (PC_TRACK_FIRST + k) for k in range(PC_TRACKS))
-    return Frame(site, HEIGHT_NM, site * sites, rules.nm("rail_width"), inset, tracks, pc)
+    # keep every tie half of Act.b inside the cell, so no two cells' ties merge
+    tap_inset = rules.nm("activ_space") // 2
+
+    tracks = tuple(pitch3 * (PC_TRACK_FIRST + k) for k in range(PC_TRACKS))
+    if tracks[-1] + pitch3 > height:
+        raise FrameError(f"the PC tracks up to {tracks[-1]} nm do not fit a frame {height} nm high")
+    return Frame(site, height, rules.nm("rail_width"), well_inset, tap_inset, tracks)

@@ -499,7 +499,6 @@ def arc_text(related: str, timing_type: str, sense: str | None, parts: list, ind
 
 def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
     y, y_n = spec.outputs
-    rails = [rail for pair in spec.inputs for rail in pair]
     lines = [
         f"  cell ({spec.name}) {{",
         f"    area : {number(area, 8)};",
@@ -515,19 +514,20 @@ def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
     ]
 
     # write the pins in the schematic order
-    for pin in spec.pins:
-        if pin == "VSS":
+    for port in spec.ports:
+        pin = port.name
+        if port.use == "ground":
             continue
         lines.append(f"    pin ({pin}) {{")
-        if pin in rails or pin == "PC":
+        if port.direction == "input":
             rise, fall = tables.capacitance[pin]
             lines += ["      direction : input;", "      related_ground_pin : VSS;",
                       f"      capacitance : {number((rise + fall) / 2)};",
                       f"      rise_capacitance : {number(rise)};",
                       f"      fall_capacitance : {number(fall)};"]
-        if pin == "PC":
+        if port.use == "clock":
             lines += ["      clock : true;", f"      max_transition : {number(max(tables.transitions))};"]
-        elif pin in rails:
+        elif port.direction == "input":
             lines.append("      nextstate_type : data;")
             for kind, rows in tables.constraints[pin].items():
                 lines += ["      timing () {", "        related_pin : \"PC\";", f"        timing_type : {kind};"]

@@ -1,6 +1,7 @@
 """CDL netlister for PFAL cells"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from glideramp.spec import CellSpec, load_spec
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+WELL = "well"
+SUBSTRATE = "sub!"
 
 
 def size_text(microns: float) -> str:
@@ -24,6 +27,20 @@ def device(name, drain, gate, source, bulk, model, width, length) -> str:
             f"w={size_text(width)} l={size_text(length)} ng=1")
 
 
+def tie_size(rules: Rules) -> tuple[float, float]:
+    """Width and height in um of a one-contact tie, made tall enough for the least Activ area."""
+    side = rules.r("cont_size") + 2 * rules.r("cont_activ_enclosure")
+    step = 2 * rules.grid
+    height = max(side, math.ceil(round(rules.r("activ_area") / side / step, 6)) * step)
+    return round(side, 6), round(height, 6)
+
+
+def tap(name, tie, well, model, rules: Rules) -> str:
+    width, height = tie_size(rules)
+    area, perimeter = width * height, 2 * (width + height)
+    return f"{name} {tie} {well} {model} A={area:.6g}p P={perimeter:.6g}u"
+
+
 def chains(network, prefix, node, output, width, length) -> list[str]:
     lines, count, inner = [], 0, 0
     for product in network:
@@ -35,7 +52,7 @@ def chains(network, prefix, node, output, width, length) -> list[str]:
                 inner += 1
                 source = f"{node}{inner}"
             count += 1
-            lines.append(device(f"{prefix}{count}", drain, literal, source, "VSS", NMOS, width, length))
+            lines.append(device(f"{prefix}{count}", drain, literal, source, SUBSTRATE, NMOS, width, length))
             drain = source
     return lines
 
@@ -44,9 +61,8 @@ def cdl_text(spec: CellSpec, rules: Rules | None = None) -> str:
     rules = rules or load_rules()
     length = rules.r("gate_length")
     y, y_n = spec.outputs
-    rails = {rail for pair in spec.inputs for rail in pair}
-    direction = {pin: "I" if pin in rails or pin == "PC" else "O" if pin in spec.outputs else "B"
-                 for pin in spec.pins}
+    letters = {"input": "I", "output": "O", "inout": "B"}
+    direction = {port.name: letters[port.direction] for port in spec.ports}
 
     # write the header
     lines = [
@@ -58,15 +74,18 @@ def cdl_text(spec: CellSpec, rules: Rules | None = None) -> str:
     # write the latch pair
     latch_p, latch_n = spec.widths["latch_p"], spec.widths["latch_n"]
     lines += [
-        device("MP1", y, y_n, "PC", "PC", PMOS, latch_p, length),
-        device("MP2", y_n, y, "PC", "PC", PMOS, latch_p, length),
-        device("MN1", y, y_n, "VSS", "VSS", NMOS, latch_n, length),
-        device("MN2", y_n, y, "VSS", "VSS", NMOS, latch_n, length),
+        device("MP1", y, y_n, "PC", WELL, PMOS, latch_p, length),
+        device("MP2", y_n, y, "PC", WELL, PMOS, latch_p, length),
+        device("MN1", y, y_n, "VSS", SUBSTRATE, NMOS, latch_n, length),
+        device("MN2", y_n, y, "VSS", SUBSTRATE, NMOS, latch_n, length),
     ]
 
     # write the evaluation networks
     lines += chains(spec.f, "MF", "f", y, spec.widths["eval"], length)
     lines += chains(spec.dual, "MD", "d", y_n, spec.widths["eval"], length)
+
+    # tie the well to PC and the substrate to VSS; sub! stays inside the cell, not global
+    lines += [tap("RNTAP", "PC", WELL, "ntap1", rules), tap("RPTAP", "VSS", SUBSTRATE, "ptap1", rules)]
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 

@@ -21,14 +21,14 @@ REQUIRED = (
     "nwell_width", "nwell_space_other_net", "nwell_pactiv_enclosure",
     "nwell_nactiv_space", "nwell_ntap_enclosure",
     "psd_width", "psd_space", "psd_pactiv_enclosure", "psd_ptap_enclosure",
-    "psd_nactiv_space", "psd_ntap_space", "psd_pgate_enclosure", "psd_ngate_space",
+    "psd_nactiv_space", "psd_ntap_space", "psd_pgate_enclosure", "psd_ngate_space", "psd_area",
     "mos_width_min", "site_width", "rail_width", "metal2_pitch", "metal3_pitch",
     "metal3_width",
 )
 
 REQUIRED_LAYERS = (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_label",
-    "Metal2", "Metal2_pin", "Metal2_label", "pSD", "Via1", "NWell", "prBoundary",
+    "Metal2", "Metal2_pin", "Metal2_label", "pSD", "Via1", "NWell", "Substrate", "TEXT", "prBoundary",
 )
 
 

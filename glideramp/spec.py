@@ -12,10 +12,21 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 WIDTHS = ("eval", "latch_n", "latch_p")
 TOLERANCE = 1e-9
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "clock", "ground")
+SIDES = ("top", "core", "bottom")
 
 
 class SpecError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    use: str
+    side: str
 
 
 @dataclass(frozen=True)
@@ -24,10 +35,17 @@ class CellSpec:
     function: str
     inputs: list[tuple[str, str]]
     outputs: tuple[str, str]
-    pins: list[str]
+    ports: list[Port]
     f: list[list[str]]
     dual: list[list[str]]
     widths: dict[str, float]
+
+    @property
+    def pins(self) -> list[str]:
+        return [port.name for port in self.ports]
+
+    def port(self, name: str) -> Port:
+        return next(port for port in self.ports if port.name == name)
 
 
 def tokenize(text: str) -> list[str]:
@@ -123,8 +141,6 @@ def conducts(network: list[list[str]], values: dict[str, bool]) -> bool:
 
 def load_spec(path: Path, rules: Rules) -> CellSpec:
     path = Path(path)
-
-    # read the file
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -132,6 +148,12 @@ def load_spec(path: Path, rules: Rules) -> CellSpec:
         raise SpecError(f"{path}: cell spec not found") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML: {error}") from None
+    return spec_from_table(table, rules, path)
+
+
+def spec_from_table(table: dict, rules: Rules, path: Path) -> CellSpec:
+    """Check a cell spec read from path, whose file name must be the cell's name."""
+    path = Path(path)
 
     def fail(field, message):
         raise SpecError(f"{path}: {field}: {message}")
@@ -168,10 +190,26 @@ def load_spec(path: Path, rules: Rules) -> CellSpec:
     if len(set(signals)) != len(signals):
         fail("inputs", f"input, output and supply names must all differ: {signals}")
 
-    # check the pins
-    pins = names("pins", field("pins", list))
+    # check the port table against the role of each signal
+    roles = {rail: ("input", "signal", "top") for rail in rails}
+    roles |= {output: ("output", "signal", "core") for output in outputs}
+    roles |= {"PC": ("input", "clock", "core"), "VSS": ("inout", "ground", "bottom")}
+    ports = []
+    for entry in field("ports", list):
+        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
+            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
+        port = Port(entry["name"], entry["direction"], entry["use"], entry["side"])
+        names("ports", [port.name])
+        for key, allowed in (("direction", DIRECTIONS), ("use", USES), ("side", SIDES)):
+            if getattr(port, key) not in allowed:
+                fail("ports", f"{port.name}: {key} {getattr(port, key)!r} is not one of {', '.join(allowed)}")
+        if port.name in roles and (port.direction, port.use, port.side) != roles[port.name]:
+            fail("ports", f"{port.name}: {port.direction}, {port.use}, {port.side} does not fit its role, "
+                          f"which needs {', '.join(roles[port.name])}")
+        ports.append(port)
+    pins = [port.name for port in ports]
     if sorted(pins) != sorted(signals):
-        fail("pins", f"{pins} must hold exactly {signals}, each once")
+        fail("ports", f"{pins} must hold exactly {signals}, each once")
 
     # parse the networks
     network = field("network", dict)
@@ -217,5 +255,5 @@ def load_spec(path: Path, rules: Rules) -> CellSpec:
             fail(f"width.{key}", f"{value} um is off the {rules.grid} um grid")
         widths[key] = float(value)
 
-    return CellSpec(name, function, inputs, tuple(outputs), pins,
+    return CellSpec(name, function, inputs, tuple(outputs), ports,
                     networks["f"], networks["dual"], widths)

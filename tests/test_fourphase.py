@@ -203,8 +203,8 @@ def test_rail_source():
 
 
 def test_real_deck(tmp_path):
-    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
-        pytest.skip("ngspice or PDK_ROOT is missing")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     corner_header = fourphase.corner_header("tt", 25)
     run = fourphase.simulate(BUFFER, ROOT / "cells" / "pfal_buf.cdl", corner_header, VDD, 1.0, 2.0,
                              tmp_path / "run", fourphase.kit_init())
@@ -226,3 +226,14 @@ def test_real_deck(tmp_path):
     assert (y, y_n) == pytest.approx(run.levels[1], abs=1e-4)
     assert y_n > 0.9 * VDD and y < 0.1 * VDD
     assert 1 not in run.wrong()
+
+
+def test_taps_become_zero_volt_sources():
+    text = ".SUBCKT c A PC VSS\nMN1 A PC VSS sub! sg13_lv_nmos w=1u l=0.13u\nRNTAP PC well ntap1 A=0.123p P=1.42u\n" \
+           "rptap VSS sub! PTAP1 A=0.123p P=1.42u\nR1 A PC 1k\n.ENDS\n"
+    lines = fourphase.subcircuit(text).splitlines()
+    print("\n".join(lines))
+    assert lines[1].startswith("XMN1 A PC VSS sub! sg13_lv_nmos")
+    assert lines[2] == "VRNTAP PC well 0"
+    assert lines[3] == "Vrptap VSS sub! 0"
+    assert lines[4] == "R1 A PC 1k"

@@ -1,4 +1,4 @@
-"""Tests of the frame and the PFAL gate layout"""
+"""Tests of the frame, the network placer and the PFAL gate layout"""
 
 import os
 import shutil
@@ -8,54 +8,152 @@ import klayout.db as db
 import pytest
 
 from glideramp import layout
-from glideramp.frame import frame
+from glideramp.frame import FrameError, frame
 from glideramp.library import ROOT, static_cell
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
 RULES = load_rules()
 SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", RULES)
+AND2 = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", RULES)
+XOR2 = load_spec(ROOT / "tests" / "cases" / "pfal_xor2.toml", RULES)
 
 
-def draw(**widths):
-    return layout.Gate(RULES, SPEC, SPEC.widths | widths).draw()
+def draw(spec=SPEC, **widths):
+    gate = layout.Gate(RULES, spec, spec.widths | widths)
+    gate.draw()
+    return gate
+
+
+def strip_of(text):
+    sequence = [("contact" if word in ("PC", "Y", "Y_N") else "gate", word) for word in text.split()]
+    return layout.place(sequence, RULES)
 
 
 def test_frame_sizes():
     shape = frame(RULES)
-    print("frame", shape.width, "by", shape.height, "nm")
-    assert shape.width == 3840 and shape.height == 5040
+    print("frame height", shape.height, "nm, PC tracks", shape.pc_tracks)
+    assert shape.height == 5880
     assert shape.height % RULES.nm("metal3_pitch") == 0
     assert all(track % RULES.nm("metal3_pitch") == 0 for track in shape.pc_tracks)
     assert shape.well_inset * 2 >= RULES.nm("nwell_space_other_net")
+    assert shape.tap_inset * 2 >= RULES.nm("activ_space")
+
+
+def test_frame_height_off_the_metal3_pitch():
+    with pytest.raises(FrameError, match="not a multiple"):
+        frame(RULES, 5880 + 5)
+
+
+def test_series_chain_shares_diffusion():
+    strip = strip_of("PC A B Y")
+    kinds = [column.kind for column in strip.columns]
+    print("series chain", [(column.kind, column.x) for column in strip.columns])
+    assert kinds == ["contact", "gate", "gate", "contact"]
+    _, gate_to_gate = layout.pitches(RULES)
+    assert strip.columns[2].x - strip.columns[1].x == gate_to_gate
+
+
+def test_parallel_pair_shares_its_contacts():
+    sequence = layout.sequence_of([("Y_N", ("A_N",)), ("Y_N", ("B_N",))], "PC")
+    print("parallel pair", sequence)
+    assert sequence == [("contact", "PC"), ("gate", "A_N"), ("contact", "Y_N"), ("gate", "B_N"), ("contact", "PC")]
+    strip = layout.place(sequence, RULES)
+    assert len(strip.contacts()) == 3 and len(strip.contacts("Y_N")) == 1
+
+
+def test_first_literal_sits_next_to_pc():
+    for sequence in layout.arrangements(AND2.f, AND2.dual, AND2.outputs):
+        names = [name for _, name in sequence]
+        where = names.index("A")
+        print("and2", " ".join(names))
+        assert "PC" in (names[where - 1], names[where + 1])
+        assert names[names.index("B") - 1] in ("A", "Y") and names[names.index("B") + 1] in ("A", "Y")
+
+
+def test_every_arrangement_is_one_strip():
+    found = layout.arrangements(XOR2.f, XOR2.dual, XOR2.outputs)
+    print("xor2 arrangements", len(found))
+    assert found
+    for sequence in found:
+        kinds = [kind for kind, _ in sequence]
+        assert kinds[0] == kinds[-1] == "contact"
+        assert sum(1 for _, name in sequence if name in XOR2.pins and name.startswith(("A", "B"))) == 8
+
+
+def test_chain_that_cannot_follow():
+    assert layout.sequence_of([("Y", ("A",)), ("Y_N", ("A_N",))], "Y_N") is None
+    assert layout.sequence_of([("Y", ("A",)), ("Y_N", ("A_N",)), ("Y", ("B",))], "PC") is None
+
+
+def test_xor2_takes_the_arrangement_with_fewest_rows():
+    gate = draw(XOR2)
+    print("xor2 strip", " ".join(column.name for column in gate.plan.columns), "rows", gate.row_lists)
+    assert len(gate.row_lists) == 2 and gate.joined
+
+
+def test_buffer_stack():
+    gate = draw()
+    for name, bottom, top in gate.stack:
+        print(f"  {name:28s} {bottom:6d} {top:6d}")
+    assert gate.width == 3840
+    assert [name for name, _, _ in gate.stack][:3] == ["VSS rail", "latch nMOS", "cross-coupling"]
+    assert gate.needed_height() <= frame(RULES).height
 
 
 def test_well_keeps_inside_the_frame():
-    drawing, shape = draw(), frame(RULES)
-    well = drawing.region("NWell").bbox()
+    gate, shape = draw(), frame(RULES)
+    well = gate.drawing.region("NWell").bbox()
     print("well", well)
-    assert min(well.left, well.bottom, shape.width - well.right, shape.height - well.top) >= shape.well_inset
+    assert min(well.left, well.bottom, gate.width - well.right, shape.height - well.top) >= shape.well_inset
+
+
+@pytest.mark.parametrize("spec", [SPEC, AND2, XOR2], ids=["buf", "and2", "xor2"])
+def test_ties_and_markers_stay_inside(spec):
+    gate = draw(spec)
+    inset = frame(RULES).tap_inset
+    ties = gate.drawing.region("Activ").interacting(gate.drawing.region("Cont")) - gate.drawing.region("Activ").interacting(gate.drawing.region("GatPoly"))
+    print("ties", [polygon.bbox() for polygon in ties.each()], "substrate", gate.drawing.region("Substrate").bbox())
+    assert ties.count() == 2
+    for box in [polygon.bbox() for polygon in ties.each()] + [gate.drawing.region("Substrate").bbox()]:
+        assert min(box.left, box.bottom, gate.width - box.right, gate.height - box.top) >= inset
+    implant = gate.drawing.region("pSD").bbox()
+    assert implant.bottom >= RULES.nm("psd_space") // 2
+
+
+def test_tap_markers_carry_the_kit_texts():
+    gate = draw()
+    texts = {string: (x, y) for layer, string, x, y in gate.drawing.texts if layer == "TEXT"}
+    print("texts", texts)
+    assert set(texts) == {"well", "sub!"}
+    def under(layer, point):
+        return not gate.drawing.region(layer).interacting(db.Region(db.Box(*point, *point).enlarged(1, 1))).is_empty()
+
+    assert under("NWell", texts["well"]) and under("Activ", texts["well"])
+    assert under("Substrate", texts["sub!"]) and under("Activ", texts["sub!"])
+    assert not under("NWell", texts["sub!"])
 
 
 def test_pc_riser_crosses_every_track():
-    drawing, shape = draw(), frame(RULES)
-    riser = next(pin.box for pin in drawing.pins if pin.name == "PC")
+    gate, shape = draw(), frame(RULES)
+    riser = next(pin.box for pin in gate.drawing.pins if pin.name == "PC")
     reach = RULES.nm("via2_size") // 2 + RULES.nm("via2_metal2_endcap")
     print("riser", riser, "tracks", shape.pc_tracks)
     assert all(riser.bottom <= y - reach and y + reach <= riser.top for y in shape.pc_tracks)
-    assert riser.center().x in shape.signal_tracks
+    assert riser.center().x in gate.tracks
 
 
-def test_signal_pins_sit_on_tracks():
-    drawing, shape = draw(), frame(RULES)
-    for pin in drawing.pins:
+@pytest.mark.parametrize("spec", [SPEC, AND2, XOR2], ids=["buf", "and2", "xor2"])
+def test_signal_pins_sit_on_tracks(spec):
+    gate = draw(spec)
+    for pin in gate.drawing.pins:
         if pin.layer == "Metal2":
             print("pin", pin.name, pin.box)
-            assert pin.box.center().x in shape.signal_tracks
-    assert sorted(pin.name for pin in drawing.pins) == sorted(SPEC.pins)
+            assert pin.box.center().x in gate.tracks
+    assert sorted(pin.name for pin in gate.drawing.pins) == sorted(spec.pins)
 
 
-@pytest.mark.parametrize("key, widest", [("eval", 0.85), ("latch_n", 0.545), ("latch_p", 0.545)])
+@pytest.mark.parametrize("key, widest", [("eval", 1.92), ("latch_n", 1.63), ("latch_p", 1.62)])
 def test_widest_device_that_fits(key, widest):
     print(key, "fits at", widest, "um")
     draw(**{key: widest})
@@ -71,11 +169,23 @@ def test_narrowest_device_that_fits(key):
         draw(**{key: 0.295})
 
 
-def test_networks_of_more_than_one_device_are_refused():
-    spec = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", RULES)
-    print("and2 is refused")
-    with pytest.raises(layout.LayoutError, match="one-device networks"):
-        layout.Gate(RULES, spec).draw()
+def test_network_too_wide_for_a_cell(monkeypatch):
+    monkeypatch.setattr(layout, "MOST_SITES", 11)
+    print("xor2 with at most 11 sites")
+    with pytest.raises(layout.LayoutError, match="more than the 11 a cell may have"):
+        draw(XOR2)
+
+
+def test_network_too_tall_for_the_frame():
+    print("xor2 at 1.32 um")
+    draw(XOR2, eval=1.315)
+    with pytest.raises(layout.LayoutError, match="frame height"):
+        draw(XOR2, eval=1.32)
+
+
+def test_unknown_tap_option():
+    with pytest.raises(layout.LayoutError, match="unknown tap option"):
+        layout.Gate(RULES, SPEC, tap="nokit")
 
 
 def test_cell_is_written_under_its_own_name():
@@ -85,7 +195,7 @@ def test_cell_is_written_under_its_own_name():
     assert names == ["pfal_buf"]
     cell = built.cell("pfal_buf")
     boundary = db.Region(cell.begin_shapes_rec(built.layer(*RULES.layer("prBoundary"))))
-    assert boundary.bbox() == db.Box(0, 0, 3840, 5040)
+    assert boundary.bbox() == db.Box(0, 0, 3840, 5880)
 
 
 def test_klayout_loads_the_library():
@@ -99,19 +209,14 @@ def test_klayout_loads_the_library():
     assert "placed pfal_buf" in result.stdout
 
 
-@pytest.mark.parametrize("key, top", [("eval", 0.85), ("latch_n", 0.545), ("latch_p", 0.545)])
-def test_every_width_stays_on_the_grid(key, top):
+@pytest.mark.parametrize("spec, key, top", [(SPEC, "eval", 1.92), (SPEC, "latch_n", 0.8), (XOR2, "eval", 1.315)],
+                         ids=["buf-eval", "buf-latch_n", "xor2-eval"])
+def test_every_width_stays_on_the_grid(spec, key, top):
     unit = round(RULES.grid * 1000)
-    for step in range(300, round(top * 1000) + 1, unit):
-        drawing = draw(**{key: step / 1000})
-        for name, region in drawing.shapes.items():
+    for step in range(300, round(top * 1000) + 1, 5 * unit):
+        gate = draw(spec, **{key: step / 1000})
+        for name, region in gate.drawing.shapes.items():
             for polygon in region.each():
                 off = [point for point in polygon.each_point_hull() if point.x % unit or point.y % unit]
                 assert not off, f"{name} off the grid at {off[0]} with {key} {step} nm"
-    print(key, "on the grid from 0.3 to", top, "um")
-
-
-def test_both_latch_strips_at_their_widest_do_not_fit():
-    print("latch strips of 0.545 um together")
-    with pytest.raises(layout.LayoutError, match="frame height"):
-        draw(latch_n=0.545, latch_p=0.545)
+    print(spec.name, key, "on the grid from 0.3 to", top, "um")

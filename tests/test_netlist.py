@@ -4,7 +4,7 @@ import ast
 from pathlib import Path
 
 import glideramp.netlist
-from glideramp.netlist import cdl_text, main, size_text
+from glideramp.netlist import cdl_text, main, size_text, tie_size
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
@@ -48,24 +48,44 @@ def test_and2_nodes():
     assert list(found) == ["MP1", "MP2", "MN1", "MN2", "MF1", "MF2", "MD1", "MD2"]
 
     # check the series chain from PC to Y
-    assert found["MF1"] == ["PC", "A", "f1", "VSS"]
-    assert found["MF2"] == ["f1", "B", "Y", "VSS"]
+    assert found["MF1"] == ["PC", "A", "f1", "sub!"]
+    assert found["MF2"] == ["f1", "B", "Y", "sub!"]
 
     # check the parallel pair from PC to Y_N
-    assert found["MD1"] == ["PC", "A_N", "Y_N", "VSS"]
-    assert found["MD2"] == ["PC", "B_N", "Y_N", "VSS"]
-    assert "MF1 PC A f1 VSS sg13_lv_nmos m=1 w=1.12u l=130.00n ng=1" in lines
+    assert found["MD1"] == ["PC", "A_N", "Y_N", "sub!"]
+    assert found["MD2"] == ["PC", "B_N", "Y_N", "sub!"]
+    assert "MF1 PC A f1 sub! sg13_lv_nmos m=1 w=1.12u l=130.00n ng=1" in lines
 
 
 def test_xor2_numbering():
     found = devices(cdl_text(load_spec(CASES / "pfal_xor2.toml", RULES), RULES))
     print({name: nodes for name, nodes in found.items() if name[1] in "FD"})
-    assert found["MF1"] == ["PC", "A", "f1", "VSS"]
-    assert found["MF2"] == ["f1", "B_N", "Y", "VSS"]
-    assert found["MF3"] == ["PC", "A_N", "f2", "VSS"]
-    assert found["MF4"] == ["f2", "B", "Y", "VSS"]
-    assert found["MD1"] == ["PC", "A", "d1", "VSS"]
-    assert found["MD4"] == ["d2", "B_N", "Y_N", "VSS"]
+    assert found["MF1"] == ["PC", "A", "f1", "sub!"]
+    assert found["MF2"] == ["f1", "B_N", "Y", "sub!"]
+    assert found["MF3"] == ["PC", "A_N", "f2", "sub!"]
+    assert found["MF4"] == ["f2", "B", "Y", "sub!"]
+    assert found["MD1"] == ["PC", "A", "d1", "sub!"]
+    assert found["MD4"] == ["d2", "B_N", "Y_N", "sub!"]
+
+
+def test_taps_and_bulks():
+    text = cdl_text(load_spec(ROOT / "cells" / "pfal_buf.toml", RULES), RULES)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith("R")))
+    assert "RNTAP PC well ntap1 A=0.123p P=1.42u" in lines
+    assert "RPTAP VSS sub! ptap1 A=0.123p P=1.42u" in lines
+    found = devices(text)
+    assert found["MP1"][3] == found["MP2"][3] == "well"
+    assert {found[name][3] for name in ("MN1", "MN2", "MF1", "MD1")} == {"sub!"}
+    assert not any(line.upper().startswith(".GLOBAL") for line in lines)
+
+
+def test_tie_size_is_a_hand_calculation():
+    # one 0.16 um contact with 0.07 um of Activ around it, made tall enough for 0.122 um2 on a 0.01 um step
+    width, height = tie_size(RULES)
+    print("tie", width, "by", height, "um")
+    assert (width, height) == (0.3, 0.41)
+    assert round(width * height, 6) >= RULES.r("activ_area") > round(width * (height - 0.01), 6)
 
 
 def test_size_text():

@@ -117,13 +117,16 @@ def test_missing_field():
     rejected(CASES / "missing_function.toml", "function", "missing")
 
 
-@pytest.mark.parametrize("key", ["name", "inputs", "outputs", "pins", "network", "width"])
+@pytest.mark.parametrize("key", ["name", "inputs", "outputs", "ports", "network", "width"])
 def test_missing_each_field(tmp_path, key):
     lines = BUFFER.read_text().splitlines()
     if key in ("network", "width"):
         start = lines.index(f"[{key}]")
         end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("[")), len(lines))
         lines = lines[:start] + lines[end:]
+    elif key == "ports":
+        start = lines.index("ports = [")
+        lines = lines[:start] + lines[lines.index("]", start) + 1:]
     else:
         lines = [line for line in lines if not line.startswith(f"{key} =")]
     path = tmp_path / "pfal_buf.toml"
@@ -137,7 +140,32 @@ def test_name_mismatch():
 
 @pytest.mark.parametrize("case", ["pins_missing_vss", "pins_twice", "pins_extra"])
 def test_bad_pins(case):
-    rejected(CASES / f"{case}.toml", "pins")
+    rejected(CASES / f"{case}.toml", "ports", "each once")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('name = "A", direction = "input"', 'name = "A", direction = "output"', "does not fit its role"),
+    ('name = "Y", direction = "output", use = "signal", side = "core"',
+     'name = "Y", direction = "output", use = "signal", side = "top"', "does not fit its role"),
+    ('name = "PC", direction = "input", use = "clock"', 'name = "PC", direction = "input", use = "signal"',
+     "does not fit its role"),
+    ('name = "VSS", direction = "inout", use = "ground"', 'name = "VSS", direction = "inout", use = "power"',
+     "is not one of"),
+    ('name = "A_N", direction = "input"', 'name = "A_N", direction = "sideways"', "is not one of"),
+    ('{ name = "A", direction = "input", use = "signal", side = "top" }', '{ name = "A", direction = "input" }',
+     "is not a table"),
+    ('{ name = "A", direction = "input", use = "signal", side = "top" }', '"A"', "is not a table"),
+])
+def test_bad_port_table(tmp_path, old, new, says):
+    rejected(buffer_variant(tmp_path, old, new), "ports", says)
+
+
+def test_port_table_of_the_buffer():
+    spec = load_spec(BUFFER, RULES)
+    table = [(port.name, port.direction, port.use, port.side) for port in spec.ports]
+    print("ports", table)
+    assert table[0] == ("A", "input", "signal", "top")
+    assert spec.port("PC").use == "clock" and spec.port("VSS").side == "bottom"
 
 
 def test_wrong_f():

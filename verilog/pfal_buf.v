@@ -22,9 +22,9 @@ module pfal_buf (A, A_N, Y, Y_N, PC);
   specify
     (PC => Y) = (1.0296, 1.0071);
     (PC => Y_N) = (1.0298, 1.0071);
-    $setuphold(posedge PC, posedge A, 0.048828, -0.048828);
-    $setuphold(posedge PC, negedge A, 0.029297, -0.029297);
-    $setuphold(posedge PC, posedge A_N, 0.029297, -0.029297);
-    $setuphold(posedge PC, negedge A_N, 0.048828, -0.048828);
+    $setuphold(posedge PC, posedge A, -0.0097656, 0.0097656);
+    $setuphold(posedge PC, negedge A, 0.068359, -0.068359);
+    $setuphold(posedge PC, posedge A_N, 0.068359, -0.068359);
+    $setuphold(posedge PC, negedge A_N, -0.0097656, 0.0097656);
   endspecify
 endmodule

@@ -4,7 +4,13 @@ name = "pins_missing_vss"
 function = "A"
 inputs = [["A", "A_N"]]
 outputs = ["Y", "Y_N"]
-pins = ["A", "A_N", "Y", "Y_N", "PC"]
+ports = [
+  { name = "A", direction = "input", use = "signal", side = "top" },
+  { name = "A_N", direction = "input", use = "signal", side = "top" },
+  { name = "Y", direction = "output", use = "signal", side = "core" },
+  { name = "Y_N", direction = "output", use = "signal", side = "core" },
+  { name = "PC", direction = "input", use = "clock", side = "core" },
+]
 
 [network]
 f = "A"
