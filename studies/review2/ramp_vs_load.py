@@ -33,10 +33,10 @@ def read_corner(name: str) -> dict:
     return corners[name]
 
 
-def simulate(spec, corner: dict, header: str, init: str, load_ff: float, ramp_ns: float) -> dict:
-    folder = OUTPUT / f"{corner['name']}_c{load_ff:g}f_t{ramp_ns:g}n"
+def simulate(spec, netlist: Path, corner: dict, header: str, init: str, load_ff: float, ramp_ns: float) -> dict:
+    folder = OUTPUT / netlist.parent.name / f"{corner['name']}_c{load_ff:g}f_t{ramp_ns:g}n"
     try:
-        run = fourphase.simulate(spec, CELL, header, corner["vdd"], ramp_ns, load_ff, folder, init)
+        run = fourphase.simulate(spec, netlist, header, corner["vdd"], ramp_ns, load_ff, folder, init)
     except fourphase.FourPhaseError as error:
         return {"error": str(error)}
     return {"run": run, "strict": run.wrong(STRICT), "relaxed": run.wrong(RELAXED)}
@@ -50,12 +50,17 @@ def describe(run, cycle: int) -> str:
     return f"cycle {cycle} wants {want}: Y {y:.3f} V, Y_N {y_n:.3f} V, {verdict}"
 
 
+def highest_loser(run) -> float:
+    return max(y_n if want else y for (y, y_n), want in zip(run.levels[1:], run.expected[1:]))
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss", choices=("tt", "ss"))
     parser.add_argument("--loads", type=float, nargs="+", default=list(LOADS_FF), help="fF")
     parser.add_argument("--ramps", type=float, nargs="+", default=list(RAMPS_NS), help="ns")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--netlist", type=Path, default=CELL, help="netlist of pfal_buf, such as an extracted one")
     arguments = parser.parse_args()
 
     corner = read_corner(arguments.corner)
@@ -66,14 +71,17 @@ def main() -> int:
     except fourphase.FourPhaseError as error:
         sys.exit(str(error))
     spec = load_spec(SPEC, load_rules())
+    if not arguments.netlist.is_file():
+        sys.exit(f"{arguments.netlist}: no such netlist")
     jobs = max(1, min(arguments.jobs, MAX_JOBS))
     points = [(load, ramp) for load in arguments.loads for ramp in arguments.ramps]
     print(f"corner {corner['name']}: VDD {vdd} V, {corner['temp']} C, {len(points)} runs on {jobs} processes")
+    print(f"netlist {arguments.netlist}, runs under {OUTPUT / arguments.netlist.parent.name}")
 
     # run every point in its own folder
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, spec, corner, header, init, load, ramp): (load, ramp)
+        futures = {pool.submit(simulate, spec, arguments.netlist, corner, header, init, load, ramp): (load, ramp)
                    for load, ramp in points}
         for future in as_completed(futures):
             load, ramp = futures[future]
@@ -118,6 +126,20 @@ def main() -> int:
             lone = [ramp for ramp in arguments.ramps if working is not None and ramp < working and works[ramp]]
             if lone:
                 print(f"          note: also works at the shorter T = {', '.join(f'{ramp:g}' for ramp in lone)} ns")
+
+    # report how far the losing output rises in the runs that work
+    passed = [(highest_loser(result["run"]), load, ramp) for (load, ramp), result in results.items()
+              if "error" not in result and not result["strict"]]
+    if passed:
+        level, load, ramp = max(passed)
+        print(f"highest losing output of a strict working run, cycles 1 to {cycles - 1}: "
+              f"{level * 1e3:.1f} mV at C {load:g} fF, T {ramp:g} ns")
+
+    # fail the study if any point gave no result
+    errors = sum("error" in result for result in results.values())
+    if errors:
+        print(f"{errors} of {len(points)} runs gave no result", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -6,9 +6,9 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 ## Cells
 
-| Cell | Function | Status |
-|---|---|---|
-| pfal_buf | Y = A, Y_N = !A | drawn, DRC and LVS clean; a first 3 by 3 characterisation, whose setup values are still open |
+| Cell | Function | Area | Status |
+|---|---|---|---|
+| pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; a first 3 by 3 characterisation, whose setup values are still open |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -27,9 +27,11 @@ make test                  # unit tests, rebuild, extraction and the full sign-o
 
 The project needs the command `signoff`, the sign-off tool of this machine. `make test` runs `signoff run signoff/glideramp.toml` after extracting every cell with `signoff extract`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. The locked specification is `signoff/glideramp.limits.toml`.
 
+signoff's lvs treats the ntap1 and ptap1 taps as wires. The unit tests therefore also run the kit's own KLayout LVS deck on every cell and on an abutted array with a flipped row (`tests/test_kit_lvs.py`), and require every tap to be extracted and matched.
+
 ## Using the cells in KLayout
 
-The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `GLIDERAMP_ROOT` to this checkout and run the macro `klayout/glideramp.lym` (or copy it into your `pymacros` folder, where it runs at start-up). KLayout's own Python must find the `glideramp` package, which the macro adds from `GLIDERAMP_ROOT`. Each cell has parameters for its evaluation, latch nMOS and latch pMOS widths, within the ranges of `doc/frame.rst`.
+The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `GLIDERAMP_ROOT` to this checkout and run the macro `klayout/glideramp.lym` (or copy it into your `pymacros` folder, where it runs at start-up). KLayout's own Python must find the `glideramp` package, which the macro adds from `GLIDERAMP_ROOT`. Each cell has parameters for its evaluation, latch nMOS and latch pMOS widths. A width whose stack does not fit the frame is refused with a message, and `doc/frame.rst` gives the widest evaluation device of each cell.
 
 ## Layout
 
@@ -43,4 +45,4 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | frame, design review and datasheets |
+| `doc/` | the frame and the design review |
