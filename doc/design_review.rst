@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan of the library went through two design reviews before the first
-cell was drawn. The first review ran schematic ngspice decks with the kit's models and read the
-kit's rules; its findings were fixed in the plan. The second review read the
-plan and the specification only, and simulated nothing. Each row below gives
-the failing case, how it was fixed, and the test, run or open row of
-``signoff/pending`` that covers it. A row that names ``project:`` stands for a
-part that is not built yet.
+cell was drawn. The first review ran schematic ngspice decks with the kit's
+models and read the kit's rules, and its findings were fixed in the plan. The
+second review read the plan and the specification only, and simulated nothing.
+Each row below gives the failing case, how it was fixed, and the test, run or
+open row of ``signoff/pending`` that covers it. A row that names ``project:``
+stands for a part that is not built yet.
+
+Those decks are not part of this project, and no committed command reproduces
+the first review. Its rows therefore describe each case without figures.
 
 First review
 ------------
@@ -23,8 +26,8 @@ First review
      - Covered by
    * - 1
      - With the pMOS well on a DC VDD, the slope of log E over log T of a
-       buffer never reached -0.8. The floor was the residual near the pMOS
-       threshold, dumped every cycle.
+       buffer stayed well short of the adiabatic slope. The floor was the
+       residual near the pMOS threshold, dumped every cycle.
      - high
      - The pMOS body is tied to the gate's own PC (the n+ tie of the frame).
        E is fitted as a/T + b + cT, and the adiabatic range is fixed from
@@ -33,12 +36,14 @@ First review
        ``project:study:four_phase_bench``
    * - 2
      - In a pipeline the input falls before the gate recovers, so the high
-       output rests near the pMOS threshold and never reaches 10 %.
+       output rests near the pMOS threshold and never discharges to the low
+       bound.
      - medium
      - Recovery arcs are characterised with the input held, as signoff
-       simulates them. The datasheet states the pipeline residual, and the
-       four-phase bench reports it as its own rows.
-     - ``glideramp:arcs``; ``project:study:four_phase_bench``
+       simulates them. The datasheet must state the pipeline residual, and
+       the four-phase bench reports it as its own rows.
+     - ``glideramp:arcs``; ``project:study:four_phase_bench``;
+       ``project:view:pfal_buf/datasheet``
    * - 3
      - At ss with alternating data a short ramp resolves the wrong way with
        narrow evaluation devices. Constant data hides it.
@@ -71,7 +76,7 @@ First review
      - fault ``cross_coupled_cut``, caught by lvs of pfal_buf
    * - 7
      - In the first full-adder slice the sum gate had no carry on its own
-       phase, and 6 to 7 of 12 sums were wrong.
+       phase, and part of the sums came out wrong.
      - high
      - Row 1 buffers the carry beside xor2 and maj3, and row 2 takes the
        buffered carry.
@@ -84,7 +89,7 @@ First review
        by i phases.
      - ``project:slice:skew``; ``project:study:stacking_bench``
    * - 9
-     - R_GATE fitted from equation (5) at one T moved sevenfold with T.
+     - R_GATE fitted from equation (5) at one T moved strongly with T.
      - medium
      - R_GATE is taken from the fitted a/T term.
      - ``project:study:four_phase_bench``
@@ -103,17 +108,27 @@ pfal_buf and was fixed there. Cases 2 and 3 concern parts that are not built
 yet, so each stands in ``signoff/pending`` with the rule that the part must
 follow.
 
-The study in ``studies/review2`` simulated cases 1 and 2 on the pfal_buf
-schematic and on an ideal RC. With alternating data in a pipeline, the
-shortest working ramp at ss grew from 0.38 ns at 2 fF to 0.58 ns at 10 fF and
-0.8 ns at 16 fF (at tt from 0.20 to 0.32 and 0.5 ns). That is about 1.5 times
-for five times the load, less than pure RC scaling predicts, but enough that
-the first Liberty, whose transition index started at a 0.5 ns ramp at both
-corners with loads up to 16 fF, offered points at ss where the cell evaluates
-wrongly. On the extracted netlist the ss limit at 16 fF is 0.82 ns. For case 2,
-the ideal RC (10 kOhm, 2 fF) gave R = 9.80 kOhm from the fitted a with the
-true C and 61.25 kOhm with 0.8 fF, and signoff's pex item of pfal_buf lists
-2.58 fF of wiring capacitors and no device capacitance, so C from the
+The study in ``studies/review2`` simulates cases 1 and 2 on the pfal_buf
+schematic and on an ideal RC. With alternating data in a pipeline, the finer
+ramp lists of its README give a shortest working ramp at ss of 0.38 ns at
+2 fF, 0.58 ns at 10 fF and 0.76 ns at 16 fF (at tt 0.20, 0.32 and 0.42 ns).
+From 2 fF to 10 fF that is about 1.5 times for five times the load, less than
+pure RC scaling predicts, but enough that the first Liberty (commit 37e1824),
+whose transition index started at a 0.5 ns ramp at both corners with loads up
+to 16 fF, offered points at ss where the cell evaluates wrongly. On the
+extracted netlist, which ``make extract`` writes, the command below gives a
+limit of 0.82 ns at 16 fF at ss, and 0.44 ns with ``--corner tt``.
+
+.. code-block:: sh
+
+   python3 studies/review2/ramp_vs_load.py --corner ss --loads 16 \
+       --netlist build/extracted/pfal_buf.spice --ramps $(seq 0.10 0.02 1.20)
+
+For case 2, ``python3 studies/review2/rc_gate.py`` reads R back from an ideal
+RC (10 kOhm, 2 fF) as 9.80 kOhm with the true C and 61.25 kOhm with 0.8 fF.
+The pex item of pfal_buf in ``signoff run signoff/glideramp.toml`` lists
+2.639 fF of wiring capacitance for the 5.88 um frame (figure
+``pfal_buf.wiring_fF``) and no capacitor for the devices, so C from the
 extracted netlist alone is too small.
 
 .. list-table::
@@ -135,8 +150,9 @@ extracted netlist alone is too small.
      - Fixed. ``glideramp/liberty.py`` measures the shortest working ramp
        with alternating data at the largest load of the table (16 fF) on
        the extracted netlist and starts each corner's transition index there
-       (0.4 ns at tt, 0.8 ns at ss, as 10 to 90 % slews). max_capacitance is
-       that load. The datasheet must state both.
+       (0.4 ns at tt and 0.8 ns at ss as 10 to 90 % slews in the committed
+       ``lib/`` files, written by ``make liberty``). max_capacitance is that
+       load. The datasheet must state both.
      - spec row ``first_ramp_ok`` at tt and ss; ``tests/test_fourphase.py``;
        ``project:view:pfal_buf/datasheet``
    * - 2
@@ -156,3 +172,78 @@ extracted netlist alone is too small.
        that any slice needs, stated with the bit pitch in ``doc/frame.rst``.
        The energy gate checks that interval.
      - ``project:slice:strap_columns``
+
+Review of the frame, placer and block plan
+------------------------------------------
+
+The third review read the plan's sections on taps, the layout generator,
+characterisation and the OpenROAD block, and probed the first pfal_buf with
+the kit's KLayout LVS and DRC decks and with OpenROAD. Rows 11 to 15 were
+fixed with the network placer and the 5.88 um frame. Rows 16 and 17 belong to
+the routed block, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Three abutted cells whose p+ tie strips run to the side edges merge
+       into one ptap1, and the kit's LVS fails in flat and deep mode.
+     - high
+     - Every tie, its implant and its marker stay at least 0.105 um inside
+       all four cell edges.
+     - ``tests/test_kit_lvs.py`` (the array keeps six ptap1 of the single
+       cell's area); ``tests/test_layout.py`` (ties and markers inside);
+       signoff's abutment item
+   * - 12
+     - A flipped row sharing the VSS rail: rail-centred tie strips coincide,
+       and the kit's LVS extracts one ptap1 in the parent and none in either
+       cell.
+     - high
+     - The p+ tie is an island beside the latch nMOS, fed from the rail by a
+       Metal1 stub. A strip above the rail would cost 0.535 um of height
+       (``studies/frame/height.py``).
+     - the array of ``tests/test_kit_lvs.py``, whose second row is flipped
+       under the shared rail
+   * - 13
+     - ``.GLOBAL sub!`` in a single cell's CDL fails the kit's strict port
+       compare.
+     - high
+     - ``sub!`` and ``well`` are internal nets of each cell.
+     - ``tests/test_kit_lvs.py`` (every cell); ``tests/test_netlist.py``
+       (no ``.GLOBAL`` line)
+   * - 14
+     - In deep mode, two abutted cells with an internal ``sub!`` fail,
+       because the layout's cell gets the shared substrate as an extra pin.
+     - medium
+     - The schematic of an array gives the cell ``sub!`` as a pin, since the
+       p substrate is one region under every cell. No switch of the deck is
+       used. A flat schematic also matched, but the deck then joins the six
+       parallel ptap1 into one, so the taps can no longer be counted.
+     - ``tests/test_kit_lvs.py`` (six cells in deep mode, six taps of each
+       kind); the routed block in ``project:block:every_cell``
+   * - 15
+     - pfal_xor2 does not fit 5.04 um, and neither do pfal_mux2 and
+       pfal_maj3.
+     - high
+     - The frame is 5.88 um high, set by the dense cells with 1.2 um
+       evaluation devices and the island tie. Both networks share one strip
+       whose chain order needs the fewest rows.
+     - ``python3 studies/frame/height.py`` and its table in
+       ``doc/frame.rst``; ``tests/test_layout.py``; ``project:cell:pfal_xor2``
+   * - 16
+     - pdngen needs a power net and puts a followpin on the shared top edge
+       of every row.
+     - high
+     - The block script draws its own VSS followpins and Metal4 straps.
+     - ``project:block:every_cell``
+   * - 17
+     - Cell pins sit half a pitch off the tech LEF's Metal2 tracks.
+     - low
+     - Metal2 and Metal4 tracks at an offset of 0.24 um in the block script.
+     - ``project:block:every_cell``

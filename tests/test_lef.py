@@ -11,7 +11,16 @@ from glideramp.spec import load_spec
 
 RULES = load_rules()
 SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", RULES)
-BOUNDARY = db.Box(0, 0, 3840, 5040)
+LEF = ROOT / "lef" / "pfal_buf.lef"
+SITE_LEF = ROOT / "lef" / "glideramp_site.lef"
+
+# take the size of the cell from its committed LEF
+WIDTH, HEIGHT = lef.read_macro(LEF.read_text())["size"]
+BOUNDARY = db.Box(0, 0, round(WIDTH * 1000), round(HEIGHT * 1000))
+SIZE = f"SIZE {WIDTH:g} BY {HEIGHT:g}"
+HALF_RAIL = RULES.r("rail_width") / 2
+RAIL = f"RECT 0 {-HALF_RAIL:g} {WIDTH:g} {HALF_RAIL:g}"
+SITE_WIDTH = RULES.r("site_width")
 
 
 @pytest.fixture(scope="module")
@@ -23,34 +32,34 @@ def built(tmp_path_factory):
 
 def test_committed_lef_equals_a_fresh_one(built):
     fresh = lef.macro_lef(built, SPEC, RULES)
-    committed = (ROOT / "lef" / "pfal_buf.lef").read_text()
+    committed = LEF.read_text()
     assert fresh in committed
     assert (ROOT / "lef" / "glideramp_site.lef").read_text() == lef.site_lef(RULES)
 
 
 def test_frame_of_the_committed_lef():
-    faults = lef.frame_faults((ROOT / "lef" / "pfal_buf.lef").read_text(), lef.site_lef(RULES), BOUNDARY)
+    faults = lef.frame_faults(LEF.read_text(), lef.site_lef(RULES), BOUNDARY)
     print("faults", faults)
     assert faults == []
 
 
 def test_frame_has_no_power_rail():
-    macro = lef.read_macro((ROOT / "lef" / "pfal_buf.lef").read_text())
+    macro = lef.read_macro(LEF.read_text())
     uses = {name: pin["use"] for name, pin in macro["pins"].items()}
     print("uses", uses)
     assert "POWER" not in uses.values() and uses["VSS"] == "GROUND" and uses["PC"] == "CLOCK"
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("SIZE 3.84 BY 5.04", "SIZE 3.36 BY 5.04", "not the drawn boundary"),
-    ("SIZE 3.84 BY 5.04", "SIZE 3.84 BY 5.46", "not the drawn boundary"),
+    (SIZE, f"SIZE {WIDTH - SITE_WIDTH:g} BY {HEIGHT:g}", "not the drawn boundary"),
+    (SIZE, f"SIZE {WIDTH:g} BY {HEIGHT + 0.42:g}", "not the drawn boundary"),
     ("SITE GlideRampSite ;", "SITE CoreSite ;", "not defined"),
-    ("RECT 0 -0.22 3.84 0.22", "RECT 0 -0.22 3.8 0.22", "rail across the whole width"),
-    ("RECT 0 -0.22 3.84 0.22", "RECT 0.04 -0.22 3.84 0.22", "rail across the whole width"),
+    (RAIL, f"RECT 0 {-HALF_RAIL:g} {WIDTH - 0.04:g} {HALF_RAIL:g}", "rail across the whole width"),
+    (RAIL, f"RECT 0.04 {-HALF_RAIL:g} {WIDTH:g} {HALF_RAIL:g}", "rail across the whole width"),
     ("USE GROUND", "USE SIGNAL", "rail across the whole width"),
 ])
 def test_frame_faults_are_found(old, new, says):
-    text = (ROOT / "lef" / "pfal_buf.lef").read_text()
+    text = LEF.read_text()
     assert old in text
     faults = lef.frame_faults(text.replace(old, new), lef.site_lef(RULES), BOUNDARY)
     print(new, "->", faults)
@@ -58,14 +67,89 @@ def test_frame_faults_are_found(old, new, says):
 
 
 def test_boundary_off_by_one_site():
-    faults = lef.frame_faults((ROOT / "lef" / "pfal_buf.lef").read_text(), lef.site_lef(RULES), db.Box(0, 0, 4320, 5040))
+    wider = db.Box(0, 0, BOUNDARY.width() + round(SITE_WIDTH * 1000), BOUNDARY.height())
+    faults = lef.frame_faults(LEF.read_text(), lef.site_lef(RULES), wider)
     assert any("not the drawn boundary" in fault for fault in faults)
 
 
 def test_site_of_another_height():
-    site = lef.site_lef(RULES).replace("BY 5.04", "BY 3.78")
-    faults = lef.frame_faults((ROOT / "lef" / "pfal_buf.lef").read_text(), site, BOUNDARY)
+    site = lef.site_lef(RULES).replace(f"BY {HEIGHT:g}", f"BY {HEIGHT + 0.42:g}")
+    faults = lef.frame_faults(LEF.read_text(), site, BOUNDARY)
     assert any("whole GlideRampSite sites" in fault for fault in faults)
+
+
+def in_obs(layer: str, *box: float) -> tuple:
+    return "  OBS\n", f"  OBS\n    LAYER {layer} ;\n      RECT {' '.join(f'{value:g}' for value in box)} ;\n"
+
+
+def in_pin_a(layer: str, *box: float) -> tuple:
+    return "    END\n  END A\n", f"      LAYER {layer} ;\n        RECT {' '.join(f'{value:g}' for value in box)} ;\n    END\n  END A\n"
+
+
+def planted_faults(old: str, new: str) -> list:
+    text = LEF.read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in {LEF}"
+    faults = lef.frame_faults(text.replace(old, new), SITE_LEF.read_text(), BOUNDARY, RULES)
+    print(repr(new), "->", faults)
+    return faults
+
+
+MIDDLE = round(HEIGHT / 2, 2)
+RIGHT = round(WIDTH, 3)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    pytest.param("  FOREIGN pfal_buf 0 0 ;\n", "", "has no FOREIGN", id="foreign_missing"),
+    pytest.param("FOREIGN pfal_buf 0 0", "FOREIGN pfal_inv 0 0", "does not name the cell pfal_buf", id="foreign_other"),
+    pytest.param("FOREIGN pfal_buf 0 0", "FOREIGN pfal_buf 0.48 0", "is not at 0 0", id="foreign_moved"),
+    pytest.param("FOREIGN pfal_buf 0 0", "FOREIGN pfal_buf", "is not at 0 0", id="foreign_no_point"),
+    pytest.param(*in_obs("Metal1", RIGHT - 0.5, MIDDLE, RIGHT + 0.05, MIDDLE + 0.2), "reaches outside SIZE", id="obs_past_right"),
+    pytest.param(*in_obs("Metal1", RIGHT - 0.5, MIDDLE, RIGHT + 0.05, MIDDLE + 0.2), "ends on the right edge", id="obs_end_right"),
+    pytest.param(*in_obs("Metal2", 1.0, HEIGHT - 0.5, 1.2, HEIGHT + 0.1), "reaches outside SIZE", id="obs_past_top"),
+    pytest.param(*in_obs("Metal1", 1.0, -0.1, 1.5, 0.1), "reaches outside SIZE", id="obs_below_bottom"),
+    pytest.param(*in_obs("Metal3", -0.1, MIDDLE, 0.5, MIDDLE + 0.2), "reaches outside SIZE", id="metal3_past_left"),
+    pytest.param(*in_pin_a("Metal2", 0, MIDDLE, 0.2, MIDDLE + 0.5), "PIN A Metal2 RECT 0", id="pin_touches_left"),
+    pytest.param(*in_pin_a("Metal2", 0, MIDDLE, 0.2, MIDDLE + 0.5), "ends on the left edge", id="pin_end_left"),
+    pytest.param(*in_obs("Metal2", RIGHT - 0.3, MIDDLE, RIGHT - 0.1, MIDDLE + 0.5), "0.1 um from the right edge", id="metal2_near_right"),
+    pytest.param(*in_obs("Metal1", 0.08, MIDDLE, 0.3, MIDDLE + 0.2), "0.08 um from the left edge", id="metal1_near_left"),
+    pytest.param(RAIL, f"RECT 0 0.005 {WIDTH:g} 0.445", "rail across the whole width centred on the lower edge", id="rail_off_edge"),
+    pytest.param(RAIL, f"RECT 0 {-HALF_RAIL - 0.08:g} {WIDTH:g} {HALF_RAIL - 0.08:g}", "reaches outside SIZE", id="rail_too_low"),
+    pytest.param(RAIL, f"RECT 0 {-HALF_RAIL:g} {WIDTH + 0.1:g} {HALF_RAIL:g}", "reaches outside SIZE", id="rail_too_long"),
+])
+def test_new_frame_faults_are_found(old, new, says):
+    faults = planted_faults(old, new)
+    assert any(says in fault for fault in faults)
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param(*in_obs("Metal2", RIGHT - 0.305, MIDDLE, RIGHT - 0.105, MIDDLE + 0.5), id="metal2_half_space_right"),
+    pytest.param(*in_obs("Metal1", 0.09, MIDDLE, 0.3, MIDDLE + 0.2), id="metal1_half_space_left"),
+    pytest.param(*in_pin_a("Metal2", 0.105, MIDDLE, 0.305, MIDDLE + 0.5), id="pin_half_space_left"),
+    pytest.param("FOREIGN pfal_buf 0 0", "FOREIGN pfal_buf 0.000 0 N", id="foreign_with_orientation"),
+])
+def test_frame_limits_pass(old, new):
+    assert planted_faults(old, new) == []
+
+
+def test_committed_pair_is_clean():
+    faults = lef.frame_faults(LEF.read_text(), SITE_LEF.read_text(), BOUNDARY, RULES)
+    print("faults", faults)
+    assert faults == []
+
+
+def test_comment_words_are_not_read():
+    text = "# SIZE 1 BY 1 ; MACRO other\n" + LEF.read_text()
+    size = lef.read_macro(text)["size"]
+    print("size under a comment", size)
+    assert size == (WIDTH, HEIGHT)
+
+
+def test_polygon_is_refused():
+    old, new = in_obs("Metal1", 1.0, MIDDLE, 1.2, MIDDLE + 0.2)
+    text = LEF.read_text().replace(old, new.replace("RECT", "POLYGON"))
+    with pytest.raises(lef.AbstractError, match="POLYGON") as caught:
+        lef.frame_faults(text, SITE_LEF.read_text(), BOUNDARY, RULES)
+    print("refused:", caught.value)
 
 
 @pytest.mark.parametrize("text", ["", "MACRO pfal_buf\n  SITE GlideRampSite ;\nEND pfal_buf\n",

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from glideramp import lef
 from glideramp.liberty import (Corner, LibertyError, Tables, library_text, main, parse_liberty,
                                read_corners, read_spec, table_values)
 
@@ -77,7 +78,8 @@ def test_committed_groups(corner):
     assert sorted(group.kind for group in library.groups) == [
         "cell", "lu_table_template", "lu_table_template", "operating_conditions"]
     cell = library.find("cell", "pfal_buf")[0]
-    assert float(cell.attributes["area"]) == pytest.approx(3.84 * 5.04)
+    width, height = lef.read_macro((ROOT / "lef" / "pfal_buf.lef").read_text())["size"]
+    assert float(cell.attributes["area"]) == pytest.approx(width * height)
     pins = check_cell(cell, "A")
     rise = pins["Y"].find("timing")[0].find("cell_rise")[0]
     assert len(table_values(rise)) == 3 and all(len(row) == 3 for row in table_values(rise))
@@ -125,8 +127,8 @@ def test_xor2_function():
 
 
 def test_end_to_end(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     output = tmp_path / "glideramp_tt.lib"
     assert main(["--corner", "tt", "-o", str(output), str(BUFFER),
                  "--netlist", str(ROOT / "cells" / "{cell}.cdl"),
