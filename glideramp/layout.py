@@ -10,6 +10,7 @@ from glideramp.rules import Rules
 
 TAPS = ("island", "strip")
 MOST_SITES = 32
+MOST_CHAINS = 7
 SUBSTRATE_NET = "sub!"
 WELL_NET = "well"
 
@@ -130,6 +131,8 @@ def arrangements(f, dual, outputs):
     """Every chain order and start contact that gives one unbroken strip, each sequence once."""
     if not f or not dual:
         raise LayoutError("both evaluation networks need at least one device")
+    if len(f) + len(dual) > MOST_CHAINS:
+        raise LayoutError(f"the networks have {len(f) + len(dual)} chains; the placer orders at most {MOST_CHAINS}")
     found = []
     for order in dict.fromkeys(itertools.permutations(chains(f, dual, outputs))):
         for start in ("PC",) + tuple(dict.fromkeys(output for output, _ in order[:1])):
@@ -254,7 +257,7 @@ class Gate:
             except LayoutError as error:
                 reasons.setdefault(str(error), index)
                 continue
-            cost = (candidate["rows"], candidate["width"], index)
+            cost = (candidate["channel_height"], candidate["width"], index)
             if best is None or cost < best[0]:
                 best = (cost, candidate)
         if best is None:
@@ -269,8 +272,7 @@ class Gate:
         """Place one arrangement across the cell: output contacts on tracks, the latch between them."""
         site, contact, enclosure = self.frame.site_width, self.r("cont_size"), self.r("cont_activ_enclosure")
         y, y_n = self.spec.outputs
-        spans = output_spans(plan, self.spec.outputs)
-        if spans is None:
+        if output_spans(plan, self.spec.outputs) is None:
             raise LayoutError("the contacts of the two outputs interleave, and both need a row")
         first, last = plan.contacts(y)[0].x, plan.contacts(y_n)[-1].x
         if last <= first:
@@ -316,8 +318,8 @@ class Gate:
         return {"plan": plan, "c": {2: centre - pitch, 4: centre, 6: centre + pitch},
                 "g": {3: centre - pitch // 2, 5: centre + pitch // 2}, "output_tracks": {y: x_y, y_n: x_y_n},
                 "width": width, "tracks": tracks, "input_tracks": input_tracks, "input_spans": input_spans,
-                "row_lists": rows, "joined": joined, "output_span": spans,
-                "rows": len(rows) * (self.r("via1_size") + 2 * self.r("via1_metal1_enclosure") + self.r("metal1_space"))
+                "row_lists": rows, "joined": joined,
+                "channel_height": len(rows) * (self.r("via1_size") + 2 * self.r("via1_metal1_enclosure") + self.r("metal1_space"))
                 + (self.r("metal1_width") + self.r("metal1_space") if joined else 0)}
 
     def contact_offset(self, width):

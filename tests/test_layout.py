@@ -81,6 +81,14 @@ def test_every_arrangement_is_one_strip():
         assert sum(1 for _, name in sequence if name in XOR2.pins and name.startswith(("A", "B"))) == 8
 
 
+def test_too_many_chains_to_order():
+    chains = [[name] for name in ("A", "B", "C", "D")]
+    with pytest.raises(layout.LayoutError, match="at most 7"):
+        layout.arrangements(chains, chains, ("Y", "Y_N"))
+    print("eight chains refused; seven are ordered")
+    assert layout.arrangements(chains[:3], chains, ("Y", "Y_N"))
+
+
 def test_chain_that_cannot_follow():
     assert layout.sequence_of([("Y", ("A",)), ("Y_N", ("A_N",))], "Y_N") is None
     assert layout.sequence_of([("Y", ("A",)), ("Y_N", ("A_N",)), ("Y", ("B",))], "PC") is None
