@@ -247,3 +247,40 @@ the routed block, which is not built yet.
      - low
      - Metal2 and Metal4 tracks at an offset of 0.24 um in the block script.
      - ``project:block:every_cell``
+
+Review of the network placer and the 5.88 um frame
+--------------------------------------------------
+
+The placer, the shared evaluation strip, the island tie, the 5.88 um frame and
+the array schematic form changed the plan, so they were given, with the
+requirements, to one fresh reviewer. It ran the kit's KLayout LVS and DRC decks
+on every network of the cell table at 1.2 um, alone, in arrays in deep mode and
+in 42-cell rows of mixed and flipped cells, and placed and routed 21 cells in
+OpenROAD with Metal2 and Metal4 tracks at an offset of 0.24 um. All of these
+matched or were clean, with every pin reached and every tap seen. It found two
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - No LEF has ANTENNAGATEAREA or ANTENNADIFFAREA. A pfal_buf routed in
+       OpenROAD to pins 400 um away passed ``check_antennas`` with the
+       committed LEF and failed it on two nets once the gate area of its
+       inputs (0.104 um2) was added.
+     - medium
+     - The LEF writer must give each input the W times L of the gates it
+       drives and each output the drawn Activ of its drains.
+     - ``project:view:lef/antenna``, with the routed block
+   * - 19
+     - A blank line in a CDL became a lone ``X`` in the ngspice netlist, and
+       ngspice stopped with an unknown subcircuit.
+     - low
+     - ``glideramp.fourphase.subcircuit`` keeps blank lines blank.
+     - ``tests/test_fourphase.py`` (blank lines stay blank)

@@ -115,7 +115,7 @@ def subcircuit(netlist: str) -> str:
         words = line.split()
 
         # the kit's MOS models are subcircuits, so CDL M devices become X instances
-        if line[:1] in "Mm":
+        if line[:1] and line[:1] in "Mm":
             line = "X" + line
 
         # a tap has no model in ngspice; it joins its tie and well as a 0 V source

@@ -237,3 +237,9 @@ def test_taps_become_zero_volt_sources():
     assert lines[2] == "VRNTAP PC well 0"
     assert lines[3] == "Vrptap VSS sub! 0"
     assert lines[4] == "R1 A PC 1k"
+
+
+def test_blank_lines_stay_blank():
+    lines = fourphase.subcircuit(".SUBCKT c A VSS\n\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n").splitlines()
+    print(lines)
+    assert lines[1] == "" and lines[2].startswith("XMN1 ")
