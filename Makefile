@@ -25,10 +25,10 @@ verilog: liberty
 	for name in $(CELLS); do $(PYTHON) -m glideramp.verilog cells/$$name.toml --liberty build/lib/glideramp_tt.lib -o build/verilog/$$name.v || exit 1; done
 
 # characterise the netlists that signoff extracts and simulates
-liberty: extract
+liberty: extract lef
 	mkdir -p build/lib
-	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' -o build/lib/glideramp_tt.lib $(SPECS)
-	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' -o build/lib/glideramp_ss.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_tt.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_ss.lib $(SPECS)
 
 # copy the built views over the committed ones
 update: all

@@ -14,7 +14,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp import fourphase, lef
-from glideramp.frame import frame
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, evaluate, load_spec
 
@@ -78,13 +77,10 @@ def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
 
 def cell_area(name: str, lef_folder: Path) -> float:
     path = lef_folder / f"{name}.lef"
-    if path.exists():
-        width, height = lef.read_macro(path.read_text())["size"]
-        return width * height
-
-    # take the frame until the LEF is built
-    cell_frame = frame(load_rules())
-    return cell_frame.width * cell_frame.height / 1e6
+    if not path.exists():
+        raise LibertyError(f"{path}: no LEF of {name} to take its area from")
+    width, height = lef.read_macro(path.read_text())["size"]
+    return width * height
 
 
 class Simulator:

@@ -184,11 +184,12 @@ def test_network_too_wide_for_a_cell(monkeypatch):
         draw(XOR2)
 
 
-def test_network_too_tall_for_the_frame():
-    print("xor2 at 1.32 um")
-    draw(XOR2, eval=1.315)
+@pytest.mark.parametrize("spec, widest", [(XOR2, 1.315), (AND2, 1.53)], ids=["xor2", "and2"])
+def test_network_too_tall_for_the_frame(spec, widest):
+    print(spec.name, "fits at", widest, "um")
+    draw(spec, eval=widest)
     with pytest.raises(layout.LayoutError, match="frame height"):
-        draw(XOR2, eval=1.32)
+        draw(spec, eval=widest + 0.005)
 
 
 def test_unknown_tap_option():
@@ -213,7 +214,8 @@ def test_klayout_loads_the_library():
                             env=os.environ | {"GLIDERAMP_ROOT": str(ROOT)}, capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert "library GlideRamp cells pfal_buf" in result.stdout
+    listed = next(line for line in result.stdout.splitlines() if line.startswith("library GlideRamp cells"))
+    assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2"}
     assert "placed pfal_buf" in result.stdout
 
 

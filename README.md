@@ -9,6 +9,8 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 | Cell | Function | Area | Status |
 |---|---|---|---|
 | pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; a first 3 by 3 characterisation, whose setup values are still open |
+| pfal_and2 | Y = A & B, Y_N = !(A & B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; first rough tables, whose setup and hold values are still open |
+| pfal_xor2 | Y = A ^ B, Y_N = !(A ^ B) | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; first rough tables, whose setup and hold values are still open |
 
 The cells still to come are listed in `signoff/pending`.
 
