@@ -6,9 +6,9 @@ CONFIG := signoff/glideramp.toml
 CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
 SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 
-.PHONY: all gds lef cdl verilog liberty update unit extract signoff test clean
+.PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff test clean
 
-all: gds lef cdl liberty verilog
+all: gds lef cdl liberty datasheets verilog
 
 gds:
 	$(PYTHON) -m glideramp.build --to build/gds $(CELLS)
@@ -30,12 +30,19 @@ liberty: extract lef
 	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_tt.lib $(SPECS)
 	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_ss.lib $(SPECS)
 
+# write the datasheets from the committed LEF and Liberty and the netlists of make extract
+datasheets: extract
+	$(PYTHON) -m glideramp.datasheet --to build/doc/cells $(SPECS)
+
 # copy the built views over the committed ones
 update: all
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cells/
 	cp build/verilog/*.v verilog/
 	cp build/lib/*.lib lib/
+	$(MAKE) datasheets
+	mkdir -p doc/cells
+	cp build/doc/cells/*.rst doc/cells/
 
 unit:
 	$(PYTHON) -m pytest -q -s tests

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from glideramp import fourphase  # noqa: E402
-from glideramp.liberty import LibertyError, parse_liberty, ramp_of  # noqa: E402
+from glideramp.characterise import ramp_of  # noqa: E402
+from glideramp.libread import LibertyError, parse_liberty  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from glideramp.spec import load_spec  # noqa: E402
 
@@ -38,7 +39,7 @@ def first_point(library_path: Path, cell: str) -> tuple[float, float]:
             if "max_capacitance" not in pin.attributes:
                 raise LibertyError(f"{library_path}: output {pin.arguments[0]} of {cell} has no max_capacitance")
             loads.append(float(pin.attributes["max_capacitance"]))
-    return transitions[0], max(loads)
+    return min(transitions), max(loads)
 
 
 def main(argv: list[str]) -> int:

@@ -42,8 +42,8 @@ First review
      - Recovery arcs are characterised with the input held, as signoff
        simulates them. The datasheet must state the pipeline residual, and
        the four-phase bench reports it as its own rows.
-     - ``glideramp:arcs``; ``project:study:four_phase_bench``;
-       ``project:view:pfal_buf/datasheet``
+     - signoff's arcs item; the pipeline residual in ``doc/cells/*.rst``
+       (``make datasheets``); ``project:study:four_phase_bench``
    * - 3
      - At ss with alternating data a short ramp resolves the wrong way with
        narrow evaluation devices. Constant data hides it.
@@ -98,7 +98,8 @@ First review
      - medium
      - A 15 minute budget, parallel runs of one thread each, and the CI wall
        time in every closing note.
-     - ``project:characterisation:pfal_buf``
+     - the time of each cell and corner that ``make liberty`` prints, and
+       the CI wall time in each closing note
 
 Second review
 -------------
@@ -148,13 +149,14 @@ extracted netlist alone is too small.
        because it holds the data.
      - high
      - Fixed. ``glideramp/liberty.py`` measures the shortest working ramp
-       with alternating data at the largest load of the table (16 fF) on
-       the extracted netlist and starts each corner's transition index there
-       (0.4 ns at tt and 0.8 ns at ss as 10 to 90 % slews in the committed
-       ``lib/`` files, written by ``make liberty``). max_capacitance is that
-       load. The datasheet must state both.
-     - spec row ``first_ramp_ok`` at tt and ss; ``tests/test_fourphase.py``;
-       ``project:view:pfal_buf/datasheet``
+       of every cell with alternating data at the largest load of the table
+       (16 fF) on the extracted netlist and starts each corner's transition
+       index at the slowest cell's (0.48 ns at tt and 0.96 ns at ss as 10 to
+       90 % slews in the committed ``lib/`` files, written by ``make
+       liberty``). max_capacitance is that load. Each datasheet states both.
+     - spec rows ``first_ramp_ok``, ``first_ramp_and2_ok`` and
+       ``first_ramp_xor2_ok`` at tt and ss; ``tests/test_first_ramp.py``;
+       ``tests/test_characterise.py``; ``doc/cells/*.rst``
    * - 2
      - R_GATE = a / (2 C^2 VDD^2) takes C from the extracted netlist, which
        lists only the wiring. With 0.8 fF listed of 2 fF switched, R_GATE

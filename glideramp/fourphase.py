@@ -1,27 +1,21 @@
 """Four-phase pipeline runs"""
 
 import itertools
-import math
-import os
 import re
-import subprocess
 from collections.abc import Callable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
 from glideramp.spec import CellSpec, evaluate
+from glideramp.spice import SpiceError, run, subcircuit, values
 
 CYCLES = 8
 STRICT = (0.9, 0.1)
 STEPS_PER_RAMP = 200
 MAX_STEPS_PER_RAMP = 50
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
-                     r"no such command|too (few|many) parameters|is not a valid .* line",
-                     re.IGNORECASE | re.MULTILINE)
 
 
-class FourPhaseError(ValueError):
+class FourPhaseError(SpiceError):
     pass
 
 
@@ -33,6 +27,8 @@ class Run:
     expected: tuple
     levels: tuple
     folder: Path
+    energy: float | None = None
+    rests: tuple = ()
 
     def wrong(self, bounds: tuple = STRICT) -> list[int]:
         return judge(self.levels, self.expected, self.vdd, bounds)
@@ -41,24 +37,8 @@ class Run:
     def works(self) -> bool:
         return not self.wrong()
 
-
-def model_folder() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FourPhaseError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").exists():
-        raise FourPhaseError(f"{folder}: no ngspice models of ihp-sg13g2")
-    return folder
-
-
-def corner_header(process: str, temp: float) -> str:
-    return f".lib {model_folder() / 'models' / 'cornerMOSlv.lib'} mos_{process}\n.temp {temp}\n"
-
-
-def kit_init() -> str:
-    libraries = sorted((model_folder() / "osdi").glob("*.osdi"))
-    return "set num_threads=1\nset rndseed=1\n" + "".join(f"osdi '{path}'\n" for path in libraries)
+    def residual(self) -> float:
+        return residual(self.rests, self.expected)
 
 
 def rail_levels(spec: CellSpec, bits: tuple) -> dict[str, bool]:
@@ -81,6 +61,10 @@ def alternating_vectors(spec: CellSpec, cycles: int = CYCLES) -> list[tuple]:
 
 def end_of_hold(cycle: int, ramp_ns: float) -> float:
     return (4 * cycle + 3) * ramp_ns
+
+
+def end_of_wait(cycle: int, ramp_ns: float) -> float:
+    return (4 * cycle + 5) * ramp_ns
 
 
 def rail_source(pin: str, highs: list[bool], vdd: float, ramp: float) -> str:
@@ -106,30 +90,13 @@ def ports(netlist: str, name: str) -> list[str]:
     return [word for word in match.group(1).split() if "=" not in word]
 
 
-TAPS = ("ntap1", "ptap1")
-
-
-def subcircuit(netlist: str) -> str:
-    lines = []
-    for line in netlist.splitlines():
-        words = line.split()
-
-        # the kit's MOS models are subcircuits, so CDL M devices become X instances
-        if line[:1] and line[:1] in "Mm":
-            line = "X" + line
-
-        # a tap has no model in ngspice; it joins its tie and well as a 0 V source
-        elif line[:1] in "Rr" and len(words) >= 4 and words[3].lower() in TAPS:
-            line = f"V{words[0]} {words[1]} {words[2]} 0"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: float, load_ff: float,
-              cycles: int = CYCLES, order: list[str] | None = None) -> str:
+              cycles: int = CYCLES, order: list[str] | None = None, energy: bool = False,
+              rests: bool = False) -> str:
     ramp = ramp_ns * 1e-9
     order = order or spec.pins
-    vectors = alternating_vectors(spec, cycles)
+    extended = energy or rests
+    vectors = alternating_vectors(spec, cycles + 1 if extended else cycles)
     y, y_n = spec.outputs
     lines = [f"{spec.name} four-phase pipeline, ramp {ramp_ns:g} ns, load {load_ff:g} fF",
              header.rstrip("\n"), f".include {include}", "vss VSS 0 0",
@@ -142,14 +109,33 @@ def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: fl
     lines += [f"xdut {' '.join(order)} {spec.name}", f"cload_y {y} 0 {load_ff:g}f",
               f"cload_yn {y_n} 0 {load_ff:g}f"]
 
-    # sample both outputs at the end of every hold
-    stop = end_of_hold(cycles - 1, ramp) + ramp
+    # the energy per cycle is a small difference of the charge and the recovery, so it needs a tight reltol
+    if energy:
+        lines.append(".options reltol=1e-5")
+
+    # run figure decks on through the wait of the last cycle, with the next data arriving in it
+    stop = end_of_wait(cycles - 1, ramp) + ramp if extended else end_of_hold(cycles - 1, ramp) + ramp
     lines += [".option method=gear", ".control", "set num_threads=1",
               f"tran {ramp / STEPS_PER_RAMP:.6e} {stop:.6e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}"]
+
+    # sample both outputs at the end of every hold
     for cycle in range(cycles):
         at = end_of_hold(cycle, ramp)
         lines.append(f"meas tran y_{cycle} find v({y}) at={at:.6e}")
         lines.append(f"meas tran yn_{cycle} find v({y_n}) at={at:.6e}")
+
+    # sample both outputs at the end of the wait that follows every cycle
+    if rests:
+        for cycle in range(cycles):
+            at = end_of_wait(cycle, ramp)
+            lines.append(f"meas tran rest_y_{cycle} find v({y}) at={at:.6e}")
+            lines.append(f"meas tran rest_yn_{cycle} find v({y_n}) at={at:.6e}")
+
+    # integrate the power drawn from PC over the cycles after the first
+    if energy:
+        lines += ["let power_pc = -v(PC)*i(vpc)",
+                  f"meas tran energy_pc integ power_pc from={end_of_wait(0, ramp):.6e} "
+                  f"to={end_of_wait(cycles - 1, ramp):.6e}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -158,25 +144,38 @@ def expected_outputs(spec: CellSpec, cycles: int = CYCLES) -> tuple:
     return tuple(evaluate(spec.function, rail_levels(spec, bits)) for bits in alternating_vectors(spec, cycles))
 
 
-def parse_levels(text: str, cycles: int = CYCLES) -> tuple:
-    found = {}
-    for name, value in VALUE.findall(text):
-        name = name.lower()
-        if not re.fullmatch(r"yn?_\d+", name):
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise FourPhaseError(f"ngspice printed {name} = {value!r}, which is not a number") from None
-        if not math.isfinite(number):
-            raise FourPhaseError(f"ngspice printed {name} = {value!r}, which is not finite")
-        if name in found and found[name] != number:
-            raise FourPhaseError(f"ngspice printed {name} twice, {found[name]} and {number}")
-        found[name] = number
-    missing = [name for cycle in range(cycles) for name in (f"y_{cycle}", f"yn_{cycle}") if name not in found]
-    if missing:
-        raise FourPhaseError(f"ngspice printed no {', '.join(missing)}")
+def level_names(cycles: int) -> list[str]:
+    return [name for cycle in range(cycles) for name in (f"y_{cycle}", f"yn_{cycle}")]
+
+
+def levels_of(found: dict, cycles: int) -> tuple:
     return tuple((found[f"y_{cycle}"], found[f"yn_{cycle}"]) for cycle in range(cycles))
+
+
+def rest_names(cycles: int) -> list[str]:
+    return [name for cycle in range(cycles) for name in (f"rest_y_{cycle}", f"rest_yn_{cycle}")]
+
+
+def rests_of(found: dict, cycles: int) -> tuple:
+    return tuple((found[f"rest_y_{cycle}"], found[f"rest_yn_{cycle}"]) for cycle in range(cycles))
+
+
+def residual(rests: tuple, expected: tuple) -> float:
+    """The highest level at which an output that won a judged cycle rests at the end of the next wait."""
+    if len(rests) != len(expected):
+        raise FourPhaseError(f"{len(rests)} cycles of rest levels for {len(expected)} expected outputs")
+    if len(rests) < 2:
+        raise FourPhaseError("no judged cycle to take a rest level from")
+
+    # skip cycle 0, as judge does
+    return max(rest[0] if want else rest[1] for rest, want in list(zip(rests, expected))[1:])
+
+
+def parse_levels(text: str, cycles: int = CYCLES) -> tuple:
+    try:
+        return levels_of(values(text, level_names(cycles)), cycles)
+    except SpiceError as error:
+        raise FourPhaseError(str(error)) from None
 
 
 def judge(levels: tuple, expected: tuple, vdd: float, bounds: tuple = STRICT) -> list[int]:
@@ -195,7 +194,10 @@ def judge(levels: tuple, expected: tuple, vdd: float, bounds: tuple = STRICT) ->
 
 
 def simulate(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp_ns: float, load_ff: float,
-             folder: Path, init: str | None = None, cycles: int = CYCLES) -> Run:
+             folder: Path, init: str | None = None, cycles: int = CYCLES, energy: bool = False,
+             rests: bool = False) -> Run:
+    if (energy or rests) and cycles < 2:
+        raise FourPhaseError(f"energy and rest levels need a judged cycle, and {cycles} cycles hold none")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
@@ -215,30 +217,15 @@ def simulate(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp_ns: fl
         include = "cell.spice"
     else:
         include = str(netlist)
-    (folder / "run.sp").write_text(deck_text(spec, header, include, vdd, ramp_ns, load_ff, cycles, order))
-
-    # keep the environment's start-up file unless one is given
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    if init is not None:
-        (folder / ".spiceinit").write_text(init)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
+    deck = deck_text(spec, header, include, vdd, ramp_ns, load_ff, cycles, order, energy, rests)
+    names = level_names(cycles) + (rest_names(cycles) if rests else []) + (["energy_pc"] if energy else [])
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise FourPhaseError(f"ngspice could not start: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    if result.returncode != 0:
-        raise FourPhaseError(f"ngspice exited with {result.returncode} (see {folder / 'run.out'})")
-    failure = FAILURE.search(output)
-    if failure:
-        raise FourPhaseError(f"ngspice reported {failure.group(0).strip()!r} (see {folder / 'run.out'})")
-    try:
-        levels = parse_levels(result.stdout, cycles)
-    except FourPhaseError as error:
-        raise FourPhaseError(f"{error} (see {folder / 'run.out'})") from None
-    return Run(ramp_ns, load_ff, vdd, expected_outputs(spec, cycles), levels, folder)
+        found = run(folder, deck, names, init)
+    except SpiceError as error:
+        raise FourPhaseError(str(error)) from None
+    per_cycle = found["energy_pc"] / (cycles - 1) if energy else None
+    return Run(ramp_ns, load_ff, vdd, expected_outputs(spec, cycles), levels_of(found, cycles), folder,
+               per_cycle, rests_of(found, cycles) if rests else ())
 
 
 def shortest_working_ramp(ramps, works: Callable | Mapping):

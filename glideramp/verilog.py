@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from glideramp.liberty import LibertyError, number, parse_liberty, table_values
+from glideramp.libread import LibertyError, parse_liberty, table_values
+from glideramp.liberty import number
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, evaluate, load_spec, tokenize
 

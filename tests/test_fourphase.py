@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import fourphase
+from glideramp import fourphase, spice
 from glideramp.fourphase import FourPhaseError, judge, parse_levels, shortest_working_ramp
 from glideramp.rules import load_rules
 from glideramp.spec import evaluate, load_spec
+
+from cases.stand_in import stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,6 +64,14 @@ def test_wrong_way_and_first_cycle():
     found = judge(tuple(levels), EXPECTED, VDD)
     print(f"fresh cycle 0 and a repeated winner in cycle 5: wrong cycles {found}")
     assert found == [5]
+
+
+def test_cycle_one_is_judged():
+    levels = clean_levels()
+    levels[1] = tuple(reversed(levels[1]))
+    found = judge(tuple(levels), EXPECTED, VDD)
+    print(f"a wrong cycle 1: wrong cycles {found}")
+    assert found == [1]
 
 
 def test_judge_counts_cycles():
@@ -205,9 +215,9 @@ def test_rail_source():
 def test_real_deck(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    corner_header = fourphase.corner_header("tt", 25)
+    corner_header = spice.corner_header("tt", 25)
     run = fourphase.simulate(BUFFER, ROOT / "cells" / "pfal_buf.cdl", corner_header, VDD, 1.0, 2.0,
-                             tmp_path / "run", fourphase.kit_init())
+                             tmp_path / "run", spice.kit_init())
     print(f"tt, 2 fF, T = 1 ns: levels {run.levels}, wrong cycles {run.wrong()}")
     assert run.works
 
@@ -231,7 +241,7 @@ def test_real_deck(tmp_path):
 def test_taps_become_zero_volt_sources():
     text = ".SUBCKT c A PC VSS\nMN1 A PC VSS sub! sg13_lv_nmos w=1u l=0.13u\nRNTAP PC well ntap1 A=0.123p P=1.42u\n" \
            "rptap VSS sub! PTAP1 A=0.123p P=1.42u\nR1 A PC 1k\n.ENDS\n"
-    lines = fourphase.subcircuit(text).splitlines()
+    lines = spice.subcircuit(text).splitlines()
     print("\n".join(lines))
     assert lines[1].startswith("XMN1 A PC VSS sub! sg13_lv_nmos")
     assert lines[2] == "VRNTAP PC well 0"
@@ -240,6 +250,118 @@ def test_taps_become_zero_volt_sources():
 
 
 def test_blank_lines_stay_blank():
-    lines = fourphase.subcircuit(".SUBCKT c A VSS\n\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n").splitlines()
+    lines = spice.subcircuit(".SUBCKT c A VSS\n\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n").splitlines()
     print(lines)
     assert lines[1] == "" and lines[2].startswith("XMN1 ")
+
+
+def trapezoid_energy(vdd, ramp, resistance, points=30000):
+    # integrate V^2/R over one cycle of PC: wait, rise, hold and fall, each one ramp long
+    total = 0.0
+    step = 4 * ramp / points
+    for k in range(points):
+        time = (k + 0.5) * step
+        phase = time / ramp
+        level = 0 if phase < 1 else vdd * (phase - 1) if phase < 2 else vdd if phase < 3 else vdd * (4 - phase)
+        total += level ** 2 / resistance * step
+    return total
+
+
+def test_deck_without_figures_is_unchanged():
+    plain = fourphase.deck_text(BUFFER, "* h\n", "cell.spice", VDD, 1.0, 4.0)
+    print(plain.splitlines()[-4:])
+    assert "rest_" not in plain and "energy" not in plain and "reltol" not in plain
+    assert f"tran 5.000000e-12 {fourphase.end_of_hold(7, 1e-9) + 1e-9:.6e} 0" in plain
+    assert "1.600000e-08 0 1.700000e-08 1.2" in plain.split("vA_N")[0]
+    assert "3.200000e-08 0 3.300000e-08 1.2" not in plain.split("vA_N")[0]
+
+
+def test_deck_with_figures():
+    deck = fourphase.deck_text(BUFFER, "* h\n", "cell.spice", VDD, 1.0, 4.0, energy=True, rests=True)
+    print("\n".join(line for line in deck.splitlines() if "rest_y_7" in line or "energy" in line or "tran " in line))
+
+    # run on through the wait of cycle 7, with the data of a cycle 8 arriving in it
+    assert "tran 5.000000e-12 3.400000e-08 0" in deck
+    assert "3.200000e-08 0 3.300000e-08 1.2" in deck.split("vA_N")[0]
+    assert "meas tran rest_y_7 find v(Y) at=3.300000e-08" in deck
+    assert "meas tran rest_yn_1 find v(Y_N) at=9.000000e-09" in deck
+    assert "meas tran energy_pc integ power_pc from=5.000000e-09 to=3.300000e-08" in deck
+    assert "let power_pc = -v(PC)*i(vpc)" in deck and ".options reltol=1e-5" in deck
+
+
+@pytest.mark.parametrize("rests, expected_level", [
+    (((0.9, 0.0), (0.0, 0.25), (0.2, 0.0), (0.0, 0.1)), 0.25),
+    (((0.9, 0.0), (0.0, 0.1), (0.25, 0.0), (0.0, 0.2)), 0.25),
+    (((0.0, 0.0), (0.0, 0.2), (0.1, 0.0), (0.0, 0.15)), 0.2),
+])
+def test_residual_takes_the_winner_of_judged_cycles(rests, expected_level):
+    expected = (True, False, True, False)
+    found = fourphase.residual(rests, expected)
+    print(f"rests {rests}: residual {found}")
+    assert found == expected_level
+
+
+def test_residual_reads_the_output_that_won():
+    # the losing output carries the higher level in every cycle, which must not count
+    rests = ((0.0, 0.5), (0.4, 0.1), (0.1, 0.4), (0.4, 0.1))
+    found = fourphase.residual(rests, (True, False, True, False))
+    print(f"rests {rests}: residual {found}")
+    assert found == 0.1
+
+
+@pytest.mark.parametrize("rests, expected", [
+    (((0.1, 0.0), (0.0, 0.2)), (True, False, True)),
+    (((0.1, 0.0),), (True,)),
+    ((), ()),
+])
+def test_residual_refuses_wrong_counts(rests, expected):
+    with pytest.raises(FourPhaseError) as caught:
+        fourphase.residual(rests, expected)
+    print(f"rejected: {caught.value}")
+
+
+def test_figures_need_a_judged_cycle(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(stand_in())
+    with pytest.raises(FourPhaseError) as caught:
+        fourphase.simulate(BUFFER, netlist, "* no models\n", VDD, 1.0, 4.0, tmp_path / "run", cycles=1, energy=True)
+    print(f"rejected: {caught.value}")
+    assert "judged cycle" in str(caught.value)
+
+
+def test_hand_integral_of_the_trapezoid():
+    # rise and fall give VDD^2 T / 3R each and the hold VDD^2 T / R
+    for ramp in (1e-9, 1e-8):
+        found = trapezoid_energy(VDD, ramp, 1e6)
+        print(f"T = {ramp:g} s: sum {found:.6e} J, closed form {VDD ** 2 / 1e6 * (2 * ramp / 3 + ramp):.6e} J")
+        assert found == pytest.approx(VDD ** 2 / 1e6 * (2 * ramp / 3 + ramp), rel=1e-6)
+
+
+@pytest.mark.parametrize("ramp_ns", [1.0, 10.0])
+def test_energy_of_a_resistor_and_a_capacitor(tmp_path, ramp_ns):
+    # the capacitor returns all its charge, so only the resistor's energy remains when the sign is kept
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(stand_in())
+    run = fourphase.simulate(BUFFER, netlist, "* no models\n", VDD, ramp_ns, 4.0, tmp_path / "run",
+                             energy=True, rests=True)
+    hand = VDD ** 2 / 1e6 * (2 * ramp_ns / 3 + ramp_ns) * 1e-9
+    print(f"T = {ramp_ns} ns: {run.energy * 1e15:.4f} fJ per cycle, by the formula {hand * 1e15:.4f} fJ, "
+          f"stored in the capacitor {0.5 * 10e-15 * VDD ** 2 * 1e15:.2f} fJ")
+    assert run.works
+    assert run.energy == pytest.approx(hand, rel=0.01)
+    assert run.energy == pytest.approx(trapezoid_energy(VDD, ramp_ns * 1e-9, 1e6), rel=0.01)
+
+
+@pytest.mark.parametrize("rest_y, rest_y_n", [(0.2, 0.3), (0.3, 0.2)])
+def test_rest_levels_of_a_stand_in(tmp_path, rest_y, rest_y_n):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(stand_in(rest_y, rest_y_n))
+    run = fourphase.simulate(BUFFER, netlist, "* no models\n", VDD, 1.0, 4.0, tmp_path / "run", rests=True)
+    print(f"rests {run.rests}: residual {run.residual()}")
+    assert run.works and run.energy is None
+    for cycle, (y, y_n) in enumerate(run.rests):
+        assert (y, y_n) == (pytest.approx(rest_y, abs=1e-6), pytest.approx(0, abs=1e-6)) if cycle % 2 == 0 \
+            else (pytest.approx(0, abs=1e-6), pytest.approx(rest_y_n, abs=1e-6))
+    assert run.residual() == pytest.approx(max(rest_y, rest_y_n), abs=1e-6)

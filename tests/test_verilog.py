@@ -1,11 +1,15 @@
 """Verilog writer tests"""
 
+import itertools
 import re
 from pathlib import Path
 
 import pytest
 
-from glideramp.liberty import Tables, library_text, parse_liberty, read_corners, table_values
+from glideramp.characterise import Tables
+from glideramp.libread import parse_liberty, table_values
+from glideramp.liberty import library_text
+from glideramp.spice import read_corners
 from glideramp.verilog import expression, main, module_text, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,15 +18,18 @@ BUFFER = ROOT / "cells" / "pfal_buf.toml"
 TYPICAL = ROOT / "lib" / "glideramp_tt.lib"
 
 
-def made_up_library(spec):
+def made_up_library(spec, hold=None):
     rails = [rail for pair in spec.inputs for rail in pair]
     grid = [[1.0, 1.5, 2.0], [3.0, 3.5, 4.0], [5.0, 5.5, 6.0]]
     limits = {"rise": [-0.1, -0.2, -0.3], "fall": [-0.4, -0.5, -0.6]}
+    hold = hold or limits
     tables = Tables((0.5, 2.0, 8.0), (0.001, 0.004, 0.016),
-                    capacitance={pin: (0.002, 0.002) for pin in rails + ["PC"]},
-                    arcs={pin: {key: grid for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall")}
+                    capacitance={pin: (0.002, 0.002, 0.0, 0.0) for pin in rails + ["PC"]},
+                    arcs={pin: {key: grid for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall", "energy_rise", "energy_fall")}
                           for pin in spec.outputs},
-                    constraints={rail: {"setup_rising": limits, "hold_rising": limits} for rail in rails})
+                    constraints={rail: {"setup_rising": limits, "hold_rising": hold} for rail in rails},
+                    leakage={(bits, clock): 20.0 + 10 * clock
+                             for bits in itertools.product((False, True), repeat=len(spec.inputs)) for clock in (False, True)})
     return library_text("glideramp_tt", read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"],
                         [(spec, tables, 19.3536)], [spec.name])
 
@@ -130,3 +137,13 @@ def test_main_rejects_other_cell(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error.strip())
     assert "no cell pfal_buf" in error
+
+
+def test_setup_and_hold_keep_their_places():
+    spec = read_spec(BUFFER)
+    hold = {"rise": [0.7, 0.8, 0.9], "fall": [1.1, 1.2, 1.3]}
+    text = module_text(spec, "cells/pfal_buf.toml", made_up_library(spec, hold), "made up")
+    print("\n".join(line for line in text.splitlines() if "setuphold" in line))
+    assert "    $setuphold(posedge PC, posedge A, -0.2, 0.8);" in text
+    assert "    $setuphold(posedge PC, negedge A, -0.5, 1.2);" in text
+    assert "    $setuphold(posedge PC, posedge A_N, -0.2, 0.8);" in text

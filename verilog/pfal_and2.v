@@ -22,15 +22,15 @@ module pfal_and2 (A, A_N, B, B_N, Y, Y_N, PC);
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.0317, 1.0115);
-    (PC => Y_N) = (1.0338, 1.0028);
-    $setuphold(posedge PC, posedge A, 0.048828, -0.048828);
-    $setuphold(posedge PC, negedge A, -0.10742, 0.10742);
-    $setuphold(posedge PC, posedge A_N, -0.10742, 0.10742);
-    $setuphold(posedge PC, negedge A_N, 0.048828, -0.048828);
-    $setuphold(posedge PC, posedge B, -0.029297, 0.029297);
-    $setuphold(posedge PC, negedge B, -0.029297, 0.029297);
-    $setuphold(posedge PC, posedge B_N, -0.029297, 0.029297);
-    $setuphold(posedge PC, negedge B_N, -0.029297, 0.029297);
+    (PC => Y) = (1.5164, 1.4965);
+    (PC => Y_N) = (1.5185, 1.4905);
+    $setuphold(posedge PC, posedge A, 0.087012, -0.079761);
+    $setuphold(posedge PC, negedge A, -0.050757, 0.058008);
+    $setuphold(posedge PC, posedge A_N, -0.050757, 0.058008);
+    $setuphold(posedge PC, negedge A_N, 0.087012, -0.079761);
+    $setuphold(posedge PC, posedge B, 0.050757, -0.043506);
+    $setuphold(posedge PC, negedge B, 0.036255, -0.029004);
+    $setuphold(posedge PC, posedge B_N, 0.036255, -0.029004);
+    $setuphold(posedge PC, negedge B_N, 0.050757, -0.043506);
   endspecify
 endmodule

@@ -20,11 +20,11 @@ module pfal_buf (A, A_N, Y, Y_N, PC);
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.0296, 1.0071);
-    (PC => Y_N) = (1.0298, 1.0071);
-    $setuphold(posedge PC, posedge A, -0.0097656, 0.0097656);
-    $setuphold(posedge PC, negedge A, 0.068359, -0.068359);
-    $setuphold(posedge PC, posedge A_N, 0.068359, -0.068359);
-    $setuphold(posedge PC, negedge A_N, -0.0097656, 0.0097656);
+    (PC => Y) = (1.5144, 1.4921);
+    (PC => Y_N) = (1.5146, 1.4921);
+    $setuphold(posedge PC, posedge A, 0.10151, -0.094263);
+    $setuphold(posedge PC, negedge A, 0.15227, -0.14502);
+    $setuphold(posedge PC, posedge A_N, 0.15227, -0.14502);
+    $setuphold(posedge PC, negedge A_N, 0.10151, -0.094263);
   endspecify
 endmodule

@@ -22,15 +22,15 @@ module pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC);
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.0409, 1.015);
-    (PC => Y_N) = (1.0343, 1.0128);
-    $setuphold(posedge PC, posedge A, 0.029297, -0.029297);
-    $setuphold(posedge PC, negedge A, -0.029297, 0.029297);
-    $setuphold(posedge PC, posedge A_N, -0.029297, 0.029297);
-    $setuphold(posedge PC, negedge A_N, 0.029297, -0.029297);
-    $setuphold(posedge PC, posedge B, 0.16602, -0.16602);
-    $setuphold(posedge PC, negedge B, 0.12695, -0.12695);
-    $setuphold(posedge PC, posedge B_N, 0.12695, -0.12695);
-    $setuphold(posedge PC, negedge B_N, 0.16602, -0.16602);
+    (PC => Y) = (1.5255, 1.4999);
+    (PC => Y_N) = (1.5191, 1.4978);
+    $setuphold(posedge PC, posedge A, 0.058008, 0.050757);
+    $setuphold(posedge PC, negedge A, 0.036255, 0.014502);
+    $setuphold(posedge PC, posedge A_N, 0.036255, 0.014502);
+    $setuphold(posedge PC, negedge A_N, 0.058008, 0.050757);
+    $setuphold(posedge PC, posedge B, 0.21028, -0.058008);
+    $setuphold(posedge PC, negedge B, 0.18127, -0.16677);
+    $setuphold(posedge PC, posedge B_N, 0.18127, -0.16677);
+    $setuphold(posedge PC, negedge B_N, 0.21028, -0.058008);
   endspecify
 endmodule

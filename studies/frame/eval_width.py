@@ -10,8 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from glideramp import fourphase, netlist  # noqa: E402
-from glideramp.liberty import read_corners  # noqa: E402
+from glideramp import fourphase, netlist, spice  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from studies.frame.height import study_spec  # noqa: E402
 
@@ -23,8 +22,8 @@ def shortest(name, eval_um, corner, load_ff, folder, rules):
     spec = study_spec(name, eval_um, rules)
     cdl = folder / f"{name}_{eval_um:g}.cdl"
     cdl.write_text(netlist.cdl_text(spec, rules))
-    header = fourphase.corner_header(corner.process, corner.temp)
-    init = fourphase.kit_init()
+    header = spice.corner_header(corner.process, corner.temp)
+    init = spice.kit_init()
 
     def works(ramp_ns):
         run = fourphase.simulate(spec, cdl, header, corner.vdd, ramp_ns, load_ff,
@@ -42,7 +41,7 @@ def main(argv=None):
     parser.add_argument("--widths", type=float, nargs="+", default=[0.8, 1.2, 1.6], help="um")
     args = parser.parse_args(argv)
     rules = load_rules()
-    corner = read_corners(ROOT / "signoff" / "glideramp.limits.toml")[args.corner]
+    corner = spice.read_corners(ROOT / "signoff" / "glideramp.limits.toml")[args.corner]
 
     # one ngspice thread per run, a few cells side by side
     with tempfile.TemporaryDirectory(prefix="eval_width_") as scratch:

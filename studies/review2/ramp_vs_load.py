@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from glideramp import fourphase  # noqa: E402
+from glideramp import fourphase, spice  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from glideramp.spec import load_spec  # noqa: E402
 
@@ -66,9 +66,9 @@ def main() -> int:
     corner = read_corner(arguments.corner)
     vdd = corner["vdd"]
     try:
-        header = fourphase.corner_header(corner["process"], corner["temp"])
-        init = fourphase.kit_init()
-    except fourphase.FourPhaseError as error:
+        header = spice.corner_header(corner["process"], corner["temp"])
+        init = spice.kit_init()
+    except spice.SpiceError as error:
         sys.exit(str(error))
     spec = load_spec(SPEC, load_rules())
     if not arguments.netlist.is_file():

@@ -1,0 +1,289 @@
+"""Characterisation of PFAL cells in ngspice"""
+
+import itertools
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from glideramp import constraint, fourphase, spice
+from glideramp.libread import LibertyError
+from glideramp.spec import CellSpec, evaluate
+from glideramp.spice import Corner
+
+LOADS_PF = (0.001, 0.002, 0.004, 0.008, 0.016)
+RAMPS_NS = (0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
+LONGEST_TRANSITION_NS = 10.0
+TRANSITION_POINTS = 6
+SUPPLIES = {"VSS": "vss"}
+INPUT_PCT = 50
+OUTPUT_RISE_PCT = 90
+OUTPUT_FALL_PCT = 10
+SLEW_LOWER_PCT = 10
+SLEW_UPPER_PCT = 90
+
+
+@dataclass
+class Tables:
+    transitions: tuple
+    loads: tuple
+    capacitance: dict = field(default_factory=dict)
+    arcs: dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+
+class Simulator:
+    """Quick runs of one cell at one corner, each deck and output kept in the simulator's own folder."""
+
+    def __init__(self, spec: CellSpec, corner: Corner, netlist: str, folder: Path):
+        self.spec, self.corner, self.folder = spec, corner, Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "cell.spice").write_text(spice.subcircuit(netlist))
+        self.header = spice.corner_header(corner.process, corner.temp) + ".include cell.spice\n"
+        self.init = spice.kit_init()
+        self.count = 0
+
+    def operating_point(self, sources: list[str], nodesets: list[str], expressions: dict) -> dict:
+        """Figures of an operating point, each given as an expression of its node voltages and currents."""
+        self.count += 1
+        instance = f"xdut {' '.join(self.spec.pins)} {self.spec.name}"
+        lines = [f"{self.spec.name} operating point {self.count}", self.header, "vss VSS 0 0", *sources, instance,
+                 *nodesets, ".control", "set num_threads=1", "op"]
+        lines += [f"let {name} = {text}" for name, text in expressions.items()]
+        lines += [f"print {name}" for name in expressions] + [".endc", ".end"]
+        try:
+            return spice.run(self.folder, "\n".join(lines) + "\n", list(expressions), self.init, stem=f"op{self.count}")
+        except spice.SpiceError as error:
+            raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
+
+    def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str]) -> dict:
+        self.count += 1
+        instance = f"xdut {' '.join(self.spec.pins)} {self.spec.name}"
+        lines = [f"{self.spec.name} quick run {self.count}", self.header, "vss VSS 0 0", *sources, instance]
+        lines += [f"cload_{pin} {pin} 0 {value}p" for pin, value in loads.items()]
+
+        # gear integration keeps the PSP models from a vanishing timestep at the stop time
+        lines += [".option method=gear", ".control", "set num_threads=1",
+                  f"tran {step_ns / 10}n {stop_ns}n 0 {step_ns}n",
+                  *measures, ".endc", ".end"]
+        names = [line.split()[2] for line in measures if line.startswith("meas ")]
+        try:
+            return spice.run(self.folder, "\n".join(lines) + "\n", names, self.init, stem=f"run{self.count}")
+        except spice.SpiceError as error:
+            raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
+
+
+def pulse(start_ns, ramp_ns, high_ns, low, high):
+    up = start_ns + ramp_ns
+    down = up + high_ns
+    return f"pwl(0 {low} {start_ns}n {low} {up}n {high} {down}n {high} {down + ramp_ns}n {low})"
+
+
+def output_of(spec: CellSpec, bits: tuple) -> bool:
+    return evaluate(spec.function, fourphase.rail_levels(spec, bits))
+
+
+def vectors(spec: CellSpec) -> list[tuple]:
+    return list(itertools.product((False, True), repeat=len(spec.inputs)))
+
+
+def data_sources(spec: CellSpec, bits: tuple, vdd: float, moving: int | None = None,
+                 change_ns: float = 0, ramp_ns: float = 0) -> list[str]:
+    # hold every pair at bits, and swap the rails of pair moving at change_ns
+    lines = []
+    for index, (true, complement) in enumerate(spec.inputs):
+        for pin, level in ((true, bits[index]), (complement, not bits[index])):
+            before = vdd if level else 0
+            if index != moving:
+                lines.append(f"v{pin} {pin} 0 {before}")
+                continue
+            begin = change_ns - ramp_ns / 2
+            lines.append(f"v{pin} {pin} 0 pwl(0 {before} {begin}n {before} "
+                         f"{begin + ramp_ns}n {vdd - before})")
+    return lines
+
+
+def ramp_of(transition_ns: float) -> float:
+    return transition_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+
+
+def slew_of(ramp_ns: float) -> float:
+    return round(ramp_ns * (SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100, 6)
+
+
+def transition_index(first_ns: float) -> tuple:
+    """From the first transition to 10 ns in equal ratios, each point rounded to 10 ps."""
+    longest = LONGEST_TRANSITION_NS
+    if not 0 < first_ns < longest / 2:
+        raise LibertyError(f"the first transition {first_ns:g} ns leaves no room below {longest:g} ns")
+    ratio = (longest / first_ns) ** (1 / (TRANSITION_POINTS - 1))
+    inner = tuple(round(first_ns * ratio ** k, 2) for k in range(1, TRANSITION_POINTS - 1))
+    return (first_ns,) + inner + (longest,)
+
+
+def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf: float, folder: Path) -> float:
+    # search with alternating data at the given load, from the longest listed ramp down
+    header = spice.corner_header(corner.process, corner.temp)
+    init = spice.kit_init()
+    load_ff = load_pf * 1e3
+
+    def works(ramp_ns):
+        run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff,
+                                 folder / f"ramp_{ramp_ns:g}ns", init)
+        wrong = run.wrong()
+        print(f"liberty: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
+              + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"))
+        return not wrong
+
+    ramp = fourphase.shortest_working_ramp(RAMPS_NS, works)
+    if ramp is None:
+        raise LibertyError(f"{spec.name} {corner.name}: no listed ramp up to {max(RAMPS_NS):g} ns works "
+                           f"with alternating data at {load_ff:g} fF")
+    return ramp
+
+
+def measure_delays(sim: Simulator, transition: float, load: float, bits: tuple) -> dict:
+    """Delay and slew of the output that the vector raises, on PC's rising and falling edges."""
+    vdd = sim.corner.vdd
+    ramp = ramp_of(transition)
+    start, high = 0.5, max(2.0, ramp)
+    stop = start + 2 * ramp + high + ramp + 1.0
+    y, y_n = sim.spec.outputs
+    output = y if output_of(sim.spec, bits) else y_n
+    half, rise, fall = vdd * INPUT_PCT / 100, vdd * OUTPUT_RISE_PCT / 100, vdd * OUTPUT_FALL_PCT / 100
+    lower, upper = vdd * SLEW_LOWER_PCT / 100, vdd * SLEW_UPPER_PCT / 100
+    sources = data_sources(sim.spec, bits, vdd) + [f"vpc PC 0 {pulse(start, ramp, high, 0, vdd)}"]
+    out = f"v({output})"
+    middle = start + ramp + high / 2
+    measures = [
+        f"meas tran delay_rise trig v(PC) val={half} rise=1 targ {out} val={rise} rise=1",
+        f"meas tran slew_rise trig {out} val={lower} rise=1 targ {out} val={upper} rise=1",
+        f"meas tran delay_fall trig v(PC) val={half} fall=1 targ {out} val={fall} fall=1",
+        f"meas tran slew_fall trig {out} val={upper} fall=1 targ {out} val={lower} fall=1",
+    ] + supply_energy(0, middle, "energy_rise") + supply_energy(middle, stop, "energy_fall")
+    found = sim.run(sources, {output: load}, stop, ramp / 50, measures)
+    figures = {key: found[key] * 1e9 for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall")}
+    for key in ("energy_rise", "energy_fall"):
+        figures[key] = sum(found[name] for name in found if name.startswith(key)) * 1e12
+    return output, figures
+
+
+def supply_energy(start_ns: float, stop_ns: float, name: str) -> list[str]:
+    """Energy drawn from each DC supply of the cell. PC counts as an input, as signoff counts it,
+    so only VSS remains, and its energy is that of a 0 V source."""
+    lines = []
+    for supply, source in SUPPLIES.items():
+        lines += [f"let power_{source} = -v({supply})*i({source})",
+                  f"meas tran {name}_{source} integ power_{source} from={start_ns}n to={stop_ns}n"]
+    return lines
+
+
+def measure_leakage(sim: Simulator, bits: tuple, clock: bool) -> float:
+    """Static power in pW drawn from every source, with PC low, or high with the output of the data up.
+
+    An operating point with node sets on the outputs gives the state; an average over a transient would
+    carry its integration residue, which is of the order of the leakage itself.
+    """
+    vdd = sim.corner.vdd
+    sources = data_sources(sim.spec, bits, vdd) + [f"vpc PC 0 {vdd if clock else 0}"]
+    y, y_n = sim.spec.outputs
+    high = (y if output_of(sim.spec, bits) else y_n) if clock else None
+    nodesets = [f".nodeset v({name})={vdd if name == high else 0}" for name in (y, y_n)]
+    terms = [f"v({line.split()[1]})*i({line.split()[0]})" for line in sources] + ["v(VSS)*i(vss)"]
+    found = sim.operating_point(sources, nodesets, {"leakage": " - ".join([f"0 - {terms[0]}"] + terms[1:])})
+    return found["leakage"] * 1e12
+
+
+def slowest(found: list) -> dict:
+    """Per figure, the largest over the side states that raise the same output."""
+    if not found:
+        raise LibertyError("no side state raises this output")
+    return {key: max(figures[key] for figures in found) for key in found[0]}
+
+
+def measure_capacitance(sim: Simulator, pin: str) -> tuple[float, float]:
+    vdd = sim.corner.vdd
+    start, ramp, high = 0.5, 0.1, 1.0
+    bits = (True,) * len(sim.spec.inputs)
+    if pin == "PC":
+        sources = data_sources(sim.spec, bits, vdd) + [f"vpc PC 0 {pulse(start, ramp, high, 0, vdd)}"]
+    else:
+        # move the partner rail the other way, as legal dual-rail data does
+        pair = next(index for index, rails in enumerate(sim.spec.inputs) if pin in rails)
+        partner = next(rail for rail in sim.spec.inputs[pair] if rail != pin)
+        sources = ["vpc PC 0 0", f"v{pin} {pin} 0 {pulse(start, ramp, high, 0, vdd)}",
+                   f"v{partner} {partner} 0 {pulse(start, ramp, high, vdd, 0)}"]
+        sources += [line for line in data_sources(sim.spec, bits, vdd)
+                    if line.split()[1] not in (pin, partner)]
+    up, down = start + ramp, start + 2 * ramp + high
+    measures = [f"meas tran charge_rise integ i(v{pin}) from={start}n to={up + high / 2}n",
+                f"meas tran charge_fall integ i(v{pin}) from={up + high / 2}n to={down + high / 2}n"]
+    measures += supply_energy(start, up + high / 2, "energy_rise") + supply_energy(up + high / 2, down + high / 2, "energy_fall")
+    found = sim.run(sources, {}, down + high / 2, 0.005, measures)
+    energy = [sum(found[name] for name in found if name.startswith(key)) * 1e12 for key in ("energy_rise", "energy_fall")]
+    return -found["charge_rise"] / vdd * 1e12, found["charge_fall"] / vdd * 1e12, *energy
+
+
+def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple, folder: Path,
+                 workers: int | None = None) -> Tables:
+    tables = Tables(transitions, LOADS_PF)
+    folder = Path(folder)
+
+    def simulator(tag):
+        return Simulator(spec, corner, netlist, folder / tag)
+
+    # run every point side by side, one ngspice thread each
+    steps = range(len(transitions))
+    points = [(i, j, bits) for i in steps for j in range(len(LOADS_PF)) for bits in vectors(spec)]
+    rails = [rail for pair in spec.inputs for rail in pair] + ["PC"]
+    limits = [(kind, i, pair, rising, side) for kind in constraint.KINDS for i in steps
+              for pair in range(len(spec.inputs)) for rising in (True, False)
+              for side in constraint.side_states(spec, pair)]
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        delays = {point: pool.submit(measure_delays, simulator(f"delay_{point[0]}_{point[1]}_{bits_tag(point[2])}"),
+                                     transitions[point[0]], LOADS_PF[point[1]], point[2])
+                  for point in points}
+        charges = {pin: pool.submit(measure_capacitance, simulator(f"charge_{pin}"), pin) for pin in rails}
+        bounds = {key: pool.submit(constraint.measure,
+                                   simulator(f"{key[0]}_{key[1]}_{key[2]}_{int(key[3])}_{bits_tag(key[4])}"),
+                                   key[0], key[2], key[3], transitions[key[1]], key[4])
+                  for key in limits}
+        leakage = {(bits, clock): pool.submit(measure_leakage, simulator(f"leakage_{bits_tag(bits)}_{int(clock)}"),
+                                              bits, clock)
+                   for bits in vectors(spec) for clock in (False, True)}
+        tables.leakage = {key: value.result() for key, value in leakage.items()}
+        delays = {key: value.result() for key, value in delays.items()}
+        charges = {key: value.result() for key, value in charges.items()}
+        bounds = {key: value.result() for key, value in bounds.items()}
+
+    # take each table from the slowest side state
+    for output in spec.outputs:
+        grids = {key: [] for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall", "energy_rise", "energy_fall")}
+        for i in steps:
+            rows = {key: [] for key in grids}
+            for j in range(len(LOADS_PF)):
+                worst = slowest([figures for (a, b, _), (name, figures) in delays.items()
+                                 if (a, b) == (i, j) and name == output])
+                for key in grids:
+                    rows[key].append(worst[key])
+            for key in grids:
+                grids[key].append(rows[key])
+        tables.arcs[output] = grids
+    tables.capacitance = charges
+
+    # take each limit from the slowest side state; a complement rail rises when its pair falls
+    def limit(kind, pair, rising):
+        return [max(value for (k, i, p, r, _), value in bounds.items() if (k, i, p, r) == (kind, step, pair, rising))
+                for step in steps]
+
+    for pair, (true, complement) in enumerate(spec.inputs):
+        for rail, rising in ((true, True), (complement, False)):
+            tables.constraints[rail] = {
+                f"{kind}_rising": {"rise": limit(kind, pair, rising), "fall": limit(kind, pair, not rising)}
+                for kind in constraint.KINDS}
+    return tables
+
+
+def bits_tag(bits: tuple) -> str:
+    return "".join(str(int(bit)) for bit in bits)

@@ -1,0 +1,138 @@
+"""Characteriser tests on a stand-in cell with known answers"""
+
+import shutil
+
+import pytest
+
+from glideramp import characterise, fourphase, spice
+from glideramp.characterise import (Simulator, measure_capacitance, measure_delays, measure_leakage, slowest,
+                                    transition_index)
+from glideramp.libread import LibertyError
+from glideramp.library import ROOT
+from glideramp.rules import load_rules
+from glideramp.spec import load_spec
+from glideramp.spice import read_corners
+
+SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", load_rules())
+CORNER = read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"]
+
+# each output follows PC through an ideal buffer; A carries 2 fF and PC 5 fF to VSS;
+# 1 Gohm from PC and 10 Gohm from A to VSS draw a known static power
+STAND_IN = """.SUBCKT pfal_buf A A_N Y Y_N PC VSS
+EY Y VSS PC VSS 1
+EYN Y_N VSS PC VSS 1
+CA A VSS 2f
+CAN A_N VSS 2f
+CPC PC VSS 5f
+RPC PC VSS 1G
+RA A VSS 10G
+.ENDS
+"""
+
+
+@pytest.fixture
+def simulator(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    return Simulator(SPEC, CORNER, STAND_IN, tmp_path / "run")
+
+
+@pytest.mark.parametrize("transition", [0.4, 2.0])
+def test_delays_of_a_wire(simulator, transition):
+    # from PC at 50 % to Y at 90 % rising or 10 % falling is 0.4 of the 0 to 100 % ramp, the slew is the transition
+    output, figures = measure_delays(simulator, transition, 0.004, (True,))
+    ramp = transition / 0.8
+    print(f"transition {transition} ns: {output} {figures}")
+    assert output == "Y"
+    assert figures["delay_rise"] == pytest.approx(0.4 * ramp, rel=0.01)
+    assert figures["delay_fall"] == pytest.approx(0.4 * ramp, rel=0.01)
+    assert figures["slew_rise"] == pytest.approx(transition, rel=0.01)
+    assert figures["slew_fall"] == pytest.approx(transition, rel=0.01)
+    assert figures["energy_rise"] == 0 and figures["energy_fall"] == 0
+
+
+def test_delays_of_the_complement(simulator):
+    output, figures = measure_delays(simulator, 0.4, 0.004, (False,))
+    print(output, figures)
+    assert output == "Y_N"
+
+
+@pytest.mark.parametrize("pin, farads", [("A", 2e-15), ("A_N", 2e-15), ("PC", 5e-15)])
+def test_capacitance_is_charge_over_swing(simulator, pin, farads):
+    rise, fall, energy_rise, energy_fall = measure_capacitance(simulator, pin)
+    print(f"{pin}: rise {rise} pF, fall {fall} pF")
+    assert rise == pytest.approx(farads * 1e12, rel=0.02)
+    assert fall == pytest.approx(farads * 1e12, rel=0.02)
+    assert energy_rise == 0 and energy_fall == 0
+
+
+@pytest.mark.parametrize("bits, clock, watts", [
+    ((True,), False, 1.2 ** 2 / 10e9),
+    ((False,), False, 0.0),
+    ((True,), True, 1.2 ** 2 / 10e9 + 1.2 ** 2 / 1e9),
+    ((False,), True, 1.2 ** 2 / 1e9),
+])
+def test_leakage_is_static_power(simulator, bits, clock, watts):
+    power = measure_leakage(simulator, bits, clock)
+    print(f"A={int(bits[0])} PC={int(clock)}: {power:.2f} pW, expected {watts * 1e12:.2f} pW")
+    assert power == pytest.approx(watts * 1e12, rel=0.01, abs=0.05)
+
+
+def test_slowest_side_state_in_both_orders():
+    fast, slow = {"delay_rise": 1.0, "slew_rise": 3.0}, {"delay_rise": 2.0, "slew_rise": 2.5}
+    print("slowest of", fast, slow)
+    assert slowest([fast, slow]) == {"delay_rise": 2.0, "slew_rise": 3.0}
+    assert slowest([slow, fast]) == {"delay_rise": 2.0, "slew_rise": 3.0}
+    with pytest.raises(LibertyError):
+        slowest([])
+
+
+@pytest.mark.parametrize("first, expected", [
+    (0.48, (0.48, 0.88, 1.62, 2.97, 5.45, 10.0)),
+    (0.96, (0.96, 1.53, 2.45, 3.92, 6.26, 10.0)),
+    (2.0, (2.0, 2.76, 3.81, 5.25, 7.25, 10.0)),
+])
+def test_transition_index(first, expected):
+    index = transition_index(first)
+    print(first, "->", index)
+    assert index == expected
+    assert index[0] == first and index[-1] == 10.0 and list(index) == sorted(set(index))
+
+
+@pytest.mark.parametrize("first", [4.99, 4.0, 0.4])
+def test_transition_index_just_inside(first):
+    assert len(transition_index(first)) == 6
+
+
+@pytest.mark.parametrize("first", [5.0, 12.0, 0.0, -0.5])
+def test_transition_index_with_no_room(first):
+    with pytest.raises(LibertyError, match="no room"):
+        transition_index(first)
+
+
+def test_load_index_has_five_points_to_max_capacitance():
+    print("loads", characterise.LOADS_PF)
+    assert len(characterise.LOADS_PF) >= 5 and max(characterise.LOADS_PF) == 0.016
+
+
+def test_shortest_working_ramp_against_a_finer_simulation(tmp_path):
+    # the search works from the longest listed ramp down; rerun its boundary with reltol 1e-5 and a tenfold smaller step
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = ROOT / "cells" / "pfal_buf.cdl"
+    ramp = characterise.shortest_working_ramp(SPEC, CORNER, netlist, max(characterise.LOADS_PF), tmp_path / "search")
+    shorter = max(value for value in characterise.RAMPS_NS if value < ramp)
+    print(f"search: works from {ramp} ns, fails at {shorter} ns")
+    header = spice.corner_header(CORNER.process, CORNER.temp) + ".options reltol=1e-5\n"
+    verdicts = {}
+    for value in (ramp, shorter):
+        folder = tmp_path / f"fine_{value:g}"
+        plain = fourphase.simulate(SPEC, netlist, header, CORNER.vdd, value, 16, folder, spice.kit_init())
+        deck = (folder / "run.sp").read_text()
+        step = value * 1e-9 / fourphase.STEPS_PER_RAMP
+        fine = deck.replace(f"tran {step:.6e}", f"tran {step / 10:.6e}")
+        assert fine != deck
+        found = spice.run(folder, fine, fourphase.level_names(fourphase.CYCLES), spice.kit_init(), stem="finer")
+        levels = fourphase.levels_of(found, fourphase.CYCLES)
+        verdicts[value] = (plain.works, not fourphase.judge(levels, plain.expected, CORNER.vdd))
+        print(f"T = {value} ns: search setting works {verdicts[value][0]}, finer works {verdicts[value][1]}")
+    assert verdicts[ramp] == (True, True)
+    assert verdicts[shorter] == (False, False)

@@ -1,0 +1,263 @@
+"""Setup and hold tests"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from glideramp import constraint, spice
+from glideramp.characterise import Simulator
+from glideramp.constraint import ConstraintError, judge, measure, slowest, timing, trial
+from glideramp.rules import load_rules
+from glideramp.spec import load_spec
+from glideramp.spice import read_corners
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = load_rules()
+BUFFER = load_spec(ROOT / "cells" / "pfal_buf.toml", RULES)
+AND = load_spec(ROOT / "cells" / "pfal_and2.toml", RULES)
+XOR = load_spec(ROOT / "cells" / "pfal_xor2.toml", RULES)
+CORNER = read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"]
+VDD = CORNER.vdd
+TRANSITION = 0.48
+RAMP, EDGE, END = timing(TRANSITION)
+STEP = 2 * RAMP / 2 ** constraint.BISECTION_STEPS
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6f}n {level:.6f}" for time, level in points) + ")"
+
+
+def stand_in(waves):
+    # play each output's waveform from a source, whatever the inputs do
+    return (f".SUBCKT pfal_buf A A_N Y Y_N PC VSS\nVY Y VSS {pwl(waves['Y'])}\n"
+            f"VYN Y_N VSS {pwl(waves['Y_N'])}\n.ENDS\n")
+
+
+def rises(top=1.0):
+    return [(0, 0), (EDGE - RAMP / 2, 0), (EDGE + RAMP / 2, top * VDD), (END + 1, top * VDD)]
+
+
+def bump(peak, late):
+    # an early bump comes and goes on PC's ramp; a late one stays, as a latch fighting new data does
+    if late:
+        return [(0, 0), (EDGE + RAMP, 0), (EDGE + RAMP + 0.1, peak * VDD), (END + 1, peak * VDD)]
+    return [(0, 0), (EDGE - RAMP / 2, 0), (EDGE, peak * VDD), (EDGE + RAMP / 2, 0), (END + 1, 0)]
+
+
+# name the output that each kind and direction of A must raise on pfal_buf
+WINNERS = {("setup", True): "Y", ("hold", True): "Y_N", ("setup", False): "Y_N", ("hold", False): "Y"}
+
+
+@pytest.mark.parametrize("kind, rising", list(WINNERS))
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("peak, works", [(0.49, True), (0.51, False)])
+def test_output_that_should_stand(tmp_path, kind, rising, late, peak, works):
+    winner = WINNERS[(kind, rising)]
+    loser = "Y_N" if winner == "Y" else "Y"
+    sim = Simulator(BUFFER, CORNER, stand_in({winner: rises(), loser: bump(peak, late)}), tmp_path)
+    verdict = trial(sim, kind, 0, rising, TRANSITION, (), 0.0)
+    print(f"{kind} A {'rise' if rising else 'fall'}: {winner} rises, {loser} moves "
+          f"{peak:.0%} {'late' if late else 'early'}: works {verdict}")
+    assert verdict is works
+
+
+@pytest.mark.parametrize("kind, rising", list(WINNERS))
+@pytest.mark.parametrize("top, works", [(0.91, True), (0.89, False)])
+def test_final_level_of_the_winner(tmp_path, kind, rising, top, works):
+    winner = WINNERS[(kind, rising)]
+    loser = "Y_N" if winner == "Y" else "Y"
+    sim = Simulator(BUFFER, CORNER, stand_in({winner: rises(top), loser: bump(0.0, False)}), tmp_path)
+    verdict = trial(sim, kind, 0, rising, TRANSITION, (), 0.0)
+    print(f"{kind} A {'rise' if rising else 'fall'}: {winner} ends at {top:.0%}: works {verdict}")
+    assert verdict is works
+
+
+@pytest.mark.parametrize("kind, rising", list(WINNERS))
+def test_wrong_output_rises(tmp_path, kind, rising):
+    winner = WINNERS[(kind, rising)]
+    loser = "Y_N" if winner == "Y" else "Y"
+    sim = Simulator(BUFFER, CORNER, stand_in({loser: rises(), winner: bump(0.0, False)}), tmp_path)
+    verdict = trial(sim, kind, 0, rising, TRANSITION, (), 0.0)
+    print(f"{kind} A {'rise' if rising else 'fall'}: {loser} rises instead of {winner}: works {verdict}")
+    assert verdict is False
+
+
+@pytest.mark.parametrize("found, words", [
+    ({"swing_y_n": 0.1}, "final_y"),
+    ({"final_y": 1.2}, "swing_y_n"),
+    ({"final_y": float("nan"), "swing_y_n": 0.1}, "final_y"),
+    ({"final_y": 1.2, "swing_y_n": "0.1.2"}, "swing_y_n"),
+    ({"final_y": None, "swing_y_n": 0.1}, "final_y"),
+])
+def test_missing_or_garbled_measurement(found, words):
+    with pytest.raises(ConstraintError, match=words) as caught:
+        judge(found, "Y", "Y_N", VDD)
+    print(f"refused {found}: {caught.value}")
+
+
+def level(line):
+    numbers = re.findall(r"pwl\(([^)]*)\)", line)[0].replace("n", "").split()
+    return [float(number) for number in numbers]
+
+
+class Latch:
+    """A cell that takes new data up to `takes` ns after PC's edge and keeps old data from `keeps` ns,
+    and is disturbed between, each window chosen by the state of the other pairs."""
+
+    def __init__(self, spec, windows, missing=None):
+        self.spec, self.corner, self.windows, self.missing = spec, CORNER, windows, missing
+        self.count = 0
+
+    def run(self, sources, loads, stop_ns, step_ns, measures):
+        self.count += 1
+        levels = {line.split()[1]: line for line in sources}
+        times = level(levels["PC"])
+        edge = (times[2] + times[4]) / 2
+        old, new, change = [], [], None
+        for true, _ in self.spec.inputs:
+            if "pwl" in levels[true]:
+                points = level(levels[true])
+                old.append(points[1] > VDD / 2)
+                new.append(points[5] > VDD / 2)
+                change = (points[2] + points[4]) / 2 - edge
+            else:
+                old.append(float(levels[true].split()[3]) > VDD / 2)
+                new.append(old[-1])
+        moving = next(index for index in range(len(old)) if old[index] != new[index])
+        takes, keeps = self.windows[tuple(old[:moving] + old[moving + 1:])]
+        y, y_n = (name.lower() for name in self.spec.outputs)
+        if takes < change < keeps:
+            found = {f"final_{y}": VDD / 2, f"final_{y_n}": VDD / 2, f"swing_{y}": 0.6 * VDD, f"swing_{y_n}": 0.6 * VDD}
+        else:
+            high = constraint.output_of(self.spec, tuple(new) if change <= takes else tuple(old))
+            winner, loser = (y, y_n) if high else (y_n, y)
+            found = {f"final_{winner}": VDD, f"swing_{winner}": VDD, f"final_{loser}": 0.0, f"swing_{loser}": 0.2 * VDD}
+        found.pop(self.missing, None)
+        return found
+
+
+@pytest.mark.parametrize("takes, keeps", [(-0.0231, 0.0442), (0.0311, 0.0582), (-0.0735, -0.0437)])
+@pytest.mark.parametrize("rising", [True, False])
+def test_bisection_lands_on_the_boundary(takes, keeps, rising):
+    for kind, boundary in (("setup", -takes), ("hold", keeps)):
+        latch = Latch(BUFFER, {(): (takes, keeps)})
+        value = measure(latch, kind, 0, rising, TRANSITION)
+        short = max(0.3 * abs(value), 0.05 * RAMP)
+        print(f"{kind}: boundary {boundary * 1e3:.2f} ps, found {value * 1e3:.2f} ps in {latch.count} runs, "
+              f"step {STEP * 1e3:.2f} ps")
+        assert boundary <= value <= boundary + STEP
+        assert latch.count == constraint.BISECTION_STEPS + 2
+        assert trial(latch, kind, 0, rising, TRANSITION, (), value)
+        assert not trial(latch, kind, 0, rising, TRANSITION, (), value - short)
+
+
+@pytest.mark.parametrize("kind", constraint.KINDS)
+def test_boundary_beyond_one_ramp_is_refused(kind):
+    for window in ((-2 * RAMP, -1.5 * RAMP), (1.5 * RAMP, 2 * RAMP)):
+        with pytest.raises(ConstraintError, match="within one ramp") as caught:
+            measure(Latch(BUFFER, {(): window}), kind, 0, True, TRANSITION)
+        print(f"window {window}: {caught.value}")
+
+
+@pytest.mark.parametrize("missing", ["final_y", "swing_y_n"])
+def test_missing_measurement_stops_the_search(missing):
+    with pytest.raises(ConstraintError, match=missing):
+        measure(Latch(BUFFER, {(): (-0.02, 0.04)}, missing), "setup", 0, True, TRANSITION)
+    print(f"a run without {missing} stops the search")
+
+
+@pytest.mark.parametrize("kind, expected", [("setup", 0.0125), ("hold", 0.0843)])
+def test_slowest_side_state_in_both_orders(kind, expected):
+    for windows in ({(False,): (0.0211, 0.0514), (True,): (-0.0125, 0.0843)},
+                    {(False,): (-0.0125, 0.0843), (True,): (0.0211, 0.0514)}):
+        made = []
+
+        def factory(tag):
+            made.append(Latch(XOR, windows))
+            return made[-1]
+
+        value = slowest(factory, kind, 0, True, TRANSITION)
+        print(f"{kind} over {windows}: {value * 1e3:.2f} ps from {len(made)} simulators")
+        assert expected <= value <= expected + STEP
+        assert len(made) == 2 and all(latch.count == constraint.BISECTION_STEPS + 2 for latch in made)
+
+
+def test_side_states():
+    assert constraint.side_states(BUFFER, 0) == [()]
+    assert constraint.side_states(AND, 0) == [(True,)]
+    assert constraint.side_states(AND, 1) == [(True,)]
+    assert constraint.side_states(XOR, 1) == [(False,), (True,)]
+    value = measure(Latch(AND, {(True,): (-0.02, 0.04)}), "hold", 1, False, TRANSITION)
+    print(f"pfal_and2 hold of B falling with A high: {value * 1e3:.2f} ps")
+    assert 0.04 <= value <= 0.04 + STEP
+
+
+@pytest.mark.parametrize("spec, kind, pair, side, words", [
+    (XOR, "setup", 0, None, "give one"),
+    (AND, "setup", 0, (False,), "does not sensitise"),
+    (BUFFER, "recovery", 0, (), "unknown constraint"),
+    (BUFFER, "setup", 1, (), "no input pair 1"),
+])
+def test_bad_requests_are_refused(spec, kind, pair, side, words):
+    with pytest.raises(ConstraintError, match=words) as caught:
+        measure(Latch(spec, {}), kind, pair, True, TRANSITION, side)
+    print(f"refused: {caught.value}")
+
+
+def plain_deck(folder, setup_ps):
+    """A rises setup_ps before PC's 50 % point, both over 0.6 ns at tt, on the extracted pfal_buf."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.kit_init())
+    models = spice.model_folder() / "models" / "cornerMOSlv.lib"
+    a = 2.0 - setup_ps / 1000
+    deck = "\n".join([
+        "pfal_buf setup against a plain deck",
+        f".lib {models} mos_tt",
+        ".temp 25",
+        f".include {ROOT / 'build' / 'extracted' / 'pfal_buf.spice'}",
+        "xdut A A_N Y Y_N PC VSS pfal_buf",
+        "vvss VSS 0 0",
+        "vpc PC 0 pwl(0 0 1.7n 0 2.3n 1.2)",
+        f"va A 0 pwl(0 0 {a - 0.3:.6f}n 0 {a + 0.3:.6f}n 1.2)",
+        f"van A_N 0 pwl(0 1.2 {a - 0.3:.6f}n 1.2 {a + 0.3:.6f}n 0)",
+        "cy Y 0 1f",
+        "cyn Y_N 0 1f",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set wr_singlescale",
+        "tran 0.5p 6.0011n 0 2p",
+        "wrdata plain.txt v(Y) v(Y_N)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (folder / "plain.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    rows = [[float(word) for word in line.split()] for line in (folder / "plain.txt").read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith(("t", "T"))]
+    assert len(rows) > 100 and rows[-1][0] > 5.9e-9
+    y = [row[1] for row in rows]
+    y_n = [row[2] for row in rows]
+    return y[-1] > 0.9 * 1.2 and max(y_n) - min(y_n) < 0.6
+
+
+def test_buffer_setup_against_a_plain_deck(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    netlist = ROOT / "build" / "extracted" / "pfal_buf.spice"
+    assert netlist.exists(), f"{netlist} is missing; it comes from make extract"
+    sim = Simulator(BUFFER, CORNER, netlist.read_text(), tmp_path / "search")
+    value = measure(sim, "setup", 0, True, TRANSITION) * 1e3
+    print(f"pfal_buf tt setup of A rising at {TRANSITION} ns: {value:.2f} ps in {sim.count} runs")
+
+    # the boundary lies within one step short of the value, so 5 ps short is past it; signoff's point is further
+    short = max(0.3 * abs(value), 50 * RAMP)
+    verdicts = {point: plain_deck(tmp_path / f"plain_{index}", point)
+                for index, point in enumerate((value + 3, value - 5, value - short))}
+    print("plain deck, works at:", {f"{point:.2f} ps": works for point, works in verdicts.items()})
+    assert list(verdicts.values()) == [True, False, False]

@@ -8,9 +8,9 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 | Cell | Function | Area | Status |
 |---|---|---|---|
-| pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; a first 3 by 3 characterisation, whose setup values are still open |
-| pfal_and2 | Y = A & B, Y_N = !(A & B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; first rough tables, whose setup and hold values are still open |
-| pfal_xor2 | Y = A ^ B, Y_N = !(A ^ B) | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; first rough tables, whose setup and hold values are still open |
+| pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_buf.rst` |
+| pfal_and2 | Y = A & B, Y_N = !(A & B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_and2.rst` |
+| pfal_xor2 | Y = A ^ B, Y_N = !(A ^ B) | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_xor2.rst` |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -23,7 +23,7 @@ bash .ci/install && make   # install the package and build every cell and view i
 make test                  # unit tests, rebuild, extraction and the full sign-off
 ```
 
-`make` writes GDS, LEF, CDL, Verilog and Liberty into `build/`. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
+`make` writes GDS, LEF, CDL, Verilog, Liberty and the datasheets into `build/`. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`, then writes the datasheets in `doc/cells/` from the new Liberty. The characteriser keeps the deck and output of every ngspice run under `build/liberty/CORNER/CELL/`, so a failed run can be inspected there. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
 
 ## Sign-off
 
@@ -47,4 +47,4 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the frame and the design review |
+| `doc/` | the frame, the design review and the datasheet of each cell (`doc/cells/`) |
