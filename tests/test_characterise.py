@@ -136,3 +136,37 @@ def test_shortest_working_ramp_against_a_finer_simulation(tmp_path):
         print(f"T = {value} ns: search setting works {verdicts[value][0]}, finer works {verdicts[value][1]}")
     assert verdicts[ramp] == (True, True)
     assert verdicts[shorter] == (False, False)
+
+
+def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
+    # known values stand in for every run, so each one must land in its own table entry
+    spec = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", load_rules())
+
+    def delays(sim, transition, load, bits):
+        output = "Y" if characterise.output_of(spec, bits) else "Y_N"
+        base = transition * 10 + load * 1000 + (0.5 if bits == (False, False) else 0)
+        return output, {"delay_rise": base + 1, "slew_rise": base + 2, "delay_fall": base + 3, "slew_fall": base + 4,
+                        "energy_rise": 0.0, "energy_fall": 0.0}
+
+    def limit(sim, kind, pair, rising, transition, side):
+        return (1 if kind == "setup" else -1) * (transition + 0.1 * pair + (0.01 if rising else 0.02) + 0.001 * sum(side))
+
+    monkeypatch.setattr(characterise, "measure_delays", delays)
+    monkeypatch.setattr(characterise.constraint, "measure", limit)
+    monkeypatch.setattr(characterise, "measure_capacitance", lambda sim, pin: (0.001, 0.002, 0.0, 0.0))
+    monkeypatch.setattr(characterise, "measure_leakage", lambda sim, bits, clock: 10.0 + clock)
+    tables = characterise.characterise(spec, CORNER, "", (0.5, 2.0), tmp_path, workers=2)
+
+    # the slowest side state sets each delay, on its own edge
+    print("Y_N delay_rise", tables.arcs["Y_N"]["delay_rise"])
+    assert tables.arcs["Y_N"]["delay_rise"][0][0] == pytest.approx(0.5 * 10 + 1 + 1 + 0.5)
+    assert tables.arcs["Y"]["delay_fall"][1][4] == pytest.approx(2.0 * 10 + 16 + 3)
+
+    # setup and hold keep their signs, and a complement rail rises when its pair falls
+    constraints = tables.constraints
+    print("A setup", constraints["A"]["setup_rising"], "B_N hold", constraints["B_N"]["hold_rising"])
+    assert constraints["A"]["setup_rising"]["rise"] == pytest.approx([0.511, 2.011])
+    assert constraints["A"]["setup_rising"]["fall"] == pytest.approx([0.521, 2.021])
+    assert constraints["A_N"]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
+    assert constraints["B_N"]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
+    assert tables.leakage[((True, False), True)] == 11.0
