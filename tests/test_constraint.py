@@ -209,16 +209,17 @@ def test_bad_requests_are_refused(spec, kind, pair, side, words):
 
 
 def plain_deck(folder, setup_ps):
-    """A rises setup_ps before PC's 50 % point, both over 0.6 ns at tt, on the extracted pfal_buf."""
+    """A rises setup_ps before PC's 50 % point, both over 0.6 ns at tt, on the pfal_buf schematic."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.kit_init())
+    (folder / "cell.spice").write_text(spice.subcircuit((ROOT / "cells" / "pfal_buf.cdl").read_text()))
     models = spice.model_folder() / "models" / "cornerMOSlv.lib"
     a = 2.0 - setup_ps / 1000
     deck = "\n".join([
         "pfal_buf setup against a plain deck",
         f".lib {models} mos_tt",
         ".temp 25",
-        f".include {ROOT / 'build' / 'extracted' / 'pfal_buf.spice'}",
+        f".include {folder / 'cell.spice'}",
         "xdut A A_N Y Y_N PC VSS pfal_buf",
         "vvss VSS 0 0",
         "vpc PC 0 pwl(0 0 1.7n 0 2.3n 1.2)",
@@ -249,9 +250,8 @@ def plain_deck(folder, setup_ps):
 def test_buffer_setup_against_a_plain_deck(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    netlist = ROOT / "build" / "extracted" / "pfal_buf.spice"
-    assert netlist.exists(), f"{netlist} is missing; it comes from make extract"
-    sim = Simulator(BUFFER, CORNER, netlist.read_text(), tmp_path / "search")
+    netlist = (ROOT / "cells" / "pfal_buf.cdl").read_text()
+    sim = Simulator(BUFFER, CORNER, netlist, tmp_path / "search")
     value = measure(sim, "setup", 0, True, TRANSITION) * 1e3
     print(f"pfal_buf tt setup of A rising at {TRANSITION} ns: {value:.2f} ps in {sim.count} runs")
 
