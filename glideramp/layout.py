@@ -61,6 +61,41 @@ class Drawing:
             cell.shapes(layout.layer(*rules.layer(layer))).insert(db.Text(string, x, y))
 
 
+def on_grid(rules: Rules, length: int, step: int = 1) -> int:
+    unit = step * round(rules.grid * 1000)
+    return -(-length // unit) * unit
+
+
+def draw_tie(drawing: Drawing, rules: Rules, x: int, bottom: int) -> db.Box:
+    """A square-ended tie of one contact, as tall as Act.d needs; returns its box."""
+    size, enclosure = rules.nm("cont_size"), rules.nm("cont_activ_enclosure")
+    side = size + 2 * enclosure
+    height = on_grid(rules, max(side, -(-rules.nm("activ_area") * 1000 // side)), step=2)
+    box = db.Box(x - side // 2, bottom, x + side // 2, bottom + height)
+    drawing.add("Activ", box.left, box.bottom, box.right, box.top)
+    middle = box.center().y
+    drawing.add("Cont", x - size // 2, middle - size // 2, x + size // 2, middle + size // 2)
+    return box
+
+
+def mark_substrate_tap(drawing: Drawing, rules: Rules, box: db.Box, width: int) -> db.Box:
+    """pSD, the Substrate marker and its sub! text over a p+ tie, all inside a cell of the given width."""
+    margin = rules.nm("psd_ptap_enclosure")
+    implant = box.enlarged(margin, margin)
+
+    # grow a small implant to pSD.k away from the latch nMOS on its right
+    short = -(-rules.nm("psd_area") * 1000 // implant.height()) - implant.width()
+    if short > 0:
+        implant = db.Box(implant.left - on_grid(rules, short), implant.bottom, implant.right, implant.top)
+    inset = rules.nm("psd_space") // 2
+    if min(implant.left, implant.bottom, width - implant.right) < inset:
+        raise LayoutError(f"the p+ tie's implant {implant} comes closer than {inset} nm to the cell edge")
+    drawing.add("pSD", implant.left, implant.bottom, implant.right, implant.top)
+    drawing.add("Substrate", implant.left, implant.bottom, implant.right, implant.top)
+    drawing.text("TEXT", SUBSTRATE_NET, box.center().x, box.center().y)
+    return implant
+
+
 @dataclasses.dataclass(frozen=True)
 class Column:
     kind: str
@@ -367,15 +402,7 @@ class Gate:
         return db.Box(x - side, y - cap, x + side, y + cap)
 
     def tie(self, x, bottom):
-        """A square-ended tie of one contact, as tall as Act.d needs; returns its box."""
-        size, enclosure = self.r("cont_size"), self.r("cont_activ_enclosure")
-        side = size + 2 * enclosure
-        height = self.on_grid(max(side, -(-self.r("activ_area") * 1000 // side)), step=2)
-        box = db.Box(x - side // 2, bottom, x + side // 2, bottom + height)
-        self.drawing.add("Activ", box.left, box.bottom, box.right, box.top)
-        middle = box.center().y
-        self.drawing.add("Cont", x - size // 2, middle - size // 2, x + size // 2, middle + size // 2)
-        return box
+        return draw_tie(self.drawing, self.rules, x, bottom)
 
     def rail_and_tap(self):
         half_rail = self.frame.half_rail
@@ -385,22 +412,8 @@ class Gate:
             self.tap_strip()
 
     def substrate_tap(self, box):
-        """pSD, the Substrate marker and its sub! text over a p+ tie, all inside the cell."""
-        margin = self.r("psd_ptap_enclosure")
-        implant = box.enlarged(margin, margin)
-
-        # grow a small implant to pSD.k away from the latch nMOS on its right
-        short = -(-self.r("psd_area") * 1000 // implant.height()) - implant.width()
-        if short > 0:
-            implant = db.Box(implant.left - self.on_grid(short), implant.bottom, implant.right, implant.top)
-        inset = self.r("psd_space") // 2
-        if min(implant.left, implant.bottom, self.width - implant.right) < inset:
-            raise LayoutError(f"the p+ tie's implant {implant} comes closer than {inset} nm to the cell edge")
-        self.drawing.add("pSD", implant.left, implant.bottom, implant.right, implant.top)
-        self.drawing.add("Substrate", implant.left, implant.bottom, implant.right, implant.top)
-        self.drawing.text("TEXT", SUBSTRATE_NET, box.center().x, box.center().y)
         self.ptap = box
-        return implant
+        return mark_substrate_tap(self.drawing, self.rules, box, self.width)
 
     def tap_strip(self):
         # a p+ tie along the rail, wholly inside the cell

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from glideramp import layout
+from glideramp import layout, strap
 from glideramp.rules import load_rules
-from glideramp.spec import load_spec
+from glideramp.spec import StrapSpec, load_spec
 
 LIBRARY = "GlideRamp"
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +33,21 @@ class PfalGate(db.PCellDeclarationHelper):
         layout.draw(self.layout, self.cell, self.rules, self.spec, widths)
 
 
+class PfalStrap(db.PCellDeclarationHelper):
+    """The power-clock strap cell, drawn from its cell spec."""
+
+    def __init__(self, spec_path):
+        super().__init__()
+        self.rules = load_rules()
+        self.spec = load_spec(spec_path, self.rules)
+
+    def display_text_impl(self):
+        return f"{self.spec.name} ({self.spec.phases} phases)"
+
+    def produce_impl(self):
+        strap.draw(self.layout, self.cell, self.rules, self.spec)
+
+
 def gate_specs(root: Path = ROOT):
     return sorted(path for path in (root / "cells").glob("pfal_*.toml"))
 
@@ -43,7 +58,8 @@ class GlideRamp(db.Library):
         self.description = "PFAL cells for IHP SG13G2"
         self.technology = TECHNOLOGY
         for path in gate_specs(root):
-            self.layout().register_pcell(path.stem, PfalGate(path))
+            declaration = PfalStrap(path) if isinstance(load_spec(path, load_rules()), StrapSpec) else PfalGate(path)
+            self.layout().register_pcell(path.stem, declaration)
         self.register(LIBRARY)
 
 

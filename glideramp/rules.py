@@ -23,12 +23,15 @@ REQUIRED = (
     "psd_width", "psd_space", "psd_pactiv_enclosure", "psd_ptap_enclosure",
     "psd_nactiv_space", "psd_ntap_space", "psd_pgate_enclosure", "psd_ngate_space", "psd_area",
     "mos_width_min", "site_width", "rail_width", "metal2_pitch", "metal3_pitch",
-    "metal3_width",
+    "metal3_width", "metal3_space", "metal3_area", "via3_size", "via3_metal3_enclosure", "via3_metal3_endcap",
+    "metal4_width", "metal4_space", "via3_metal4_enclosure", "via3_metal4_endcap", "metal4_area", "metal4_pitch",
+    "metal3_sheet_ohm", "metal4_sheet_ohm", "via3_ohm",
 )
 
 REQUIRED_LAYERS = (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_label",
     "Metal2", "Metal2_pin", "Metal2_label", "pSD", "Via1", "NWell", "Substrate", "TEXT", "prBoundary",
+    "Metal3", "Metal3_pin", "Metal3_label", "Via3", "Metal4", "Metal4_pin", "Metal4_label",
 )
 
 
@@ -124,8 +127,8 @@ def load_rules(kit: str = "ihp-sg13g2", path: Path | None = None) -> Rules:
             raise RuleError(f"{where}: value {value!r} is not a number")
         if value <= 0:
             raise RuleError(f"{where}: value {value} must be above 0")
-        # area rules are in um2, so the length grid does not apply to them
-        if not name.endswith("_area") and not on_grid(value, grid):
+        # area rules are in um2 and resistances in ohms, so the length grid does not apply to them
+        if not name.endswith(("_area", "_ohm")) and not on_grid(value, grid):
             raise RuleError(f"{where}: value {value} is off the {grid} um grid")
         rules[name] = Rule(float(value), citation)
 

@@ -139,7 +139,50 @@ def conducts(network: list[list[str]], values: dict[str, bool]) -> bool:
     return any(all(values[literal] for literal in product) for product in network)
 
 
-def load_spec(path: Path, rules: Rules) -> CellSpec:
+@dataclass(frozen=True)
+class StrapSpec:
+    """A row cell with no logic: one power-clock strap per phase and a substrate tap."""
+
+    name: str
+    ports: list[Port]
+    phases: int
+
+    @property
+    def pins(self) -> list[str]:
+        return [port.name for port in self.ports]
+
+    def port(self, name: str) -> Port:
+        return next(port for port in self.ports if port.name == name)
+
+
+def strap_from_table(table: dict, path: Path) -> StrapSpec:
+    def fail(field, message):
+        raise SpecError(f"{path}: {field}: {message}")
+
+    if table.get("name") != path.stem:
+        fail("name", f"{table.get('name')!r} differs from the file name {path.stem!r}")
+    phases = table.get("phases")
+    if not isinstance(phases, int) or isinstance(phases, bool) or not 1 <= phases <= 8:
+        fail("phases", f"{phases!r} is not a count from 1 to 8")
+    roles = {f"PC{k}": ("input", "clock", "core") for k in range(1, phases + 1)}
+    roles["VSS"] = ("inout", "ground", "bottom")
+    ports = []
+    for entry in table.get("ports", []):
+        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
+            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
+        port = Port(entry["name"], entry["direction"], entry["use"], entry["side"])
+        if roles.get(port.name) != (port.direction, port.use, port.side):
+            fail("ports", f"{port.name}: {port.direction}, {port.use}, {port.side} is not a pin of a {phases}-phase strap cell")
+        ports.append(port)
+    if sorted(port.name for port in ports) != sorted(roles):
+        fail("ports", f"{[port.name for port in ports]} must hold exactly {sorted(roles)}, each once")
+    unknown = sorted(set(table) - {"name", "kind", "phases", "ports"})
+    if unknown:
+        fail("kind", f"a strap cell takes no {', '.join(unknown)}")
+    return StrapSpec(table["name"], ports, phases)
+
+
+def load_spec(path: Path, rules: Rules) -> CellSpec | StrapSpec:
     path = Path(path)
     try:
         with open(path, "rb") as handle:
@@ -148,6 +191,12 @@ def load_spec(path: Path, rules: Rules) -> CellSpec:
         raise SpecError(f"{path}: cell spec not found") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML: {error}") from None
+    kind = table.get("kind", "gate")
+    if kind == "strap":
+        return strap_from_table(table, path)
+    if kind != "gate":
+        raise SpecError(f"{path}: kind: {kind!r} is not gate or strap")
+    table = {key: value for key, value in table.items() if key != "kind"}
     return spec_from_table(table, rules, path)
 
 

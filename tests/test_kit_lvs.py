@@ -27,8 +27,9 @@ R$8 VSS \\$1 ptap1 A=0.126p P=1.44u
 """
 
 
-def require_taps(result, schematic, copies):
-    """Fails unless the kit passed and extracted each tap of the CDL copies times, each with its own A and P."""
+def require_taps(result, schematic, copies, strap=False):
+    """Fails unless the kit passed and extracted each tap of the CDL copies times, each with its own A and P.
+    A gate has one ntap1 and one ptap1; the strap cell has no well, so only a ptap1."""
     counts, taps = schematic
     print(f"  verdict {'match' if result.passed else 'mismatch'}, circuits {result.circuits}, devices {dict(result.counts)}")
     assert result.passed, f"the kit's LVS found a mismatch: {result.messages}"
@@ -37,8 +38,8 @@ def require_taps(result, schematic, copies):
         wanted = [(tap.area, tap.perimeter) for tap in taps if tap.kind == kind]
         found = [(tap.area, tap.perimeter) for tap in result.taps if tap.kind == kind]
         print(f"  {kind}: CDL {wanted}, extracted {found}")
-        assert len(wanted) == 1, f"the CDL has {len(wanted)} {kind}"
-        assert result.counts[kind] == copies, f"{result.counts[kind]} {kind} extracted, {copies} wanted"
+        assert len(wanted) == (0 if strap and kind == "ntap1" else 1), f"the CDL has {len(wanted)} {kind}"
+        assert result.counts[kind] == copies * len(wanted), f"{result.counts[kind]} {kind} extracted, {copies * len(wanted)} wanted"
         assert found == wanted * copies
 
 
@@ -66,7 +67,7 @@ def test_cell_taps_pass_kit_lvs(spec, tmp_path):
     gds, cdl = build(spec.stem, tmp_path)
     result = kitlvs.run(gds, cdl, spec.stem, tmp_path / "flat", "flat")
     print(f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 1)
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 1, 'kind = "strap"' in spec.read_text())
 
 
 @pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.stem)
@@ -76,7 +77,7 @@ def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
     array, schematic, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
     result = kitlvs.run(array, schematic, top, tmp_path / "deep", "deep")
     print(f"{top}: kit LVS deep in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 6)
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 6, 'kind = "strap"' in spec.read_text())
 
 
 def test_fixture_taps_pass(tmp_path):

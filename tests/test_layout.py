@@ -215,7 +215,7 @@ def test_klayout_loads_the_library():
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     listed = next(line for line in result.stdout.splitlines() if line.startswith("library GlideRamp cells"))
-    assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2"}
+    assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2", "pfal_pcstrap"}
     assert "placed pfal_buf" in result.stdout
 
 

@@ -178,3 +178,28 @@ def test_label_off_its_pin_fails(tmp_path, built):
     layout.write(str(broken))
     with pytest.raises(lef.AbstractError, match="lies on no Metal2 pin"):
         lef.macro_lef(broken, SPEC, RULES)
+
+
+def test_antenna_areas_against_a_hand_count(built):
+    # A drives one 0.8 um gate; Y drives the 0.5 um latch gates of the other side and has three drains
+    # 0.34 um long, on strips 0.5, 0.5 and 0.8 um wide
+    layout = db.Layout()
+    layout.read(str(built))
+    areas = lef.antenna_areas(layout, layout.cell("pfal_buf"), RULES)
+    print("areas", areas)
+    assert areas["A"] == pytest.approx((0.8 * 0.13, 0.0))
+    assert areas["Y"] == pytest.approx((2 * 0.5 * 0.13, 0.34 * (0.5 + 0.5 + 0.8)))
+    assert areas["Y_N"] == areas["Y"]
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lef").glob("pfal_*.lef")), ids=lambda path: path.stem)
+def test_every_signal_pin_carries_its_antenna_area(path):
+    text = path.read_text()
+    pins = text.split("  PIN ")[1:]
+    for pin in pins:
+        name, body = pin.split()[0], pin.split(f"  END {pin.split()[0]}")[0]
+        print(path.stem, name, [line.strip() for line in body.splitlines() if "ANTENNA" in line])
+        if "DIRECTION INPUT" in body and "pcstrap" not in path.stem:
+            assert "ANTENNAGATEAREA" in body or "ANTENNADIFFAREA" in body, name
+        if "DIRECTION OUTPUT" in body:
+            assert "ANTENNADIFFAREA" in body, name
