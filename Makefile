@@ -2,13 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
 CONFIG := signoff/glideramp.toml
 CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
 SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 STRAPS := $(basename $(notdir $(shell grep -l '^kind = "strap"' $(SPECS))))
 GATE_SPECS := $(addprefix cells/,$(addsuffix .toml,$(filter-out $(STRAPS),$(CELLS))))
 
-.PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff test clean
+.PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff block test clean
 
 all: gds lef cdl liberty datasheets verilog
 
@@ -55,7 +56,12 @@ extract: gds
 signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit all
+# place and route the block on the built cells, then merge its GDS
+block: gds lef
+	$(OPENROAD) -exit -no_init blocks/every_cell/route.tcl
+	$(PYTHON) blocks/every_cell/merge.py build/block/every_cell.def --site lef/glideramp_site.lef --cells build -o build/block/every_cell.gds
+
+test: unit all block
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

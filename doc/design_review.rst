@@ -181,8 +181,8 @@ Review of the frame, placer and block plan
 The third review read the plan's sections on taps, the layout generator,
 characterisation and the OpenROAD block, and probed the first pfal_buf with
 the kit's KLayout LVS and DRC decks and with OpenROAD. Rows 11 to 15 were
-fixed with the network placer and the 5.88 um frame. Rows 16 and 17 belong to
-the routed block, which is not built yet.
+fixed with the network placer and the 5.88 um frame, and rows 16 and 17 in the
+routed block ``blocks/every_cell``.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ the routed block, which is not built yet.
        used. A flat schematic also matched, but the deck then joins the six
        parallel ptap1 into one, so the taps can no longer be counted.
      - ``tests/test_kit_lvs.py`` (six cells in deep mode, six taps of each
-       kind); the routed block in ``project:block:every_cell``
+       kind); ``tests/test_block.py`` (the routed block in deep mode)
    * - 15
      - pfal_xor2 does not fit 5.04 um, and neither do pfal_mux2 and
        pfal_maj3.
@@ -243,12 +243,14 @@ the routed block, which is not built yet.
        of every row.
      - high
      - The block script draws its own VSS followpins and Metal4 straps.
-     - ``project:block:every_cell``
+     - ``blocks/every_cell/route.tcl``; signoff's routed item;
+       ``tests/test_block.py``
    * - 17
      - Cell pins sit half a pitch off the tech LEF's Metal2 tracks.
      - low
      - Metal2 and Metal4 tracks at an offset of 0.24 um in the block script.
-     - ``project:block:every_cell``
+     - ``blocks/every_cell/route.tcl`` (routed with no violation);
+       ``tests/test_block.py``
 
 Review of the network placer and the 5.88 um frame
 --------------------------------------------------
@@ -277,9 +279,10 @@ faults.
        committed LEF and failed it on two nets once the gate area of its
        inputs (0.104 um2) was added.
      - medium
-     - The LEF writer must give each input the W times L of the gates it
-       drives and each output the drawn Activ of its drains.
-     - ``project:view:lef/antenna``, with the routed block
+     - The LEF writer gives each pin the gate area and the diffusion area
+       on its net, traced through the drawn layers.
+     - ``tests/test_lef.py`` (a hand count on pfal_buf, and every signal
+       pin of every committed LEF)
    * - 19
      - A blank line in a CDL became a lone ``X`` in the ngspice netlist, and
        ngspice stopped with an unknown subcircuit.

@@ -296,3 +296,88 @@ def array_cdl(text, cell, count, form):
         raise KitLvsError(f"unknown array form {form!r}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+@dataclasses.dataclass
+class Module:
+    name: str
+    ports: list
+    instances: list  # (cell, instance, {pin: net})
+
+
+IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
+
+
+def structural(text):
+    """The one module of a structural Verilog netlist, with declared nets and named connections only."""
+    text = re.sub(r"//[^\n]*", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL))
+    *statements, tail = [" ".join(each.split()) for each in text.split(";")]
+    if tail != "endmodule" or not statements:
+        raise KitLvsError("the netlist does not end with one endmodule")
+    opening = re.fullmatch(rf"module ({IDENTIFIER}) ?\(([^()]*)\)", statements[0])
+    if not opening:
+        raise KitLvsError(f"unparsed module line {statements[0]!r}")
+    ports = [port.strip() for port in opening.group(2).split(",")]
+    module, declared, directions = Module(opening.group(1), ports, []), set(), set()
+
+    for statement in statements[1:]:
+        declaration = re.fullmatch(rf"(input|output|inout|wire) ({IDENTIFIER}(?: ?, ?{IDENTIFIER})*)", statement)
+        call = re.fullmatch(rf"({IDENTIFIER}) ({IDENTIFIER}) ?\((.*)\)", statement)
+        if declaration:
+            names = [name.strip() for name in declaration.group(2).split(",")]
+            if declared & set(names):
+                raise KitLvsError(f"{sorted(declared & set(names))} declared twice")
+            declared |= set(names)
+            if declaration.group(1) != "wire":
+                directions |= set(names)
+        elif call and call.group(1) not in ("module", "assign"):
+            pairs = [pair.strip() for pair in call.group(3).split(",")]
+            connections = [re.fullmatch(rf"\.({IDENTIFIER}) ?\( ?({IDENTIFIER}) ?\)", pair) for pair in pairs]
+            if not all(connections):
+                raise KitLvsError(f"unparsed connection in {statement!r}")
+            pins = {each.group(1): each.group(2) for each in connections}
+            if len(pins) != len(connections):
+                raise KitLvsError(f"a pin connected twice in {call.group(2)}")
+            module.instances.append((call.group(1), call.group(2), pins))
+        else:
+            raise KitLvsError(f"unparsed statement {statement!r}")
+
+    # check the names against the declarations
+    if set(ports) != directions or len(set(ports)) != len(ports):
+        raise KitLvsError(f"ports {ports} and declared directions {sorted(directions)} differ")
+    undeclared = {net for _, _, pins in module.instances for net in pins.values()} - declared
+    if undeclared:
+        raise KitLvsError(f"undeclared nets {sorted(undeclared)}")
+    names = [name for _, name, _ in module.instances]
+    if not names or len(set(names)) != len(names):
+        raise KitLvsError(f"no instance or an instance name used twice in {module.name}")
+    return module
+
+
+def block_cdl(module, schematics):
+    """The schematic of a block for the deck's deep mode: each cell with its substrate as an extra pin."""
+    lines = [f"* {module.name}: written by glideramp.kitlvs from the block's Verilog and the cells' CDL, with sub! as a cell pin"]
+    pins = {}
+    for cell in sorted({cell for cell, _, _ in module.instances}):
+        if cell not in schematics:
+            raise KitLvsError(f"no CDL of {cell}")
+        found = circuits(schematics[cell])
+        if cell not in found or found[cell]["calls"]:
+            raise KitLvsError(f"no flat circuit {cell} in the cell's CDL")
+        pins[cell], body = found[cell]["pins"], found[cell]["devices"]
+        if not any("sub!" in each.nets for each in body) or "sub!" in pins[cell]:
+            raise KitLvsError(f"the CDL of {cell} has no internal sub! net")
+        lines.append(f".SUBCKT {cell} {' '.join(pins[cell])} sub!")
+        for each in body:
+            params = " ".join(f"{key}={value}" for key, value in each.params.items())
+            lines.append(f"{each.name} {' '.join(each.nets)} {each.model} {params}")
+        lines.append(".ENDS")
+
+    # call each instance with the substrate as its last pin
+    lines.append(f".SUBCKT {module.name} {' '.join(module.ports)}")
+    for cell, name, connections in module.instances:
+        if set(connections) != set(pins[cell]):
+            raise KitLvsError(f"{name} connects {sorted(connections)}, but {cell} has pins {pins[cell]}")
+        lines.append(f"X{name} {' '.join(connections[pin] for pin in pins[cell])} sub! {cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

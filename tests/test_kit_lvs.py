@@ -253,3 +253,75 @@ def test_array_places_two_rows_on_the_rail(tmp_path):
     assert places == ["m0 0,0", "m0 3840,0", "m0 7680,0", "r0 0,0", "r0 3840,0", "r0 7680,0"]
     assert labels == [f"PC_{k}" for k in range(6)]
     assert array.cell(top).bbox() == db.Box(0, -5040, 11520, 5040)
+
+
+PAIR = """// two buffers
+module pair (a, a_n, y, y_n, PC1, PC2, VSS);
+  input a, a_n;
+  output y, y_n;
+  input PC1, PC2;
+  inout VSS;
+  wire middle, middle_n;
+
+  /* one stage on each phase */
+  pfal_buf first (.A(a), .A_N(a_n), .Y(middle), .Y_N(middle_n), .PC(PC1), .VSS(VSS));
+  pfal_buf second ( .A( middle ), .A_N(middle_n), .Y(y), .Y_N(y_n), .PC(PC2), .VSS(VSS) );
+endmodule
+"""
+
+BUFFER = """* pfal_buf
+.SUBCKT pfal_buf A A_N Y Y_N PC VSS
+MP1 Y Y_N PC well sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MN1 Y Y_N VSS sub! sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MF1 PC A Y sub! sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+RNTAP PC well ntap1 A=0.123p P=1.42u
+RPTAP VSS sub! ptap1 A=0.123p P=1.42u
+.ENDS
+"""
+
+
+def test_structural_netlist_is_read():
+    module = kitlvs.structural(PAIR)
+    print(module)
+    assert module.name == "pair" and module.ports == ["a", "a_n", "y", "y_n", "PC1", "PC2", "VSS"]
+    assert [(cell, name) for cell, name, _ in module.instances] == [("pfal_buf", "first"), ("pfal_buf", "second")]
+    assert module.instances[1][2] == {"A": "middle", "A_N": "middle_n", "Y": "y", "Y_N": "y_n", "PC": "PC2", "VSS": "VSS"}
+
+
+@pytest.mark.parametrize("old, new", [(PAIR, ""), ("endmodule", ""), ("endmodule\n", "endmodule\nmodule other (a);\nendmodule\n"),
+                                      (".A(a), .A_N(a_n)", "a, a_n"), (".A(a)", ".A(nowhere)"),
+                                      ("wire middle, middle_n", "wire [1:0] middle, middle_n"),
+                                      ("  /*", "  assign y = a;\n  /*"), ("second (", "first ("),
+                                      ("inout VSS", "wire VSS"), (".A_N(a_n)", ".A(a_n)"), ("wire middle, middle_n", "wire middle, a"),
+                                      ("(a, a_n,", "(a, a_n, a,")],
+                         ids=["empty", "no endmodule", "two modules", "positional", "undeclared net", "vector", "assign",
+                              "instance twice", "port without direction", "pin twice", "declared twice", "port twice"])
+def test_structural_refuses_what_it_cannot_read(old, new):
+    with pytest.raises(kitlvs.KitLvsError) as error:
+        kitlvs.structural(PAIR.replace(old, new))
+    print("refused:", error.value)
+
+
+def test_block_schematic_gives_each_cell_its_substrate(tmp_path):
+    text = kitlvs.block_cdl(kitlvs.structural(PAIR), {"pfal_buf": BUFFER})
+    print(text)
+    assert ".SUBCKT pfal_buf A A_N Y Y_N PC VSS sub!" in text
+    assert "Xfirst a a_n middle middle_n PC1 VSS sub! pfal_buf" in text
+    assert ".SUBCKT pair a a_n y y_n PC1 PC2 VSS" in text
+    netlist = tmp_path / "pair.cdl"
+    netlist.write_text(text)
+    counts, taps = kitlvs.devices(netlist, "pair")
+    assert counts == {"MOS": 6, "ntap1": 2, "ptap1": 2} and len(taps) == 4
+
+
+@pytest.mark.parametrize("netlist, schematics", [(PAIR, {}), (PAIR, {"pfal_buf": BUFFER.replace("sub!", "VSS")}),
+                                                 (PAIR, {"pfal_buf": BUFFER.replace(" VSS\n", " VSS sub!\n", 1)}),
+                                                 (PAIR, {"pfal_buf": "garbled\n"}),
+                                                 (PAIR.replace(", .VSS(VSS));\n  pfal_buf second", ");\n  pfal_buf second"), {"pfal_buf": BUFFER}),
+                                                 (PAIR.replace(".VSS(VSS));\n  pfal_buf second", ".VSS(VSS), .B(a));\n  pfal_buf second"),
+                                                  {"pfal_buf": BUFFER})],
+                         ids=["no CDL", "no sub!", "sub! a pin", "garbled CDL", "pin missing", "pin extra"])
+def test_block_schematic_refuses_a_mismatch(netlist, schematics):
+    with pytest.raises(kitlvs.KitLvsError) as error:
+        kitlvs.block_cdl(kitlvs.structural(netlist), schematics)
+    print("refused:", error.value)

@@ -11,6 +11,7 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 | pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_buf.rst` |
 | pfal_and2 | Y = A & B, Y_N = !(A & B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_and2.rst` |
 | pfal_xor2 | Y = A ^ B, Y_N = !(A ^ B) | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_xor2.rst` |
+| pfal_pcstrap | no logic: one Metal4 strap per phase on its own Metal3 PC track, and a ptap1 | 16.934 um2 (2.88 um by 5.88 um) | drawn, DRC and LVS clean; the library's tap; its bench shows that no two phases touch and gives each strap's resistance |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -27,7 +28,7 @@ make test                  # unit tests, rebuild, extraction and the full sign-o
 
 ## Sign-off
 
-The project needs the command `signoff`, the sign-off tool of this machine. `make test` runs `signoff run signoff/glideramp.toml` after extracting every cell with `signoff extract`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. The locked specification is `signoff/glideramp.limits.toml`.
+The project needs the command `signoff`, the sign-off tool of this machine. `make test` runs `signoff run signoff/glideramp.toml` after extracting every cell with `signoff extract` and building the OpenROAD block `blocks/every_cell` (`make block`), whose routed GDS signoff checks for DRC and LVS. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build. The locked specification is `signoff/glideramp.limits.toml`.
 
 signoff's lvs treats the ntap1 and ptap1 taps as wires. The unit tests therefore also run the kit's own KLayout LVS deck on every cell and on an abutted array with a flipped row (`tests/test_kit_lvs.py`), and require every tap to be extracted and matched.
 
@@ -44,6 +45,7 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `rules/` | the kit's layout values, each with its rule name |
 | `lef/`, `lib/`, `verilog/` | generated views |
 | `signoff/` | sign-off configuration, locked limits and the list of open items |
+| `blocks/` | the OpenROAD block `every_cell`: its netlist, place-and-route script and GDS merge |
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
