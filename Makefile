@@ -6,8 +6,6 @@ OPENROAD ?= openroad
 CONFIG := signoff/glideramp.toml
 CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
 SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
-STRAPS := $(basename $(notdir $(shell grep -l '^kind = "strap"' $(SPECS))))
-GATE_SPECS := $(addprefix cells/,$(addsuffix .toml,$(filter-out $(STRAPS),$(CELLS))))
 
 .PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff block test clean
 
@@ -30,12 +28,12 @@ verilog: liberty
 # characterise the netlists that signoff extracts and simulates
 liberty: extract lef
 	mkdir -p build/lib
-	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_tt.lib $(GATE_SPECS)
-	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_ss.lib $(GATE_SPECS)
+	$(PYTHON) -m glideramp.liberty --corner tt --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_tt.lib $(SPECS)
+	$(PYTHON) -m glideramp.liberty --corner ss --netlist 'build/extracted/{cell}.spice' --lef build/lef -o build/lib/glideramp_ss.lib $(SPECS)
 
 # write the datasheets from the committed LEF and Liberty and the netlists of make extract
 datasheets: extract
-	$(PYTHON) -m glideramp.datasheet --to build/doc/cells $(GATE_SPECS)
+	$(PYTHON) -m glideramp.datasheet --to build/doc/cells $(SPECS)
 
 # copy the built views over the committed ones
 update: all

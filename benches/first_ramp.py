@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from glideramp import fourphase  # noqa: E402
-from glideramp.characterise import ramp_of  # noqa: E402
 from glideramp.libread import LibertyError, parse_liberty  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from glideramp.spec import load_spec  # noqa: E402
@@ -53,7 +52,7 @@ def main(argv: list[str]) -> int:
         folder = Path(setting("DIR")) / "first_ramp"
         library_path = ROOT / "lib" / f"glideramp_{corner}.lib"
         transition, load_pf = first_point(library_path, cell)
-        ramp_ns, load_ff = ramp_of(transition), load_pf * 1e3
+        ramp_ns, load_ff = fourphase.ramp_of(transition), load_pf * 1e3
         print(f"first_ramp: {cell} at {corner}, first transition {transition:g} ns from {library_path.name}, "
               f"ramp {ramp_ns:g} ns, load {load_ff:g} fF")
 

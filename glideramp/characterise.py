@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp import constraint, fourphase, spice
+from glideramp.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, output_of, ramp_of
 from glideramp.libread import LibertyError
-from glideramp.spec import CellSpec, evaluate
+from glideramp.spec import CellSpec
 from glideramp.spice import Corner
 
 LOADS_PF = (0.001, 0.002, 0.004, 0.008, 0.016)
@@ -19,8 +20,6 @@ SUPPLIES = {"VSS": "vss"}
 INPUT_PCT = 50
 OUTPUT_RISE_PCT = 90
 OUTPUT_FALL_PCT = 10
-SLEW_LOWER_PCT = 10
-SLEW_UPPER_PCT = 90
 
 
 @dataclass
@@ -80,10 +79,6 @@ def pulse(start_ns, ramp_ns, high_ns, low, high):
     return f"pwl(0 {low} {start_ns}n {low} {up}n {high} {down}n {high} {down + ramp_ns}n {low})"
 
 
-def output_of(spec: CellSpec, bits: tuple) -> bool:
-    return evaluate(spec.function, fourphase.rail_levels(spec, bits))
-
-
 def vectors(spec: CellSpec) -> list[tuple]:
     return list(itertools.product((False, True), repeat=len(spec.inputs)))
 
@@ -102,14 +97,6 @@ def data_sources(spec: CellSpec, bits: tuple, vdd: float, moving: int | None = N
             lines.append(f"v{pin} {pin} 0 pwl(0 {before} {begin}n {before} "
                          f"{begin + ramp_ns}n {vdd - before})")
     return lines
-
-
-def ramp_of(transition_ns: float) -> float:
-    return transition_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
-
-
-def slew_of(ramp_ns: float) -> float:
-    return round(ramp_ns * (SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100, 6)
 
 
 def transition_index(first_ns: float) -> tuple:
@@ -132,7 +119,7 @@ def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf
         run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff,
                                  folder / f"ramp_{ramp_ns:g}ns", init)
         wrong = run.wrong()
-        print(f"liberty: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
+        print(f"ramp search: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
               + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"))
         return not wrong
 

@@ -4,8 +4,8 @@ import itertools
 import math
 from concurrent.futures import ThreadPoolExecutor
 
-from glideramp.fourphase import rail_levels
-from glideramp.spec import CellSpec, evaluate
+from glideramp.fourphase import output_of, ramp_of
+from glideramp.spec import CellSpec
 
 KINDS = ("setup", "hold")
 BISECTION_STEPS = 10
@@ -15,16 +15,10 @@ SETTLE_NS = 2.0
 STEPS_PER_RAMP = 50
 STAND_PCT = 50
 FINAL_PCT = 90
-SLEW_LOWER_PCT = 10
-SLEW_UPPER_PCT = 90
 
 
 class ConstraintError(ValueError):
     pass
-
-
-def output_of(spec: CellSpec, bits: tuple) -> bool:
-    return evaluate(spec.function, rail_levels(spec, bits))
 
 
 def with_pair(side: tuple, pair: int, bit: bool) -> tuple:
@@ -42,7 +36,7 @@ def side_states(spec: CellSpec, pair: int) -> list[tuple]:
 
 def timing(transition_ns: float) -> tuple[float, float, float]:
     """The ramp, PC's edge at 50 % and the end of the judged window, in ns."""
-    ramp = transition_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+    ramp = ramp_of(transition_ns)
     edge = LEAD_NS + 1.5 * ramp
     return ramp, edge, edge + 1.5 * ramp + SETTLE_NS
 

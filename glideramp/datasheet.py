@@ -9,12 +9,12 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from glideramp import fourphase, spice
+from glideramp import characterise, fourphase, spice
 from glideramp.characterise import RAMPS_NS
 from glideramp.lef import AbstractError, read_macro
 from glideramp.libread import Group, LibertyError, parse_liberty, table_values
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, load_spec
+from glideramp.spec import CellSpec, StrapSpec, load_spec
 from glideramp.spice import LIMITS, Corner, read_corners
 
 CORNERS = ("tt", "ss")
@@ -170,14 +170,10 @@ def pipeline(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load
 
 
 def shortest_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_ff: float, folder: Path) -> float:
-    def works(ramp_ns):
-        return pipeline(spec, corner, netlist, ramp_ns, load_ff, folder / f"ramp_{ramp_ns:g}ns").works
-
-    ramp = fourphase.shortest_working_ramp(RAMPS_NS, works)
-    if ramp is None:
-        raise DatasheetError(f"{spec.name} at {corner.name}: no listed ramp up to {max(RAMPS_NS):g} ns works "
-                             f"with alternating data at {load_ff:g} fF")
-    return ramp
+    try:
+        return characterise.shortest_working_ramp(spec, corner, netlist, load_ff / 1e3, folder)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def pipeline_figures(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float,
@@ -363,6 +359,9 @@ def main(argv: list[str] | None = None) -> int:
         cells, jobs = [], []
         for path in arguments.specs:
             spec = load_spec(path, load_rules())
+            if isinstance(spec, StrapSpec):
+                print(f"datasheet: {spec.name} has no logic and no datasheet")
+                continue
             lef = read_lef(arguments.lef / f"{spec.name}.lef", spec)
             liberty = {name: read_liberty(Path(arguments.liberty.format(corner=name)), spec) for name in CORNERS}
             netlist = Path(arguments.netlist.format(cell=spec.name))

@@ -41,6 +41,23 @@ class Run:
         return residual(self.rests, self.expected)
 
 
+SLEW_LOWER_PCT = 10
+SLEW_UPPER_PCT = 90
+
+
+def ramp_of(transition_ns: float) -> float:
+    """The 0 to 100 % ramp of a straight edge whose 10 to 90 % slew is the transition."""
+    return transition_ns * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+
+
+def slew_of(ramp_ns: float) -> float:
+    return round(ramp_ns * (SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100, 6)
+
+
+def output_of(spec: CellSpec, bits: tuple) -> bool:
+    return evaluate(spec.function, rail_levels(spec, bits))
+
+
 def rail_levels(spec: CellSpec, bits: tuple) -> dict[str, bool]:
     levels = {}
     for (true, complement), bit in zip(spec.inputs, bits):
@@ -51,8 +68,8 @@ def rail_levels(spec: CellSpec, bits: tuple) -> dict[str, bool]:
 def alternating_vectors(spec: CellSpec, cycles: int = CYCLES) -> list[tuple]:
     # take a vector with output 1 in even cycles and one with output 0 in odd ones
     vectors = list(itertools.product((True, False), repeat=len(spec.inputs)))
-    ones = [bits for bits in vectors if evaluate(spec.function, rail_levels(spec, bits))]
-    zeros = [bits for bits in vectors if not evaluate(spec.function, rail_levels(spec, bits))]
+    ones = [bits for bits in vectors if output_of(spec, bits)]
+    zeros = [bits for bits in vectors if not output_of(spec, bits)]
     if not ones or not zeros:
         raise FourPhaseError(f"{spec.name}: the function {spec.function!r} never changes its output")
     return [ones[(cycle // 2) % len(ones)] if cycle % 2 == 0 else zeros[(cycle // 2) % len(zeros)]
@@ -141,7 +158,7 @@ def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: fl
 
 
 def expected_outputs(spec: CellSpec, cycles: int = CYCLES) -> tuple:
-    return tuple(evaluate(spec.function, rail_levels(spec, bits)) for bits in alternating_vectors(spec, cycles))
+    return tuple(output_of(spec, bits) for bits in alternating_vectors(spec, cycles))
 
 
 def level_names(cycles: int) -> list[str]:

@@ -277,8 +277,7 @@ class Gate:
         return length // unit * unit
 
     def on_grid(self, length, step=1):
-        unit = step * round(self.rules.grid * 1000)
-        return -(-length // unit) * unit
+        return on_grid(self.rules, length, step)
 
     def note(self, name, bottom, top):
         self.stack.append((name, bottom, top))

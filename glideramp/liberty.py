@@ -6,12 +6,12 @@ import time
 from pathlib import Path
 
 from glideramp import fourphase, lef
-from glideramp.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OUTPUT_RISE_PCT, SLEW_LOWER_PCT,
-                                    SLEW_UPPER_PCT, Tables, characterise, shortest_working_ramp, slew_of,
-                                    transition_index)
+from glideramp.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OUTPUT_RISE_PCT, Tables, characterise,
+                                    shortest_working_ramp, transition_index)
+from glideramp.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
 from glideramp.libread import LibertyError
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, load_spec
+from glideramp.spec import CellSpec, StrapSpec, load_spec
 from glideramp.spice import LIMITS, Corner, read_corners
 
 LIBRARY = "glideramp"
@@ -213,13 +213,19 @@ def main(argv: list[str] | None = None) -> int:
             raise LibertyError(f"corner {arguments.corner!r} is not in {arguments.limits}: "
                                f"{', '.join(corners)}")
         corner = corners[arguments.corner]
-        found = []
+        found, characterised = [], []
         for path in arguments.specs:
             spec = read_spec(path)
+            if isinstance(spec, StrapSpec):
+                print(f"liberty: {spec.name} has no logic and no Liberty")
+                continue
+            characterised.append(path)
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.exists():
                 raise LibertyError(f"{netlist}: netlist of {spec.name} not found")
             found.append((spec, netlist))
+        if not found:
+            raise LibertyError("no cell spec with logic among the specs given")
 
         # start the shared transition index at the slowest cell's shortest working ramp
         work = arguments.work / corner.name
@@ -238,7 +244,7 @@ def main(argv: list[str] | None = None) -> int:
             tables = characterise(spec, corner, netlist.read_text(), transitions, work / spec.name, arguments.workers)
             print(f"liberty: {spec.name} at {corner.name} took {time.monotonic() - started:.0f} s")
             cells.append((spec, tables, cell_area(spec.name, arguments.lef)))
-        sources = [", ".join(str(path) for path in arguments.specs) + f" and the netlists {arguments.netlist}"]
+        sources = [", ".join(str(path) for path in characterised) + f" and the netlists {arguments.netlist}"]
         text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, sources)
     except ValueError as error:
         print(f"liberty: {error}", file=sys.stderr)

@@ -143,7 +143,7 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
     spec = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", load_rules())
 
     def delays(sim, transition, load, bits):
-        output = "Y" if characterise.output_of(spec, bits) else "Y_N"
+        output = "Y" if fourphase.output_of(spec, bits) else "Y_N"
         base = transition * 10 + load * 1000 + (0.5 if bits == (False, False) else 0)
         return output, {"delay_rise": base + 1, "slew_rise": base + 2, "delay_fall": base + 3, "slew_fall": base + 4,
                         "energy_rise": 0.0, "energy_fall": 0.0}

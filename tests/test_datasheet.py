@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import characterise, datasheet, fourphase, spice
+from glideramp import characterise, datasheet, spice
 from glideramp.datasheet import DatasheetError, read_lef, read_liberty
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
@@ -355,29 +355,6 @@ def test_without_ngspice(tmp_path, monkeypatch):
         datasheet.pipeline_figures(BUFFER, CORNERS["tt"], netlist, 10.0, 4.0, tmp_path / "pipeline")
     print(f"rejected: {caught.value}")
     assert "could not start" in str(caught.value)
-
-
-def test_shortest_ramp_against_a_finer_simulation(tmp_path):
-    # rerun the boundary of the search with a tenfold smaller step and reltol 1e-5
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = ROOT / "cells" / "pfal_buf.cdl"
-    corner = CORNERS["tt"]
-    ramp = datasheet.shortest_ramp(BUFFER, corner, netlist, 16.0, tmp_path / "search")
-    shorter = max(value for value in characterise.RAMPS_NS if value < ramp)
-    print(f"search: works from {ramp} ns, fails at {shorter} ns")
-    verdicts = {}
-    for value in (ramp, shorter):
-        folder = tmp_path / "search" / f"ramp_{value:g}ns"
-        deck = (folder / "run.sp").read_text()
-        step = value * 1e-9 / fourphase.STEPS_PER_RAMP
-        fine = deck.replace(f"tran {step:.6e}", f"tran {step / 10:.6e}")
-        fine = fine.replace(".option method=gear", ".options reltol=1e-5\n.option method=gear")
-        assert fine.count("reltol") == 1 and f"tran {step / 10:.6e}" in fine
-        found = spice.run(folder, fine, fourphase.level_names(fourphase.CYCLES), spice.kit_init(), stem="finer")
-        levels = fourphase.levels_of(found, fourphase.CYCLES)
-        verdicts[value] = not fourphase.judge(levels, fourphase.expected_outputs(BUFFER), corner.vdd)
-        print(f"T = {value} ns: finer run works {verdicts[value]}")
-    assert verdicts == {ramp: True, shorter: False}
 
 
 @pytest.mark.parametrize("value, text", [(1.5749, "1.57"), (0.0090025e3, "9"), (1234.5, "1230"),

@@ -9,6 +9,8 @@ import klayout.db as db
 import pytest
 
 from glideramp import kitlvs
+from glideramp.rules import load_rules
+from glideramp.spec import StrapSpec, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kit_lvs"
@@ -67,7 +69,7 @@ def test_cell_taps_pass_kit_lvs(spec, tmp_path):
     gds, cdl = build(spec.stem, tmp_path)
     result = kitlvs.run(gds, cdl, spec.stem, tmp_path / "flat", "flat")
     print(f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 1, 'kind = "strap"' in spec.read_text())
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 1, isinstance(load_spec(spec, load_rules()), StrapSpec))
 
 
 @pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.stem)
@@ -77,7 +79,7 @@ def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
     array, schematic, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
     result = kitlvs.run(array, schematic, top, tmp_path / "deep", "deep")
     print(f"{top}: kit LVS deep in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 6, 'kind = "strap"' in spec.read_text())
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 6, isinstance(load_spec(spec, load_rules()), StrapSpec))
 
 
 def test_fixture_taps_pass(tmp_path):
