@@ -32,8 +32,11 @@ First review
      - The pMOS body is tied to the gate's own PC (the n+ tie of the frame).
        E is fitted as a/T + b + cT, and the adiabatic range is fixed from
        the fit before the slope is judged.
-     - the pMOS body in ``cells/pfal_buf.cdl`` and lvs of pfal_buf;
-       ``project:study:four_phase_bench``
+     - the pMOS body in ``cells/pfal_buf.cdl`` and lvs of pfal_buf; the
+       slope of an ideal RC, -0.9986 from 100 RC to 10^4 RC in
+       ``benches/energy_model.py`` (``doc/energy_model.rst``), against which
+       a cell's slope is set; ``project:study:four_phase_bench`` for the
+       cells
    * - 2
      - In a pipeline the input falls before the gate recovers, so the high
        output rests near the pMOS threshold and never discharges to the low
@@ -92,7 +95,11 @@ First review
      - R_GATE fitted from equation (5) at one T moved strongly with T.
      - medium
      - R_GATE is taken from the fitted a/T term.
-     - ``project:study:four_phase_bench``
+     - ``tests/test_energy_model.py::test_fit_reads_r_back`` (a = 2.2e-26 J s
+       for 11 kOhm and 1 fF, from the hand calculation 2 R C^2 VDD^2) and
+       the bench's ``r_fit_ohm`` (10.94 kOhm read back from ngspice on the
+       ideal RC of 11 kOhm); ``project:study:four_phase_bench`` for the
+       cells
    * - 10
      - Characterisation fits the CI budget only narrowly.
      - medium

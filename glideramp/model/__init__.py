@@ -1,0 +1,1 @@
+"""Analytical models of the PFAL gate and its power clock"""

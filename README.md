@@ -15,6 +15,10 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 The cells still to come are listed in `signoff/pending`.
 
+## Energy model
+
+`glideramp.model.energy` gives the energy that one gate dissipates in each phase of its power clock, with the resistance of the power-clock network, after "Investigation of the Power-Clock Network Impact on Adiabatic Logic". It also gives the bound on that resistance, the shortest ramp that the bound allows, and the energy of a gate run at that ramp. `doc/energy_model.rst` describes each function, the three printed equations that the module corrects, and the comparison with ngspice on an ideal RC (`benches/energy_model.py`). The study in `studies/energy_model` checks the papers' own figures.
+
 ## Setting up and running
 
 You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Magic, Netgen, ngspice, KLayout and `signoff` on the path. Two commands set up a fresh machine and run everything:
@@ -40,7 +44,7 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 
 | Folder | Contents |
 |---|---|
-| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers |
+| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers; `glideramp/model` holds the energy model |
 | `cells/` | cell specs and their generated CDL |
 | `rules/` | the kit's layout values, each with its rule name |
 | `lef/`, `lib/`, `verilog/` | generated views |
@@ -49,4 +53,4 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the frame, the design review and the datasheet of each cell (`doc/cells/`) |
+| `doc/` | the frame, the energy model, the design review and the datasheet of each cell (`doc/cells/`) |
