@@ -43,13 +43,17 @@ update: all
 	cp build/lib/*.lib lib/
 	$(MAKE) datasheets
 	mkdir -p doc/cells
-	cp build/doc/cells/*.rst doc/cells/
+	cp build/doc/cells/*.rst build/doc/cells/*.svg doc/cells/
 
 unit:
 	$(PYTHON) -m pytest -q -s tests
 
+# the kit's gates that the energy bench sets beside the PFAL cells
+KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1
+
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 signoff: extract
 	$(SIGNOFF) run $(CONFIG)

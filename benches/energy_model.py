@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from glideramp import spice  # noqa: E402
+from glideramp.sim import spice  # noqa: E402
 from glideramp.model import energy, ideal_rc  # noqa: E402
 
 FIT_FROM_RC = 100

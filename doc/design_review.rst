@@ -294,5 +294,70 @@ faults.
      - A blank line in a CDL became a lone ``X`` in the ngspice netlist, and
        ngspice stopped with an unknown subcircuit.
      - low
-     - ``glideramp.fourphase.subcircuit`` keeps blank lines blank.
+     - ``glideramp.sim.fourphase.subcircuit`` keeps blank lines blank.
      - ``tests/test_fourphase.py`` (blank lines stay blank)
+
+Review of the views and the energy bench plan
+---------------------------------------------
+
+The first four cells were read by OpenSTA, Yosys and Icarus Verilog as a
+library user would, a separate bench measured the energy of the extracted
+cells with random data, and one fresh reviewer worked concrete cases through
+the changed sections of the plan. The rows on the energy bench and its budget
+are below. Rows 21 to 24 and 27, on the views, come with the views that read
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The datasheet's energy per cycle integrated PC alone. The input
+       rails of a gate take back more than half of what its PC draws, so
+       the PC figure is not the gate's loss.
+     - high
+     - Energy is counted over every source with its sign, and the energy of
+       one gate comes from uniform chains (row 25). The PC-only figure is
+       gone from the datasheets.
+     - ``tests/test_chain.py`` (each phase of a trapezoid into a stand-in's
+       R and C against the hand calculation, and a recovered energy that
+       keeps its sign); the energy section of ``doc/cells/*.rst``
+   * - 25
+     - With a fan-out cell on each output, the sum of every source counts
+       two gates, and the gate's own PC and rails can return net energy.
+     - high
+     - The energy of a gate is (E(N2) - E(N1)) / (N2 - N1) over chains of 2
+       and 4 gates, each on its own PC. The kit's gates are measured as one
+       gate with buffered inputs and one load gate on their own VDD.
+     - ``benches/energy.py`` at tt and ss in signoff, which prints both
+       chain lengths and each E(N); ``tests/test_chain.py`` (a stand-in
+       whose energy is known per stage and at each end, and a kit stand-in
+       whose VDD draws a known energy)
+   * - 26
+     - An ideal a/T + b meets a slope of -0.8 only over 1.45 decades, and
+       the floor of pfal_buf cuts the range short. Solved exactly, the span
+       is 1.425 decades (``tests/test_datasheet.py``).
+     - medium
+     - The range is fixed by the fit before the slope is judged, and a miss
+       stays open with its slope and range in decades. The proposed range
+       where a/T is at least 4 (b + cT) was not taken, because the row could
+       no longer fail.
+     - the slope rows ``energy_slope_*``, open in ``signoff/pending`` with
+       their measured slopes (pfal_buf -0.608 over 0.63 decades at tt);
+       ``tests/test_chain.py`` (an empty range, a range of one point and a
+       slope just past each limit)
+   * - 28
+     - A four-phase run at reltol 1e-5 takes seconds, so a full sweep of
+       every cell could take CI past its budget.
+     - medium
+     - Three ramps a decade to 10 ns, then 100 ns and 1 us, runs side by
+       side on one thread each.
+     - ``signoff run signoff/glideramp.toml --only spec`` took 108 s on
+       8 cores (13 minutes of processor time) with the three cells at both
+       corners; ``studies/energy_bench`` for the step that the sweep can
+       afford; the CI wall time in each closing note

@@ -1,29 +1,48 @@
 """Cell datasheets"""
 
 import argparse
+import math
 import os
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
+from xml.sax.saxutils import escape
 
-from glideramp import characterise, fourphase, spice
-from glideramp.characterise import RAMPS_NS
+from glideramp.sim import chain, characterise, fourphase, report, spice
+from glideramp.sim.characterise import RAMPS_NS
 from glideramp.lef import AbstractError, read_macro
 from glideramp.libread import Group, LibertyError, parse_liberty, table_values
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, StrapSpec, load_spec
-from glideramp.spice import LIMITS, Corner, read_corners
+from glideramp.sim.spice import LIMITS, Corner, read_corners
+from glideramp.strap import strap_resistance
 
 CORNERS = ("tt", "ss")
 DELAY_LOAD_PF = 0.004
 PIPELINE_LOAD_FF = 4.0
-ENERGY_RAMPS_NS = (1.0, 10.0)
 RESIDUAL_RAMP_NS = 10.0
+ENERGY_POINTS_NS = (1.0, 10.0)
+FLOOR_RAMP_NS = 10.0
+SLOPE_LIMITS = (-1.2, -0.8)
+STRAP = "pfal_pcstrap"
 INDEX_TOLERANCE = 1e-9
 WIDTH = 79
+FEMTO = 1e15
+NANO = 1e9
+
+# the energy plot, in SVG user units
+PLOT_LEFT = 72.0
+PLOT_TOP = 44.0
+PLOT_WIDTH = 480.0
+PLOT_HEIGHT = 320.0
+LEGEND_WIDTH = 190.0
+SVG_WIDTH = PLOT_LEFT + PLOT_WIDTH + 24.0 + LEGEND_WIDTH
+SVG_HEIGHT = PLOT_TOP + PLOT_HEIGHT + 64.0
+FIT_SAMPLES = 64
+COLOURS = {"tt": "#1f5fa8", "ss": "#c0392b"}
 
 
 class DatasheetError(ValueError):
@@ -51,10 +70,32 @@ class LefFigures:
 
 @dataclass
 class Measured:
+    """The runs of one cell at one corner: the ramp search, the residual pipeline and the energy bench."""
     ramp_ns: float
     load_ff: float
-    energy: dict = field(default_factory=dict)
-    residual: float | None = None
+    residual: float
+    bench: chain.CellEnergy | None = None
+    summary: report.Summary | None = None
+
+
+@dataclass(frozen=True)
+class Job:
+    spec: CellSpec
+    corner: Corner
+    netlist: Path
+    max_capacitance: float
+    kit_netlist: Path
+    driver: Path
+
+
+@dataclass(frozen=True)
+class Series:
+    """One curve of a log-log plot, in ns and fJ: markers at points and a polyline through line."""
+    label: str
+    colour: str
+    points: tuple = ()
+    line: tuple = ()
+    dashed: bool = False
 
 
 def number(value: float, digits: int = 3) -> str:
@@ -158,11 +199,25 @@ def read_lef(path: Path, spec: CellSpec) -> LefFigures:
     return LefFigures(path, width, height, macro["site"])
 
 
+def read_kit(path: Path, cell: str) -> None:
+    """Refuse a kit netlist that is missing or whose cell's inputs, output and supplies cannot be told apart."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no extracted netlist of the kit's {cell} (make extract writes it)") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read the netlist of {cell} ({error})") from None
+    try:
+        chain.kit_pins(cell, text)
+    except spice.SpiceError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def pipeline(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float, folder: Path,
-             figures: bool = False) -> fourphase.Run:
+             rests: bool = False) -> fourphase.Run:
     header = spice.corner_header(corner.process, corner.temp)
     run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff, folder, spice.kit_init(),
-                             energy=figures, rests=figures)
+                             rests=rests)
     wrong = run.wrong()
     print(f"datasheet: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
           + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"), flush=True)
@@ -176,37 +231,55 @@ def shortest_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_ff: float,
         raise DatasheetError(str(error)) from None
 
 
-def pipeline_figures(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float,
-                     folder: Path) -> tuple[float, float]:
-    """Energy per cycle in J and the residual in V of a working alternating-data pipeline."""
-    run = pipeline(spec, corner, netlist, ramp_ns, load_ff, folder, figures=True)
+def pipeline_residual(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float,
+                      folder: Path) -> float:
+    """The residual in V of a working alternating-data pipeline."""
+    run = pipeline(spec, corner, netlist, ramp_ns, load_ff, folder, rests=True)
     if not run.works:
         raise DatasheetError(f"{spec.name} at {corner.name}: the pipeline at T = {ramp_ns:g} ns and {load_ff:g} fF "
                              f"is wrong in cycles {', '.join(map(str, run.wrong()))} (see {folder})")
-    return run.energy, run.residual()
+    return run.residual()
 
 
-def measure(jobs: list, work: Path, workers: int | None = None) -> dict:
-    """Run the ramp search and the pipelines of every (spec, corner, netlist, max_capacitance) side by side."""
-    searches, figures = {}, {}
+def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
+                 workers: int | None = None) -> tuple[chain.CellEnergy, report.Summary]:
+    """The four-phase chains and the kit gate over the sweep from the shortest working ramp, and their fit."""
+    spec, corner = job.spec, job.corner
+    kit_cell = chain.KIT_PEERS[spec.name]
+    print(f"datasheet: {spec.name} at {corner.name}: energy bench beside {kit_cell} from T = {first_ns:g} ns",
+          flush=True)
+    header = spice.corner_header(corner.process, corner.temp)
+    measured = chain.measure_cell(spec, corner.name, corner.vdd, first_ns, job.netlist, header, folder, kit_cell,
+                                  job.kit_netlist, job.driver, spice.kit_init(), workers)
+    summary = report.summarise(measured, r_pcn)
+    print(f"datasheet: {spec.name} at {corner.name}: {len(measured.ramps)} ramps, "
+          f"{number(report.at(measured.per_gate('random'), ENERGY_POINTS_NS[-1]) * FEMTO)} fJ per cycle "
+          f"at T = {ENERGY_POINTS_NS[-1]:g} ns", flush=True)
+    return measured, summary
+
+
+def measure(jobs: list[Job], work: Path, r_pcn: float, workers: int | None = None) -> dict:
+    """Run the ramp search and the residual pipeline of every job side by side, then the energy bench of each."""
+    searches, residuals = {}, {}
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        for spec, corner, netlist, max_capacitance in jobs:
-            key = (spec.name, corner.name)
-            folder = Path(work) / corner.name / spec.name
-            searches[key] = pool.submit(shortest_ramp, spec, corner, netlist, max_capacitance * 1e3, folder)
-            for ramp in ENERGY_RAMPS_NS:
-                figures[key + (ramp,)] = pool.submit(pipeline_figures, spec, corner, netlist, ramp, PIPELINE_LOAD_FF,
-                                                     folder / f"pipeline_{ramp:g}ns")
+        for job in jobs:
+            key = (job.spec.name, job.corner.name)
+            folder = Path(work) / job.corner.name / job.spec.name
+            searches[key] = pool.submit(shortest_ramp, job.spec, job.corner, job.netlist,
+                                        job.max_capacitance * 1e3, folder)
+            residuals[key] = pool.submit(pipeline_residual, job.spec, job.corner, job.netlist, RESIDUAL_RAMP_NS,
+                                         PIPELINE_LOAD_FF, folder / f"pipeline_{RESIDUAL_RAMP_NS:g}ns")
         measured = {}
-        for spec, corner, _, max_capacitance in jobs:
-            key = (spec.name, corner.name)
-            entry = Measured(searches[key].result(), max_capacitance * 1e3)
-            for ramp in ENERGY_RAMPS_NS:
-                energy, residual = figures[key + (ramp,)].result()
-                entry.energy[ramp] = energy
-                if ramp == RESIDUAL_RAMP_NS:
-                    entry.residual = residual
-            measured[key] = entry
+        for job in jobs:
+            key = (job.spec.name, job.corner.name)
+            measured[key] = Measured(searches[key].result(), job.max_capacitance * 1e3, residuals[key].result())
+
+    # run the benches one after the other, each on a pool of its own
+    for job in jobs:
+        key = (job.spec.name, job.corner.name)
+        entry = measured[key]
+        folder = Path(work) / job.corner.name / job.spec.name / "energy"
+        entry.bench, entry.summary = energy_bench(job, entry.ramp_ns, folder, r_pcn, workers)
     return measured
 
 
@@ -245,8 +318,260 @@ def heading(text: str, mark: str) -> list[str]:
     return [text, mark * len(text)]
 
 
+def duration(ramp_ns: float) -> str:
+    return f"{number(ramp_ns / 1e3)} us" if ramp_ns >= 1e3 else f"{number(ramp_ns)} ns"
+
+
+def exponent(value: float) -> str:
+    mantissa, power = f"{value:e}".split("e")
+    mantissa = mantissa.rstrip("0").rstrip(".")
+    return f"{mantissa}e{int(power)}"
+
+
+def ideal_decades(slope: float) -> float:
+    """Decades over which an ideal a/T + b, ending where a/T = b, falls with the given log slope."""
+    # over T_end / T_start = x the slope is log(2 / (1 + x)) / log(x), from -0.5 at x = 1 towards -1
+    if not -1 < slope < -0.5:
+        raise DatasheetError(f"an ideal a/T + b never has a slope of {slope:g} up to where a/T = b")
+    low, high = 0.0, 20.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        x = 10 ** middle
+        if math.log(2 / (1 + x)) / math.log(x) > slope:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def corner_benches(spec: CellSpec, measured: dict) -> tuple[dict, dict, str]:
+    """The bench and summary of each corner, checked to belong to that corner, and the kit gate beside them."""
+    benches, summaries = {}, {}
+    for name in CORNERS:
+        bench, summary = measured[name].bench, measured[name].summary
+        if bench is None or summary is None:
+            raise DatasheetError(f"{spec.name} at {name}: no energy bench")
+        if bench.cell != spec.name or bench.corner != name:
+            raise DatasheetError(f"the {name} figures of {spec.name} hold the bench of {bench.cell} at {bench.corner}")
+        benches[name], summaries[name] = bench, summary
+    kits = sorted({bench.kit_cell for bench in benches.values()})
+    if len(kits) != 1:
+        raise DatasheetError(f"{spec.name}: the corners set different kit gates beside it ({', '.join(kits)})")
+    if len({summary.r_pcn for summary in summaries.values()}) != 1:
+        raise DatasheetError(f"{spec.name}: the corners were summarised with different R_PCN")
+    return benches, summaries, kits[0]
+
+
+def fit_column(bench: chain.CellEnergy, summary: report.Summary) -> list[str]:
+    curve, found = summary.fits["random"], summary.ranges["random"]
+    longest = max(bench.ramps)
+    if not found.ramps:
+        extent = "none"
+    elif len(found.ramps) == 1:
+        extent = duration(found.ramps[0] * NANO)
+    else:
+        extent = f"{duration(found.ramps[0] * NANO)} to {duration(found.ramps[-1] * NANO)}"
+    return [f"{number(curve.a * FEMTO * NANO)} fJ ns", f"{number(curve.b * FEMTO)} fJ",
+            f"{number(curve.c * longest * FEMTO)} fJ", extent, number(found.decades),
+            "none" if found.slope is None else number(found.slope),
+            f"{number(summary.capacitance * FEMTO)} fF", f"{number(summary.r_gate / 1e3)} kOhm"]
+
+
+def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str, strap: str,
+                 image: str) -> list[str]:
+    """The energy section of a page, from the bench of each corner."""
+    benches, summaries, kit = corner_benches(spec, measured)
+    y, y_n = spec.outputs
+    short, long = chain.SHORT_CHAIN, chain.LONG_CHAIN
+    lines = heading("Energy per cycle", "-") + [""]
+    lines += paragraph(f"The energy per cycle of one gate is measured in uniform chains of {short} and {long} "
+                       f"gates of {spec.name}, with each gate on the next phase (PC1 to PC4 in turn) and on its "
+                       f"own PC source. Every source of a chain is integrated with its sign (reltol "
+                       f"{exponent(chain.RELTOL)}), so the charge that flows back into a source counts. The energy "
+                       f"of one gate is (E({long}) - E({short})) / {long - short}, in which the ends of the chains "
+                       f"cancel. The data is random with a fixed seed ({chain.SEED}). The kit's {kit} is measured "
+                       f"as one gate with buffered inputs ({chain.KIT_DRIVER}) and one {kit} as its load, on the "
+                       f"same random words with one new word per four ramps, and only its own VDD is integrated. "
+                       f"The runs use ``{netlist}`` and ``{kit_netlist}`` (``make datasheets``).")
+
+    # set the gate beside the kit's at each listed ramp
+    rows, gaps = [], []
+    for ramp_ns in ENERGY_POINTS_NS:
+        for name in CORNERS:
+            bench = benches[name]
+            if ramp_ns < bench.first_ns * (1 - 1e-9):
+                rows.append([f"{ramp_ns:g} ns", name, "does not work", "not run", ""])
+                gaps.append(f"At {name}, T = {ramp_ns:g} ns is shorter than the shortest working ramp "
+                            f"({bench.first_ns:g} ns), so the cell does not work there and neither gate is run.")
+                continue
+            gate = report.at(bench.per_gate("random"), ramp_ns)
+            peer = report.at(sorted(bench.kit.items()), ramp_ns)
+            if gate is None or peer is None:
+                raise DatasheetError(f"{spec.name} at {name}: the sweep has no ramp of {ramp_ns:g} ns")
+            if peer <= 0:
+                raise DatasheetError(f"{kit} at {name} draws {peer!r} J at T = {ramp_ns:g} ns")
+            rows.append([f"{ramp_ns:g} ns", name, f"{number(gate * FEMTO)} fJ", f"{number(peer * FEMTO)} fJ",
+                         number(gate / peer)])
+    lines += table(["T", "Corner", spec.name, kit, "Ratio"], rows) + [""]
+    if gaps:
+        lines += paragraph(" ".join(gaps))
+
+    # write the fit of each corner
+    longest = max(max(bench.ramps) for bench in benches.values()) * NANO
+    shallow = max(SLOPE_LIMITS)
+    lines += paragraph(f"The random-data energies of each corner are fitted with E(T) = a/T + b + cT, each "
+                       f"weighted by 1/E. The adiabatic range holds the swept ramps at which a/T exceeds b + cT, "
+                       f"and its slope is that of log E over log T between the energies at its two ends. The spec "
+                       f"row wants a slope between {number(SLOPE_LIMITS[0])} and {number(SLOPE_LIMITS[1])}. Note "
+                       f"that even an ideal a/T + b, over a range that ends where a/T = b, reaches {number(shallow)} "
+                       f"only over {number(ideal_decades(shallow))} decades or more. C is the charge that the tested "
+                       f"gate draws from its own PC during its evaluations at T = {number(chain.LONGEST_NS)} ns, "
+                       f"divided by VDD. R_GATE is a/(2 C^2 VDD^2), with a fitted to the energy of that PC source "
+                       f"alone.")
+    columns = {name: fit_column(benches[name], summaries[name]) for name in CORNERS}
+    labels = ["a", "b", f"cT at T = {duration(longest)}", "Adiabatic range", "Decades", "Slope", "C", "R_GATE"]
+    rows = [[label] + [columns[name][index] for name in CORNERS] for index, label in enumerate(labels)]
+    lines += table(["Figure", *CORNERS], rows) + [""]
+    lines += paragraph(f"The bench drives each PC pin from an ideal source, so R_GATE is the gate's own. The strap "
+                       f"of {STRAP} adds R_PCN = {number(summaries[CORNERS[0]].r_pcn)} ohm in series (``{strap}``, "
+                       f"``make gds``).")
+
+    # set the floor beside the dump of the residual
+    lines += paragraph(f"The floor b can be set beside the energy C V_res^2 / 2 that is lost when a residual V_res "
+                       f"is dumped. V_res is the higher of the rest levels of {y} and {y_n} after a cycle that the "
+                       f"output won, taken on the first gate of the chain of {short} gates at T = "
+                       f"{number(FLOOR_RAMP_NS)} ns, and C is the capacitance above. The bench also integrates "
+                       f"every source over each of that gate's four phases, but these shares include the energy "
+                       f"that the nodes store and give back later, so they do not show which phase dissipates b. "
+                       f"The table therefore gives this comparison only.")
+    rows = []
+    for name in CORNERS:
+        summary = summaries[name]
+        comparison = summary.phases.get(FLOOR_RAMP_NS)
+        if comparison is None:
+            raise DatasheetError(f"{spec.name} at {name}: the bench has no fan-out run at T = {FLOOR_RAMP_NS:g} ns")
+        levels = [level for level in comparison.residuals if level is not None]
+        if not levels:
+            raise DatasheetError(f"{spec.name} at {name}: the fan-out run at T = {FLOOR_RAMP_NS:g} ns has no rest "
+                                 f"level after a won cycle")
+        rest = max(levels)
+        dump = summary.capacitance * rest ** 2 / 2
+        rows.append([name, f"{number(summary.fits['random'].b * FEMTO)} fJ", f"{number(rest)} V",
+                     f"{number(dump * FEMTO)} fJ"])
+    lines += table(["Corner", "b", "V_res", "C V_res^2 / 2"], rows) + [""]
+
+    # place the plot
+    lines += paragraph(f"The plot gives the energy per cycle over T at both corners, from the shortest working ramp "
+                       f"to {duration(longest)}. The markers are the random-data energies of {spec.name}, the solid "
+                       f"lines their fit, and the dashed lines the energies of {kit} (``make datasheets``).")
+    lines += [f".. image:: {image}", ""]
+    return lines
+
+
+def energy_series(spec: CellSpec, measured: dict) -> tuple[str, list[Series]]:
+    """The plot title and the curves of the gate and the kit's gate at each corner."""
+    benches, summaries, kit = corner_benches(spec, measured)
+    series = []
+    for name in CORNERS:
+        bench, curve = benches[name], summaries[name].fits["random"]
+        points = tuple((ramp * NANO, value * FEMTO) for ramp, value in bench.per_gate("random"))
+        first, last = min(bench.ramps), max(bench.ramps)
+        samples = [first * (last / first) ** (step / (FIT_SAMPLES - 1)) for step in range(FIT_SAMPLES)]
+        line = tuple((ramp * NANO, curve(ramp) * FEMTO) for ramp in samples)
+        series.append(Series(f"{spec.name} {name}", COLOURS[name], points, line))
+    for name in CORNERS:
+        line = tuple((ramp * NANO, value * FEMTO) for ramp, value in sorted(benches[name].kit.items()))
+        series.append(Series(f"{kit} {name}", COLOURS[name], (), line, dashed=True))
+    return f"Energy per cycle of {spec.name} and {kit}", series
+
+
+def decade_span(values: list[float]) -> tuple[int, int]:
+    low = math.floor(math.log10(min(values)) + 1e-9)
+    high = math.ceil(math.log10(max(values)) - 1e-9)
+    return low, max(high, low + 1)
+
+
+def coordinate(value: float) -> str:
+    return f"{value:.2f}"
+
+
+def energy_svg(title: str, series: list[Series]) -> str:
+    """A log-log plot of E per cycle in fJ over T in ns, as SVG text with fixed decimals."""
+    if not series:
+        raise DatasheetError("the energy plot has no series")
+    for curve in series:
+        if not curve.points and not curve.line:
+            raise DatasheetError(f"the series {curve.label} of the energy plot has no points")
+        for ramp, value in (*curve.points, *curve.line):
+            if not (ramp > 0 and value > 0 and math.isfinite(ramp) and math.isfinite(value)):
+                raise DatasheetError(f"the series {curve.label} has the point ({ramp!r} ns, {value!r} fJ), "
+                                     f"which a log axis cannot show")
+    every = [point for curve in series for point in (*curve.points, *curve.line)]
+    x_low, x_high = decade_span([ramp for ramp, _ in every])
+    y_low, y_high = decade_span([value for _, value in every])
+
+    def place(ramp, value):
+        x = PLOT_LEFT + (math.log10(ramp) - x_low) / (x_high - x_low) * PLOT_WIDTH
+        y = PLOT_TOP + PLOT_HEIGHT - (math.log10(value) - y_low) / (y_high - y_low) * PLOT_HEIGHT
+        return coordinate(x), coordinate(y)
+
+    right, bottom = PLOT_LEFT + PLOT_WIDTH, PLOT_TOP + PLOT_HEIGHT
+    lines = ['<?xml version="1.0" encoding="UTF-8"?>',
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{coordinate(SVG_WIDTH)}" '
+             f'height="{coordinate(SVG_HEIGHT)}" viewBox="0 0 {coordinate(SVG_WIDTH)} {coordinate(SVG_HEIGHT)}" '
+             f'font-family="sans-serif" font-size="12">',
+             "<!-- generated by glideramp.datasheet (make datasheets); do not edit -->",
+             f'<rect x="0" y="0" width="{coordinate(SVG_WIDTH)}" height="{coordinate(SVG_HEIGHT)}" fill="white"/>',
+             f'<text x="{coordinate(PLOT_LEFT)}" y="{coordinate(PLOT_TOP - 18)}" font-size="14">{escape(title)}</text>']
+
+    # draw the decade grid and its labels
+    for power in range(x_low, x_high + 1):
+        x, _ = place(10.0 ** power, 10.0 ** y_low)
+        lines += [f'<line x1="{x}" y1="{coordinate(PLOT_TOP)}" x2="{x}" y2="{coordinate(bottom)}" '
+                  f'stroke="#d0d0d0"/>',
+                  f'<line x1="{x}" y1="{coordinate(bottom)}" x2="{x}" y2="{coordinate(bottom + 5)}" stroke="black"/>',
+                  f'<text x="{x}" y="{coordinate(bottom + 19)}" text-anchor="middle">{number(10.0 ** power)}</text>']
+    for power in range(y_low, y_high + 1):
+        _, y = place(10.0 ** x_low, 10.0 ** power)
+        lines += [f'<line x1="{coordinate(PLOT_LEFT)}" y1="{y}" x2="{coordinate(right)}" y2="{y}" '
+                  f'stroke="#d0d0d0"/>',
+                  f'<line x1="{coordinate(PLOT_LEFT - 5)}" y1="{y}" x2="{coordinate(PLOT_LEFT)}" y2="{y}" '
+                  f'stroke="black"/>',
+                  f'<text x="{coordinate(PLOT_LEFT - 8)}" y="{coordinate(float(y) + 4)}" '
+                  f'text-anchor="end">{number(10.0 ** power)}</text>']
+    lines += [f'<rect x="{coordinate(PLOT_LEFT)}" y="{coordinate(PLOT_TOP)}" width="{coordinate(PLOT_WIDTH)}" '
+              f'height="{coordinate(PLOT_HEIGHT)}" fill="none" stroke="black"/>',
+              f'<text x="{coordinate(PLOT_LEFT + PLOT_WIDTH / 2)}" y="{coordinate(bottom + 40)}" '
+              f'text-anchor="middle">T (ns)</text>',
+              f'<text x="{coordinate(18)}" y="{coordinate(PLOT_TOP + PLOT_HEIGHT / 2)}" text-anchor="middle" '
+              f'transform="rotate(-90 {coordinate(18)} {coordinate(PLOT_TOP + PLOT_HEIGHT / 2)})">'
+              f'E per cycle (fJ)</text>']
+
+    # draw every curve, then its legend entry
+    for index, curve in enumerate(series):
+        dash = ' stroke-dasharray="6 4"' if curve.dashed else ""
+        if curve.line:
+            path = " ".join(",".join(place(ramp, value)) for ramp, value in curve.line)
+            lines.append(f'<polyline points="{path}" fill="none" stroke="{curve.colour}" stroke-width="1.5"{dash}/>')
+        for ramp, value in curve.points:
+            x, y = place(ramp, value)
+            lines.append(f'<circle cx="{x}" cy="{y}" r="3" fill="{curve.colour}"/>')
+        row = PLOT_TOP + 10 + 20 * index
+        start = right + 24
+        if curve.line:
+            lines.append(f'<line x1="{coordinate(start)}" y1="{coordinate(row)}" x2="{coordinate(start + 28)}" '
+                         f'y2="{coordinate(row)}" stroke="{curve.colour}" stroke-width="1.5"{dash}/>')
+        if curve.points:
+            lines.append(f'<circle cx="{coordinate(start + 14)}" cy="{coordinate(row)}" r="3" '
+                         f'fill="{curve.colour}"/>')
+        lines.append(f'<text x="{coordinate(start + 36)}" y="{coordinate(row + 4)}">{escape(curve.label)}</text>')
+    lines += [f'<text x="{coordinate(SVG_WIDTH - 8)}" y="{coordinate(SVG_HEIGHT - 8)}" text-anchor="end" '
+              f'font-size="10" fill="#707070">make datasheets</text>', "</svg>"]
+    return "\n".join(lines) + "\n"
+
+
 def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFigures, liberty: dict,
-                   measured: dict, netlist: str) -> str:
+                   measured: dict, netlist: str, kit_netlist: str, strap: str) -> str:
     """The page of one cell, from its LEF, its Liberty figures and its runs of each corner."""
     y, y_n = spec.outputs
     typical, slow = (liberty[name] for name in CORNERS)
@@ -308,22 +633,13 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"below instead.")
 
     # write the energy per cycle
-    lines += heading("Energy per cycle", "-") + [""]
-    cycles = fourphase.CYCLES - 1
-    lines += paragraph(f"The energy per cycle is the energy drawn from PC in the alternating-data pipeline on "
-                       f"``{netlist}`` with {number(PIPELINE_LOAD_FF)} fF on each output (``make datasheets``). "
-                       f"The power that the PC source delivers is integrated with its sign, so the charge "
-                       f"recovered into PC counts. It is integrated over the {cycles} whole four-phase cycles "
-                       f"after the first and divided by {cycles}. The first cycle starts from a fresh latch and "
-                       f"is left out.")
-    rows = [[f"{ramp:g} ns"] + [f"{number(measured[name].energy[ramp] * 1e15)} fJ" for name in CORNERS]
-            for ramp in ENERGY_RAMPS_NS]
-    lines += table(["T", *CORNERS], rows) + [""]
+    lines += energy_lines(spec, measured, netlist, kit_netlist, strap, f"{spec.name}_energy.svg")
     lines += paragraph("The internal power in the Liberty files follows the sign-off definition, which counts PC "
                        "as the input that charges the load, so it reads 0. Use the energy per cycle above "
                        "instead.")
 
     # write the pipeline residual
+    cycles = fourphase.CYCLES - 1
     lines += heading("Pipeline residual", "-") + [""]
     lines += paragraph("In a pipeline the input of a gate falls before the gate recovers, so the high output "
                        "follows PC down only through its pMOS and rests near the pMOS threshold through the wait "
@@ -340,10 +656,12 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="write the datasheet of each PFAL cell")
     parser.add_argument("specs", type=Path, nargs="+", help="cell specs, cells/NAME.toml")
-    parser.add_argument("--to", type=Path, required=True, help="folder for NAME.rst")
+    parser.add_argument("--to", type=Path, required=True, help="folder for NAME.rst and NAME_energy.svg")
     parser.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the LEF abstracts")
     parser.add_argument("--liberty", default="lib/glideramp_{corner}.lib", help="Liberty file, per corner")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist to simulate, per cell")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice",
+                        help="netlist to simulate, per cell; the kit's netlists are read from its folder")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help=f"folder of {STRAP}.gds")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     parser.add_argument("--work", type=Path, default=Path("build/datasheet"), help="folder for the runs")
     parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the core count)")
@@ -354,11 +672,12 @@ def main(argv: list[str] | None = None) -> int:
         if missing := [name for name in CORNERS if name not in corners]:
             raise DatasheetError(f"{arguments.limits}: no corner {', '.join(missing)}")
         corners = {name: corners[name] for name in CORNERS}
+        rules = load_rules()
 
         # read every input before the first run
         cells, jobs = [], []
         for path in arguments.specs:
-            spec = load_spec(path, load_rules())
+            spec = load_spec(path, rules)
             if isinstance(spec, StrapSpec):
                 print(f"datasheet: {spec.name} has no logic and no datasheet")
                 continue
@@ -367,24 +686,44 @@ def main(argv: list[str] | None = None) -> int:
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.is_file():
                 raise DatasheetError(f"{netlist}: no extracted netlist of {spec.name} (make extract writes it)")
-            cells.append((path, spec, lef, liberty, netlist))
-            jobs += [(spec, corners[name], netlist, liberty[name].max_capacitance) for name in CORNERS]
+            if spec.name not in chain.KIT_PEERS:
+                raise DatasheetError(f"{spec.name}: no kit gate is known to set beside it")
+            kit_netlists = []
+            for kit in (chain.KIT_PEERS[spec.name], chain.KIT_DRIVER):
+                kit_netlist = Path(arguments.netlist).parent / f"{kit}.spice"
+                if kit_netlist not in kit_netlists:
+                    read_kit(kit_netlist, kit)
+                    kit_netlists.append(kit_netlist)
+            cells.append((path, spec, lef, liberty, netlist, kit_netlists))
+            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, kit_netlists[0],
+                         kit_netlists[-1]) for name in CORNERS]
 
-        measured = measure(jobs, arguments.work, arguments.workers)
+        # take R_PCN from the strap cell's drawn squares and vias
+        strap = arguments.gds / f"{STRAP}.gds"
+        if not strap.is_file():
+            raise DatasheetError(f"{strap}: no GDS of {STRAP} (make gds writes it)")
+        r_pcn = max(strap_resistance(strap, rules, STRAP).values())
+        print(f"datasheet: R_PCN of {STRAP} is {r_pcn:.2f} ohm")
+
+        measured = measure(jobs, arguments.work, r_pcn, arguments.workers)
         pages = {}
-        for path, spec, lef, liberty, netlist in cells:
+        for path, spec, lef, liberty, netlist, kit_netlists in cells:
             sources = [path.as_posix(), lef.path.as_posix(), *[liberty[name].path.as_posix() for name in CORNERS],
-                       arguments.limits.as_posix(), netlist.as_posix()]
+                       arguments.limits.as_posix(), netlist.as_posix(),
+                       *[kit_netlist.as_posix() for kit_netlist in kit_netlists], strap.as_posix()]
             figures = {name: measured[(spec.name, name)] for name in CORNERS}
-            pages[spec.name] = datasheet_text(spec, sources, corners, lef, liberty, figures, netlist.as_posix())
+            text = datasheet_text(spec, sources, corners, lef, liberty, figures, netlist.as_posix(),
+                                  kit_netlists[0].as_posix(), strap.as_posix())
+            pages[spec.name] = (text, energy_svg(*energy_series(spec, figures)))
     except ValueError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
     arguments.to.mkdir(parents=True, exist_ok=True)
-    for name, text in pages.items():
+    for name, (text, plot) in pages.items():
         (arguments.to / f"{name}.rst").write_text(text)
-        print(f"datasheet: wrote {arguments.to / f'{name}.rst'}")
+        (arguments.to / f"{name}_energy.svg").write_text(plot)
+        print(f"datasheet: wrote {arguments.to / f'{name}.rst'} and {arguments.to / f'{name}_energy.svg'}")
     return 0
 
 

@@ -5,14 +5,15 @@ import sys
 import time
 from pathlib import Path
 
-from glideramp import fourphase, lef
-from glideramp.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OUTPUT_RISE_PCT, Tables, characterise,
-                                    shortest_working_ramp, transition_index)
-from glideramp.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
+from glideramp import lef
+from glideramp.sim import fourphase
+from glideramp.sim.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OUTPUT_RISE_PCT, Tables, characterise,
+                                        shortest_working_ramp, transition_index)
+from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
 from glideramp.libread import LibertyError
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, StrapSpec, load_spec
-from glideramp.spice import LIMITS, Corner, read_corners
+from glideramp.sim.spice import LIMITS, Corner, read_corners
 
 LIBRARY = "glideramp"
 

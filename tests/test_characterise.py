@@ -4,14 +4,14 @@ import shutil
 
 import pytest
 
-from glideramp import characterise, fourphase, spice
-from glideramp.characterise import (Simulator, measure_capacitance, measure_delays, measure_leakage, slowest,
-                                    transition_index)
+from glideramp.sim import characterise, fourphase, spice
+from glideramp.sim.characterise import (Simulator, measure_capacitance, measure_delays, measure_leakage, slowest,
+                                        transition_index)
 from glideramp.libread import LibertyError
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
-from glideramp.spice import read_corners
+from glideramp.sim.spice import read_corners
 
 SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", load_rules())
 CORNER = read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"]
@@ -47,7 +47,6 @@ def test_delays_of_a_wire(simulator, transition):
     assert figures["delay_fall"] == pytest.approx(0.4 * ramp, rel=0.01)
     assert figures["slew_rise"] == pytest.approx(transition, rel=0.01)
     assert figures["slew_fall"] == pytest.approx(transition, rel=0.01)
-    assert figures["energy_rise"] == 0 and figures["energy_fall"] == 0
 
 
 def test_delays_of_the_complement(simulator):
@@ -62,7 +61,26 @@ def test_capacitance_is_charge_over_swing(simulator, pin, farads):
     print(f"{pin}: rise {rise} pF, fall {fall} pF")
     assert rise == pytest.approx(farads * 1e12, rel=0.02)
     assert fall == pytest.approx(farads * 1e12, rel=0.02)
-    assert energy_rise == 0 and energy_fall == 0
+
+
+def test_supply_energy_integrates_each_supply_with_its_sign(tmp_path, monkeypatch):
+    # the cell's only DC supply is VSS at 0 V, so the integrator is tried on a 1.2 V supply into 1 MOhm
+    # and on one that takes the same power back: 1.44 uW for 10 ns is 14.4 fJ
+    monkeypatch.setattr(characterise, "SUPPLIES", {"VDDX": "vddx", "VBACK": "vback"})
+    lines = ["supply energy stand-in", "vddx VDDX 0 1.2", "rload VDDX 0 1meg", "vback VBACK 0 1.2",
+             "iback 0 VBACK 1.2u", ".control", "set num_threads=1", "tran 0.01n 10n",
+             *characterise.supply_energy(0, 10, "energy"), ".endc", ".end"]
+    found = spice.run(tmp_path, "\n".join(lines) + "\n", ["energy_vddx", "energy_vback"], "set num_threads=1\n")
+    print(found)
+    assert found["energy_vddx"] == pytest.approx(14.4e-15, rel=1e-3)
+    assert found["energy_vback"] == pytest.approx(-14.4e-15, rel=1e-3)
+
+
+def test_energy_figures_read_only_the_dc_supplies():
+    lines = characterise.supply_energy(0.5, 1.5, "energy_rise")
+    print(lines)
+    assert any("i(vss)" in line for line in lines)
+    assert not any("vpc" in line or "(A)" in line for line in lines)
 
 
 @pytest.mark.parametrize("bits, clock, watts", [

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import constraint, spice
-from glideramp.characterise import Simulator
-from glideramp.constraint import ConstraintError, judge, measure, slowest, timing, trial
+from glideramp.sim import constraint, spice
+from glideramp.sim.characterise import Simulator
+from glideramp.sim.constraint import ConstraintError, judge, measure, slowest, timing, trial
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
-from glideramp.spice import read_corners
+from glideramp.sim.spice import read_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = load_rules()

@@ -1,5 +1,6 @@
 """Datasheet tests on made-up views and stand-in cells"""
 
+import math
 import os
 import re
 import shutil
@@ -7,11 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import characterise, datasheet, spice
-from glideramp.datasheet import DatasheetError, read_lef, read_liberty
+from glideramp import datasheet
+
+from glideramp.build import write_gds
+from glideramp.sim import chain, characterise, spice
+from glideramp.datasheet import DatasheetError, Series, energy_svg, read_lef, read_liberty
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
+from cases.energy_stand_in import (kit_energy, kit_stand_in, made_up_bench, made_up_summary, pfal_energy,
+                                   pfal_stand_in)
 from cases.stand_in import stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +35,26 @@ CAPACITANCE = {"tt": {"A": 0.00151, "A_N": 0.00162, "PC": 0.00573},
 MAX_CAPACITANCE = {"tt": {"Y": 0.016, "Y_N": 0.012}, "ss": {"Y": 0.008, "Y_N": 0.010}}
 TRANSITIONS = {"tt": "0.5, 2, 8", "ss": "0.9, 2, 8"}
 RESISTANCE = 1e6
+
+# the energy stand-in: a 5 MOhm shunt and 10 kOhm with 10 fF in series on PC, and a kit buffer leaking 1 MOhm;
+# the bench's steps blur the series RC's edges by several percent at 10 ns, where the shunt outweighs it 17 times
+SHUNT = 5e6
+SERIES = 10e3
+SERIES_CAPACITANCE = 10e-15
+KIT_LEAK = 1e6
+
+# the made-up benches: a in J s, b in J, c in J/s, C in F, the kit's energy in J and the rest level in V
+BENCHES = {
+    "tt": dict(first_ns=0.5, a=0.5e-24, b=0.2e-15, c=5e-11, capacitance=6e-15, kit_joules=2.5e-15, rest=0.1),
+    "ss": dict(first_ns=1.2, a=0.8e-24, b=0.15e-15, c=6e-10, capacitance=7e-15, kit_joules=2e-15, rest=0.12),
+}
+
+
+@pytest.fixture(scope="module")
+def strap_gds(tmp_path_factory):
+    gds = write_gds("pfal_pcstrap", tmp_path_factory.mktemp("gds") / "pfal_pcstrap.gds")
+    print("built", gds)
+    return gds
 
 
 def grid(corner, output, edge):
@@ -96,20 +122,23 @@ END LIBRARY
 """
 
 
-def views(folder, swap=False, **changes):
+def views(folder, strap, swap=False, **changes):
     (folder / "lef").mkdir(parents=True)
     (folder / "lef" / "pfal_buf.lef").write_text(LEF)
     for corner in ("tt", "ss"):
         (folder / f"made_up_{corner}.lib").write_text(liberty_text(corner, swap, **changes))
     netlist = folder / "pfal_buf.spice"
-    netlist.write_text(stand_in(resistance=f"{RESISTANCE:g}"))
+    netlist.write_text(pfal_stand_in(SHUNT, SERIES, SERIES_CAPACITANCE))
+    (folder / "sg13g2_buf_1.spice").write_text(kit_stand_in(KIT_LEAK))
+    (folder / "gds").mkdir()
+    shutil.copy(strap, folder / "gds" / "pfal_pcstrap.gds")
     return netlist
 
 
 def arguments(folder, netlist=None):
     return [str(ROOT / "cells" / "pfal_buf.toml"), "--to", str(folder / "doc"), "--lef", str(folder / "lef"),
             "--liberty", str(folder / "made_up_{corner}.lib"), "--netlist", str(netlist or folder / "pfal_buf.spice"),
-            "--limits", str(LIMITS), "--work", str(folder / "work")]
+            "--gds", str(folder / "gds"), "--limits", str(LIMITS), "--work", str(folder / "work")]
 
 
 def table_rows(text, first):
@@ -131,7 +160,16 @@ def expected_delay_rows():
             for output in ("Y", "Y_N") for edge in ("rise", "fall")]
 
 
-def made_up_page(folder, swap=False, corners=("tt", "ss")):
+def made_up_measured(order=("tt", "ss"), benches=BENCHES):
+    """Measured figures of both corners, with made-up benches, put in the given order."""
+    figures = {}
+    for corner, ramp, load, residual in (("tt", 0.5, 16.0, 0.21), ("ss", 1.2, 10.0, 0.19)):
+        bench = made_up_bench("pfal_buf", "sg13g2_buf_1", corner, CORNERS[corner].vdd, **benches[corner])
+        figures[corner] = datasheet.Measured(ramp, load, residual, bench, made_up_summary(bench))
+    return {corner: figures[corner] for corner in order}
+
+
+def made_up_page(folder, swap=False, corners=("tt", "ss"), measured=None):
     (folder / "lef").mkdir(parents=True, exist_ok=True)
     (folder / "lef" / "pfal_buf.lef").write_text(LEF)
     liberty = {}
@@ -139,10 +177,15 @@ def made_up_page(folder, swap=False, corners=("tt", "ss")):
         path = folder / f"made_up_{source}.lib"
         path.write_text(liberty_text(source, swap))
         liberty[corner] = read_liberty(path, BUFFER)
-    measured = {"tt": datasheet.Measured(0.5, 16.0, {1.0: 1.5e-15, 10.0: 0.75e-15}, 0.21),
-                "ss": datasheet.Measured(1.2, 10.0, {1.0: 2.5e-15, 10.0: 1.25e-15}, 0.19)}
     return datasheet.datasheet_text(BUFFER, ["made up"], CORNERS, read_lef(folder / "lef" / "pfal_buf.lef", BUFFER),
-                                    liberty, measured, "stand-in.spice")
+                                    liberty, measured or made_up_measured(), "stand-in.spice", "kit.spice",
+                                    "strap.gds")
+
+
+def gate_energy(corner, ramp_ns):
+    figures = BENCHES[corner]
+    ramp = ramp_ns * 1e-9
+    return figures["a"] / ramp + figures["b"] + figures["c"] * ramp
 
 
 def test_made_up_figures_land_in_their_rows(tmp_path):
@@ -160,8 +203,8 @@ def test_made_up_figures_land_in_their_rows(tmp_path):
     assert "4.32 um wide and 5.88 um high, an area of 25.402 um2" in flat
     assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", "0.5 ns"],
                                                ["ss", "1.08 V", "125 °C", "10 fF", "1.2 ns"]]
-    assert table_rows(text, "T") == [["1 ns", "1.5 fJ", "2.5 fJ"], ["10 ns", "0.75 fJ", "1.25 fJ"]]
     assert table_rows(text, "Corner  Residual") == [["tt", "0.21 V"], ["ss", "0.19 V"]]
+    assert "\n.. image:: pfal_buf_energy.svg\n" in text
 
 
 def test_swapped_edges_are_caught(tmp_path):
@@ -259,10 +302,9 @@ def test_different_thresholds_are_refused(tmp_path):
     slow = tmp_path / "made_up_ss.lib"
     slow.write_text(slow.read_text().replace("output_threshold_pct_rise : 90", "output_threshold_pct_rise : 80"))
     liberty = {corner: read_liberty(tmp_path / f"made_up_{corner}.lib", BUFFER) for corner in ("tt", "ss")}
-    measured = {corner: datasheet.Measured(1.0, 16.0, {1.0: 1e-15, 10.0: 1e-15}, 0.2) for corner in ("tt", "ss")}
     with pytest.raises(DatasheetError) as caught:
         datasheet.datasheet_text(BUFFER, ["made up"], CORNERS, read_lef(tmp_path / "lef" / "pfal_buf.lef", BUFFER),
-                                 liberty, measured, "stand-in.spice")
+                                 liberty, made_up_measured(), "stand-in.spice", "kit.spice", "strap.gds")
     print(f"rejected: {caught.value}")
     assert "thresholds" in str(caught.value)
 
@@ -272,9 +314,11 @@ def test_different_thresholds_are_refused(tmp_path):
     ("made_up_tt.lib", "Liberty file not found"),
     ("made_up_ss.lib", "Liberty file not found"),
     ("pfal_buf.spice", "no extracted netlist of pfal_buf"),
+    ("sg13g2_buf_1.spice", "no extracted netlist of the kit's sg13g2_buf_1"),
+    ("gds/pfal_pcstrap.gds", "no GDS of pfal_pcstrap"),
 ])
-def test_missing_inputs_fail_before_any_run(tmp_path, capsys, remove, words):
-    views(tmp_path)
+def test_missing_inputs_fail_before_any_run(tmp_path, capsys, strap_gds, remove, words):
+    views(tmp_path, strap_gds)
     (tmp_path / remove).unlink()
     status = datasheet.main(arguments(tmp_path))
     error = capsys.readouterr().err
@@ -283,8 +327,23 @@ def test_missing_inputs_fail_before_any_run(tmp_path, capsys, remove, words):
     assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
 
 
-def test_liberty_without_the_cell_fails(tmp_path, capsys):
-    views(tmp_path)
+@pytest.mark.parametrize("name, text, words", [
+    ("sg13g2_buf_1.spice", "* no subcircuit\n", "no .subckt sg13g2_buf_1"),
+    ("sg13g2_buf_1.spice", ".subckt sg13g2_buf_1 Z A VDD VSS\n.ends\n", "cannot tell inputs, output and supplies"),
+    ("gds/pfal_pcstrap.gds", "not a layout\n", "cannot read"),
+])
+def test_garbled_kit_netlist_or_strap_fails_before_any_run(tmp_path, capsys, strap_gds, name, text, words):
+    views(tmp_path, strap_gds)
+    (tmp_path / name).write_text(text)
+    status = datasheet.main(arguments(tmp_path))
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1 and words in error and name in error
+    assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+
+
+def test_liberty_without_the_cell_fails(tmp_path, capsys, strap_gds):
+    views(tmp_path, strap_gds)
     (tmp_path / "made_up_ss.lib").write_text(liberty_text("ss", cell="pfal_inv"))
     status = datasheet.main(arguments(tmp_path))
     error = capsys.readouterr().err
@@ -292,8 +351,8 @@ def test_liberty_without_the_cell_fails(tmp_path, capsys):
     assert status == 1 and "made_up_ss.lib: the library has no cell pfal_buf" in error
 
 
-def test_limits_without_ss_fail(tmp_path, capsys):
-    views(tmp_path)
+def test_limits_without_ss_fail(tmp_path, capsys, strap_gds):
+    views(tmp_path, strap_gds)
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
     status = datasheet.main(arguments(tmp_path)[:-4] + ["--limits", str(limits), "--work", str(tmp_path / "work")])
@@ -302,32 +361,71 @@ def test_limits_without_ss_fail(tmp_path, capsys):
     assert status == 1 and "no corner ss" in error
 
 
-def test_stand_in_datasheet(tmp_path, capsys):
-    # the stand-in works at every listed ramp, draws (5/3) VDD^2 T / R from PC per cycle and rests at 0.3 V
+def cell_value(text, unit):
+    assert text.endswith(f" {unit}"), f"{text!r} is not in {unit}"
+    return float(text[:-len(unit) - 1])
+
+
+def test_stand_in_datasheet(tmp_path, capsys, strap_gds):
+    # the stand-in works at every listed ramp and rests at 0.2 V and 0.3 V, its PC draws the loss of a shunt
+    # and of a series RC, and the kit's buffer draws only the leak of its VDD
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    views(tmp_path)
+    views(tmp_path, strap_gds)
     status = datasheet.main(arguments(tmp_path))
     print(capsys.readouterr().out)
     assert status == 0
     text = (tmp_path / "doc" / "pfal_buf.rst").read_text()
     print(text)
 
-    shortest = f"{min(characterise.RAMPS_NS):g} ns"
+    first = min(characterise.RAMPS_NS)
+    shortest = f"{first:g} ns"
     assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", shortest],
                                                ["ss", "1.08 V", "125 °C", "10 fF", shortest]]
     for corner, load in (("tt", "16f"), ("ss", "10f")):
         deck = (tmp_path / "work" / corner / "pfal_buf" / "ramp_2ns" / "run.sp").read_text()
         assert f"cload_y Y 0 {load}" in deck and f"cload_yn Y_N 0 {load}" in deck
-
-    energy = table_rows(text, "T")
-    for row, ramp in zip(energy, (1.0, 10.0)):
-        for cell, corner in zip(row[1:], ("tt", "ss")):
-            hand = CORNERS[corner].vdd ** 2 / RESISTANCE * (2 * ramp / 3 + ramp) * 1e-9 * 1e15
-            print(f"T = {ramp:g} ns at {corner}: {cell}, by the formula {hand:.4f} fJ")
-            assert cell.endswith(" fJ") and float(cell.split()[0]) == pytest.approx(hand, rel=0.01)
     assert table_rows(text, "Corner  Residual") == [["tt", "0.3 V"], ["ss", "0.3 V"]]
     assert table_rows(text, "Arc") == expected_delay_rows()
+    assert text.splitlines()[0].endswith(f"{tmp_path / 'pfal_buf.spice'}, {tmp_path / 'sg13g2_buf_1.spice'} and "
+                                         f"{tmp_path / 'gds' / 'pfal_pcstrap.gds'}; do not edit")
+
+    # set the energies beside the hand formulas
+    for row in table_rows(text, "T"):
+        ramp, corner = float(row[0].split()[0]) * 1e-9, row[1]
+        vdd = CORNERS[corner].vdd
+        gate = pfal_energy(vdd, ramp, SHUNT, SERIES, SERIES_CAPACITANCE)
+        kit = kit_energy(vdd, ramp, KIT_LEAK)
+        print(f"T = {row[0]} at {corner}: {row[2]} and {row[3]}, by the formulas {gate * 1e15:.4f} fJ and "
+              f"{kit * 1e15:.4f} fJ")
+        assert cell_value(row[2], "fJ") == pytest.approx(gate * 1e15, rel=0.01)
+        assert cell_value(row[3], "fJ") == pytest.approx(kit * 1e15, rel=0.01)
+        assert float(row[4]) == pytest.approx(gate / kit, rel=0.02)
+
+    # fit the hand formula at the same ramps, whose shortest ones leave the series RC unsettled, and take C from
+    # the charge of one evaluation
+    fits = table_rows(text, "Figure")
+    ramps = [ramp_ns * 1e-9 for ramp_ns in chain.sweep(first)]
+    tau = SERIES * SERIES_CAPACITANCE
+    for index, corner in enumerate(CORNERS, start=1):
+        vdd = CORNERS[corner].vdd
+        hand = chain.fit([(ramp, pfal_energy(vdd, ramp, SHUNT, SERIES, SERIES_CAPACITANCE)) for ramp in ramps])
+        found = {row[0]: row[index] for row in fits}
+        print(f"{corner}: {found}, by the formula a {hand.a * 1e24:.4f} fJ ns, b {hand.b * 1e15:.4f} fJ, "
+              f"cT {hand.c * 1e-6 * 1e15:.4f} fJ")
+        assert cell_value(found["a"], "fJ ns") == pytest.approx(hand.a * 1e24, rel=0.1)
+        assert cell_value(found["b"], "fJ") == pytest.approx(hand.b * 1e15, abs=0.1)
+        assert cell_value(found["cT at T = 1 us"], "fJ") == pytest.approx(hand.c * 1e-6 * 1e15, rel=0.02)
+        capacitance = 10e-15 + SERIES_CAPACITANCE * (1 - tau / 1e-8 * -math.expm1(-1e-8 / tau)) + 1e-8 / (2 * SHUNT)
+        assert cell_value(found["C"], "fF") == pytest.approx(capacitance * 1e15, rel=0.01)
+        r_gate = hand.a / (2 * capacitance ** 2 * vdd ** 2)
+        assert cell_value(found["R_GATE"], "kOhm") == pytest.approx(r_gate / 1e3, rel=0.1)
+    floor = table_rows(text, "Corner  b")
+    print(floor)
+    assert [row[2] for row in floor] == ["0.3 V", "0.3 V"]
+
+    plot = (tmp_path / "doc" / "pfal_buf_energy.svg").read_text()
+    assert plot.startswith("<?xml") and plot.count("<circle") == 2 * len(ramps) + 2
 
 
 def test_pipeline_that_never_works(tmp_path):
@@ -336,7 +434,7 @@ def test_pipeline_that_never_works(tmp_path):
     netlist.write_text(stand_in(resistance=f"{RESISTANCE:g}", swapped=True))
     corner = CORNERS["tt"]
     with pytest.raises(DatasheetError) as caught:
-        datasheet.pipeline_figures(BUFFER, corner, netlist, 10.0, 4.0, tmp_path / "pipeline")
+        datasheet.pipeline_residual(BUFFER, corner, netlist, 10.0, 4.0, tmp_path / "pipeline")
     print(f"rejected: {caught.value}")
     assert "is wrong in cycles 1, 2, 3, 4, 5, 6, 7" in str(caught.value)
     with pytest.raises(DatasheetError) as caught:
@@ -352,9 +450,160 @@ def test_without_ngspice(tmp_path, monkeypatch):
     (tmp_path / "empty").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(spice.SpiceError) as caught:
-        datasheet.pipeline_figures(BUFFER, CORNERS["tt"], netlist, 10.0, 4.0, tmp_path / "pipeline")
+        datasheet.pipeline_residual(BUFFER, CORNERS["tt"], netlist, 10.0, 4.0, tmp_path / "pipeline")
     print(f"rejected: {caught.value}")
     assert "could not start" in str(caught.value)
+
+
+# the energy section on made-up benches
+
+def test_energy_figures_land_in_their_columns(tmp_path):
+    text = made_up_page(tmp_path)
+    print(text)
+    rows = table_rows(text, "T")
+    assert rows[1] == ["1 ns", "ss", "does not work", "not run"]
+    flat = " ".join(text.split())
+    assert "At ss, T = 1 ns is shorter than the shortest working ramp (1.2 ns), so the cell does not work" in flat
+    assert "At tt" not in flat
+    for row, (ramp_ns, corner) in zip([rows[0], rows[2], rows[3]], [(1.0, "tt"), (10.0, "tt"), (10.0, "ss")]):
+        gate, kit = gate_energy(corner, ramp_ns), BENCHES[corner]["kit_joules"]
+        want = [f"{ramp_ns:g} ns", corner, f"{datasheet.number(gate * 1e15)} fJ",
+                f"{datasheet.number(kit * 1e15)} fJ", datasheet.number(gate / kit)]
+        print(row, want)
+        assert row == want
+
+    # set the fit of each corner beside its own figures
+    fits = {row[0]: row[1:] for row in table_rows(text, "Figure")}
+    print(fits)
+    tt, ss = BENCHES["tt"], BENCHES["ss"]
+    assert fits["a"] == ["0.5 fJ ns", "0.8 fJ ns"]
+    assert fits["b"] == ["0.2 fJ", "0.15 fJ"]
+    assert fits["cT at T = 1 us"] == ["0.05 fJ", "0.6 fJ"]
+    assert fits["Adiabatic range"] == ["0.5 ns to 2.15 ns", "1.2 ns to 4.64 ns"]
+    assert fits["Decades"] == [datasheet.number(math.log10(2.15 / 0.5)), datasheet.number(math.log10(4.64 / 1.2))]
+    slopes = [math.log(gate_energy(corner, end) / gate_energy(corner, start)) / math.log(end / start)
+              for corner, start, end in (("tt", 0.5, 2.15), ("ss", 1.2, 4.64))]
+    assert fits["Slope"] == [datasheet.number(slope) for slope in slopes]
+    assert fits["C"] == ["6 fF", "7 fF"]
+    assert fits["R_GATE"] == [
+        f"{datasheet.number(figures['a'] / (2 * figures['capacitance'] ** 2 * CORNERS[corner].vdd ** 2) / 1e3)} kOhm"
+        for corner, figures in (("tt", tt), ("ss", ss))]
+    assert table_rows(text, "Corner  b") == [
+        ["tt", "0.2 fJ", "0.1 V", f"{datasheet.number(tt['capacitance'] * 0.1 ** 2 / 2 * 1e15)} fJ"],
+        ["ss", "0.15 fJ", "0.12 V", f"{datasheet.number(ss['capacitance'] * 0.12 ** 2 / 2 * 1e15)} fJ"]]
+    assert "R_PCN = 22 ohm" in flat and "between -1.2 and -0.8" in flat and "only over 1.43 decades" in flat
+
+
+def test_energy_section_in_either_corner_order(tmp_path):
+    forward = made_up_page(tmp_path, measured=made_up_measured(("tt", "ss")))
+    backward = made_up_page(tmp_path, measured=made_up_measured(("ss", "tt")))
+    print(table_rows(backward, "T"))
+    assert forward == backward
+    assert [row[1] for row in table_rows(backward, "T")] == ["tt", "ss", "tt", "ss"]
+
+    # refuse a bench filed under the other corner
+    measured = made_up_measured()
+    measured["tt"], measured["ss"] = measured["ss"], measured["tt"]
+    with pytest.raises(DatasheetError) as caught:
+        made_up_page(tmp_path, measured=measured)
+    print(f"rejected: {caught.value}")
+    assert "the tt figures of pfal_buf hold the bench of pfal_buf at ss" in str(caught.value)
+
+
+def test_energy_at_1_ns_in_both_corners(tmp_path):
+    benches = {"tt": BENCHES["tt"], "ss": dict(BENCHES["ss"], first_ns=1.0)}
+    text = made_up_page(tmp_path, measured=made_up_measured(benches=benches))
+    rows = table_rows(text, "T")
+    print(rows)
+    assert all("does not work" not in row for row in rows) and "T = 1 ns is shorter" not in " ".join(text.split())
+    assert rows[1][:3] == ["1 ns", "ss", f"{datasheet.number(gate_energy('ss', 1.0) * 1e15)} fJ"]
+
+
+def test_energy_section_without_a_residual_fails(tmp_path):
+    measured = made_up_measured()
+    comparison = measured["ss"].summary.phases[datasheet.FLOOR_RAMP_NS]
+    comparison.residuals = (None, None)
+    with pytest.raises(DatasheetError) as caught:
+        made_up_page(tmp_path, measured=measured)
+    print(f"rejected: {caught.value}")
+    assert "no rest level" in str(caught.value)
+
+
+def test_ideal_range_for_the_slope_limit():
+    decades = datasheet.ideal_decades(-0.8)
+    span = 10 ** decades
+    slope = math.log(2 / (1 + span)) / math.log(span)
+    print(f"an ideal a/T + b falls with slope {slope:.6f} over {decades:.4f} decades")
+    assert slope == pytest.approx(-0.8, abs=1e-9)
+    with pytest.raises(DatasheetError):
+        datasheet.ideal_decades(-1.2)
+
+
+# the energy plot
+
+def circles(plot):
+    return re.findall(r'<circle cx="([\d.]+)" cy="([\d.]+)" r="3" fill="#000000"/>', plot)
+
+
+def test_plot_is_the_same_every_time():
+    measured = made_up_measured()
+    first = energy_svg(*datasheet.energy_series(BUFFER, measured))
+    again = energy_svg(*datasheet.energy_series(BUFFER, made_up_measured()))
+    print(first[:400])
+    assert first == again
+    assert first.count("<polyline") == 4 and "make datasheets" in first
+    for label in ("pfal_buf tt", "pfal_buf ss", "sg13g2_buf_1 tt", "sg13g2_buf_1 ss", "T (ns)", "E per cycle (fJ)"):
+        assert f">{label}</text>" in first
+
+
+def test_plot_places_points_on_log_axes():
+    # x spans 1 to 100 ns and y 1 to 1000 fJ, so (10, 10) sits half way across and a third of the way up
+    plot = energy_svg("made up", [Series("made up", "#000000", ((1.0, 1.0), (10.0, 10.0), (100.0, 1000.0)))])
+    found = circles(plot)
+    print(found)
+    bottom = datasheet.PLOT_TOP + datasheet.PLOT_HEIGHT
+    want = [(datasheet.PLOT_LEFT, bottom),
+            (datasheet.PLOT_LEFT + datasheet.PLOT_WIDTH / 2, bottom - datasheet.PLOT_HEIGHT / 3),
+            (datasheet.PLOT_LEFT + datasheet.PLOT_WIDTH, datasheet.PLOT_TOP)]
+    assert found[:3] == [(f"{x:.2f}", f"{y:.2f}") for x, y in want]
+    for tick in ("1", "10", "100", "1000"):
+        assert f'text-anchor="end">{tick}</text>' in plot
+    for tick in ("1", "10", "100"):
+        assert f'text-anchor="middle">{tick}</text>' in plot
+
+
+def test_plot_axes_reach_the_next_whole_decades():
+    # 0.5 to 3 ns spans 0.1 to 10 ns, and 2 to 7 fJ spans 1 to 10 fJ
+    plot = energy_svg("made up", [Series("made up", "#000000", ((0.5, 2.0), (3.0, 7.0)))])
+    found = circles(plot)
+    print(found)
+    x = datasheet.PLOT_LEFT + (math.log10(0.5) + 1) / 2 * datasheet.PLOT_WIDTH
+    y = datasheet.PLOT_TOP + datasheet.PLOT_HEIGHT * (1 - math.log10(2.0))
+    assert found[0] == (f"{x:.2f}", f"{y:.2f}")
+    assert 'text-anchor="middle">0.1</text>' in plot and 'text-anchor="middle">10</text>' in plot
+
+
+@pytest.mark.parametrize("series, words", [
+    ([], "has no series"),
+    ([Series("empty", "#000000")], "empty of the energy plot has no points"),
+    ([Series("zero", "#000000", ((1.0, 0.0),))], "cannot show"),
+    ([Series("negative", "#000000", (), ((-1.0, 2.0), (2.0, 3.0)))], "cannot show"),
+    ([Series("nan", "#000000", ((1.0, float("nan")),))], "cannot show"),
+])
+def test_plot_refuses_what_a_log_axis_cannot_show(series, words):
+    with pytest.raises(DatasheetError) as caught:
+        energy_svg("made up", series)
+    print(f"rejected: {caught.value}")
+    assert words in str(caught.value)
+
+
+def test_plot_of_a_fit_through_zero_fails():
+    measured = made_up_measured()
+    measured["tt"].summary.fits["random"] = chain.Fit(1e-24, -1e-15, 0.0)
+    with pytest.raises(DatasheetError) as caught:
+        energy_svg(*datasheet.energy_series(BUFFER, measured))
+    print(f"rejected: {caught.value}")
+    assert "pfal_buf tt" in str(caught.value)
 
 
 @pytest.mark.parametrize("value, text", [(1.5749, "1.57"), (0.0090025e3, "9"), (1234.5, "1230"),

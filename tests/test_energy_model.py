@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from glideramp import spice
+from glideramp.sim import spice
 from glideramp.library import ROOT
 from glideramp.model import energy, ideal_rc
 from glideramp.model.energy import ModelError, Phases

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import fourphase, spice
-from glideramp.fourphase import FourPhaseError, judge, parse_levels, shortest_working_ramp
+from glideramp.sim import fourphase, spice
+from glideramp.sim.fourphase import FourPhaseError, judge, parse_levels, shortest_working_ramp
 from glideramp.rules import load_rules
 from glideramp.spec import evaluate, load_spec
 

@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 
 from glideramp import lef
-from glideramp.characterise import Simulator, Tables
+from glideramp.sim.characterise import Simulator, Tables
 from glideramp.libread import LibertyError, parse_liberty, table_values
 from glideramp.liberty import cell_area, library_text, main, read_spec
 from glideramp.spec import StrapSpec
-from glideramp.spice import Corner, SpiceError, read_corners
+from glideramp.sim.spice import Corner, SpiceError, read_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from glideramp.characterise import Tables
+from glideramp.sim.characterise import Tables
 from glideramp.libread import parse_liberty, table_values
 from glideramp.liberty import library_text
-from glideramp.spice import read_corners
+from glideramp.sim.spice import read_corners
 from glideramp.verilog import expression, main, module_text, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent

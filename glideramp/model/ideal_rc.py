@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from glideramp import spice
+from glideramp.sim import spice
 from glideramp.model import energy
 
 R_GATE = 10e3

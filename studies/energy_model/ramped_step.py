@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from glideramp import spice
+from glideramp.sim import spice
 from glideramp.model import ideal_rc
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glideramp.spec import CellSpec, evaluate
-from glideramp.spice import SpiceError, run, subcircuit, values
+from glideramp.sim.spice import SpiceError, run, subcircuit, values
 
 CYCLES = 8
 STRICT = (0.9, 0.1)
@@ -84,13 +84,13 @@ def end_of_wait(cycle: int, ramp_ns: float) -> float:
     return (4 * cycle + 5) * ramp_ns
 
 
-def rail_source(pin: str, highs: list[bool], vdd: float, ramp: float) -> str:
-    # run the rail one phase ahead of PC: rise, hold, fall, wait
+def rail_source(pin: str, highs: list[bool], vdd: float, ramp: float, delay: float = 0.0) -> str:
+    # run the rail one phase ahead of the PC that starts delay later: rise, hold, fall, wait
     points = [(0.0, 0.0)]
     for cycle, high in enumerate(highs):
         if not high:
             continue
-        start = 4 * cycle * ramp
+        start = delay + 4 * cycle * ramp
         for offset, level in ((0, 0.0), (1, vdd), (2, vdd), (3, 0.0)):
             time = start + offset * ramp
             if time > points[-1][0]:

@@ -6,11 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from glideramp import constraint, fourphase, spice
-from glideramp.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, output_of, ramp_of
+from glideramp.sim import constraint, fourphase, spice
+from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, output_of, ramp_of
 from glideramp.libread import LibertyError
 from glideramp.spec import CellSpec
-from glideramp.spice import Corner
+from glideramp.sim.spice import Corner
 
 LOADS_PF = (0.001, 0.002, 0.004, 0.008, 0.016)
 RAMPS_NS = (0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
@@ -109,10 +109,11 @@ def transition_index(first_ns: float) -> tuple:
     return (first_ns,) + inner + (longest,)
 
 
-def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf: float, folder: Path) -> float:
+def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf: float, folder: Path,
+                          header: str | None = None, init: str | None = None) -> float:
     # search with alternating data at the given load, from the longest listed ramp down
-    header = spice.corner_header(corner.process, corner.temp)
-    init = spice.kit_init()
+    if header is None:
+        header, init = spice.corner_header(corner.process, corner.temp), spice.kit_init()
     load_ff = load_pf * 1e3
 
     def works(ramp_ns):

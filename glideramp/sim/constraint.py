@@ -4,7 +4,7 @@ import itertools
 import math
 from concurrent.futures import ThreadPoolExecutor
 
-from glideramp.fourphase import output_of, ramp_of
+from glideramp.sim.fourphase import output_of, ramp_of
 from glideramp.spec import CellSpec
 
 KINDS = ("setup", "hold")

@@ -1,0 +1,1 @@
+"""ngspice runs of the PFAL cells"""

@@ -1,0 +1,276 @@
+"""Tests of the four-phase energy bench"""
+
+import importlib.util
+import math
+
+import pytest
+
+from glideramp.library import ROOT
+from glideramp.rules import load_rules
+from glideramp.sim import chain, report
+from glideramp.sim.chain import ChainError, Fit, adiabatic_range, fit
+from glideramp.sim.spice import SpiceError, run
+from glideramp.spec import load_spec
+
+from cases.stand_in import stand_in
+
+RULES = load_rules()
+BUFFER = load_spec(ROOT / "cells" / "pfal_buf.toml", RULES)
+AND2 = load_spec(ROOT / "cells" / "pfal_and2.toml", RULES)
+XOR2 = load_spec(ROOT / "cells" / "pfal_xor2.toml", RULES)
+VDD = 1.2
+RAMP = 1e-9
+INIT = "set num_threads=1\n"
+
+# the stand-in's PC sees 1 MOhm and 10 fF to VSS, so each phase of a trapezoid is known exactly:
+# evaluate V^2 T/3R + CV^2/2, hold V^2 T/R, recover V^2 T/3R - CV^2/2, wait 0
+R_STAND_IN = 1e6
+C_STAND_IN = 10e-15
+PC_PHASES = (VDD ** 2 * RAMP / (3 * R_STAND_IN) + 0.5 * C_STAND_IN * VDD ** 2, VDD ** 2 * RAMP / R_STAND_IN,
+             VDD ** 2 * RAMP / (3 * R_STAND_IN) - 0.5 * C_STAND_IN * VDD ** 2, 0.0)
+
+BENCH_SPEC = importlib.util.spec_from_file_location("energy_bench", ROOT / "benches" / "energy.py")
+BENCH = importlib.util.module_from_spec(BENCH_SPEC)
+BENCH_SPEC.loader.exec_module(BENCH)
+
+
+def written(tmp_path, text, name="stand_in.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# the sweep and the data
+
+def test_sweep_runs_three_points_a_decade_then_100_ns_and_1_us():
+    for first, want in ((0.5, [0.5, 1.0, 2.15, 4.64, 10.0, 100.0, 1000.0]),
+                        (1.2, [1.2, 2.15, 4.64, 10.0, 100.0, 1000.0]),
+                        (1.0, [1.0, 2.15, 4.64, 10.0, 100.0, 1000.0])):
+        found = chain.sweep(first)
+        print(first, found)
+        assert found == want
+    with pytest.raises(ChainError):
+        chain.sweep(0)
+
+
+def test_random_data_is_fixed_and_shared_by_both_chains():
+    short = chain.make_data(AND2, "random", chain.SHORT_CHAIN, 12)
+    again = chain.make_data(AND2, "random", chain.SHORT_CHAIN, 12)
+    long = chain.make_data(AND2, "random", chain.LONG_CHAIN, 12)
+    assert short == again
+    assert short.chained == long.chained and short.sides == long.sides[:chain.SHORT_CHAIN]
+    assert 0 < sum(short.chained) < 12
+
+
+@pytest.mark.parametrize("spec", [BUFFER, AND2, XOR2])
+def test_alternating_data_makes_every_stage_alternate(spec):
+    data = chain.make_data(spec, "alternating", chain.LONG_CHAIN, 8)
+    for stage, bits in enumerate(chain.expected(spec, data, chain.LONG_CHAIN)):
+        print(spec.name, stage, bits)
+        assert all(bits[cycle] != bits[cycle + 1] for cycle in range(7))
+
+
+def test_side_inputs_reach_the_expected_outputs():
+    data = chain.Data("random", (True, False, True, True), ((( True, False, False, True),), ((False, False, True, True),)))
+    rows = chain.expected(AND2, data, 2)
+    assert rows[0] == (True, False, False, True)
+    assert rows[1] == (False, False, False, True)
+    rows = chain.expected(XOR2, data, 2)
+    assert rows[0] == (False, False, True, False)
+    assert rows[1] == (False, False, False, True)
+
+
+# runs on a stand-in with known energy
+
+@pytest.fixture(scope="module")
+def stand_in_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chain")
+    netlist = written(folder, stand_in(resistance=f"{R_STAND_IN:g}", capacitance=f"{C_STAND_IN:g}"))
+    runs = {}
+    for stages in (chain.SHORT_CHAIN, chain.LONG_CHAIN):
+        runs[stages] = chain.simulate_chain(BUFFER, netlist, "", VDD, RAMP, stages, "random",
+                                            folder / f"chain{stages}", INIT, split=True)
+        print(f"chain of {stages}: {runs[stages].energy * 1e15:.4f} fJ per cycle, sources "
+              + ", ".join(f"{name} {value * 1e15:.4f}" for name, value in runs[stages].sources.items()))
+    return runs
+
+
+def test_each_phase_of_pc_matches_the_hand_calculation(stand_in_runs):
+    shares = stand_in_runs[chain.SHORT_CHAIN].phases["vpc0"]
+    for phase, value, want in zip(chain.PHASES, shares, PC_PHASES):
+        print(f"{phase}: {value * 1e15:.4f} fJ against {want * 1e15:.4f} fJ")
+        assert value == pytest.approx(want, rel=1e-2, abs=1e-18)
+
+
+def test_recovered_energy_keeps_its_sign(stand_in_runs):
+    recover = stand_in_runs[chain.SHORT_CHAIN].phases["vpc0"][2]
+    print(f"recover: {recover * 1e15:.4f} fJ")
+    assert recover < 0
+
+
+def test_chain_difference_is_one_stage(stand_in_runs):
+    # every stage's PC draws 5/3 V^2 T/R a cycle, and only the first stage's rails are sources
+    stage = 5 / 3 * VDD ** 2 * RAMP / R_STAND_IN
+    short, long = stand_in_runs[chain.SHORT_CHAIN], stand_in_runs[chain.LONG_CHAIN]
+    rails = short.sources["vin_t"] + short.sources["vin_c"]
+    print(f"per stage {stage * 1e15:.4f} fJ, rails {rails * 1e15:.4f} fJ")
+    assert chain.per_gate(short, long) == pytest.approx(stage, rel=1e-2)
+    assert short.energy == pytest.approx(2 * stage + rails, rel=1e-2)
+    assert long.energy == pytest.approx(4 * stage + rails, rel=1e-2)
+    assert long.sources["vin_t"] == pytest.approx(short.sources["vin_t"], rel=1e-3)
+
+
+def test_difference_needs_two_lengths(stand_in_runs):
+    with pytest.raises(ChainError, match="both chains"):
+        chain.per_gate(stand_in_runs[2], stand_in_runs[2])
+
+
+def test_residual_of_each_output(stand_in_runs):
+    residual_y, residual_y_n = stand_in_runs[chain.SHORT_CHAIN].residuals
+    print(f"rest levels {residual_y}, {residual_y_n}")
+    assert residual_y == pytest.approx(0.2, abs=0.01) and residual_y_n == pytest.approx(0.3, abs=0.01)
+
+
+def test_a_wrong_evaluation_fails(tmp_path):
+    netlist = written(tmp_path, stand_in(swapped=True))
+    with pytest.raises(ChainError, match="evaluates wrongly in cycle") as caught:
+        chain.simulate_chain(BUFFER, netlist, "", VDD, RAMP, 2, "random", tmp_path / "run", INIT)
+    print("refused:", caught.value)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "cannot read"),
+    ("", "empty"),
+    (".subckt pfal_buf A A_N Y PC VSS\n.ends\n", "ports"),
+    ("* no subcircuit\n", "no .subckt pfal_buf"),
+])
+def test_an_unreadable_netlist_fails(tmp_path, text, says):
+    netlist = tmp_path / "missing.spice" if text is None else written(tmp_path, text)
+    with pytest.raises(SpiceError, match=says) as caught:
+        chain.simulate_chain(BUFFER, netlist, "", VDD, RAMP, 2, "random", tmp_path / "run", INIT)
+    print("refused:", caught.value)
+
+
+def test_a_missing_measurement_fails(tmp_path):
+    netlist = written(tmp_path, stand_in())
+    plan = chain.timing(RAMP, 2)
+    data = chain.make_data(BUFFER, "random", 2, plan.cycles)
+    deck = chain.chain_deck(BUFFER, BUFFER.pins, "", str(netlist), VDD, plan, data)
+    text = "\n".join(line for line in deck.text.splitlines() if "e_vpc1 " not in line) + "\n"
+    with pytest.raises(SpiceError, match="printed no e_vpc1"):
+        run(tmp_path / "run", text, deck.names, INIT)
+
+
+# the fit and its range
+
+def synthetic(a, b, c, first=0.5):
+    return [(ramp * 1e-9, a / (ramp * 1e-9) + b + c * ramp * 1e-9) for ramp in chain.sweep(first)]
+
+
+def test_fit_recovers_known_terms():
+    points = synthetic(0.6e-24, 0.18e-15, 3e-11)
+    curve = fit(points)
+    print(curve)
+    assert curve.a == pytest.approx(0.6e-24, rel=1e-6)
+    assert curve.b == pytest.approx(0.18e-15, rel=1e-6)
+    assert curve.c == pytest.approx(3e-11, rel=1e-6)
+
+
+def test_range_and_slope_of_a_pure_inverse():
+    points = synthetic(1e-24, 0.0, 0.0)
+    found = adiabatic_range(points, Fit(1e-24, 0.0, 0.0), 0.5e-9)
+    print(found)
+    assert found.slope == pytest.approx(-1.0) and found.decades == pytest.approx(math.log10(2000))
+
+
+def test_range_is_fixed_by_the_fit_before_the_slope():
+    # a floor that a/T passes at 3 ns keeps the range to 0.5, 1 and 2.15 ns
+    curve = Fit(0.6e-24, 0.2e-15, 0.0)
+    points = synthetic(curve.a, curve.b, curve.c)
+    found = adiabatic_range(points, curve, 0.5e-9)
+    print(found)
+    assert [round(ramp * 1e9, 2) for ramp in found.ramps] == [0.5, 1.0, 2.15]
+    want = math.log(points[2][1] / points[0][1]) / math.log(points[2][0] / points[0][0])
+    assert found.slope == pytest.approx(want)
+
+
+def test_empty_range_and_range_of_one_point():
+    points = synthetic(0.6e-24, 2e-15, 0.0)
+    empty = adiabatic_range(points, Fit(0.6e-24, 2e-15, 0.0), 0.5e-9)
+    one = adiabatic_range(points, Fit(0.6e-24, 1.0e-15, 0.0), 0.5e-9)
+    print(empty, one)
+    assert empty.ramps == [] and empty.slope is None and empty.decades == 0
+    assert len(one.ramps) == 1 and one.slope is None and one.decades == 0
+    assert not report.slope_meets(empty.slope)
+
+
+def test_range_starts_at_the_first_ramp():
+    points = synthetic(1e-24, 0.0, 0.0)
+    found = adiabatic_range(points, Fit(1e-24, 0.0, 0.0), 1e-9)
+    assert found.ramps[0] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("slope, meets", [(-1.21, False), (-1.19, True), (-0.81, True), (-0.79, False)])
+def test_slope_just_past_each_limit(slope, meets):
+    # two measured ends whose ratio sets the slope exactly
+    points = [(1e-9, 1e-15), (10e-9, 1e-15 * 10 ** slope)]
+    found = adiabatic_range(points, Fit(1e-24, 0.0, 0.0), 1e-9)
+    print(f"slope {found.slope:.4f}: meets {report.slope_meets(found.slope)}")
+    assert found.slope == pytest.approx(slope)
+    assert report.slope_meets(found.slope) == meets
+
+
+def test_fit_refuses_too_few_or_bad_points():
+    with pytest.raises(ChainError, match="three ramps"):
+        fit([(1e-9, 1e-15), (2e-9, 1e-15)])
+    with pytest.raises(ChainError, match="positive"):
+        fit([(1e-9, 1e-15), (2e-9, -1e-15), (3e-9, 1e-15)])
+
+
+# the kit's gate
+
+KIT_STAND_IN = """.subckt sg13g2_buf_1 X A VDD VSS
+BX X VSS V = V(VDD) * (V(A) > V(VDD) / 2 ? {high} : {low})
+RLEAK VDD VSS 1meg
+.ends
+"""
+
+
+def test_kit_gate_draws_its_own_vdd(tmp_path):
+    # a 1 MOhm leak on VDD draws V^2 4T/R per word, and the buffer's output costs nothing
+    netlist = written(tmp_path, KIT_STAND_IN.format(high=1, low=0), "kit.spice")
+    words = [(bool(index % 3),) for index in range(6)]
+    found = chain.simulate_kit("sg13g2_buf_1", netlist, netlist, "", VDD, RAMP, words, tmp_path / "run", INIT)
+    want = VDD ** 2 * 4 * RAMP / 1e6
+    print(f"{found * 1e15:.4f} fJ against {want * 1e15:.4f} fJ")
+    assert found == pytest.approx(want, rel=1e-3)
+
+
+def test_kit_gate_with_a_wrong_output_fails(tmp_path):
+    # an and2 that computes A | B, behind a right buffer
+    driver = written(tmp_path, KIT_STAND_IN.format(high=1, low=0), "driver.spice")
+    netlist = written(tmp_path, ".subckt sg13g2_and2_1 X A B VDD VSS\n"
+                                "BX X VSS V = V(VDD) * (V(A) + V(B) > V(VDD) / 2 ? 1 : 0)\n.ends\n", "and2.spice")
+    words = [(False, False), (True, False), (True, True), (False, True)]
+    with pytest.raises(ChainError, match="word 1") as caught:
+        chain.simulate_kit("sg13g2_and2_1", netlist, driver, "", VDD, RAMP, words, tmp_path / "run", INIT)
+    print("refused:", caught.value)
+
+
+def test_kit_pins_are_told_apart():
+    order, inputs, out = chain.kit_pins("sg13g2_xor2_1", ".subckt sg13g2_xor2_1 B A VDD X VSS\n.ends\n")
+    assert inputs == ["B", "A"] and out == "X" and order[3] == "X"
+    with pytest.raises(ChainError, match="cannot tell"):
+        chain.kit_pins("sg13g2_xor2_1", ".subckt sg13g2_xor2_1 A B VDD VSS\n.ends\n")
+
+
+def test_bench_needs_a_known_cell(capsys):
+    assert BENCH.main(["pfal_nokit"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in ("CORNER", "PROCESS", "VDD", "TEMP", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert BENCH.main(["pfal_buf"]) == 1
+    assert "not set" in capsys.readouterr().err

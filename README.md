@@ -15,6 +15,18 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 The cells still to come are listed in `signoff/pending`.
 
+## Energy per cycle
+
+The energy bench (`benches/energy.py`, run by signoff at tt and ss on the extracted netlists) measures the energy of one gate as (E(4) - E(2)) / 2, where E(N) is the net energy of every source of a chain of N gates of the cell on successive phases, with random data. It sets the kit's static gate beside it, measured as one gate with buffered inputs and one load gate on its own VDD at one new word per four ramps. The figures below come from `signoff run signoff/glideramp.toml --only spec` (energy per cycle in fJ, tt).
+
+| Cell | T = 1 ns | kit gate at 1 ns | T = 10 ns | kit gate at 10 ns |
+|---|---|---|---|---|
+| pfal_buf | 0.752 | 2.86 (sg13g2_buf_1) | 0.268 | 2.87 |
+| pfal_and2 | 0.755 | 4.44 (sg13g2_and2_1) | 0.257 | 4.45 |
+| pfal_xor2 | 3.39 | 4.78 (sg13g2_xor2_1) | 1.38 | 4.85 |
+
+The energy falls more slowly than 1/T: the slope of log E over log T misses the specification's -0.8 for every cell, and each miss is listed in `signoff/pending`. Each datasheet gives both corners, the fit E(T) = a/T + b + cT and a plot.
+
 ## Energy model
 
 `glideramp.model.energy` gives the energy that one gate dissipates in each phase of its power clock, with the resistance of the power-clock network, after "Investigation of the Power-Clock Network Impact on Adiabatic Logic". It also gives the bound on that resistance, the shortest ramp that the bound allows, and the energy of a gate run at that ramp. `doc/energy_model.rst` describes each function, the three printed equations that the module corrects, and the comparison with ngspice on an ideal RC (`benches/energy_model.py`). The study in `studies/energy_model` checks the papers' own figures.
@@ -44,7 +56,7 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 
 | Folder | Contents |
 |---|---|
-| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers; `glideramp/model` holds the energy model |
+| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers; `glideramp/sim` holds the ngspice harness, the four-phase runs, the characteriser and the energy bench, and `glideramp/model` the energy model |
 | `cells/` | cell specs and their generated CDL |
 | `rules/` | the kit's layout values, each with its rule name |
 | `lef/`, `lib/`, `verilog/` | generated views |
