@@ -3,11 +3,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
+STA ?= sta
 CONFIG := signoff/glideramp.toml
 CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
 SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 
-.PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff block test clean
+.PHONY: all gds lef cdl verilog liberty datasheets update unit extract signoff block block-sim block-yosys sta test clean
 
 all: gds lef cdl liberty datasheets verilog
 
@@ -63,7 +64,19 @@ block: gds lef
 	$(OPENROAD) -exit -no_init blocks/every_cell/route.tcl
 	$(PYTHON) blocks/every_cell/merge.py build/block/every_cell.def --site lef/glideramp_site.lef --cells build -o build/block/every_cell.gds
 
-test: unit all block
+# run random words through the block on the Verilog models, and elaborate it in Yosys
+block-sim:
+	sh blocks/every_cell/icarus.sh
+
+block-yosys:
+	sh blocks/every_cell/yosys_check.sh
+
+# time the routed block at both corners, at 2.5 ns and at each corner's shortest ramp
+sta: block
+	$(STA) -no_init -exit blocks/every_cell/sta.tcl
+	$(PYTHON) blocks/every_cell/sta_report.py build/block/sta -o build/block/sta.rpt
+
+test: unit all block block-sim block-yosys sta
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

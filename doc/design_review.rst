@@ -303,9 +303,8 @@ Review of the views and the energy bench plan
 The first four cells were read by OpenSTA, Yosys and Icarus Verilog as a
 library user would, a separate bench measured the energy of the extracted
 cells with random data, and one fresh reviewer worked concrete cases through
-the changed sections of the plan. The rows on the energy bench and its budget
-are below. Rows 21 to 24 and 27, on the views, come with the views that read
-them.
+the changed sections of the plan. Rows 20, 25, 26 and 28 concern the energy
+bench and its budget, and rows 21 to 24 and 27 the views.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +326,46 @@ them.
      - ``tests/test_chain.py`` (each phase of a trapezoid into a stand-in's
        R and C against the hand calculation, and a recovered energy that
        keeps its sign); the energy section of ``doc/cells/*.rst``
+   * - 21
+     - The recovery of Y was a clear arc, which OpenSTA disables by default,
+       so hold on every true-rail input was checked against the next cycle.
+     - high
+     - Y is ``IQ & PC`` and falls through a combinational positive-unate
+       arc from PC, like Y_N. signoff's logic, liberty and arcs items pass
+       with it.
+     - ``blocks/every_cell/sta.tcl`` in ``make test``, whose report
+       ``blocks/every_cell/sta.rpt`` is rebuilt; ``tests/test_sta.py``
+       (the hold of stage0_a to stage1_carry, 3.441 ns at tt and
+       T = 2.5 ns, against a hand calculation of 3.438 ns, and the fault
+       ``tests/faults/y_clear_arc.patch``, under which it reads 8.585 ns)
+   * - 22
+     - The block connects VSS on every instance, and the models had no VSS
+       port, so Yosys and Icarus failed on the block.
+     - medium
+     - Every model has VSS as an inout port inside ``ifdef USE_POWER_PINS``.
+     - ``blocks/every_cell/yosys_check.sh`` and
+       ``blocks/every_cell/icarus.sh`` in ``make test``;
+       ``tests/test_views_sim.py``
+   * - 23
+     - pfal_pcstrap had no Liberty cell, so OpenSTA and OpenROAD black-boxed
+       it.
+     - low
+     - Both Liberty files carry pfal_pcstrap with its area, PC1 to PC4, VSS,
+       ``dont_use`` and ``dont_touch``.
+     - ``tests/test_liberty.py`` (the strap cell of both files); the Yosys
+       check, which asserts that no module is a black box; ``sta.tcl``,
+       which stops on an unlinked cell
+   * - 24
+     - A model that gives X whenever PC is high and a pair is not
+       complementary made every stage of a chain X, because the inputs fall
+       to 0 and 0 during the gate's own hold.
+     - high
+     - The pairs are judged when PC rises, and the cycle's outputs are X
+       until PC falls if one is not complementary.
+     - the Icarus testbench of the block (512 checks on 64 random words);
+       ``tests/cases/views_bad_pair_tb.v`` on pfal_and2, and the fault
+       ``tests/faults/model_ignores_complement.patch``, which it catches
+       (``tests/test_views_sim.py``)
    * - 25
      - With a fan-out cell on each output, the sum of every source counts
        two gates, and the gate's own PC and rails can return net energy.
@@ -351,6 +390,15 @@ them.
        their measured slopes (pfal_buf -0.608 over 0.63 decades at tt);
        ``tests/test_chain.py`` (an empty range, a range of one point and a
        slope just past each limit)
+   * - 27
+     - OpenSTA reads the rising arc with the clock transition and the
+       combinational fall with the input transition of the PC port, so
+       with one of them set the other arc is read at 0 ns.
+     - medium
+     - ``sta.tcl`` sets the clock transition and the input transition of
+       every PC port to the slew of the ramp.
+     - ``tests/test_sta.py`` (the PC to Y rise and fall of stage0_a in the
+       report against the Liberty tables at the ramp and the stage's load)
    * - 28
      - A four-phase run at reltol 1e-5 takes seconds, so a full sweep of
        every cell could take CI past its budget.

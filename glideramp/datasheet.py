@@ -153,7 +153,7 @@ def read_liberty(path: Path, spec: CellSpec, load_pf: float = DELAY_LOAD_PF) -> 
         # read each PC arc of the outputs at the first transition and the given load
         y, y_n = spec.outputs
         loads, delays, first = [], {}, None
-        for output, fall_type in ((y, "clear"), (y_n, "combinational")):
+        for output, fall_type in ((y, "combinational"), (y_n, "combinational")):
             if output not in pins:
                 raise LibertyError(f"{spec.name} has no output {output}")
             pin = pins[output]
@@ -622,15 +622,15 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"(``make liberty``) at the first transition of PC in each file "
                        f"({', '.join(f'{number(liberty[name].transition)} ns at {name}' for name in CORNERS)}) "
                        f"and a load of {number(typical.load * 1e3)} fF. A rise is the rising_edge arc (cell_rise), "
-                       f"and a fall is the clear arc of {y} or the combinational arc of {y_n} (cell_fall). They "
+                       f"and a fall is the combinational arc from PC (cell_fall), which OpenSTA keeps in its hold checks. They "
                        f"run from PC at {number(percent[0])} % to the output at {number(percent[1])} % rising or "
                        f"{number(percent[2])} % falling.")
     rows = [[f"PC to {output}", edge] + [f"{number(liberty[name].delays[(output, edge)])} ns" for name in CORNERS]
             for output in (y, y_n) for edge in ("rise", "fall")]
     lines += table(["Arc", "Edge", *CORNERS], rows) + [""]
-    lines += paragraph(f"The clear arc of {y} is characterised with the input held through recovery, so the "
-                       f"output falls to {number(percent[2])} %. In a pipeline it rests at the residual given "
-                       f"below instead.")
+    lines += paragraph(f"The falls are characterised with the input held through recovery, so the output "
+                       f"falls to {number(percent[2])} %. In a pipeline it rests at the residual given below "
+                       f"instead.")
 
     # write the energy per cycle
     lines += energy_lines(spec, measured, netlist, kit_netlist, strap, f"{spec.name}_energy.svg")

@@ -173,25 +173,56 @@ def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
             rising = [("cell_rise", arcs["delay_rise"]), ("rise_transition", arcs["slew_rise"])]
             falling = [("cell_fall", arcs["delay_fall"]), ("fall_transition", arcs["slew_fall"])]
             lines += ["      direction : output;", "      related_ground_pin : VSS;",
-                      f"      function : \"{'IQ' if pin == y else 'IQN & PC'}\";",
+                      f"      function : \"{'IQ' if pin == y else 'IQN'} & PC\";",
                       f"      max_capacitance : {number(max(tables.loads))};"]
             lines += ["      internal_power () {", "        related_pin : \"PC\";"]
             lines += table_text("rise_power", "energy_template", arcs["energy_rise"], "        ")
             lines += table_text("fall_power", "energy_template", arcs["energy_fall"], "        ")
             lines.append("      }")
+            # each output falls with PC, through a combinational arc that OpenSTA keeps in its hold checks
             lines += arc_text("PC", "rising_edge", None, rising, "      ")
-            if pin == y:
-                lines += arc_text("PC", "clear", "positive_unate", falling, "      ")
-            else:
-                lines += arc_text("PC", "combinational", "positive_unate", falling, "      ")
+            lines += arc_text("PC", "combinational", "positive_unate", falling, "      ")
         lines.append("    }")
     return lines + ["  }"]
 
 
-def library_text(name: str, corner: Corner, cells: list, sources: list[str]) -> str:
+def strap_capacitance(netlist_text: str, pin: str) -> float:
+    """Capacitance in pF from a pin of an extracted strap to every other net, from its capacitors."""
+    total = 0.0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) < 4 or line[:1] not in "Cc":
+            continue
+        if pin in words[1:3] and words[1] != words[2]:
+            try:
+                total += float(words[3].lower().replace("f", "e-15").replace("p", "e-12"))
+            except ValueError:
+                raise LibertyError(f"unreadable capacitor {line.strip()!r}") from None
+    if total <= 0:
+        raise LibertyError(f"no capacitor on {pin} in the strap's netlist")
+    return total * 1e12
+
+
+def strap_text(spec: StrapSpec, netlist_text: str, area: float) -> list[str]:
+    """A cell with no logic: its area and pins, kept out of synthesis and resizing."""
+    lines = [f"  cell ({spec.name}) {{", f"    area : {number(area, 8)};", "    dont_use : true;",
+             "    dont_touch : true;", "    pg_pin (VSS) {", "      voltage_name : VSS;",
+             "      pg_type : primary_ground;", "    }"]
+    for port in spec.ports:
+        if port.use == "ground":
+            continue
+        lines += [f"    pin ({port.name}) {{", f"      direction : {port.direction};",
+                  "      related_ground_pin : VSS;",
+                  f"      capacitance : {number(strap_capacitance(netlist_text, port.name))};", "    }"]
+    return lines + ["  }"]
+
+
+def library_text(name: str, corner: Corner, cells: list, sources: list[str], straps: list = ()) -> str:
     lines = header_text(name, corner, cells[0][1], sources)
     for spec, tables, area in cells:
         lines += cell_text(spec, tables, area)
+    for spec, netlist_text, area in straps:
+        lines += strap_text(spec, netlist_text, area)
     return "\n".join(lines + ["}"]) + "\n"
 
 
@@ -214,16 +245,17 @@ def main(argv: list[str] | None = None) -> int:
             raise LibertyError(f"corner {arguments.corner!r} is not in {arguments.limits}: "
                                f"{', '.join(corners)}")
         corner = corners[arguments.corner]
-        found, characterised = [], []
+        found, characterised, straps = [], [], []
         for path in arguments.specs:
             spec = read_spec(path)
-            if isinstance(spec, StrapSpec):
-                print(f"liberty: {spec.name} has no logic and no Liberty")
-                continue
             characterised.append(path)
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.exists():
                 raise LibertyError(f"{netlist}: netlist of {spec.name} not found")
+            if isinstance(spec, StrapSpec):
+                print(f"liberty: {spec.name} has no logic; it gets its area and pins only")
+                straps.append((spec, netlist.read_text(), cell_area(spec.name, arguments.lef)))
+                continue
             found.append((spec, netlist))
         if not found:
             raise LibertyError("no cell spec with logic among the specs given")
@@ -246,7 +278,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"liberty: {spec.name} at {corner.name} took {time.monotonic() - started:.0f} s")
             cells.append((spec, tables, cell_area(spec.name, arguments.lef)))
         sources = [", ".join(str(path) for path in characterised) + f" and the netlists {arguments.netlist}"]
-        text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, sources)
+        text = library_text(f"{LIBRARY}_{corner.name}", corner, cells, sources, straps)
     except ValueError as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

@@ -87,7 +87,7 @@ def liberty_text(corner, swap=False, cell="pfal_buf", time_unit="1ns", loads="0.
         extra = "      clock : true;\n" if pin == "PC" else ""
         pins += (f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {CAPACITANCE[corner][pin]};\n"
                  f"      rise_capacitance : 1;\n      fall_capacitance : 1;\n{extra}    }}\n")
-    for output, fall_type in (("Y", "clear"), ("Y_N", "combinational")):
+    for output, fall_type in (("Y", "combinational"), ("Y_N", "combinational")):
         limit = "" if drop == output else f"      max_capacitance : {MAX_CAPACITANCE[corner][output]};\n"
         pins += (f"    pin ({output}) {{\n      direction : output;\n{limit}"
                  + arc(corner, output, "rise", "rising_edge", swap=swap)

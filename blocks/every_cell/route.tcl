@@ -262,3 +262,10 @@ puts [format "total run time %.1f s" [expr {([clock milliseconds] - $run_start) 
 if {$violations != 0 || [llength $unrouted] != 0} {
   error "the block is not routed cleanly"
 }
+
+step "extract parasitics" {
+  # extract with the flow's RC rules for the kit
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
+  write_spef [file join $output $design.spef]
+}

@@ -48,6 +48,22 @@ The project needs the command `signoff`, the sign-off tool of this machine. `mak
 
 signoff's lvs treats the ntap1 and ptap1 taps as wires. The unit tests therefore also run the kit's own KLayout LVS deck on every cell and on an abutted array with a flipped row (`tests/test_kit_lvs.py`), and require every tap to be extracted and matched.
 
+## Reading the views with other tools
+
+Each Liberty cell is a register that PC clocks and clears: `ff (IQ, IQN)` with `clocked_on : "PC"` and `clear : "!PC"`, Y is `IQ & PC` and Y_N is `IQN & PC`. Both outputs rise through a rising_edge arc from PC and fall through a combinational positive-unate arc from PC, so OpenSTA keeps the recovery in its hold checks with its default settings. pfal_pcstrap has a Liberty cell with its area and pins, marked `dont_use` and `dont_touch`.
+
+The Verilog models have VSS as a port only when `USE_POWER_PINS` is defined, as the open-source libraries do; the block netlist connects VSS, so read it with `-DUSE_POWER_PINS`. A model judges its input pairs when PC rises: if a pair is not complementary, both outputs are X until PC falls.
+
+`make test` reads the block `blocks/every_cell` with each tool a user would use:
+
+| Tool | Command | What it checks |
+|---|---|---|
+| Yosys | `sh blocks/every_cell/yosys_check.sh` | the block elaborates on the models with `hierarchy -check`, with no black box |
+| Icarus Verilog | `sh blocks/every_cell/icarus.sh` | 64 random words through the four-phase block on the models, with every sum and carry checked |
+| OpenSTA | `make sta` | setup and hold between stages at both corners, at T = 2.5 ns and at each corner's shortest working ramp, on the parasitics that OpenROAD extracts; the report is `blocks/every_cell/sta.rpt` |
+
+In your own STA script, set both the clock transition and the input transition of every PC port to the slew of the ramp (0.8 T with the library's 10 to 90 % thresholds), because OpenSTA reads the rising arc with the first and the combinational fall with the second.
+
 ## Using the cells in KLayout
 
 The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `GLIDERAMP_ROOT` to this checkout and run the macro `klayout/glideramp.lym` (or copy it into your `pymacros` folder, where it runs at start-up). KLayout's own Python must find the `glideramp` package, which the macro adds from `GLIDERAMP_ROOT`. Each cell has parameters for its evaluation, latch nMOS and latch pMOS widths. A width whose stack does not fit the frame is refused with a message, and `doc/frame.rst` gives the widest evaluation device of each cell.
