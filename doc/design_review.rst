@@ -409,3 +409,18 @@ bench and its budget, and rows 21 to 24 and 27 the views.
        8 cores (13 minutes of processor time) with the three cells at both
        corners; ``studies/energy_bench`` for the step that the sweep can
        afford; the CI wall time in each closing note
+   * - 29
+     - Characterisation per corner took 40 s, 97 s and 175 s for the three
+       logic cells on 2 cores, so the nine logic cells would take CI past
+       60 minutes.
+     - medium
+     - One search gives setup and hold together, because a setup trial at
+       v runs the same deck as a hold trial at -v, and each run holds three
+       copies of the cell with their own data edges inside every open
+       interval, so it cuts the interval to a quarter on the same grid of
+       2 ramps / 1024. Each delay run holds one copy per load. The table
+       points, side states and criterion are those of before.
+     - ``tests/test_constraint.py`` (the search against the old bisection
+       on ``build/extracted/pfal_buf.spice`` at tt and ss, equal in all
+       eight values); the characterisation time of each cell that ``make
+       liberty`` prints, and the CI wall time in each closing note

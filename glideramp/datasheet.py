@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
@@ -84,7 +83,7 @@ class Job:
     corner: Corner
     netlist: Path
     max_capacitance: float
-    kit_netlist: Path
+    kit_netlist: tuple
     driver: Path
 
 
@@ -249,8 +248,9 @@ def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
     print(f"datasheet: {spec.name} at {corner.name}: energy bench beside {kit_cell} from T = {first_ns:g} ns",
           flush=True)
     header = spice.corner_header(corner.process, corner.temp)
+    # the alternating data of the signoff bench's second slope row is left out here to save runs
     measured = chain.measure_cell(spec, corner.name, corner.vdd, first_ns, job.netlist, header, folder, kit_cell,
-                                  job.kit_netlist, job.driver, spice.kit_init(), workers)
+                                  list(job.kit_netlist), job.driver, spice.kit_init(), workers, ("random",))
     summary = report.summarise(measured, r_pcn)
     print(f"datasheet: {spec.name} at {corner.name}: {len(measured.ramps)} ramps, "
           f"{number(report.at(measured.per_gate('random'), ENERGY_POINTS_NS[-1]) * FEMTO)} fJ per cycle "
@@ -261,7 +261,7 @@ def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
 def measure(jobs: list[Job], work: Path, r_pcn: float, workers: int | None = None) -> dict:
     """Run the ramp search and the residual pipeline of every job side by side, then the energy bench of each."""
     searches, residuals = {}, {}
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
         for job in jobs:
             key = (job.spec.name, job.corner.name)
             folder = Path(work) / job.corner.name / job.spec.name
@@ -393,6 +393,11 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
                        f"as one gate with buffered inputs ({chain.KIT_DRIVER}) and one {kit} as its load, on the "
                        f"same random words with one new word per four ramps, and only its own VDD is integrated. "
                        f"The runs use ``{netlist}`` and ``{kit_netlist}`` (``make datasheets``).")
+    if kit in chain.COMPOSITES:
+        words = {1: "one", 2: "two", 3: "three", 4: "four"}
+        parts = listing([f"{words[count]} {part}" for part, count in chain.COMPOSITES[kit].items()])
+        lines += paragraph(f"The kit has no gate of this function, so {kit} is made of {parts} "
+                           f"(``benches/{kit}.spice``).")
 
     # set the gate beside the kit's at each listed ramp
     rows, gaps = [], []
@@ -688,15 +693,18 @@ def main(argv: list[str] | None = None) -> int:
                 raise DatasheetError(f"{netlist}: no extracted netlist of {spec.name} (make extract writes it)")
             if spec.name not in chain.KIT_PEERS:
                 raise DatasheetError(f"{spec.name}: no kit gate is known to set beside it")
-            kit_netlists = []
-            for kit in (chain.KIT_PEERS[spec.name], chain.KIT_DRIVER):
-                kit_netlist = Path(arguments.netlist).parent / f"{kit}.spice"
-                if kit_netlist not in kit_netlists:
-                    read_kit(kit_netlist, kit)
-                    kit_netlists.append(kit_netlist)
+            peer = chain.KIT_PEERS[spec.name]
+            extracted = Path(arguments.netlist).parent
+            peer_netlists = chain.kit_netlists(peer, extracted)
+            read_kit(peer_netlists[0], peer)
+            for part in peer_netlists[1:]:
+                read_kit(part, part.stem)
+            driver = extracted / f"{chain.KIT_DRIVER}.spice"
+            read_kit(driver, chain.KIT_DRIVER)
+            kit_netlists = peer_netlists + [driver] * (driver not in peer_netlists)
             cells.append((path, spec, lef, liberty, netlist, kit_netlists))
-            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, kit_netlists[0],
-                         kit_netlists[-1]) for name in CORNERS]
+            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, tuple(peer_netlists), driver)
+                     for name in CORNERS]
 
         # take R_PCN from the strap cell's drawn squares and vias
         strap = arguments.gds / f"{STRAP}.gds"

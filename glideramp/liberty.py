@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from glideramp import lef
@@ -13,7 +14,7 @@ from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
 from glideramp.libread import LibertyError
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, StrapSpec, load_spec
-from glideramp.sim.spice import LIMITS, Corner, read_corners
+from glideramp.sim.spice import LIMITS, Corner, cores, read_corners
 
 LIBRARY = "glideramp"
 
@@ -262,11 +263,12 @@ def main(argv: list[str] | None = None) -> int:
 
         # start the shared transition index at the slowest cell's shortest working ramp
         work = arguments.work / corner.name
-        ramps = {}
-        for spec, netlist in found:
-            ramps[spec.name] = shortest_working_ramp(spec, corner, netlist, max(LOADS_PF), work / spec.name / "ramp")
-            print(f"liberty: {spec.name} at {corner.name} works from T = {ramps[spec.name]:g} ns "
-                  f"at {max(LOADS_PF) * 1e3:g} fF")
+        with ThreadPoolExecutor(max_workers=arguments.workers or cores()) as pool:
+            searches = {spec.name: pool.submit(shortest_working_ramp, spec, corner, netlist, max(LOADS_PF),
+                                               work / spec.name / "ramp") for spec, netlist in found}
+            ramps = {name: search.result() for name, search in searches.items()}
+        for name, ramp in ramps.items():
+            print(f"liberty: {name} at {corner.name} works from T = {ramp:g} ns at {max(LOADS_PF) * 1e3:g} fF")
         transitions = transition_index(slew_of(max(ramps.values())))
         print(f"liberty: transition index at {corner.name}: {', '.join(f'{value:g}' for value in transitions)} ns")
 

@@ -1,5 +1,6 @@
 """Characteriser tests on a stand-in cell with known answers"""
 
+import os
 import shutil
 
 import pytest
@@ -39,7 +40,7 @@ def simulator(tmp_path):
 @pytest.mark.parametrize("transition", [0.4, 2.0])
 def test_delays_of_a_wire(simulator, transition):
     # from PC at 50 % to Y at 90 % rising or 10 % falling is 0.4 of the 0 to 100 % ramp, the slew is the transition
-    output, figures = measure_delays(simulator, transition, 0.004, (True,))
+    [(output, figures)] = measure_delays(simulator, transition, [((True,), 0.004)])
     ramp = transition / 0.8
     print(f"transition {transition} ns: {output} {figures}")
     assert output == "Y"
@@ -50,9 +51,65 @@ def test_delays_of_a_wire(simulator, transition):
 
 
 def test_delays_of_the_complement(simulator):
-    output, figures = measure_delays(simulator, 0.4, 0.004, (False,))
+    [(output, figures)] = measure_delays(simulator, 0.4, [((False,), 0.004)])
     print(output, figures)
     assert output == "Y_N"
+
+
+# each output follows PC only while its data rail is high, through 20 kOhm into its load
+RC_STAND_IN = """.SUBCKT pfal_buf A A_N Y Y_N PC VSS
+BY YD VSS V = V(PC,VSS) * V(A,VSS) / 1.2
+RY YD Y 20k
+BYN YND VSS V = V(PC,VSS) * V(A_N,VSS) / 1.2
+RYN YND Y_N 20k
+.ENDS
+"""
+
+
+def instance_nets(deck: str) -> list[set]:
+    return [set(line.split()[1:-1]) for line in deck.splitlines() if line.lower().startswith("x")]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_each_load_copy_lands_in_its_place(tmp_path, order):
+    # mixed vectors and loads in one deck must give what each point gives in a deck of its own
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    points = [((True,), 0.016), ((False,), 0.001), ((True,), 0.001), ((False,), 0.004)]
+    if order == "reverse":
+        points.reverse()
+    together = Simulator(SPEC, CORNER, RC_STAND_IN, tmp_path / "together")
+    found = measure_delays(together, 0.4, points)
+    nets = instance_nets((tmp_path / "together" / "run1.sp").read_text())
+    print(f"{len(nets)} copies; nets that every copy shares: {sorted(set.intersection(*nets))}")
+    assert len(nets) == len(points) and set.intersection(*nets) == {"PC"}
+    assert all(len(first & second) == 1 for first in nets for second in nets if first is not second)
+    for index, (point, (output, figures)) in enumerate(zip(points, found)):
+        alone = Simulator(SPEC, CORNER, RC_STAND_IN, tmp_path / f"alone{index}")
+        [(single_output, single)] = measure_delays(alone, 0.4, [point])
+        print(f"A={int(point[0][0])} {point[1] * 1e3:g} fF: {output} delay_rise {figures['delay_rise']:.4f} ns "
+              f"in the deck, {single['delay_rise']:.4f} ns alone")
+        assert output == single_output == ("Y" if point[0][0] else "Y_N")
+        for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall"):
+            assert figures[key] == pytest.approx(single[key], rel=1e-3, abs=1e-4)
+    rising = {point: figures["delay_rise"] for point, (_, figures) in zip(points, found)}
+    assert rising[((True,), 0.016)] > rising[((True,), 0.001)] + 0.3
+    assert rising[((False,), 0.004)] > rising[((False,), 0.001)] + 0.05
+
+
+def test_one_missing_copy_measurement_fails(tmp_path, monkeypatch):
+    # an ngspice that prints every figure of copy 0 and none of copy 1
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    printed = "".join(f"{key}_0 = 1e-10\n" for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall"))
+    printed += "energy_rise_vss_0 = 0\nenergy_fall_vss_0 = 0\n"
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    sim = Simulator(SPEC, CORNER, STAND_IN, tmp_path / "run")
+    with pytest.raises(LibertyError, match="delay_rise_1") as caught:
+        measure_delays(sim, 0.4, [((True,), 0.001), ((True,), 0.002)])
+    print(f"refused: {caught.value}")
 
 
 @pytest.mark.parametrize("pin, farads", [("A", 2e-15), ("A_N", 2e-15), ("PC", 5e-15)])
@@ -160,17 +217,21 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
     # known values stand in for every run, so each one must land in its own table entry
     spec = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", load_rules())
 
-    def delays(sim, transition, load, bits):
-        output = "Y" if fourphase.output_of(spec, bits) else "Y_N"
-        base = transition * 10 + load * 1000 + (0.5 if bits == (False, False) else 0)
-        return output, {"delay_rise": base + 1, "slew_rise": base + 2, "delay_fall": base + 3, "slew_fall": base + 4,
-                        "energy_rise": 0.0, "energy_fall": 0.0}
+    def delays(sim, transition, points):
+        found = []
+        for bits, load in points:
+            output = "Y" if fourphase.output_of(spec, bits) else "Y_N"
+            base = transition * 10 + load * 1000 + (0.5 if bits == (False, False) else 0)
+            found.append((output, {"delay_rise": base + 1, "slew_rise": base + 2, "delay_fall": base + 3,
+                                   "slew_fall": base + 4, "energy_rise": 0.0, "energy_fall": 0.0}))
+        return found
 
-    def limit(sim, kind, pair, rising, transition, side):
-        return (1 if kind == "setup" else -1) * (transition + 0.1 * pair + (0.01 if rising else 0.02) + 0.001 * sum(side))
+    def limits(sim, pair, rising, transition, side):
+        value = transition + 0.1 * pair + (0.01 if rising else 0.02) + 0.001 * sum(side)
+        return {"setup": value, "hold": -value}
 
     monkeypatch.setattr(characterise, "measure_delays", delays)
-    monkeypatch.setattr(characterise.constraint, "measure", limit)
+    monkeypatch.setattr(characterise.constraint, "search", limits)
     monkeypatch.setattr(characterise, "measure_capacitance", lambda sim, pin: (0.001, 0.002, 0.0, 0.0))
     monkeypatch.setattr(characterise, "measure_leakage", lambda sim, bits, clock: 10.0 + clock)
     tables = characterise.characterise(spec, CORNER, "", (0.5, 2.0), tmp_path, workers=2)

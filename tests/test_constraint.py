@@ -1,16 +1,19 @@
 """Setup and hold tests"""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from glideramp.sim import constraint, spice
 from glideramp.sim.characterise import Simulator
-from glideramp.sim.constraint import ConstraintError, judge, measure, slowest, timing, trial
+from glideramp.sim.spice import cores
+from glideramp.sim.constraint import ConstraintError, judge, measure, outcomes, search, slowest, timing, trial
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 from glideramp.sim.spice import read_corners
@@ -261,3 +264,180 @@ def test_buffer_setup_against_a_plain_deck(tmp_path):
                 for index, point in enumerate((value + 3, value - 5, value - short))}
     print("plain deck, works at:", {f"{point:.2f} ps": works for point, works in verdicts.items()})
     assert list(verdicts.values()) == [True, False, False]
+
+
+class Latches(Latch):
+    """Copies of the latch in one deck, each driven on the nets of its own copy and answering on its own names;
+    spoil names a measurement to drop or to garble."""
+
+    def __init__(self, spec, windows, spoil=None, garbled=None):
+        super().__init__(spec, windows)
+        self.spoil, self.garbled = spoil, garbled
+        self.runs = self.copies = 0
+
+    def run(self, sources, loads, stop_ns, step_ns, measures, copies=None):
+        assert copies, "a search deck holds copies of the cell"
+        self.runs += 1
+        self.copies += copies
+        found = {}
+        for copy in range(copies):
+            own = []
+            for line in sources:
+                words = line.split()
+                if words[1] == "PC":
+                    own.append(line)
+                    continue
+                pin, number = words[1].rsplit("_", 1)
+                if int(number) == copy:
+                    own.append(" ".join([f"v{pin}", pin] + words[2:]))
+            found.update({f"{name}_{copy}": value for name, value in Latch.run(self, own, loads, stop_ns, step_ns,
+                                                                                  measures).items()})
+        if self.spoil:
+            if self.garbled is None:
+                found.pop(self.spoil)
+            else:
+                found[self.spoil] = self.garbled
+        return found
+
+
+def rounds() -> int:
+    length, count = constraint.GRID, 0
+    while length > 1:
+        length = math.ceil(length / (constraint.COPIES + 1))
+        count += 1
+    return count
+
+
+@pytest.mark.parametrize("takes, keeps", [(-0.0231, 0.0442), (0.0311, 0.0582), (-0.0735, -0.0437),
+                                          (0.0012, 0.0013), (-0.2, 0.2)])
+@pytest.mark.parametrize("rising", [True, False])
+def test_search_lands_where_bisection_does(takes, keeps, rising):
+    latches = Latches(BUFFER, {(): (takes, keeps)})
+    values = search(latches, 0, rising, TRANSITION)
+    most = constraint.COPIES + 2 + 2 * constraint.COPIES * (rounds() - 1)
+    print(f"window {takes * 1e3:.2f} to {keeps * 1e3:.2f} ps: setup {values['setup'] * 1e3:.2f} ps, "
+          f"hold {values['hold'] * 1e3:.2f} ps in {latches.runs} runs of {latches.copies} copies, at most {most}")
+    for kind, boundary in (("setup", -takes), ("hold", keeps)):
+        old = measure(Latch(BUFFER, {(): (takes, keeps)}), kind, 0, rising, TRANSITION)
+        assert values[kind] == pytest.approx(old, abs=1e-9)
+        assert boundary <= values[kind] <= boundary + STEP
+    assert latches.runs == rounds() and latches.copies <= most
+
+
+@pytest.mark.parametrize("window", [(-2 * RAMP, -1.5 * RAMP), (1.5 * RAMP, 2 * RAMP)])
+def test_search_refuses_a_boundary_beyond_one_ramp(window):
+    latches = Latches(BUFFER, {(): window})
+    with pytest.raises(ConstraintError, match="within one ramp") as caught:
+        search(latches, 0, True, TRANSITION)
+    print(f"window {window}: {caught.value} after {latches.runs} run")
+    assert latches.runs == 1
+
+
+def test_search_takes_each_side_state_on_its_own():
+    windows = {(False,): (0.0211, 0.0514), (True,): (-0.0125, 0.0843)}
+    for side, (takes, keeps) in windows.items():
+        values = search(Latches(XOR, windows), 0, True, TRANSITION, side)
+        print(f"pfal_xor2 side {side}: {values}")
+        assert -takes <= values["setup"] <= -takes + STEP and keeps <= values["hold"] <= keeps + STEP
+
+
+def test_unequal_outcomes_in_both_orders():
+    # the new data wins early, the old data stands late, and neither between
+    offsets = {-0.1: (True, False), 0.1: (False, True), 0.01: (False, False)}
+    for order in (list(offsets), list(offsets)[::-1]):
+        verdicts = [(verdict["setup"], verdict["hold"])
+                    for verdict in outcomes(Latches(BUFFER, {(): (-0.02, 0.04)}), 0, True, TRANSITION, (), order)]
+        print(f"offsets {order} ns: {verdicts}")
+        assert verdicts == [offsets[offset] for offset in order]
+
+
+@pytest.mark.parametrize("spoil, garbled", [("final_y_1", None), ("swing_y_n_0", None), ("final_y_n_2", "0.1.2"),
+                                            ("swing_y_1", float("nan"))])
+def test_spoilt_measurement_of_one_copy_fails(spoil, garbled):
+    with pytest.raises(ConstraintError, match=spoil) as caught:
+        outcomes(Latches(BUFFER, {(): (-0.02, 0.04)}, spoil, garbled), 0, True, TRANSITION, (), [-0.1, 0.1, 0.01])
+    print(f"{spoil} {'garbled' if garbled else 'missing'}: {caught.value}")
+
+
+def test_copy_with_no_measurement_from_ngspice_fails(tmp_path, monkeypatch):
+    # an ngspice that prints every level of copy 0 and none of copy 1
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    printed = "final_y_0 = 1.2\nswing_y_0 = 1.2\nfinal_y_n_0 = 0\nswing_y_n_0 = 0.1\n"
+    (folder / "ngspice").write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    sim = Simulator(BUFFER, CORNER, stand_in({"Y": rises(), "Y_N": bump(0.0, False)}), tmp_path / "run")
+    with pytest.raises(ValueError, match="final_y_1") as caught:
+        outcomes(sim, 0, True, TRANSITION, (), [-0.1, 0.1])
+    print(f"refused: {caught.value}")
+
+
+# A and A_N are tracked while PC is below half of VDD and held after, and each output is PC times its held rail
+SAMPLER = """.SUBCKT pfal_buf A A_N Y Y_N PC VSS
+SA A HA VSS PC track
+SAN A_N HAN VSS PC track
+CHA HA VSS 10f
+CHAN HAN VSS 10f
+BY Y VSS V = V(PC,VSS) * V(HA,VSS) / 1.2
+BYN Y_N VSS V = V(PC,VSS) * V(HAN,VSS) / 1.2
+.model track sw vt=-0.6 vh=0 ron=100 roff=1e12
+.ENDS
+"""
+
+
+def test_sampler_copies_in_both_orders(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    offsets = {-0.8 * RAMP: (True, False), 0.8 * RAMP: (False, True), 0.0: (False, False)}
+    for index, order in enumerate((list(offsets), list(offsets)[::-1])):
+        sim = Simulator(BUFFER, CORNER, SAMPLER, tmp_path / f"order{index}")
+        verdicts = [(verdict["setup"], verdict["hold"]) for verdict in outcomes(sim, 0, True, TRANSITION, (), order)]
+        deck = (tmp_path / f"order{index}" / "run1.sp").read_text()
+        nets = [set(line.split()[1:-1]) for line in deck.splitlines() if line.startswith("x")]
+        print(f"offsets {[round(offset, 4) for offset in order]} ns: {verdicts}; "
+              f"nets that every copy shares: {sorted(set.intersection(*nets))}")
+        assert verdicts == [offsets[offset] for offset in order]
+        assert len(nets) == 3 and all(len(first & second) == 1 for first in nets for second in nets
+                                      if first is not second)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_search_on_a_sampler(tmp_path, rising):
+    # the held rail passes 90 % of VDD when its ramp is 40 % of the way past PC's 50 % point
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    sim = Simulator(BUFFER, CORNER, SAMPLER, tmp_path)
+    values = search(sim, 0, rising, TRANSITION)
+    print(f"sampler, A {'rising' if rising else 'falling'}: setup {values['setup'] * 1e3:.2f} ps, "
+          f"hold {values['hold'] * 1e3:.2f} ps, expected {0.4 * RAMP * 1e3:.2f} ps, in {sim.count} runs")
+    for kind in constraint.KINDS:
+        assert values[kind] == pytest.approx(0.4 * RAMP, abs=0.03 * RAMP)
+    assert sim.count == rounds()
+
+
+EXTRACTED = ROOT / "build" / "extracted" / "pfal_buf.spice"
+
+
+@pytest.mark.parametrize("corner, transition", [("tt", 0.48), ("ss", 0.96)])
+def test_search_matches_bisection_on_the_extracted_buffer(tmp_path, corner, transition):
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing; make extract makes it"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = EXTRACTED.read_text()
+    conditions = read_corners(ROOT / "signoff" / "glideramp.limits.toml")[corner]
+    ramp, _, _ = timing(transition)
+    step = 2 * ramp / constraint.GRID
+
+    def simulator(tag):
+        return Simulator(BUFFER, conditions, netlist, tmp_path / tag)
+
+    # run the old bisections and the new searches side by side
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        old = {(kind, rising): pool.submit(measure, simulator(f"{kind}_{int(rising)}"), kind, 0, rising, transition)
+               for kind in constraint.KINDS for rising in (True, False)}
+        new = {rising: pool.submit(search, simulator(f"search_{int(rising)}"), 0, rising, transition)
+               for rising in (True, False)}
+        old = {key: value.result() for key, value in old.items()}
+        new = {key: value.result() for key, value in new.items()}
+    for (kind, rising), value in old.items():
+        print(f"pfal_buf {corner} {kind} of A {'rising' if rising else 'falling'} at {transition} ns: "
+              f"bisection {value * 1e3:.2f} ps, search {new[rising][kind] * 1e3:.2f} ps, step {step * 1e3:.2f} ps")
+        assert abs(new[rising][kind] - value) <= step * 1.001

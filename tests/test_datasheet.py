@@ -622,3 +622,35 @@ def test_network_text():
         spec = load_spec(ROOT / "cells" / f"{name}.toml", load_rules())
         print(f"{name}: F {datasheet.network_text(spec.f)}, dual {datasheet.network_text(spec.dual)}")
         assert (datasheet.network_text(spec.f), datasheet.network_text(spec.dual)) == (f, dual)
+
+
+def lagging_rest(ramp: float, tau: float, vdd: float, step: float = 1e-12) -> float:
+    """Level of an output that follows PC through a first-order lag, at the end of the wait after it won."""
+    level, time = 0.0, 0.0
+    while time < 4 * ramp:
+        phase, part = divmod(time, ramp)
+        target = [vdd * part / ramp, vdd, vdd * (1 - part / ramp), 0.0][int(phase)]
+        level += (target - level) * step / tau
+        time += step
+    return level
+
+
+def test_pipeline_decks_carry_the_stated_load(tmp_path, monkeypatch):
+    # each output follows its latch through 1.25 MOhm, so the 4 fF on it set how far it lags PC and
+    # where it rests after the wait; 1 fF would leave almost nothing
+    netlist = tmp_path / "pfal_buf.spice"
+    netlist.write_text(stand_in(rest_y=0, rest_y_n=0, output="1.25meg"))
+    monkeypatch.setattr(datasheet, "shortest_ramp", lambda *arguments: 0.5)
+    monkeypatch.setattr(datasheet, "energy_bench", lambda *arguments, **keywords: (None, None))
+    job = datasheet.Job(BUFFER, CORNERS["tt"], netlist, 0.016, (netlist,), netlist)
+    measured = datasheet.measure([job], tmp_path / "work", 22.0, workers=1)
+    deck = next((tmp_path / "work").rglob("pipeline_*/run.sp")).read_text()
+    print("\n".join(line for line in deck.splitlines() if line.startswith("cload")))
+    assert f"cload_y Y 0 {datasheet.PIPELINE_LOAD_FF:g}f" in deck
+    assert f"cload_yn Y_N 0 {datasheet.PIPELINE_LOAD_FF:g}f" in deck
+    ramp = datasheet.RESIDUAL_RAMP_NS * 1e-9
+    want = lagging_rest(ramp, 1.25e6 * datasheet.PIPELINE_LOAD_FF * 1e-15, CORNERS["tt"].vdd)
+    wrong = lagging_rest(ramp, 1.25e6 * 1e-15, CORNERS["tt"].vdd)
+    residual = measured[("pfal_buf", "tt")].residual
+    print(f"residual {residual:.4f} V; a lag at 4 fF gives {want:.4f} V and at 1 fF {wrong:.6f} V")
+    assert residual == pytest.approx(want, rel=0.03)

@@ -12,6 +12,7 @@ SPEC = importlib.util.spec_from_file_location("first_ramp", ROOT / "benches" / "
 BENCH = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(BENCH)
 TYPICAL = ROOT / "lib" / "glideramp_tt.lib"
+CASES = ROOT / "tests" / "cases"
 
 
 def variant(tmp_path, old, new, count=1):
@@ -80,3 +81,24 @@ def test_liberty_searches_the_first_ramp_at_the_largest_load(monkeypatch, tmp_pa
                       str(ROOT / "cells" / "pfal_buf.toml")])
     print(loads, "->", seen)
     assert seen == [0.016]
+
+
+def test_bench_main_runs_on_a_stand_in(tmp_path, monkeypatch, capsys):
+    # the bench reads the project's Liberty and cell spec itself, so a wrong project path fails here
+    header = tmp_path / "header.spice"
+    header.write_text("* the stand-in needs no device models\n")
+    for name, value in {"CORNER": "tt", "VDD": "1.2", "DIR": str(tmp_path / "run"), "HEADER": str(header),
+                        "NETLIST": str(CASES / "first_ramp_stand_in.spice")}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    assert BENCH.main(["pfal_buf"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "first_ramp_ok = 1" in printed and "load_ff = 16" in printed
+
+
+def test_committed_stand_in_is_the_generated_one():
+    from cases.stand_in import stand_in
+    lines = (CASES / "first_ramp_stand_in.spice").read_text().splitlines(keepends=True)
+    assert lines[0].startswith("* stand-in pfal_buf") and "".join(lines[1:]) == stand_in()

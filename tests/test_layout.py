@@ -17,6 +17,11 @@ RULES = load_rules()
 SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", RULES)
 AND2 = load_spec(ROOT / "tests" / "cases" / "pfal_and2.toml", RULES)
 XOR2 = load_spec(ROOT / "tests" / "cases" / "pfal_xor2.toml", RULES)
+OR2 = load_spec(ROOT / "cells" / "pfal_or2.toml", RULES)
+AND3 = load_spec(ROOT / "cells" / "pfal_and3.toml", RULES)
+MAJ3 = load_spec(ROOT / "cells" / "pfal_maj3.toml", RULES)
+GATES = [SPEC, AND2, XOR2, OR2, AND3, MAJ3]
+GATE_IDS = ["buf", "and2", "xor2", "or2", "and3", "maj3"]
 
 
 def draw(spec=SPEC, **widths):
@@ -28,6 +33,24 @@ def draw(spec=SPEC, **widths):
 def strip_of(text):
     sequence = [("contact" if word in ("PC", "Y", "Y_N") else "gate", word) for word in text.split()]
     return layout.place(sequence, RULES)
+
+
+def chains_between_contacts(strip):
+    """Each run of gates between two neighbouring contacts, as (output, literals from PC, left contact, right contact)."""
+    found, left, gates = [], None, []
+    for column in strip.columns:
+        if column.kind == "gate":
+            gates.append(column.name)
+            continue
+        if left is not None:
+            assert gates, f"contacts {left.name} and {column.name} at {left.x} and {column.x} have no gate between them"
+            assert "PC" in (left.name, column.name), f"the run {gates} at {left.x} has no PC end"
+            if left.name == "PC":
+                found.append((column.name, tuple(gates), left, column))
+            else:
+                found.append((left.name, tuple(reversed(gates)), left, column))
+        left, gates = column, []
+    return found
 
 
 def test_frame_sizes():
@@ -94,6 +117,48 @@ def test_chain_that_cannot_follow():
     assert layout.sequence_of([("Y", ("A",)), ("Y_N", ("A_N",)), ("Y", ("B",))], "PC") is None
 
 
+def test_maj3_places_every_device_on_its_own_nodes():
+    wanted = sorted(layout.chains(MAJ3.f, MAJ3.dual, MAJ3.outputs))
+    literals = sorted(literal for product in MAJ3.f + MAJ3.dual for literal in product)
+    gate = draw(MAJ3)
+    strips = [layout.place(sequence, RULES) for sequence in layout.arrangements(MAJ3.f, MAJ3.dual, MAJ3.outputs)]
+    print("maj3 arrangements", len(strips), "chosen", " ".join(column.name for column in gate.plan.columns))
+    assert strips
+    for strip in strips + [gate.plan]:
+        found = chains_between_contacts(strip)
+        assert sorted((output, chain) for output, chain, _, _ in found) == wanted
+        assert sorted(column.name for column in strip.gates()) == literals
+
+        # check each contact between two chains is a node of both
+        for before, after in zip(found, found[1:]):
+            shared = before[3]
+            assert shared is after[2]
+            if shared.name != "PC":
+                assert before[0] == after[0] == shared.name, f"{shared.name} at {shared.x} joins a {before[0]} and a {after[0]} chain"
+    nodes = gate.plan.nodes()
+    print("maj3 nodes", nodes)
+    assert set(nodes) == {"PC", "Y", "Y_N"}
+    assert layout.output_spans(gate.plan, MAJ3.outputs) is not None
+
+
+def test_interleaved_outputs_have_no_spans():
+    strip = strip_of("Y A PC A_N Y_N B_N PC B Y C PC C_N Y_N")
+    nodes = strip.nodes()
+    print("interleaved nodes", nodes)
+    assert len(nodes["Y"]) == len(nodes["Y_N"]) == 2
+    assert nodes["Y"][0] < nodes["Y_N"][0] < nodes["Y"][1] < nodes["Y_N"][1]
+    assert layout.output_spans(strip, ("Y", "Y_N")) is None
+    with pytest.raises(layout.LayoutError, match="interleave"):
+        layout.Gate(RULES, MAJ3).arrange(strip)
+
+    # span a strip where only one output needs a row
+    single = strip_of("Y A PC A_N Y_N B_N PC B Y")
+    (first, last), (middle,) = single.nodes()["Y"], single.nodes()["Y_N"]
+    spans = layout.output_spans(single, ("Y", "Y_N"))
+    print("one output joined", spans)
+    assert spans == {"Y": (first, last), "Y_N": (middle, middle)}
+
+
 def test_xor2_takes_the_arrangement_with_fewest_rows():
     gate = draw(XOR2)
     print("xor2 strip", " ".join(column.name for column in gate.plan.columns), "rows", gate.row_lists)
@@ -116,7 +181,7 @@ def test_well_keeps_inside_the_frame():
     assert min(well.left, well.bottom, gate.width - well.right, shape.height - well.top) >= shape.well_inset
 
 
-@pytest.mark.parametrize("spec", [SPEC, AND2, XOR2], ids=["buf", "and2", "xor2"])
+@pytest.mark.parametrize("spec", GATES, ids=GATE_IDS)
 def test_ties_and_markers_stay_inside(spec):
     gate = draw(spec)
     inset = frame(RULES).tap_inset
@@ -151,7 +216,7 @@ def test_pc_riser_crosses_every_track():
     assert riser.center().x in gate.tracks
 
 
-@pytest.mark.parametrize("spec", [SPEC, AND2, XOR2], ids=["buf", "and2", "xor2"])
+@pytest.mark.parametrize("spec", GATES, ids=GATE_IDS)
 def test_signal_pins_sit_on_tracks(spec):
     gate = draw(spec)
     for pin in gate.drawing.pins:
@@ -184,7 +249,8 @@ def test_network_too_wide_for_a_cell(monkeypatch):
         draw(XOR2)
 
 
-@pytest.mark.parametrize("spec, widest", [(XOR2, 1.315), (AND2, 1.53)], ids=["xor2", "and2"])
+@pytest.mark.parametrize("spec, widest", [(XOR2, 1.315), (AND2, 1.53), (OR2, 1.53), (AND3, 1.315), (MAJ3, 1.315)],
+                         ids=["xor2", "and2", "or2", "and3", "maj3"])
 def test_network_too_tall_for_the_frame(spec, widest):
     print(spec.name, "fits at", widest, "um")
     draw(spec, eval=widest)
@@ -215,7 +281,8 @@ def test_klayout_loads_the_library():
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     listed = next(line for line in result.stdout.splitlines() if line.startswith("library GlideRamp cells"))
-    assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2", "pfal_pcstrap"}
+    assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2", "pfal_or2", "pfal_and3", "pfal_maj3",
+                                       "pfal_pcstrap"}
     assert "placed pfal_buf" in result.stdout
 
 

@@ -17,7 +17,17 @@ BLOCK = ROOT / "build" / "block"
 # make block must run before these tests: it writes the SPEF that they time
 SPEF = BLOCK / "every_cell.spef"
 FAULT = ROOT / "tests" / "faults" / "y_clear_arc.patch"
-CASES = ("tt_2.5ns", "tt_0.6ns", "ss_2.5ns", "ss_1.2ns")
+SLEW_SHARE = 0.8
+
+
+def first_ramp(corner):
+    """The corner's shortest ramp, as sta.tcl takes it: the first transition of its Liberty file over 0.8."""
+    text = (ROOT / "lib" / f"glideramp_{corner}.lib").read_text()
+    first = min(float(value) for value in re.search(r'index_1 \("([^"]+)"\)', text).group(1).split(","))
+    return f"{first / SLEW_SHARE:g}"
+
+
+CASES = tuple(f"{corner}_{ramp}ns" for corner in ("tt", "ss") for ramp in ("2.5", first_ramp(corner)))
 DRIVER, RECEIVER, NET = "stage0_a", "stage1_carry", "a1"
 TIMEOUT = 600
 
@@ -197,12 +207,15 @@ def test_stage_delays_equal_the_tables(product, name):
     case = cases[name]
     corner = library(folder, case.corner)
     output = pin(corner, "pfal_buf", "Y")
+    # the rising arc reads the clock's transition, the fall the slew at the PC pin, which the PC net's
+    # resistance makes a little slower than the port's
     wanted = {}
-    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+    for edge, kind, slew in (("rise", "cell_rise", case.slew), ("fall", "cell_fall", case.pin_slew)):
         load, _ = stage_load(folder, corner, edge)
-        wanted[edge] = lookup(table(corner, output, kind), case.slew, load)
-    print(f"{name}: {case.stage} PC->Y rise {case.rise:.3f} fall {case.fall:.3f}, "
-          f"tables {wanted['rise']:.4f} and {wanted['fall']:.4f} ns")
+        wanted[edge] = lookup(table(corner, output, kind), slew, load)
+    print(f"{name}: {case.stage} PC->Y rise {case.rise:.3f} fall {case.fall:.3f} at a pin slew of "
+          f"{case.pin_slew:.3f} ns, tables {wanted['rise']:.4f} and {wanted['fall']:.4f} ns")
+    assert case.slew <= case.pin_slew <= 1.05 * case.slew
     assert case.stage == DRIVER
     assert case.rise == pytest.approx(wanted["rise"], rel=0.01, abs=0.001)
     assert case.fall == pytest.approx(wanted["fall"], rel=0.01, abs=0.001)
@@ -274,8 +287,8 @@ def test_parser_refuses_a_missing_report(tmp_path):
 
 @pytest.mark.parametrize("spoil, says", [
     (lambda folder: (folder / "tt_2.5ns.hold.json").unlink(), "no .*tt_2.5ns.hold.json"),
-    (lambda folder: (folder / "ss_1.2ns.setup.json").write_text('{"checks": [{"slack": 1}]}'), "garbled"),
-    (lambda folder: (folder / "tt_0.6ns.stage_hold.json").write_text('{"checks": []}'), "no path"),
+    (lambda folder: (folder / f"{CASES[3]}.setup.json").write_text('{"checks": [{"slack": 1}]}'), "garbled"),
+    (lambda folder: (folder / f"{CASES[1]}.stage_hold.json").write_text('{"checks": []}'), "no path"),
     (lambda folder: (folder / "ss_2.5ns.dcalc.txt").write_text(
         (folder / "ss_2.5ns.dcalc.txt").read_text().replace("PC v -> Y v", "")), "lacks a PC to Y fall"),
     (lambda folder: (folder / "tt_2.5ns.disabled.txt").write_text("stage0_a PC Y\n"), "unparsed disabled"),

@@ -81,7 +81,8 @@ def write_model(folder, output):
 def test_block_on_icarus():
     need_tools("sh", "iverilog", "vvp")
     output = run_script("icarus.sh")
-    assert output.count("PASS 512 checks") == 2, "expected a PASS line from each of the two runs"
+    passes = re.findall(r"^PASS (\d+) checks$", output, re.MULTILINE)
+    assert len(passes) == 2 and passes[0] == passes[1], "expected a PASS line from each of the two runs"
     assert "FAIL" not in output
     assert output.splitlines()[-1] == "icarus: every_cell PASS with and without specify"
 

@@ -31,15 +31,15 @@ module pfal_and2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.5164, 1.4965);
-    (PC => Y_N) = (1.5185, 1.4905);
-    $setuphold(posedge PC, posedge A, 0.087012, -0.079761);
-    $setuphold(posedge PC, negedge A, -0.050757, 0.058008);
-    $setuphold(posedge PC, posedge A_N, -0.050757, 0.058008);
-    $setuphold(posedge PC, negedge A_N, 0.087012, -0.079761);
-    $setuphold(posedge PC, posedge B, 0.050757, -0.043506);
-    $setuphold(posedge PC, negedge B, 0.036255, -0.029004);
-    $setuphold(posedge PC, posedge B_N, 0.036255, -0.029004);
-    $setuphold(posedge PC, negedge B_N, 0.050757, -0.043506);
+    (PC => Y) = (1.6114, 1.5915);
+    (PC => Y_N) = (1.6135, 1.5855);
+    $setuphold(posedge PC, posedge A, 0.092578, -0.084863);
+    $setuphold(posedge PC, negedge A, -0.046289, 0.054004);
+    $setuphold(posedge PC, posedge A_N, -0.046289, 0.054004);
+    $setuphold(posedge PC, negedge A_N, 0.092578, -0.084863);
+    $setuphold(posedge PC, posedge B, 0.061719, -0.054004);
+    $setuphold(posedge PC, negedge B, 0.046289, -0.038574);
+    $setuphold(posedge PC, posedge B_N, 0.046289, -0.038574);
+    $setuphold(posedge PC, negedge B_N, 0.061719, -0.054004);
   endspecify
 endmodule

@@ -29,11 +29,11 @@ module pfal_buf (A, A_N, Y, Y_N, PC
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.5144, 1.4921);
-    (PC => Y_N) = (1.5146, 1.4921);
-    $setuphold(posedge PC, posedge A, 0.10151, -0.094263);
-    $setuphold(posedge PC, negedge A, 0.15227, -0.14502);
-    $setuphold(posedge PC, posedge A_N, 0.15227, -0.14502);
-    $setuphold(posedge PC, negedge A_N, 0.10151, -0.094263);
+    (PC => Y) = (1.6094, 1.5871);
+    (PC => Y_N) = (1.6096, 1.5871);
+    $setuphold(posedge PC, posedge A, 0.10801, -0.10029);
+    $setuphold(posedge PC, negedge A, 0.16201, -0.1543);
+    $setuphold(posedge PC, posedge A_N, 0.16201, -0.1543);
+    $setuphold(posedge PC, negedge A_N, 0.10801, -0.10029);
   endspecify
 endmodule

@@ -31,15 +31,15 @@ module pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y_N = ~IQ & PC;
 
   specify
-    (PC => Y) = (1.5255, 1.4999);
-    (PC => Y_N) = (1.5191, 1.4978);
-    $setuphold(posedge PC, posedge A, 0.058008, 0.050757);
-    $setuphold(posedge PC, negedge A, 0.036255, 0.014502);
-    $setuphold(posedge PC, posedge A_N, 0.036255, 0.014502);
-    $setuphold(posedge PC, negedge A_N, 0.058008, 0.050757);
-    $setuphold(posedge PC, posedge B, 0.21028, -0.058008);
-    $setuphold(posedge PC, negedge B, 0.18127, -0.16677);
-    $setuphold(posedge PC, posedge B_N, 0.18127, -0.16677);
-    $setuphold(posedge PC, negedge B_N, 0.21028, -0.058008);
+    (PC => Y) = (1.6204, 1.5949);
+    (PC => Y_N) = (1.614, 1.5928);
+    $setuphold(posedge PC, posedge A, 0.069434, 0.046289);
+    $setuphold(posedge PC, negedge A, 0.046289, 0.0077148);
+    $setuphold(posedge PC, posedge A_N, 0.046289, 0.0077148);
+    $setuphold(posedge PC, negedge A_N, 0.069434, 0.046289);
+    $setuphold(posedge PC, posedge B, 0.22373, -0.061719);
+    $setuphold(posedge PC, negedge B, 0.19287, -0.17744);
+    $setuphold(posedge PC, posedge B_N, 0.19287, -0.17744);
+    $setuphold(posedge PC, negedge B_N, 0.22373, -0.061719);
   endspecify
 endmodule

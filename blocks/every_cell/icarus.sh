@@ -4,7 +4,7 @@
 set -u
 cd "$(dirname "$0")/../.." || exit 1
 BUILD=build/block
-MODELS="verilog/pfal_buf.v verilog/pfal_and2.v verilog/pfal_xor2.v verilog/pfal_pcstrap.v"
+MODELS=$(echo verilog/pfal_*.v)
 SOURCES="blocks/every_cell/every_cell.v $MODELS blocks/every_cell/tb_every_cell.v"
 
 # find the tools and the sources

@@ -212,7 +212,7 @@ foreach case $cases {
   # transition it drops the paths launched by the falling PC.
   set_clock_transition $slew [all_clocks]
   set_input_transition $slew [get_ports {PC1 PC2 PC3 PC4}]
-  set_input_transition $slew [get_ports {a a_n b b_n}]
+  set_input_transition $slew [get_ports {a a_n b b_n c c_n}]
 
   # Tie VSS to 0, because check_setup otherwise counts the ground port as an
   # unconstrained endpoint.
@@ -222,7 +222,7 @@ foreach case $cases {
   # rising output arrives after its PC4 rise, and its output falls after its
   # PC4 fall, which is what ends the hold of stage 0 on PC1.
   set load [capacitance $library pfal_buf A]
-  foreach {ports pin} {{a b} Y {a_n b_n} Y_N} {
+  foreach {ports pin} {{a b c} Y {a_n b_n c_n} Y_N} {
     set rise [lookup [arc $library pfal_buf $pin cell_rise] $slew $load]
     set fall [lookup [arc $library pfal_buf $pin cell_fall] $slew $load]
     set_input_delay -clock $input_clock -max $rise [get_ports $ports]
@@ -232,7 +232,7 @@ foreach case $cases {
   }
 
   # let a pfal_buf input on PC2 take the outputs
-  foreach {ports pin} {{sum carry} A {sum_n carry_n} A_N} {
+  foreach {ports pin} {{sum carry major all} A {sum_n carry_n major_n all_n} A_N} {
     set setup [arc $library pfal_buf $pin rise_constraint setup_rising]
     set_output_delay -clock $output_clock -max -rise [lookup $setup $slew] [get_ports $ports]
     set setup [arc $library pfal_buf $pin fall_constraint setup_rising]

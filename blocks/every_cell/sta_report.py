@@ -14,7 +14,7 @@ CHECKS = ("setup", "hold", "stage_setup", "stage_hold")
 CASE = re.compile(r"^case (\S+) corner (\S+) ramp (\d+\.\d{3}) slew (\d+\.\d{3}) period (\d+\.\d{3})$")
 CHECK = re.compile(r"^(\w+) (-?\d+\.\d{3}) (PC\d) (rise|fall) -> (PC\d) (rise|fall) "
                    r"arrival (-?\d+\.\d{2}) required (-?\d+\.\d{2}) (\S+) -> (\S+)$")
-ARC = re.compile(r"^arc (\S+) PC->Y rise (-?\d+\.\d{3}) fall (-?\d+\.\d{3})$")
+ARC = re.compile(r"^arc (\S+) PC->Y rise (-?\d+\.\d{3}) fall (-?\d+\.\d{3}) pin_slew (\d+\.\d{3})$")
 DISABLED = re.compile(r"^disabled (none|\S+ \S+->\S+ \S+)$")
 
 
@@ -48,6 +48,7 @@ class Case:
     stage: str = ""
     rise: float = 0.0
     fall: float = 0.0
+    pin_slew: float = 0.0
     disabled: list = field(default_factory=list)
 
 
@@ -72,22 +73,26 @@ def read_checks(path):
 
 
 def read_delays(path, stage):
-    """Rise and fall delay of PC to Y from a report_dcalc listing."""
+    """Rise and fall delay of PC to Y from a report_dcalc listing, and the slew at the PC pin that the
+    combinational fall reads; the rising arc reads the clock's own transition."""
     if not path.is_file():
         raise ReportError(f"no {path}: run blocks/every_cell/sta.tcl first")
-    delays = {}
+    delays, slews = {}, {}
     for block in path.read_text().split("....."):
         arc = re.search(r"^PC ([v^]) -> Y ([v^])$", block, re.MULTILINE)
         delay = re.search(r"^Delay = (-?\d+\.\d+)$", block, re.MULTILINE)
+        slew = re.search(r"input_net_transition = (\d+\.\d+)$", block, re.MULTILINE)
         if arc and delay:
             edge = "rise" if arc.group(2) == "^" else "fall"
             if edge in delays:
                 raise ReportError(f"{path}: two {edge} arcs from PC to Y")
-            delays[edge] = float(delay.group(1))
+            if not slew:
+                raise ReportError(f"{path}: the {edge} arc from PC to Y gives no input transition")
+            delays[edge], slews[edge] = float(delay.group(1)), float(slew.group(1))
     if set(delays) != {"rise", "fall"}:
         raise ReportError(f"{path}: the delay calculation of {stage} lacks a PC to Y "
                           f"{' and '.join(sorted({'rise', 'fall'} - set(delays)))}")
-    return delays["rise"], delays["fall"]
+    return delays["rise"], delays["fall"], slews["fall"]
 
 
 def read_disabled(path):
@@ -123,7 +128,7 @@ def collect(folder):
         for check in CHECKS:
             found = read_checks(folder / f"{case.name}.{check}.json")
             case.checks[check] = min(found, key=lambda item: item.slack)
-        case.rise, case.fall = read_delays(folder / f"{case.name}.dcalc.txt", case.stage)
+        case.rise, case.fall, case.pin_slew = read_delays(folder / f"{case.name}.dcalc.txt", case.stage)
         case.disabled = read_disabled(folder / f"{case.name}.disabled.txt")
         cases.append(case)
     if not cases:
@@ -139,7 +144,7 @@ def report_text(cases):
         lines += ["", f"case {case.name} corner {case.corner} ramp {case.ramp:.3f} slew {case.slew:.3f} "
                       f"period {case.period:.3f}"]
         lines += [case.checks[name].line(name) for name in CHECKS]
-        lines.append(f"arc {case.stage} PC->Y rise {case.rise:.3f} fall {case.fall:.3f}")
+        lines.append(f"arc {case.stage} PC->Y rise {case.rise:.3f} fall {case.fall:.3f} pin_slew {case.pin_slew:.3f}")
         lines += [f"disabled {edge}" for edge in case.disabled] or ["disabled none"]
     return "\n".join(lines) + "\n"
 
@@ -171,6 +176,7 @@ def read_report(text):
             if case.stage:
                 raise ReportError(f"line {number}: a second arc line in case {case.name}")
             case.stage, case.rise, case.fall = found.group(1), float(found.group(2)), float(found.group(3))
+            case.pin_slew = float(found.group(4))
         elif found := DISABLED.match(line):
             if found.group(1) == "none" and case.disabled:
                 raise ReportError(f"line {number}: disabled none after a disabled edge in case {case.name}")

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.." || exit 1
 BUILD=build/block
 LOG=$BUILD/every_cell_yosys.log
 LIBERTY=lib/glideramp_tt.lib
-MODELS="verilog/pfal_buf.v verilog/pfal_and2.v verilog/pfal_xor2.v verilog/pfal_pcstrap.v"
+MODELS=$(echo verilog/pfal_*.v)
 BLOCK=blocks/every_cell/every_cell.v
 
 # find the tool and the sources

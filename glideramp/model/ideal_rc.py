@@ -1,7 +1,6 @@
 """Energy model against ngspice on an ideal RC"""
 
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -149,7 +148,7 @@ def compare(folder: Path, r_gate: float = R_GATE, c: float = C, vdd: float = VDD
         index, ramp = indexed
         return simulate(folder / f"ramp{index:02d}", r, c, vdd, ramp)
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
         points = list(pool.map(run_one, enumerate(sweep)))
     models = [energy.cycle(r, c, vdd, energy.Phases.equal(ramp)) for ramp in sweep]
     printed = [energy.cycle_printed(r, c, vdd, energy.Phases.equal(ramp)) for ramp in sweep]

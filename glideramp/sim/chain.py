@@ -2,14 +2,13 @@
 
 import itertools
 import math
-import os
 import random
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp.sim.fourphase import STRICT, ports, rail_source
-from glideramp.sim.spice import SpiceError, run, subcircuit
+from glideramp.sim.spice import SpiceError, cores, run, subcircuit
 from glideramp.spec import CellSpec, evaluate
 
 SEED = 1
@@ -27,9 +26,15 @@ MAX_STEPS_PER_RAMP = 100
 LONGEST_NS = 10.0
 TAIL_NS = (100.0, 1000.0)
 KIT_EDGE_NS = 0.05
-KIT_FUNCTIONS = {"sg13g2_buf_1": "A", "sg13g2_and2_1": "A & B", "sg13g2_xor2_1": "A ^ B"}
-KIT_PEERS = {"pfal_buf": "sg13g2_buf_1", "pfal_and2": "sg13g2_and2_1", "pfal_xor2": "sg13g2_xor2_1"}
+KIT_FUNCTIONS = {"sg13g2_buf_1": "A", "sg13g2_and2_1": "A & B", "sg13g2_xor2_1": "A ^ B", "sg13g2_or2_1": "A | B",
+                 "sg13g2_and3_1": "A & B & C", "kit_maj3": "(A & B) | (B & C) | (A & C)"}
+KIT_PEERS = {"pfal_buf": "sg13g2_buf_1", "pfal_and2": "sg13g2_and2_1", "pfal_xor2": "sg13g2_xor2_1",
+             "pfal_or2": "sg13g2_or2_1", "pfal_and3": "sg13g2_and3_1", "pfal_maj3": "kit_maj3"}
 KIT_DRIVER = "sg13g2_buf_1"
+
+# the kit has no majority gate, so pfal_maj3 is set beside three nand2 and a nand3 of the kit
+COMPOSITES = {"kit_maj3": {"sg13g2_nand2_1": 3, "sg13g2_nand3_1": 1}}
+COMPOSITE_FOLDER = Path(__file__).resolve().parents[2] / "benches"
 KIT_SUPPLIES = ("VDD", "VSS")
 KIT_OUTPUTS = ("X", "Y")
 
@@ -445,17 +450,26 @@ def kit_deck(cell: str, order: list[str], inputs: list[str], out: str, header: s
     return Deck("\n".join(lines) + "\n", names, {"vdd_dut": "vdd_dut"})
 
 
-def simulate_kit(cell: str, netlist: Path, driver: Path, header: str, vdd: float, ramp: float, words: list[tuple],
-                 folder: Path, init: str | None = None) -> float:
+def kit_netlists(cell: str, extracted: Path) -> list[Path]:
+    """The netlists of a kit gate, the gate's own first: an extracted kit cell, or a composite and its parts."""
+    if cell in COMPOSITES:
+        return [COMPOSITE_FOLDER / f"{cell}.spice"] + [Path(extracted) / f"{part}.spice" for part in COMPOSITES[cell]]
+    return [Path(extracted) / f"{cell}.spice"]
+
+
+def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramp: float,
+                 words: list[tuple], folder: Path, init: str | None = None) -> float:
     """Energy per word in J that a kit gate draws from its own VDD, with every word's output checked."""
     folder = Path(folder)
     function = KIT_FUNCTIONS.get(cell)
     if function is None:
         raise ChainError(f"{cell}: no function known for this kit cell")
-    text, include = prepare(netlist, folder)
+    netlists = [Path(path) for path in (netlist if isinstance(netlist, (list, tuple)) else [netlist])]
+    text, include = prepare(netlists[0], folder)
     includes = [include]
-    if Path(driver).resolve() != Path(netlist).resolve():
-        includes.append(prepare(driver, folder, "driver.spice")[1])
+    for index, path in enumerate(netlists[1:] + [Path(driver)]):
+        if path.resolve() not in [known.resolve() for known in netlists[:index + 1]]:
+            includes.append(prepare(path, folder, f"part{index}.spice")[1])
     order, inputs, out = kit_pins(cell, text)
     if len(words[0]) != len(inputs):
         raise ChainError(f"{cell} has {len(inputs)} inputs, and the words have {len(words[0])} bits")
@@ -493,6 +507,7 @@ class CellEnergy:
     chains: dict = field(default_factory=dict)
     kit_cell: str = ""
     kit: dict = field(default_factory=dict)
+    patterns: tuple = PATTERNS
 
     def per_gate(self, pattern: str) -> list[tuple[float, float]]:
         return [(ramp, per_gate(*self.chains[(pattern, ramp)])) for ramp in self.ramps]
@@ -523,14 +538,17 @@ def kit_words(spec: CellSpec, inputs: int, cycles: int) -> list[tuple]:
 
 
 def measure_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist: Path, header: str,
-                 folder: Path, kit_cell: str, kit_netlist: Path, driver: Path, init: str | None = None,
-                 workers: int | None = None) -> CellEnergy:
+                 folder: Path, kit_cell: str, kit_netlist: Path | list, driver: Path, init: str | None = None,
+                 workers: int | None = None, patterns: tuple = PATTERNS) -> CellEnergy:
     """Both chains at every ramp and pattern, and the kit gate at every ramp, side by side."""
     folder = Path(folder)
+    if "random" not in patterns or not set(patterns) <= set(PATTERNS):
+        raise ChainError(f"the patterns {patterns} must hold random data and no other than {', '.join(PATTERNS)}")
     ramps = [ramp_ns * 1e-9 for ramp_ns in sweep(first_ns)]
-    result = CellEnergy(spec.name, corner, vdd, first_ns, ramps, kit_cell=kit_cell)
+    result = CellEnergy(spec.name, corner, vdd, first_ns, ramps, kit_cell=kit_cell, patterns=tuple(patterns))
     fanout = [ramp_ns * 1e-9 for ramp_ns in FANOUT_RAMPS_NS]
-    kit_inputs = len(kit_pins(kit_cell, prepare(kit_netlist, folder)[0])[1])
+    primary = kit_netlist[0] if isinstance(kit_netlist, (list, tuple)) else kit_netlist
+    kit_inputs = len(kit_pins(kit_cell, prepare(primary, folder)[0])[1])
 
     def chain_job(job):
         pattern, ramp, stages = job
@@ -544,11 +562,11 @@ def measure_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netli
         return simulate_kit(kit_cell, kit_netlist, driver, header, vdd, ramp, words,
                             folder / f"{kit_cell}_{ramp * 1e9:.4g}ns", init)
 
-    jobs = [(pattern, ramp, stages) for ramp in ramps for pattern in PATTERNS for stages in (SHORT_CHAIN, LONG_CHAIN)]
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    jobs = [(pattern, ramp, stages) for ramp in ramps for pattern in patterns for stages in (SHORT_CHAIN, LONG_CHAIN)]
+    with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
         chains = dict(zip(jobs, pool.map(chain_job, jobs)))
         kits = dict(zip(ramps, pool.map(kit_job, ramps)))
-    for pattern in PATTERNS:
+    for pattern in patterns:
         for ramp in ramps:
             result.chains[(pattern, ramp)] = (chains[(pattern, ramp, SHORT_CHAIN)], chains[(pattern, ramp, LONG_CHAIN)])
     result.kit = kits

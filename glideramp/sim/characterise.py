@@ -1,12 +1,12 @@
 """Characterisation of PFAL cells in ngspice"""
 
 import itertools
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp.sim import constraint, fourphase, spice
+from glideramp.sim.constraint import net
 from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, output_of, ramp_of
 from glideramp.libread import LibertyError
 from glideramp.spec import CellSpec
@@ -56,10 +56,19 @@ class Simulator:
         except spice.SpiceError as error:
             raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
 
-    def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str]) -> dict:
+    def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str],
+            copies: int | None = None) -> dict:
+        """One transient of the cell on its own pins, or of copies instances of it, each on the nets that net
+        gives it and with a 0 V source of its own on VSS."""
         self.count += 1
-        instance = f"xdut {' '.join(self.spec.pins)} {self.spec.name}"
-        lines = [f"{self.spec.name} quick run {self.count}", self.header, "vss VSS 0 0", *sources, instance]
+        if copies is None:
+            lines = [f"{self.spec.name} quick run {self.count}", self.header, "vss VSS 0 0", *sources,
+                     f"xdut {' '.join(self.spec.pins)} {self.spec.name}"]
+        else:
+            lines = [f"{self.spec.name} quick run {self.count} of {copies} copies", self.header, *sources]
+            for copy in range(copies):
+                lines += [f"{net('vss', copy)} {net('VSS', copy)} 0 0",
+                          f"x{copy} {' '.join(net(pin, copy) for pin in self.spec.pins)} {self.spec.name}"]
         lines += [f"cload_{pin} {pin} 0 {value}p" for pin, value in loads.items()]
 
         # gear integration keeps the PSP models from a vanishing timestep at the stop time
@@ -84,17 +93,18 @@ def vectors(spec: CellSpec) -> list[tuple]:
 
 
 def data_sources(spec: CellSpec, bits: tuple, vdd: float, moving: int | None = None,
-                 change_ns: float = 0, ramp_ns: float = 0) -> list[str]:
+                 change_ns: float = 0, ramp_ns: float = 0, copy: int | None = None) -> list[str]:
     # hold every pair at bits, and swap the rails of pair moving at change_ns
     lines = []
     for index, (true, complement) in enumerate(spec.inputs):
         for pin, level in ((true, bits[index]), (complement, not bits[index])):
+            node = net(pin, copy)
             before = vdd if level else 0
             if index != moving:
-                lines.append(f"v{pin} {pin} 0 {before}")
+                lines.append(f"v{node} {node} 0 {before}")
                 continue
             begin = change_ns - ramp_ns / 2
-            lines.append(f"v{pin} {pin} 0 pwl(0 {before} {begin}n {before} "
+            lines.append(f"v{node} {node} 0 pwl(0 {before} {begin}n {before} "
                          f"{begin + ramp_ns}n {vdd - before})")
     return lines
 
@@ -131,39 +141,50 @@ def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf
     return ramp
 
 
-def measure_delays(sim: Simulator, transition: float, load: float, bits: tuple) -> dict:
-    """Delay and slew of the output that the vector raises, on PC's rising and falling edges."""
+def measure_delays(sim: Simulator, transition: float, points: list) -> list[tuple[str, dict]]:
+    """Delay, slew and energy of the output that each vector raises, on PC's rising and falling edges, for
+    points of (vector, load), from one deck that holds a copy of the cell per point."""
     vdd = sim.corner.vdd
     ramp = ramp_of(transition)
     start, high = 0.5, max(2.0, ramp)
     stop = start + 2 * ramp + high + ramp + 1.0
     y, y_n = sim.spec.outputs
-    output = y if output_of(sim.spec, bits) else y_n
     half, rise, fall = vdd * INPUT_PCT / 100, vdd * OUTPUT_RISE_PCT / 100, vdd * OUTPUT_FALL_PCT / 100
     lower, upper = vdd * SLEW_LOWER_PCT / 100, vdd * SLEW_UPPER_PCT / 100
-    sources = data_sources(sim.spec, bits, vdd) + [f"vpc PC 0 {pulse(start, ramp, high, 0, vdd)}"]
-    out = f"v({output})"
     middle = start + ramp + high / 2
-    measures = [
-        f"meas tran delay_rise trig v(PC) val={half} rise=1 targ {out} val={rise} rise=1",
-        f"meas tran slew_rise trig {out} val={lower} rise=1 targ {out} val={upper} rise=1",
-        f"meas tran delay_fall trig v(PC) val={half} fall=1 targ {out} val={fall} fall=1",
-        f"meas tran slew_fall trig {out} val={upper} fall=1 targ {out} val={lower} fall=1",
-    ] + supply_energy(0, middle, "energy_rise") + supply_energy(middle, stop, "energy_fall")
-    found = sim.run(sources, {output: load}, stop, ramp / 50, measures)
-    figures = {key: found[key] * 1e9 for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall")}
-    for key in ("energy_rise", "energy_fall"):
-        figures[key] = sum(found[name] for name in found if name.startswith(key)) * 1e12
-    return output, figures
+    outputs = [y if output_of(sim.spec, bits) else y_n for bits, _ in points]
+
+    # load only the output that each copy raises
+    sources, loads, measures = [f"vpc PC 0 {pulse(start, ramp, high, 0, vdd)}"], {}, []
+    for copy, ((bits, load), output) in enumerate(zip(points, outputs)):
+        sources += data_sources(sim.spec, bits, vdd, copy=copy)
+        loads[net(output, copy)] = load
+        out = f"v({net(output, copy)})"
+        measures += [
+            f"meas tran delay_rise_{copy} trig v(PC) val={half} rise=1 targ {out} val={rise} rise=1",
+            f"meas tran slew_rise_{copy} trig {out} val={lower} rise=1 targ {out} val={upper} rise=1",
+            f"meas tran delay_fall_{copy} trig v(PC) val={half} fall=1 targ {out} val={fall} fall=1",
+            f"meas tran slew_fall_{copy} trig {out} val={upper} fall=1 targ {out} val={lower} fall=1",
+        ] + supply_energy(0, middle, "energy_rise", copy) + supply_energy(middle, stop, "energy_fall", copy)
+    found = sim.run(sources, loads, stop, ramp / 50, measures, copies=len(points))
+
+    results = []
+    for copy, output in enumerate(outputs):
+        figures = {key: found[f"{key}_{copy}"] * 1e9 for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall")}
+        for key in ("energy_rise", "energy_fall"):
+            figures[key] = sum(found[f"{key}_{net(source, copy)}"] for source in SUPPLIES.values()) * 1e12
+        results.append((output, figures))
+    return results
 
 
-def supply_energy(start_ns: float, stop_ns: float, name: str) -> list[str]:
+def supply_energy(start_ns: float, stop_ns: float, name: str, copy: int | None = None) -> list[str]:
     """Energy drawn from each DC supply of the cell. PC counts as an input, as signoff counts it,
     so only VSS remains, and its energy is that of a 0 V source."""
     lines = []
     for supply, source in SUPPLIES.items():
-        lines += [f"let power_{source} = -v({supply})*i({source})",
-                  f"meas tran {name}_{source} integ power_{source} from={start_ns}n to={stop_ns}n"]
+        node, branch = net(supply, copy), net(source, copy)
+        lines += [f"let power_{branch} = -v({node})*i({branch})",
+                  f"meas tran {name}_{branch} integ power_{branch} from={start_ns}n to={stop_ns}n"]
     return lines
 
 
@@ -221,29 +242,32 @@ def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tupl
     def simulator(tag):
         return Simulator(spec, corner, netlist, folder / tag)
 
-    # run every point side by side, one ngspice thread each
+    # run every deck side by side, one ngspice thread each, the long searches first
     steps = range(len(transitions))
-    points = [(i, j, bits) for i in steps for j in range(len(LOADS_PF)) for bits in vectors(spec)]
     rails = [rail for pair in spec.inputs for rail in pair] + ["PC"]
-    limits = [(kind, i, pair, rising, side) for kind in constraint.KINDS for i in steps
-              for pair in range(len(spec.inputs)) for rising in (True, False)
-              for side in constraint.side_states(spec, pair)]
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        delays = {point: pool.submit(measure_delays, simulator(f"delay_{point[0]}_{point[1]}_{bits_tag(point[2])}"),
-                                     transitions[point[0]], LOADS_PF[point[1]], point[2])
-                  for point in points}
+    searches = [(i, pair, rising, side) for i in steps for pair in range(len(spec.inputs))
+                for rising in (True, False) for side in constraint.side_states(spec, pair)]
+    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
+        found = {}
+        for i, pair, rising, side in searches:
+            sim = simulator(f"limit_{i}_{pair}_{int(rising)}_{bits_tag(side)}")
+            found[(i, pair, rising, side)] = pool.submit(constraint.search, sim, pair, rising, transitions[i], side)
+
+        # run one deck per transition and vector, with a copy per load
+        decks = {(i, bits): pool.submit(measure_delays, simulator(f"delay_{i}_{bits_tag(bits)}"), transitions[i],
+                                        [(bits, load) for load in LOADS_PF])
+                 for i in steps for bits in vectors(spec)}
         charges = {pin: pool.submit(measure_capacitance, simulator(f"charge_{pin}"), pin) for pin in rails}
-        bounds = {key: pool.submit(constraint.measure,
-                                   simulator(f"{key[0]}_{key[1]}_{key[2]}_{int(key[3])}_{bits_tag(key[4])}"),
-                                   key[0], key[2], key[3], transitions[key[1]], key[4])
-                  for key in limits}
         leakage = {(bits, clock): pool.submit(measure_leakage, simulator(f"leakage_{bits_tag(bits)}_{int(clock)}"),
                                               bits, clock)
                    for bits in vectors(spec) for clock in (False, True)}
         tables.leakage = {key: value.result() for key, value in leakage.items()}
-        delays = {key: value.result() for key, value in delays.items()}
+        delays = {(i, j, bits): figures for (i, bits), value in decks.items()
+                  for j, figures in enumerate(value.result())}
         charges = {key: value.result() for key, value in charges.items()}
-        bounds = {key: value.result() for key, value in bounds.items()}
+
+        # take setup and hold from each search
+        bounds = {(kind, *key): value.result()[kind] for key, value in found.items() for kind in constraint.KINDS}
 
     # take each table from the slowest side state
     for output in spec.outputs:

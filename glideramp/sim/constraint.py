@@ -9,6 +9,8 @@ from glideramp.spec import CellSpec
 
 KINDS = ("setup", "hold")
 BISECTION_STEPS = 10
+GRID = 2 ** BISECTION_STEPS
+COPIES = 3
 LOAD_PF = 0.001
 LEAD_NS = 0.1
 SETTLE_NS = 2.0
@@ -53,46 +55,82 @@ def judge(found: dict, winner: str, loser: str, vdd: float) -> bool:
             and levels[f"swing_{loser}"] < vdd * STAND_PCT / 100)
 
 
+def net(pin: str, copy: int | None = None) -> str:
+    """The net of a pin in one copy of the cell; every copy shares PC's ideal source and nothing else."""
+    return pin if copy is None or pin == "PC" else f"{pin}_{copy}"
+
+
+def clock_source(edge: float, ramp: float, vdd: float) -> str:
+    return f"vpc PC 0 pwl(0 0 {edge - ramp / 2}n 0 {edge + ramp / 2}n {vdd})"
+
+
+def copy_lines(spec: CellSpec, old: tuple, new: tuple, change: float, ramp: float, end: float, vdd: float,
+               copy: int | None = None) -> tuple[list, dict, list]:
+    """Sources, loads and measures of one copy whose moving pair swaps its rails at change ns."""
+    sources, begin = [], change - ramp / 2
+
+    # drive the other pairs flat and swap the rails of this one
+    for index, (true, complement) in enumerate(spec.inputs):
+        for pin, before, after in ((true, old[index], new[index]), (complement, not old[index], not new[index])):
+            node = net(pin, copy)
+            if before == after:
+                sources.append(f"v{node} {node} 0 {vdd if before else 0}")
+            else:
+                sources.append(f"v{node} {node} 0 pwl(0 {vdd if before else 0} {begin}n {vdd if before else 0} "
+                               f"{begin + ramp}n {vdd if after else 0})")
+
+    # watch both outputs over the whole run
+    measures = []
+    for pin in spec.outputs:
+        node = net(pin, copy)
+        measures += [f"meas tran final_{node} find v({node}) at={end}n",
+                     f"meas tran swing_{node} pp v({node}) from=0n to={end}n"]
+
+    # the constraint template has no load axis, so both outputs carry the smallest load of the delay tables
+    loads = {net(pin, copy): LOAD_PF for pin in spec.outputs}
+    return sources, loads, measures
+
+
 def trial(sim, kind: str, pair: int, rising: bool, transition_ns: float, side: tuple, value_ns: float) -> bool:
     """Whether the cell works with the pair's data changing value_ns before PC's edge (setup) or after it (hold)."""
     spec, vdd = sim.spec, sim.corner.vdd
     ramp, edge, end = timing(transition_ns)
     old, new = with_pair(side, pair, not rising), with_pair(side, pair, rising)
     change = edge - value_ns if kind == "setup" else edge + value_ns
-
-    # drive the other pairs flat and swap the rails of this one
-    sources = [f"vpc PC 0 pwl(0 0 {edge - ramp / 2}n 0 {edge + ramp / 2}n {vdd})"]
-    begin = change - ramp / 2
-    for index, (true, complement) in enumerate(spec.inputs):
-        for pin, before, after in ((true, old[index], new[index]), (complement, not old[index], not new[index])):
-            if before == after:
-                sources.append(f"v{pin} {pin} 0 {vdd if before else 0}")
-            else:
-                sources.append(f"v{pin} {pin} 0 pwl(0 {vdd if before else 0} {begin}n {vdd if before else 0} "
-                               f"{begin + ramp}n {vdd if after else 0})")
-
-    # watch both outputs over the whole run
-    measures = []
-    for pin in spec.outputs:
-        measures += [f"meas tran final_{pin} find v({pin}) at={end}n",
-                     f"meas tran swing_{pin} pp v({pin}) from=0n to={end}n"]
-
-    # the constraint template has no load axis, so both outputs carry the smallest load of the delay tables
-    loads = {pin: LOAD_PF for pin in spec.outputs}
-    found = sim.run(sources, loads, end + ramp / STEPS_PER_RAMP, ramp / STEPS_PER_RAMP, measures)
+    sources, loads, measures = copy_lines(spec, old, new, change, ramp, end, vdd)
+    found = sim.run([clock_source(edge, ramp, vdd)] + sources, loads, end + ramp / STEPS_PER_RAMP,
+                    ramp / STEPS_PER_RAMP, measures)
 
     y, y_n = spec.outputs
     high = output_of(spec, new if kind == "setup" else old)
     return judge(found, *((y, y_n) if high else (y_n, y)), vdd)
 
 
-def measure(sim, kind: str, pair: int, rising: bool, transition_ns: float, side: tuple | None = None) -> float:
-    """Setup or hold of one pair against PC's rising edge, in ns as Liberty signs it; the cell works at the
-    value and fails one bisection step short of it. side holds the other pairs' values in order, and may
-    be left out when only one state of them sensitises the pair."""
-    spec = sim.spec
-    if kind not in KINDS:
-        raise ConstraintError(f"unknown constraint {kind!r}; expected one of {', '.join(KINDS)}")
+def outcomes(sim, pair: int, rising: bool, transition_ns: float, side: tuple, offsets: list) -> list[dict]:
+    """Per offset in ns of the pair's change from PC's edge, whether setup works (the new data wins) and
+    whether hold works (the old data stands), from one deck with a copy of the cell per offset."""
+    spec, vdd = sim.spec, sim.corner.vdd
+    ramp, edge, end = timing(transition_ns)
+    old, new = with_pair(side, pair, not rising), with_pair(side, pair, rising)
+    sources, loads, measures = [clock_source(edge, ramp, vdd)], {}, []
+    for copy, offset in enumerate(offsets):
+        lines = copy_lines(spec, old, new, edge + offset, ramp, end, vdd, copy)
+        sources += lines[0]
+        loads.update(lines[1])
+        measures += lines[2]
+    found = sim.run(sources, loads, end + ramp / STEPS_PER_RAMP, ramp / STEPS_PER_RAMP, measures,
+                    copies=len(offsets))
+
+    # judge each copy on its own nets
+    y, y_n = spec.outputs
+    verdicts = []
+    for copy in range(len(offsets)):
+        raised, kept = (net(y, copy), net(y_n, copy)) if output_of(spec, new) else (net(y_n, copy), net(y, copy))
+        verdicts.append({"setup": judge(found, raised, kept, vdd), "hold": judge(found, kept, raised, vdd)})
+    return verdicts
+
+
+def checked_side(spec: CellSpec, pair: int, side: tuple | None) -> tuple:
     if not 0 <= pair < len(spec.inputs):
         raise ConstraintError(f"{spec.name} has no input pair {pair}")
     sides = side_states(spec, pair)
@@ -103,17 +141,32 @@ def measure(sim, kind: str, pair: int, rising: bool, transition_ns: float, side:
         side = sides[0]
     if tuple(side) not in sides:
         raise ConstraintError(f"{spec.name}: side state {side} does not sensitise {spec.inputs[pair][0]}")
+    return tuple(side)
+
+
+def unchanged(sim, kind: str, pair: int, rising: bool, transition_ns: float, side: tuple) -> str:
+    return (f"{sim.spec.name} {sim.corner.name}: {kind} of {sim.spec.inputs[pair][0]} "
+            f"{'rising' if rising else 'falling'} at {transition_ns:g} ns, side {side}, "
+            f"does not change within one ramp of PC's edge")
+
+
+def measure(sim, kind: str, pair: int, rising: bool, transition_ns: float, side: tuple | None = None) -> float:
+    """Setup or hold of one pair against PC's rising edge, in ns as Liberty signs it; the cell works at the
+    value and fails one bisection step short of it. side holds the other pairs' values in order, and may
+    be left out when only one state of them sensitises the pair."""
+    spec = sim.spec
+    if kind not in KINDS:
+        raise ConstraintError(f"unknown constraint {kind!r}; expected one of {', '.join(KINDS)}")
+    side = checked_side(spec, pair, side)
 
     def works(value):
-        return trial(sim, kind, pair, rising, transition_ns, tuple(side), value)
+        return trial(sim, kind, pair, rising, transition_ns, side, value)
 
     # bisect between one ramp each side of PC's edge, keeping the end that works
     ramp, _, _ = timing(transition_ns)
     short, long = -ramp, ramp
     if works(short) or not works(long):
-        raise ConstraintError(f"{spec.name} {sim.corner.name}: {kind} of {spec.inputs[pair][0]} "
-                              f"{'rising' if rising else 'falling'} at {transition_ns:g} ns, side {side}, "
-                              f"does not change within one ramp of PC's edge")
+        raise ConstraintError(unchanged(sim, kind, pair, rising, transition_ns, side))
     for _ in range(BISECTION_STEPS):
         middle = (short + long) / 2
         if works(middle):
@@ -123,6 +176,65 @@ def measure(sim, kind: str, pair: int, rising: bool, transition_ns: float, side:
     print(f"constraint: {spec.name} {sim.corner.name} {kind} {spec.inputs[pair][0]} "
           f"{'rise' if rising else 'fall'} at {transition_ns:g} ns, side {side}: {long * 1e3:.2f} ps")
     return long
+
+
+def between(works: int, fails: int, count: int) -> set:
+    """Up to count grid points that split the open interval between two indices into equal parts."""
+    low, high = sorted((works, fails))
+    return {low + round(k * (high - low) / (count + 1)) for k in range(1, count + 1)} - {low, high}
+
+
+def narrow(works: int, fails: int, verdicts: dict) -> tuple[int, int]:
+    # walk from the working end and stop at the first failure
+    direction = 1 if fails > works else -1
+    for index in sorted((index for index in verdicts if (index - works) * (fails - index) > 0),
+                        key=lambda index: direction * index):
+        if not verdicts[index]:
+            return works, index
+        works = index
+    return works, fails
+
+
+def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | None = None) -> dict[str, float]:
+    """Setup and hold of one pair as measure gives them, from the same runs.
+
+    A setup trial at value v runs the deck of a hold trial at -v, so both search the time of one data
+    change, on measure's grid across one ramp each side of PC's edge. Each run holds a copy of the cell
+    per grid point, up to COPIES inside each interval still open, and narrows it to 1 / (COPIES + 1).
+    """
+    spec = sim.spec
+    side = checked_side(spec, pair, side)
+    ramp, _, _ = timing(transition_ns)
+    step = 2 * ramp / GRID
+
+    # index 0 changes the data one ramp before PC's edge, index GRID one ramp after it
+    bounds = {"setup": (0, GRID), "hold": (GRID, 0)}
+    verdicts = {}
+    runs = 0
+    while True:
+        wanted = set() if verdicts else {0, GRID}
+        for works, fails in bounds.values():
+            wanted |= between(works, fails, COPIES)
+        wanted = sorted(wanted - set(verdicts))
+        if not wanted:
+            break
+        found = outcomes(sim, pair, rising, transition_ns, side, [-ramp + index * step for index in wanted])
+        verdicts.update(zip(wanted, found))
+        runs += 1
+
+        # refuse a boundary outside the bracket, as measure does
+        if runs == 1:
+            for kind, (works, fails) in bounds.items():
+                if not verdicts[works][kind] or verdicts[fails][kind]:
+                    raise ConstraintError(unchanged(sim, kind, pair, rising, transition_ns, side))
+        bounds = {kind: narrow(*bounds[kind], {index: verdict[kind] for index, verdict in verdicts.items()})
+                  for kind in KINDS}
+
+    values = {"setup": ramp - bounds["setup"][0] * step, "hold": -ramp + bounds["hold"][0] * step}
+    print(f"constraint: {spec.name} {sim.corner.name} {spec.inputs[pair][0]} {'rise' if rising else 'fall'} "
+          f"at {transition_ns:g} ns, side {side}: setup {values['setup'] * 1e3:.2f} ps, "
+          f"hold {values['hold'] * 1e3:.2f} ps from {len(verdicts)} copies in {runs} runs")
+    return values
 
 
 def slowest(sim_factory, kind: str, pair: int, rising: bool, transition_ns: float) -> float:

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from glideramp.model import energy
-from glideramp.sim.chain import (FANOUT_RAMPS_NS, LONG_CHAIN, PATTERNS, PHASES, SHORT_CHAIN, CellEnergy, ChainError,
+from glideramp.sim.chain import (FANOUT_RAMPS_NS, LONG_CHAIN, PHASES, SHORT_CHAIN, CellEnergy, ChainError,
                                  Fit, Range, adiabatic_range, fit)
 
 FEMTO = 1e15
@@ -50,7 +50,7 @@ def at(points: list[tuple[float, float]], ramp_ns: float) -> float | None:
 
 def summarise(measured: CellEnergy, r_pcn: float = 0.0) -> Summary:
     fits, ranges = {}, {}
-    for pattern in PATTERNS:
+    for pattern in measured.patterns:
         points = measured.per_gate(pattern)
         fits[pattern] = fit(points)
         ranges[pattern] = adiabatic_range(points, fits[pattern], measured.first_ns / NANO)
@@ -84,7 +84,7 @@ def lines(measured: CellEnergy, summary: Summary) -> list[str]:
             f"kit gate {measured.kit_cell}"]
     text.append(f"{'T ns':>8} {'pattern':>12} {'E(N1) fJ':>10} {'E(N2) fJ':>10} {'per gate fJ':>12} "
                 f"{'kit fJ':>8} {'ratio':>7}")
-    for pattern in PATTERNS:
+    for pattern in measured.patterns:
         for ramp in measured.ramps:
             short, long = measured.chains[(pattern, ramp)]
             gate = (long.energy - short.energy) / (long.stages - short.stages)
@@ -110,7 +110,7 @@ def lines(measured: CellEnergy, summary: Summary) -> list[str]:
         if gate is not None:
             tag = f"{ramp_ns:g}ns"
             figures.update({f"e_{tag}_fj": gate * FEMTO, f"kit_{tag}_fj": kit * FEMTO, f"ratio_{tag}": gate / kit})
-    for pattern in PATTERNS:
+    for pattern in measured.patterns:
         suffix = "" if pattern == "random" else f"_{pattern}"
         found: Range = summary.ranges[pattern]
         figures[f"range_decades{suffix}"] = found.decades
@@ -131,7 +131,7 @@ def lines(measured: CellEnergy, summary: Summary) -> list[str]:
         levels = [level for level in comparison.residuals if level is not None]
         if levels:
             figures[f"residual_dump_{tag}_fj"] = 0.5 * summary.capacitance * max(levels) ** 2 * FEMTO
-    for pattern in PATTERNS:
+    for pattern in measured.patterns:
         found = summary.ranges[pattern]
         if found.slope is None:
             text.append(f"energy: the {pattern} range holds {len(found.ramps)} ramp(s), so no slope is taken")

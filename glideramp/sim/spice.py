@@ -48,6 +48,11 @@ def read_corners(path: Path = LIMITS) -> dict[str, Corner]:
     return corners
 
 
+def cores() -> int:
+    """The cores that this process may run on, one ngspice run each."""
+    return len(os.sched_getaffinity(0))
+
+
 def model_folder() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -1,12 +1,12 @@
 """Section IV claims of the power-clock paper"""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from glideramp.model import energy, ideal_rc
+from glideramp.sim import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "build" / "studies" / "energy_model" / "claims"
@@ -27,7 +27,7 @@ def simulate_all(jobs: list[tuple[str, float, float]]) -> dict:
         name, r, ramp = job
         return name, ideal_rc.simulate(OUTPUT / name, r, C, VDD, ramp)
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
         return dict(pool.map(run_one, jobs))
 
 

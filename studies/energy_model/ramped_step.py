@@ -1,7 +1,6 @@
 """Ramped-step energies against ngspice"""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -89,7 +88,7 @@ def main() -> int:
     print(f"ramped_step: R_n {R_N:g} ohm, C {C:g} F, VDD {VDD:g} V, R_n C {rc:g} s, runs in {OUTPUT}")
     try:
         jobs = [(kind, index, ramp) for kind in ("down", "cycle") for index, ramp in enumerate(ramps)]
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
             results = list(pool.map(lambda job: simulate(*job), jobs))
         down, cycle = results[:len(ramps)], results[len(ramps):]
 

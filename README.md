@@ -11,9 +11,23 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 | pfal_buf | Y = A, Y_N = !A | 22.579 um2 (3.84 um by 5.88 um) | drawn through the network placer, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_buf.rst` |
 | pfal_and2 | Y = A & B, Y_N = !(A & B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_and2.rst` |
 | pfal_xor2 | Y = A ^ B, Y_N = !(A ^ B) | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss, arcs clean; datasheet `doc/cells/pfal_xor2.rst` |
+| pfal_or2 | Y = A \| B, Y_N = !(A \| B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_or2.rst` |
+| pfal_and3 | Y = A & B & C, Y_N = !(A & B & C) | 28.224 um2 (4.80 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_and3.rst` |
+| pfal_maj3 | Y = A B + B C + A C, Y_N its complement | 45.158 um2 (7.68 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_maj3.rst` |
 | pfal_pcstrap | no logic: one Metal4 strap per phase on its own Metal3 PC track, and a ptap1 | 16.934 um2 (2.88 um by 5.88 um) | drawn, DRC and LVS clean; the library's tap; its bench shows that no two phases touch and gives each strap's resistance |
 
 The cells still to come are listed in `signoff/pending`.
+
+A PFAL cell holds both rails of its result and its own latch, so it is larger than the kit's static gate of the same function. The areas come from the LEF of each cell (`make lef`) and the kit's LEF.
+
+| Cell | Area | Kit gate | Kit area | Ratio |
+|---|---|---|---|---|
+| pfal_buf | 22.579 um2 | sg13g2_buf_1 | 7.26 um2 | 3.11 |
+| pfal_and2 | 25.402 um2 | sg13g2_and2_1 | 9.07 um2 | 2.80 |
+| pfal_or2 | 25.402 um2 | sg13g2_or2_1 | 9.07 um2 | 2.80 |
+| pfal_and3 | 28.224 um2 | sg13g2_and3_1 | 12.70 um2 | 2.22 |
+| pfal_xor2 | 33.869 um2 | sg13g2_xor2_1 | 14.52 um2 | 2.33 |
+| pfal_maj3 | 45.158 um2 | three sg13g2_nand2_1 and one sg13g2_nand3_1 | 30.84 um2 | 1.46 |
 
 ## Energy per cycle
 
