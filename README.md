@@ -47,7 +47,7 @@ The energy falls more slowly than 1/T: the slope of log E over log T misses the 
 
 ## Setting up and running
 
-You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Magic, Netgen, ngspice, KLayout and `signoff` on the path. Two commands set up a fresh machine and run everything:
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff` on the path (`.ci/install` checks each of them). Two commands set up a fresh machine and run everything:
 
 ```sh
 bash .ci/install && make   # install the package and build every cell and view into build/
