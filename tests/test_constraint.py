@@ -414,14 +414,26 @@ def test_search_on_a_sampler(tmp_path, rising):
     assert sim.count == rounds()
 
 
-EXTRACTED = ROOT / "build" / "extracted" / "pfal_buf.spice"
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """pfal_buf drawn and extracted by signoff into a copy of the project, as make extract does."""
+    for tool in ("signoff", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    folder = tmp_path_factory.mktemp("extract")
+    for name in ("cells", "rules", "signoff", "lef"):
+        shutil.copytree(ROOT / name, folder / name)
+    for command in (["python3", "-m", "glideramp.build", "--to", "build/gds", "pfal_buf"],
+                    ["signoff", "extract", "signoff/glideramp.toml", "pfal_buf"]):
+        print("run", " ".join(command))
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        assert result.returncode == 0, f"{' '.join(command)} failed: {result.stdout}{result.stderr}"
+    return (folder / "build" / "extracted" / "pfal_buf.spice").read_text()
 
 
 @pytest.mark.parametrize("corner, transition", [("tt", 0.48), ("ss", 0.96)])
-def test_search_matches_bisection_on_the_extracted_buffer(tmp_path, corner, transition):
-    assert EXTRACTED.exists(), f"{EXTRACTED} is missing; make extract makes it"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = EXTRACTED.read_text()
+def test_search_matches_bisection_on_the_extracted_buffer(tmp_path, extracted, corner, transition):
+    netlist = extracted
     conditions = read_corners(ROOT / "signoff" / "glideramp.limits.toml")[corner]
     ramp, _, _ = timing(transition)
     step = 2 * ramp / constraint.GRID
