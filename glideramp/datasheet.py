@@ -14,6 +14,7 @@ from glideramp.sim import chain, characterise, fourphase, report, spice
 from glideramp.sim.characterise import RAMPS_NS
 from glideramp.lef import AbstractError, read_macro
 from glideramp.libread import Group, LibertyError, parse_liberty, table_values
+from glideramp.library import ROOT
 from glideramp.rules import load_rules
 from glideramp.spec import CellSpec, StrapSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, read_corners
@@ -196,6 +197,14 @@ def read_lef(path: Path, spec: CellSpec) -> LefFigures:
         raise DatasheetError(f"{path}: the MACRO is {macro['name']}, not {spec.name}")
     width, height = macro["size"]
     return LefFigures(path, width, height, macro["site"])
+
+
+def shown(path: Path) -> str:
+    """A path as a page gives it: from the project's root where it lies inside, so the page rebuilds anywhere."""
+    try:
+        return Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return Path(path).as_posix()
 
 
 def read_kit(path: Path, cell: str) -> None:
@@ -718,10 +727,10 @@ def main(argv: list[str] | None = None) -> int:
         for path, spec, lef, liberty, netlist, kit_netlists in cells:
             sources = [path.as_posix(), lef.path.as_posix(), *[liberty[name].path.as_posix() for name in CORNERS],
                        arguments.limits.as_posix(), netlist.as_posix(),
-                       *[kit_netlist.as_posix() for kit_netlist in kit_netlists], strap.as_posix()]
+                       *[shown(kit_netlist) for kit_netlist in kit_netlists], strap.as_posix()]
             figures = {name: measured[(spec.name, name)] for name in CORNERS}
             text = datasheet_text(spec, sources, corners, lef, liberty, figures, netlist.as_posix(),
-                                  kit_netlists[0].as_posix(), strap.as_posix())
+                                  shown(kit_netlists[0]), strap.as_posix())
             pages[spec.name] = (text, energy_svg(*energy_series(spec, figures)))
     except ValueError as error:
         print(f"datasheet: {error}", file=sys.stderr)
