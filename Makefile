@@ -50,7 +50,7 @@ unit:
 	$(PYTHON) -m pytest -q -s tests
 
 # the kit's gates that the energy bench and the datasheets set beside the PFAL cells
-KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1 sg13g2_or2_1 sg13g2_and3_1 sg13g2_nand2_1 sg13g2_nand3_1
+KIT_CELLS := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1 sg13g2_or2_1 sg13g2_and3_1 sg13g2_nand2_1 sg13g2_nand3_1 sg13g2_mux2_1
 
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)

@@ -2,10 +2,11 @@
 
 import argparse
 import math
+import re
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 from xml.sax.saxutils import escape
@@ -16,7 +17,7 @@ from glideramp.lef import AbstractError, read_macro
 from glideramp.libread import Group, LibertyError, parse_liberty, table_values
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, StrapSpec, load_spec
+from glideramp.spec import CellSpec, FillSpec, StrapSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, read_corners
 from glideramp.strap import strap_resistance
 
@@ -29,6 +30,7 @@ FLOOR_RAMP_NS = 10.0
 SLOPE_LIMITS = (-1.2, -0.8)
 STRAP = "pfal_pcstrap"
 INDEX_TOLERANCE = 1e-9
+TIE = 0.01
 WIDTH = 79
 FEMTO = 1e15
 NANO = 1e9
@@ -58,6 +60,7 @@ class LibertyFigures:
     load: float
     delays: dict
     thresholds: tuple
+    constraints: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -66,6 +69,7 @@ class LefFigures:
     width: float
     height: float
     site: str
+    tracks: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -76,6 +80,8 @@ class Measured:
     residual: float
     bench: chain.CellEnergy | None = None
     summary: report.Summary | None = None
+    vector_delays: dict = field(default_factory=dict)
+    chain_failures: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -86,6 +92,7 @@ class Job:
     max_capacitance: float
     kit_netlist: tuple
     driver: Path
+    transition: float | None = None
 
 
 @dataclass(frozen=True)
@@ -178,11 +185,35 @@ def read_liberty(path: Path, spec: CellSpec, load_pf: float = DELAY_LOAD_PF) -> 
                 if len(rows) != len(transitions) or any(len(values) != len(points) for values in rows):
                     raise LibertyError(f"the {kind} table to {output} does not fit its index")
                 delays[(output, edge)] = rows[row][column[0]]
+
+        # read each setup and hold of the true rails at the first transition, per side state
+        constraints = {}
+        for true, _ in spec.inputs:
+            for arc in pins[true].find("timing") if true in pins else []:
+                kind = arc.attributes.get("timing_type", "")
+                if kind not in ("setup_rising", "hold_rising"):
+                    continue
+                values = []
+                for edge in ("rise_constraint", "fall_constraint"):
+                    table = single(arc.find(edge), f"{edge} of the {kind} arc of {true}")
+                    template = templates.get(table.arguments[0]) if table.arguments else None
+                    transitions, rows = axis(table, template, "index_1"), table_values(table)
+                    if len(rows) != 1 or len(rows[0]) != len(transitions):
+                        raise LibertyError(f"the {edge} table of {true} does not fit its index")
+                    if transitions[transitions.index(min(transitions))] != first:
+                        raise LibertyError(f"the {kind} tables of {true} start at another transition")
+                    values.append(rows[0][transitions.index(min(transitions))])
+                when = arc.attributes.get("when", "")
+                constraints.setdefault((true, when), {})[kind.split("_")[0]] = max(values)
+        # the page gives them only for a cell with side states
+        missing = sorted({true for true, _ in spec.inputs} - {pin for pin, _ in constraints})
+        if missing and len(spec.inputs) > 1:
+            raise LibertyError(f"no setup or hold of {', '.join(missing)}")
     except LibertyError as error:
         raise DatasheetError(f"{path}: {error}") from None
     except (KeyError, IndexError, ValueError) as error:
         raise DatasheetError(f"{path}: garbled Liberty near {error}") from None
-    return LibertyFigures(path, capacitance, max(loads), first, load_pf, delays, thresholds)
+    return LibertyFigures(path, capacitance, max(loads), first, load_pf, delays, thresholds, constraints)
 
 
 def read_lef(path: Path, spec: CellSpec) -> LefFigures:
@@ -196,7 +227,14 @@ def read_lef(path: Path, spec: CellSpec) -> LefFigures:
     if macro["name"] != spec.name:
         raise DatasheetError(f"{path}: the MACRO is {macro['name']}, not {spec.name}")
     width, height = macro["size"]
-    return LefFigures(path, width, height, macro["site"])
+
+    # take the Metal2 track of each signal pin, as x of its centre
+    tracks = {}
+    for name, pin in macro["pins"].items():
+        centres = sorted({round((box[0] + box[2]) / 2, 3) for layer, box in pin["rects"] if layer == "Metal2"})
+        if centres:
+            tracks[name] = centres
+    return LefFigures(path, width, height, macro["site"], tracks)
 
 
 def shown(path: Path) -> str:
@@ -249,6 +287,37 @@ def pipeline_residual(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: fl
     return run.residual()
 
 
+def vector_delays(spec: CellSpec, corner: Corner, netlist: Path, transition: float, folder: Path) -> dict:
+    """The rise delay in ns from PC of the output that each input vector raises, at one transition."""
+    vectors = characterise.vectors(spec)
+    try:
+        sim = characterise.Simulator(spec, corner, Path(netlist).read_text(), folder)
+        found = characterise.measure_delays(sim, transition, [(bits, DELAY_LOAD_PF) for bits in vectors])
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    return {bits: figures["delay_rise"] for bits, (_, figures) in zip(vectors, found)}
+
+
+def chain_ramp(job: Job, first_ns: float, folder: Path) -> tuple[float, list[str]]:
+    """The first listed ramp from first_ns up at which chains of both lengths work on the bench's random data,
+    and the failure of each shorter one."""
+    spec, corner = job.spec, job.corner
+    header = spice.corner_header(corner.process, corner.temp)
+    failures = []
+    for ramp_ns in sorted(ramp for ramp in RAMPS_NS if ramp >= first_ns * (1 - 1e-9)):
+        try:
+            for stages in (chain.SHORT_CHAIN, chain.LONG_CHAIN):
+                chain.simulate_chain(spec, job.netlist, header, corner.vdd, ramp_ns / NANO, stages, "random",
+                                     folder / f"check_{ramp_ns:g}ns_{stages}", spice.kit_init())
+        except chain.ChainError as error:
+            print(f"datasheet: {error}", flush=True)
+            failures.append((ramp_ns, str(error)))
+            continue
+        return ramp_ns, failures
+    raise DatasheetError(f"{spec.name} at {corner.name}: no listed ramp from {first_ns:g} ns up works in a chain "
+                         f"with random data")
+
+
 def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
                  workers: int | None = None) -> tuple[chain.CellEnergy, report.Summary]:
     """The four-phase chains and the kit gate over the sweep from the shortest working ramp, and their fit."""
@@ -269,7 +338,7 @@ def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
 
 def measure(jobs: list[Job], work: Path, r_pcn: float, workers: int | None = None) -> dict:
     """Run the ramp search and the residual pipeline of every job side by side, then the energy bench of each."""
-    searches, residuals = {}, {}
+    searches, residuals, vectors = {}, {}, {}
     with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
         for job in jobs:
             key = (job.spec.name, job.corner.name)
@@ -278,17 +347,24 @@ def measure(jobs: list[Job], work: Path, r_pcn: float, workers: int | None = Non
                                         job.max_capacitance * 1e3, folder)
             residuals[key] = pool.submit(pipeline_residual, job.spec, job.corner, job.netlist, RESIDUAL_RAMP_NS,
                                          PIPELINE_LOAD_FF, folder / f"pipeline_{RESIDUAL_RAMP_NS:g}ns")
+            if len(job.spec.inputs) > 1:
+                if job.transition is None:
+                    raise DatasheetError(f"{job.spec.name} at {job.corner.name}: no transition for the vector runs")
+                vectors[key] = pool.submit(vector_delays, job.spec, job.corner, job.netlist, job.transition,
+                                           folder / "vectors")
         measured = {}
         for job in jobs:
             key = (job.spec.name, job.corner.name)
-            measured[key] = Measured(searches[key].result(), job.max_capacitance * 1e3, residuals[key].result())
+            measured[key] = Measured(searches[key].result(), job.max_capacitance * 1e3, residuals[key].result(),
+                                     vector_delays=vectors[key].result() if key in vectors else {})
 
-    # run the benches one after the other, each on a pool of its own
+    # start each bench at the first ramp where its random-data chains work, one bench after the other
     for job in jobs:
         key = (job.spec.name, job.corner.name)
         entry = measured[key]
         folder = Path(work) / job.corner.name / job.spec.name / "energy"
-        entry.bench, entry.summary = energy_bench(job, entry.ramp_ns, folder, r_pcn, workers)
+        first_ns, entry.chain_failures = chain_ramp(job, entry.ramp_ns, folder)
+        entry.bench, entry.summary = energy_bench(job, first_ns, folder, r_pcn, workers)
     return measured
 
 
@@ -415,8 +491,8 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
             bench = benches[name]
             if ramp_ns < bench.first_ns * (1 - 1e-9):
                 rows.append([f"{ramp_ns:g} ns", name, "does not work", "not run", ""])
-                gaps.append(f"At {name}, T = {ramp_ns:g} ns is shorter than the shortest working ramp "
-                            f"({bench.first_ns:g} ns), so the cell does not work there and neither gate is run.")
+                gaps.append(f"At {name}, T = {ramp_ns:g} ns is shorter than the first ramp of the sweep "
+                            f"({bench.first_ns:g} ns), so neither gate is run there.")
                 continue
             gate = report.at(bench.per_gate("random"), ramp_ns)
             peer = report.at(sorted(bench.kit.items()), ramp_ns)
@@ -429,6 +505,17 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
     lines += table(["T", "Corner", spec.name, kit, "Ratio"], rows) + [""]
     if gaps:
         lines += paragraph(" ".join(gaps))
+
+    # say where random data fails above the shortest working ramp
+    for name in CORNERS:
+        failed = measured[name].chain_failures
+        if failed:
+            ramps = listing([f"{ramp_ns:g} ns" for ramp_ns, _ in failed])
+            first = re.sub(r"; see [^)]*", "", failed[0][1].split(": ", 1)[-1])
+            lines += paragraph(f"At {name} the cell works with alternating data from {measured[name].ramp_ns:g} ns, "
+                               f"but a chain of {spec.name} with the bench's random data evaluates wrongly at "
+                               f"{ramps}. At {failed[0][0]:g} ns, {first}, so the sweep of that corner starts at "
+                               f"{benches[name].first_ns:g} ns.")
 
     # write the fit of each corner
     longest = max(max(bench.ramps) for bench in benches.values()) * NANO
@@ -584,6 +671,72 @@ def energy_svg(title: str, series: list[Series]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def slowest_state(spec: CellSpec, delays: dict, pair: int) -> tuple[bool, float, float]:
+    """The level of one pair under which the slowest vector rises, that delay, and the slowest of the other level."""
+    if not delays:
+        raise DatasheetError(f"{spec.name}: no delay per input vector")
+    worst = {level: max(delay for bits, delay in delays.items() if bits[pair] == level) for level in (False, True)}
+    level = worst[True] > worst[False]
+    return level, worst[level], worst[not level]
+
+
+def state_lines(spec: CellSpec, liberty: dict, measured: dict, netlist: str) -> list[str]:
+    y, y_n = spec.outputs
+    names = [true for true, _ in spec.inputs]
+    lines = heading("Input states", "-") + [""]
+    lines += paragraph(f"The delay tables of the Liberty files hold the slowest input state. The table below gives "
+                       f"the rise delay from PC of the output that each state raises, at the first transition of "
+                       f"each corner and {number(DELAY_LOAD_PF * 1e3)} fF, from runs on ``{netlist}`` "
+                       f"(``make datasheets``).")
+    rows = []
+    for bits in characterise.vectors(spec):
+        if any(bits not in measured[name].vector_delays for name in CORNERS):
+            raise DatasheetError(f"{spec.name}: no delay of the input state {bits}")
+        rows.append([*("1" if bit else "0" for bit in bits), y if fourphase.output_of(spec, bits) else y_n]
+                    + [f"{number(measured[name].vector_delays[bits])} ns" for name in CORNERS])
+    lines += table([*names, "Rises", *CORNERS], rows) + [""]
+    for pair, name in enumerate(names):
+        found = {corner: slowest_state(spec, measured[corner].vector_delays, pair) for corner in CORNERS}
+        levels = {corner: (f"{name} high" if level else f"{name} low") if worst - other >= TIE * worst else "neither"
+                  for corner, (level, worst, other) in found.items()}
+        figures = " and ".join(f"{number(worst, 4)} ns at {corner} against {number(other, 4)} ns"
+                               for corner, (_, worst, other) in found.items())
+        if set(levels.values()) == {"neither"}:
+            lines += paragraph(f"Neither level of {name} is slower by {number(TIE * 100)} % or more ({figures}).")
+        elif len(set(levels.values())) == 1:
+            lines += paragraph(f"The slowest state of {name} is {levels[CORNERS[0]]} ({figures}).")
+        else:
+            lines += paragraph("The slowest state of " + name + " is " + " and ".join(
+                f"{level} at {corner}" for corner, level in levels.items()) + f" ({figures}).")
+
+    # give setup and hold per side state
+    lines += paragraph("Each setup and hold table of the Liberty files is that of one side state, the levels of the "
+                       "other input pairs under which the pin decides the output, and carries it as its ``when``. "
+                       "The table gives the larger of the rise and fall constraint of each true rail at the first "
+                       "transition of each corner. OpenSTA checks every side state and so takes the largest.")
+    rows = []
+    keys = list(liberty[CORNERS[0]].constraints)
+    for corner in CORNERS[1:]:
+        if sorted(liberty[corner].constraints) != sorted(keys):
+            raise DatasheetError(f"{spec.name}: the corners give setup and hold for different side states")
+    for pin, when in keys:
+        rows.append([pin, when or "any"] + [f"{number(liberty[corner].constraints[(pin, when)][kind])} ns"
+                                            for corner in CORNERS for kind in ("setup", "hold")])
+    lines += table(["Pin", "Side state", *[f"{kind} {corner}" for corner in CORNERS
+                                           for kind in ("Setup", "Hold")]], rows) + [""]
+
+    # name the side state of the largest setup and hold at each corner
+    for corner in CORNERS:
+        figures = liberty[corner].constraints
+        largest = {kind: max(keys, key=lambda key: figures[key][kind]) for kind in ("setup", "hold")}
+        lines += paragraph(f"At {corner} the largest setup is that of {largest['setup'][0]} with "
+                           f"{largest['setup'][1] or 'any side state'} "
+                           f"({number(figures[largest['setup']]['setup'])} ns), and the largest hold that of "
+                           f"{largest['hold'][0]} with {largest['hold'][1] or 'any side state'} "
+                           f"({number(figures[largest['hold']]['hold'])} ns).")
+    return lines
+
+
 def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFigures, liberty: dict,
                    measured: dict, netlist: str, kit_netlist: str, strap: str) -> str:
     """The page of one cell, from its LEF, its Liberty figures and its runs of each corner."""
@@ -600,13 +753,19 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
     # write the pins
     lines += heading("Pins", "-") + [""]
     lines += paragraph(f"The capacitance of each input is the mean of its rise and fall values in "
-                       f"``{typical.path.as_posix()}`` (``make liberty``).")
+                       f"``{typical.path.as_posix()}`` (``make liberty``). A signal pin is a Metal2 stub on the "
+                       f"vertical track at x from the cell's left edge, and every input is open on its track to "
+                       f"the top edge, so a Metal2 branch from the channel above an R0 row, or below an MX row, "
+                       f"reaches it (``{lef.path.as_posix()}``).")
     rows = []
     for port in spec.ports:
         value = typical.capacitance.get(port.name)
-        rows.append([port.name, port.direction, port.use, port.side,
+        track = ", ".join(f"{centre:g} um" for centre in lef.tracks.get(port.name, []))
+        if port.use == "ground":
+            track = "rail"
+        rows.append([port.name, port.direction, port.use, port.side, track,
                      "" if value is None else f"{number(value * 1e3)} fF"])
-    lines += table(["Pin", "Direction", "Use", "Side", "Capacitance (tt)"], rows) + [""]
+    lines += table(["Pin", "Direction", "Use", "Side", "Track x", "Capacitance (tt)"], rows) + [""]
 
     # write the size
     lines += heading("Size", "-") + [""]
@@ -645,6 +804,10 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
     lines += paragraph(f"The falls are characterised with the input held through recovery, so the output "
                        f"falls to {number(percent[2])} %. In a pipeline it rests at the residual given below "
                        f"instead.")
+
+    # write the input states
+    if len(spec.inputs) > 1:
+        lines += state_lines(spec, liberty, measured, netlist)
 
     # write the energy per cycle
     lines += energy_lines(spec, measured, netlist, kit_netlist, strap, f"{spec.name}_energy.svg")
@@ -692,7 +855,7 @@ def main(argv: list[str] | None = None) -> int:
         cells, jobs = [], []
         for path in arguments.specs:
             spec = load_spec(path, rules)
-            if isinstance(spec, StrapSpec):
+            if isinstance(spec, (StrapSpec, FillSpec)):
                 print(f"datasheet: {spec.name} has no logic and no datasheet")
                 continue
             lef = read_lef(arguments.lef / f"{spec.name}.lef", spec)
@@ -712,8 +875,8 @@ def main(argv: list[str] | None = None) -> int:
             read_kit(driver, chain.KIT_DRIVER)
             kit_netlists = peer_netlists + [driver] * (driver not in peer_netlists)
             cells.append((path, spec, lef, liberty, netlist, kit_netlists))
-            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, tuple(peer_netlists), driver)
-                     for name in CORNERS]
+            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, tuple(peer_netlists), driver,
+                         liberty[name].transition) for name in CORNERS]
 
         # take R_PCN from the strap cell's drawn squares and vias
         strap = arguments.gds / f"{STRAP}.gds"

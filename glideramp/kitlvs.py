@@ -69,29 +69,38 @@ def python():
     return executable
 
 
-def run(gds, cdl, topcell, folder, mode="flat", kit="ihp-sg13g2"):
-    """Runs the kit deck in a fresh folder and returns its verdict and the extracted devices."""
+def launch(gds, topcell, folder, mode, kit, switches):
+    """Runs the kit deck on a layout in a fresh folder; returns the layout's resolved path."""
     if mode not in ("flat", "deep"):
         raise KitLvsError(f"unknown run mode {mode!r}")
     script, executable = deck(kit), python()
-    gds, cdl, folder = Path(gds).resolve(), Path(cdl).resolve(), Path(folder).resolve()
-    for path in (gds, cdl):
-        if not path.is_file():
-            raise KitLvsError(f"no file {path}")
+    gds, folder = Path(gds).resolve(), Path(folder).resolve()
+    if not gds.is_file():
+        raise KitLvsError(f"no file {gds}")
     if folder.exists() and any(folder.iterdir()):
         raise KitLvsError(f"run folder {folder} is not empty")
     folder.mkdir(parents=True, exist_ok=True)
 
     # Pass no thread or limit switch: the deck offers none, and without a
     # thread count KLayout's engine runs on one thread.
-    command = [executable, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
-               f"--run_dir={folder}", f"--run_mode={mode}"]
+    command = [executable, str(script), f"--layout={gds}", f"--topcell={topcell}", f"--run_dir={folder}",
+               f"--run_mode={mode}", *switches]
     with open(folder / "run_lvs.out", "w") as output:
         status = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
 
     # Treat any exit status but 0 as a failed run; a plain mismatch exits 0.
     if status != 0:
         raise KitLvsError(f"run_lvs.py exited {status}; see {folder / 'run_lvs.out'}")
+    return gds
+
+
+def run(gds, cdl, topcell, folder, mode="flat", kit="ihp-sg13g2"):
+    """Runs the kit deck in a fresh folder and returns its verdict and the extracted devices."""
+    cdl = Path(cdl).resolve()
+    if not cdl.is_file():
+        raise KitLvsError(f"no file {cdl}")
+    gds = launch(gds, topcell, folder, mode, kit, [f"--netlist={cdl}"])
+    folder = Path(folder).resolve()
     base = gds.name.split(".")[0]
     passed = verdict(folder / f"{base}.log")
     circuits, messages = cross_reference(folder / f"{base}.lvsdb")
@@ -99,6 +108,25 @@ def run(gds, cdl, topcell, folder, mode="flat", kit="ihp-sg13g2"):
         raise KitLvsError(f"the log says match but the cross reference has {circuits}")
     counts, taps = devices(folder / f"{base}_extracted.cir", topcell)
     return Result(passed, counts, taps, circuits, messages, folder)
+
+
+def extract(gds, topcell, folder, mode="flat", kit="ihp-sg13g2"):
+    """The devices that the kit deck extracts from a layout, with no comparison: (counts, taps).
+
+    The deck writes no circuit at all for a layout with no device, and then
+    cannot compare it with any schematic; such a netlist counts as empty.
+    Parallel ties are kept apart, because the deck would otherwise merge the
+    ties of one circuit that join the same two nets into one device."""
+    gds = launch(gds, topcell, folder, mode, kit, ["--net_only", "--no_parallel_res"])
+    netlist = Path(folder).resolve() / f"{gds.name.split('.')[0]}_extracted.cir"
+    if not netlist.is_file():
+        raise KitLvsError(f"no netlist {netlist}")
+    text = netlist.read_text()
+    if not text.startswith("* Extracted by KLayout"):
+        raise KitLvsError(f"{netlist} was not written by the kit deck")
+    if not logical_lines(text):
+        return collections.Counter(), []
+    return devices(netlist, topcell)
 
 
 def verdict(log):
@@ -270,7 +298,7 @@ def array_cdl(text, cell, count, form):
     if cell not in found or found[cell]["calls"]:
         raise KitLvsError(f"no flat circuit {cell} in the cell's CDL")
     pins, body = found[cell]["pins"], found[cell]["devices"]
-    if not any("sub!" in each.nets for each in body):
+    if body and not any("sub!" in each.nets for each in body):
         raise KitLvsError(f"the CDL of {cell} has no sub! net")
     ports = [pin for pin in pins if pin in SHARED] + [port(pin, k) for k in range(count) for pin in pins if pin not in SHARED]
 
@@ -354,10 +382,34 @@ def structural(text):
     return module
 
 
+def placed_module(module, placed, schematics):
+    """The module with the cells that placement added, such as endcaps and spacers, each pin on the port of its name.
+
+    placed gives the master of every instance in the routed block."""
+    for _, name, _ in module.instances:
+        if name not in placed:
+            raise KitLvsError(f"the instance {name} of {module.name} is not placed")
+    masters = {name: cell for cell, name, _ in module.instances}
+    if changed := sorted(name for name, cell in masters.items() if placed[name] != cell):
+        raise KitLvsError(f"placed as another cell: {changed}")
+    added = []
+    for name in sorted(set(placed) - set(masters)):
+        cell = placed[name]
+        if cell not in schematics:
+            raise KitLvsError(f"no CDL of {cell}, which placement added as {name}")
+        found = circuits(schematics[cell])
+        if cell not in found:
+            raise KitLvsError(f"no circuit {cell} in the cell's CDL")
+        if strangers := [pin for pin in found[cell]["pins"] if pin not in module.ports]:
+            raise KitLvsError(f"{name} of {cell} has pins {strangers}, which are no ports of {module.name}")
+        added.append((cell, name, {pin: pin for pin in found[cell]["pins"]}))
+    return Module(module.name, module.ports, module.instances + added)
+
+
 def block_cdl(module, schematics):
     """The schematic of a block for the deck's deep mode: each cell with its substrate as an extra pin."""
     lines = [f"* {module.name}: written by glideramp.kitlvs from the block's Verilog and the cells' CDL, with sub! as a cell pin"]
-    pins = {}
+    pins, empty = {}, set()
     for cell in sorted({cell for cell, _, _ in module.instances}):
         if cell not in schematics:
             raise KitLvsError(f"no CDL of {cell}")
@@ -365,6 +417,10 @@ def block_cdl(module, schematics):
         if cell not in found or found[cell]["calls"]:
             raise KitLvsError(f"no flat circuit {cell} in the cell's CDL")
         pins[cell], body = found[cell]["pins"], found[cell]["devices"]
+        if not body:
+            # the deck extracts no circuit from a cell with no device, and its metal joins the block's
+            empty.add(cell)
+            continue
         if not any("sub!" in each.nets for each in body) or "sub!" in pins[cell]:
             raise KitLvsError(f"the CDL of {cell} has no internal sub! net")
         lines.append(f".SUBCKT {cell} {' '.join(pins[cell])} sub!")
@@ -378,6 +434,8 @@ def block_cdl(module, schematics):
     for cell, name, connections in module.instances:
         if set(connections) != set(pins[cell]):
             raise KitLvsError(f"{name} connects {sorted(connections)}, but {cell} has pins {pins[cell]}")
+        if cell in empty:
+            continue
         lines.append(f"X{name} {' '.join(connections[pin] for pin in pins[cell])} sub! {cell}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

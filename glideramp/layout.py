@@ -78,21 +78,46 @@ def draw_tie(drawing: Drawing, rules: Rules, x: int, bottom: int) -> db.Box:
     return box
 
 
-def mark_substrate_tap(drawing: Drawing, rules: Rules, box: db.Box, width: int) -> db.Box:
-    """pSD, the Substrate marker and its sub! text over a p+ tie, all inside a cell of the given width."""
+def substrate_implant(rules: Rules, box: db.Box) -> db.Box:
+    """The pSD over a p+ tie, grown to pSD.k away from the latch nMOS on its right."""
     margin = rules.nm("psd_ptap_enclosure")
     implant = box.enlarged(margin, margin)
-
-    # grow a small implant to pSD.k away from the latch nMOS on its right
     short = -(-rules.nm("psd_area") * 1000 // implant.height()) - implant.width()
     if short > 0:
         implant = db.Box(implant.left - on_grid(rules, short), implant.bottom, implant.right, implant.top)
+    return implant
+
+
+def mark_substrate_tap(drawing: Drawing, rules: Rules, box: db.Box, width: int) -> db.Box:
+    """pSD, the Substrate marker and its sub! text over a p+ tie, all inside a cell of the given width."""
+    implant = substrate_implant(rules, box)
     inset = rules.nm("psd_space") // 2
     if min(implant.left, implant.bottom, width - implant.right) < inset:
         raise LayoutError(f"the p+ tie's implant {implant} comes closer than {inset} nm to the cell edge")
     drawing.add("pSD", implant.left, implant.bottom, implant.right, implant.top)
     drawing.add("Substrate", implant.left, implant.bottom, implant.right, implant.top)
     drawing.text("TEXT", SUBSTRATE_NET, box.center().x, box.center().y)
+    return implant
+
+
+def draw_rail(drawing: Drawing, shape, width: int) -> db.Box:
+    """The VSS rail pin, centred on the lower edge across the whole width."""
+    rail = db.Box(0, -shape.half_rail, width, shape.half_rail)
+    drawing.pin("VSS", "Metal1", rail, "INOUT", "GROUND")
+    return rail
+
+
+def rail_tie_bottom(rules: Rules, shape) -> int:
+    return shape.half_rail + rules.nm("metal1_space") + rules.nm("metal1_endcap")
+
+
+def draw_rail_tie(drawing: Drawing, rules: Rules, shape, x: int, width: int) -> db.Box:
+    """A marked p+ tie above the rail, fed from it by a Metal1 stub; returns its implant."""
+    tie = draw_tie(drawing, rules, x, rail_tie_bottom(rules, shape))
+    implant = mark_substrate_tap(drawing, rules, tie, width)
+    contact_top = tie.center().y + rules.nm("cont_size") // 2 + rules.nm("metal1_endcap")
+    half_metal1 = rules.nm("metal1_width") // 2
+    drawing.add("Metal1", tie.center().x - half_metal1, -shape.half_rail, tie.center().x + half_metal1, contact_top)
     return implant
 
 

@@ -7,13 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from glideramp import lef
-from glideramp.sim import fourphase
+from glideramp.sim import constraint, fourphase
 from glideramp.sim.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OUTPUT_RISE_PCT, Tables, characterise,
                                         shortest_working_ramp, transition_index)
 from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
 from glideramp.libread import LibertyError
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, StrapSpec, load_spec
+from glideramp.spec import CellSpec, FillSpec, StrapSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, cores, read_corners
 
 LIBRARY = "glideramp"
@@ -164,11 +164,17 @@ def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
             lines += ["      clock : true;", f"      max_transition : {number(max(tables.transitions))};"]
         elif port.direction == "input":
             lines.append("      nextstate_type : data;")
-            for kind, rows in tables.constraints[pin].items():
-                lines += ["      timing () {", "        related_pin : \"PC\";", f"        timing_type : {kind};"]
-                lines += table_text("rise_constraint", "constraint_template", [rows["rise"]], "        ")
-                lines += table_text("fall_constraint", "constraint_template", [rows["fall"]], "        ")
-                lines.append("      }")
+            pair = next(index for index, rails in enumerate(spec.inputs) if pin in rails)
+            for side, limits in tables.constraints[pin].items():
+                literals = [name if level else f"!{name}"
+                            for name, level in constraint.side_levels(spec, pair, side).items()]
+                for kind, rows in limits.items():
+                    lines += ["      timing () {", "        related_pin : \"PC\";", f"        timing_type : {kind};"]
+                    if literals:
+                        lines.append(f"        when : \"{' & '.join(literals)}\";")
+                    lines += table_text("rise_constraint", "constraint_template", [rows["rise"]], "        ")
+                    lines += table_text("fall_constraint", "constraint_template", [rows["fall"]], "        ")
+                    lines.append("      }")
         else:
             arcs = tables.arcs[pin]
             rising = [("cell_rise", arcs["delay_rise"]), ("rise_transition", arcs["slew_rise"])]
@@ -253,7 +259,7 @@ def main(argv: list[str] | None = None) -> int:
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.exists():
                 raise LibertyError(f"{netlist}: netlist of {spec.name} not found")
-            if isinstance(spec, StrapSpec):
+            if isinstance(spec, (StrapSpec, FillSpec)):
                 print(f"liberty: {spec.name} has no logic; it gets its area and pins only")
                 straps.append((spec, netlist.read_text(), cell_area(spec.name, arguments.lef)))
                 continue

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from glideramp import layout, strap
+from glideramp import fill, layout, strap
 from glideramp.rules import load_rules
-from glideramp.spec import StrapSpec, load_spec
+from glideramp.spec import FillSpec, StrapSpec, load_spec
 
 LIBRARY = "GlideRamp"
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,24 @@ class PfalStrap(db.PCellDeclarationHelper):
         strap.draw(self.layout, self.cell, self.rules, self.spec)
 
 
+class PfalFill(db.PCellDeclarationHelper):
+    """A spacer or endcap cell, drawn from its cell spec."""
+
+    def __init__(self, spec_path):
+        super().__init__()
+        self.rules = load_rules()
+        self.spec = load_spec(spec_path, self.rules)
+
+    def display_text_impl(self):
+        return f"{self.spec.name} ({self.spec.role}, {self.spec.sites} sites)"
+
+    def produce_impl(self):
+        fill.draw(self.layout, self.cell, self.rules, self.spec)
+
+
+DECLARATIONS = {StrapSpec: PfalStrap, FillSpec: PfalFill}
+
+
 def gate_specs(root: Path = ROOT):
     return sorted(path for path in (root / "cells").glob("pfal_*.toml"))
 
@@ -58,8 +76,8 @@ class GlideRamp(db.Library):
         self.description = "PFAL cells for IHP SG13G2"
         self.technology = TECHNOLOGY
         for path in gate_specs(root):
-            declaration = PfalStrap(path) if isinstance(load_spec(path, load_rules()), StrapSpec) else PfalGate(path)
-            self.layout().register_pcell(path.stem, declaration)
+            declaration = DECLARATIONS.get(type(load_spec(path, load_rules())), PfalGate)
+            self.layout().register_pcell(path.stem, declaration(path))
         self.register(LIBRARY)
 
 

@@ -15,6 +15,8 @@ TOLERANCE = 1e-9
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "clock", "ground")
 SIDES = ("top", "core", "bottom")
+FILL_ROLES = ("spacer", "endcap")
+FILL_SITES = 8
 
 
 class SpecError(ValueError):
@@ -182,7 +184,53 @@ def strap_from_table(table: dict, path: Path) -> StrapSpec:
     return StrapSpec(table["name"], ports, phases)
 
 
-def load_spec(path: Path, rules: Rules) -> CellSpec | StrapSpec:
+@dataclass(frozen=True)
+class FillSpec:
+    """A row cell with no logic that fills a row or closes its end: the VSS rail, and an endcap's own p+ tie."""
+
+    name: str
+    ports: list[Port]
+    sites: int
+    role: str
+
+    @property
+    def tie(self) -> bool:
+        return self.role == "endcap"
+
+    @property
+    def pins(self) -> list[str]:
+        return [port.name for port in self.ports]
+
+    def port(self, name: str) -> Port:
+        return next(port for port in self.ports if port.name == name)
+
+
+def fill_from_table(table: dict, path: Path) -> FillSpec:
+    def fail(field, message):
+        raise SpecError(f"{path}: {field}: {message}")
+
+    if table.get("name") != path.stem:
+        fail("name", f"{table.get('name')!r} differs from the file name {path.stem!r}")
+    sites = table.get("sites")
+    if not isinstance(sites, int) or isinstance(sites, bool) or not 1 <= sites <= FILL_SITES:
+        fail("sites", f"{sites!r} is not a count from 1 to {FILL_SITES}")
+    role = table.get("role")
+    if role not in FILL_ROLES:
+        fail("role", f"{role!r} is not one of {', '.join(FILL_ROLES)}")
+    ports = []
+    for entry in table.get("ports", []):
+        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
+            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
+        ports.append(Port(entry["name"], entry["direction"], entry["use"], entry["side"]))
+    if ports != [Port("VSS", "inout", "ground", "bottom")]:
+        fail("ports", f"{[port.name for port in ports]} must be the one pin VSS, inout, ground, bottom")
+    unknown = sorted(set(table) - {"name", "kind", "sites", "role", "ports"})
+    if unknown:
+        fail("kind", f"a fill cell takes no {', '.join(unknown)}")
+    return FillSpec(table["name"], ports, sites, role)
+
+
+def load_spec(path: Path, rules: Rules) -> CellSpec | StrapSpec | FillSpec:
     path = Path(path)
     try:
         with open(path, "rb") as handle:
@@ -194,8 +242,10 @@ def load_spec(path: Path, rules: Rules) -> CellSpec | StrapSpec:
     kind = table.get("kind", "gate")
     if kind == "strap":
         return strap_from_table(table, path)
+    if kind == "fill":
+        return fill_from_table(table, path)
     if kind != "gate":
-        raise SpecError(f"{path}: kind: {kind!r} is not gate or strap")
+        raise SpecError(f"{path}: kind: {kind!r} is not gate, strap or fill")
     table = {key: value for key, value in table.items() if key != "kind"}
     return spec_from_table(table, rules, path)
 

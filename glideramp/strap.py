@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from glideramp.frame import frame
-from glideramp.layout import Drawing, LayoutError, draw_tie, mark_substrate_tap
+from glideramp.layout import Drawing, LayoutError, draw_rail, draw_rail_tie
 from glideramp.rules import Rules
 from glideramp.spec import StrapSpec
 
@@ -24,14 +24,8 @@ def strap_drawing(rules: Rules, spec: StrapSpec, sites: int = SITES) -> Drawing:
     drawing = Drawing()
 
     # draw the rail and the p+ tie, fed from the rail by a Metal1 stub
-    half_rail = shape.half_rail
-    drawing.pin("VSS", "Metal1", db.Box(0, -half_rail, width, half_rail), "INOUT", "GROUND")
-    bottom = half_rail + rules.nm("metal1_space") + rules.nm("metal1_endcap")
-    tie = draw_tie(drawing, rules, width // 2, bottom)
-    mark_substrate_tap(drawing, rules, tie, width)
-    contact_top = tie.center().y + rules.nm("cont_size") // 2 + rules.nm("metal1_endcap")
-    half_metal1 = rules.nm("metal1_width") // 2
-    drawing.add("Metal1", tie.center().x - half_metal1, -half_rail, tie.center().x + half_metal1, contact_top)
+    draw_rail(drawing, shape, width)
+    draw_rail_tie(drawing, rules, shape, width // 2, width)
 
     # draw each phase's track, kept half a space inside the side edges, and its strap on a Metal4 track
     half3, edge3 = rules.nm("metal3_width") // 2, rules.nm("metal3_space") // 2

@@ -12,14 +12,17 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from glideramp import frame, kitlvs, library
+from glideramp import frame, kitlvs, lef, library
 from glideramp.rules import load_rules
+from glideramp.spec import FillSpec, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "blocks" / "every_cell"
 BLOCK = ROOT / "build" / "block"
 TOP = "every_cell"
 STRAP = "pfal_pcstrap"
+ENDCAP = "pfal_endcap"
+FLIPPED = {"N": "FN", "FS": "S"}
 PROGRESS = re.compile(r"^(==|die |routing:|total run|  followpins|  straps|  pfal|  strap|merge |wrote )")
 
 
@@ -35,9 +38,27 @@ merge = load_merge()
 
 def def_rows(text):
     """(x, y, orientation) of each ROW of a DEF."""
-    rows = re.findall(r"^\s*ROW \S+ \S+ (-?\d+) (-?\d+) (\w+) ", text, re.MULTILINE)
+    return [(x, y, orientation) for x, y, orientation, _ in row_spans(text)]
+
+
+def row_spans(text):
+    """(x, y, orientation, length) of each ROW of a DEF."""
+    rows = re.findall(r"^\s*ROW \S+ \S+ (-?\d+) (-?\d+) (\w+) DO (\d+) BY 1 STEP (\d+) 0 ", text, re.MULTILINE)
     assert rows, "the DEF has no ROW"
-    return [(int(x), int(y), orientation) for x, y, orientation in rows]
+    return [(int(x), int(y), orientation, int(count) * int(step)) for x, y, orientation, count, step in rows]
+
+
+def widths(masters):
+    """Width in DEF units of each master, from the LEF that the block was placed with."""
+    found = {}
+    for master in masters:
+        width, _ = lef.read_macro((ROOT / "build" / "lef" / f"{master}.lef").read_text())["size"]
+        found[master] = round(width * 1000)
+    return found
+
+
+def fill_cells():
+    return {spec.stem for spec in library.gate_specs() if isinstance(load_spec(spec, load_rules()), FillSpec)}
 
 
 def placements(text):
@@ -103,10 +124,11 @@ def test_block_uses_every_row_cell(spec, block_def):
 
 def test_strap_cells_start_every_row(block_def):
     straps = sorted((x, y, orientation) for master, x, y, orientation in placements(block_def).values() if master == STRAP)
-    rows = sorted(def_rows(block_def))
-    print("strap cells", straps, "rows", rows)
+    endcap = widths([ENDCAP])[ENDCAP]
+    rows = sorted((x + endcap, y, orientation) for x, y, orientation in def_rows(block_def))
+    print("strap cells", straps, "rows after their endcaps", rows)
     if STRAP in [spec.stem for spec in library.gate_specs()]:
-        assert straps == rows, f"{STRAP} must sit once at the start of each row"
+        assert straps == rows, f"{STRAP} must sit once at the start of each row, right of its endcap"
     else:
         assert straps == [], f"{STRAP} is in the block but not in the library"
 
@@ -114,8 +136,25 @@ def test_strap_cells_start_every_row(block_def):
 def test_netlist_is_placed_without_buffers(block_def, module):
     placed = {name: master for name, (master, *_) in placements(block_def).items()}
     wanted = {name: cell for cell, name, _ in module.instances}
-    print(f"{len(placed)} placed, {len(wanted)} in the netlist")
-    assert placed == wanted
+    added = {name: master for name, master in placed.items() if name not in wanted}
+    print(f"{len(placed)} placed, {len(wanted)} in the netlist, {len(added)} endcaps and spacers added")
+    assert {name: placed.get(name) for name in wanted} == wanted
+    assert set(added.values()) <= fill_cells()
+
+
+def test_rows_run_from_endcap_to_endcap_with_no_gap(block_def):
+    placed = placements(block_def)
+    sizes = widths({master for master, *_ in placed.values()})
+    for x, y, orientation, length in row_spans(block_def):
+        row = sorted((place_x, master, turn) for master, place_x, place_y, turn in placed.values() if place_y == y)
+        print(f"row at y = {y}: {len(row)} cells, {row[0][1]} {row[0][2]} to {row[-1][1]} {row[-1][2]}")
+        assert row[0] == (x, ENDCAP, orientation), f"the row at y = {y} does not begin with {ENDCAP}"
+        assert row[-1][1:] == (ENDCAP, FLIPPED[orientation]), f"the row at y = {y} does not end with a flipped {ENDCAP}"
+        assert [master for _, master, _ in row].count(ENDCAP) == 2
+        ends = [place_x + sizes[master] for place_x, master, _ in row]
+        gaps = [(end, start) for end, (start, _, _) in zip(ends, row[1:]) if end != start]
+        assert not gaps, f"the row at y = {y} has gaps or overlaps (end, next start): {gaps[:4]}"
+        assert ends[-1] == x + length, f"the row at y = {y} ends at {ends[-1]}, not at {x + length}"
 
 
 def test_power_clocks_are_ordinary_routed_nets(block_def):
@@ -168,7 +207,9 @@ def test_block_passes_kit_lvs_with_its_taps(block, module):
     start = time.time()
     folder = BLOCK / "kit_lvs"
     folder.mkdir()
-    schematics = {cell: (ROOT / "cells" / f"{cell}.cdl").read_text() for cell in {cell for cell, _, _ in module.instances}}
+    placed = {name: master for name, (master, *_) in placements((BLOCK / f"{TOP}.def").read_text()).items()}
+    schematics = {cell: (ROOT / "cells" / f"{cell}.cdl").read_text() for cell in set(placed.values())}
+    module = kitlvs.placed_module(module, placed, schematics)
     schematic = folder / f"{TOP}.cdl"
     schematic.write_text(kitlvs.block_cdl(module, schematics))
     result = kitlvs.run(BLOCK / f"{TOP}.gds", schematic, TOP, folder / "deep", "deep")

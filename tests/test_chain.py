@@ -1,13 +1,16 @@
 """Tests of the four-phase energy bench"""
 
 import importlib.util
+import itertools
 import math
+import os
+from pathlib import Path
 
 import pytest
 
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
-from glideramp.sim import chain, report
+from glideramp.sim import chain, fourphase, report
 from glideramp.sim.chain import ChainError, Fit, adiabatic_range, fit
 from glideramp.sim.spice import SpiceError, run
 from glideramp.spec import load_spec
@@ -262,6 +265,25 @@ def test_kit_pins_are_told_apart():
     assert inputs == ["B", "A"] and out == "X" and order[3] == "X"
     with pytest.raises(ChainError, match="cannot tell"):
         chain.kit_pins("sg13g2_xor2_1", ".subckt sg13g2_xor2_1 A B VDD VSS\n.ends\n")
+
+
+@pytest.mark.parametrize("cell", sorted(chain.KIT_PEERS))
+def test_kit_peer_computes_the_cell_function(cell):
+    # the kit gate takes the PFAL cell's input pairs in order on its inputs in port order
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    peer = chain.KIT_PEERS[cell]
+    if peer in chain.COMPOSITES:
+        text = (chain.COMPOSITE_FOLDER / f"{peer}.spice").read_text()
+    else:
+        text = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl"
+                / "sg13g2_stdcell.cdl").read_text()
+    _, inputs, _ = chain.kit_pins(peer, text)
+    spec = load_spec(ROOT / "cells" / f"{cell}.toml", load_rules())
+    print(cell, "beside", peer, "inputs", inputs, "function", chain.KIT_FUNCTIONS[peer])
+    assert len(inputs) == len(spec.inputs)
+    for bits in itertools.product((False, True), repeat=len(inputs)):
+        want = fourphase.output_of(spec, bits)
+        assert chain.evaluate(chain.KIT_FUNCTIONS[peer], {pin.upper(): bit for pin, bit in zip(inputs, bits)}) == want
 
 
 def test_bench_needs_a_known_cell(capsys):

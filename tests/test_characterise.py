@@ -243,9 +243,10 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
 
     # setup and hold keep their signs, and a complement rail rises when its pair falls
     constraints = tables.constraints
-    print("A setup", constraints["A"]["setup_rising"], "B_N hold", constraints["B_N"]["hold_rising"])
-    assert constraints["A"]["setup_rising"]["rise"] == pytest.approx([0.511, 2.011])
-    assert constraints["A"]["setup_rising"]["fall"] == pytest.approx([0.521, 2.021])
-    assert constraints["A_N"]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
-    assert constraints["B_N"]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
+    print("A setup", constraints["A"], "B_N hold", constraints["B_N"])
+    assert list(constraints["A"]) == [(True,)] and list(constraints["B_N"]) == [(True,)]
+    assert constraints["A"][(True,)]["setup_rising"]["rise"] == pytest.approx([0.511, 2.011])
+    assert constraints["A"][(True,)]["setup_rising"]["fall"] == pytest.approx([0.521, 2.021])
+    assert constraints["A_N"][(True,)]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
+    assert constraints["B_N"][(True,)]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
     assert tables.leakage[((True, False), True)] == 11.0

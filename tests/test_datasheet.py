@@ -196,10 +196,10 @@ def test_made_up_figures_land_in_their_rows(tmp_path):
     flat = " ".join(text.split())
     assert "(0.5 ns at tt, 0.9 ns at ss)" in flat and "a load of 4 fF" in flat
     pins = {row[0]: row[1:] for row in table_rows(text, "Pin")}
-    assert pins["A"] == ["input", "signal", "top", "1.51 fF"]
+    assert pins["A"] == ["input", "signal", "top", "1.68 um", "1.51 fF"]
     assert pins["A_N"] == ["input", "signal", "top", "1.62 fF"]
     assert pins["PC"] == ["input", "clock", "core", "5.73 fF"]
-    assert pins["Y"] == ["output", "signal", "core"] and pins["VSS"] == ["inout", "ground", "bottom"]
+    assert pins["Y"] == ["output", "signal", "core"] and pins["VSS"] == ["inout", "ground", "bottom", "rail"]
     assert "4.32 um wide and 5.88 um high, an area of 25.402 um2" in flat
     assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", "0.5 ns"],
                                                ["ss", "1.08 V", "125 °C", "10 fF", "1.2 ns"]]
@@ -463,7 +463,7 @@ def test_energy_figures_land_in_their_columns(tmp_path):
     rows = table_rows(text, "T")
     assert rows[1] == ["1 ns", "ss", "does not work", "not run"]
     flat = " ".join(text.split())
-    assert "At ss, T = 1 ns is shorter than the shortest working ramp (1.2 ns), so the cell does not work" in flat
+    assert "At ss, T = 1 ns is shorter than the first ramp of the sweep (1.2 ns), so neither gate is run there." in flat
     assert "At tt" not in flat
     for row, (ramp_ns, corner) in zip([rows[0], rows[2], rows[3]], [(1.0, "tt"), (10.0, "tt"), (10.0, "ss")]):
         gate, kit = gate_energy(corner, ramp_ns), BENCHES[corner]["kit_joules"]
@@ -642,6 +642,7 @@ def test_pipeline_decks_carry_the_stated_load(tmp_path, monkeypatch):
     netlist.write_text(stand_in(rest_y=0, rest_y_n=0, output="1.25meg"))
     monkeypatch.setattr(datasheet, "shortest_ramp", lambda *arguments: 0.5)
     monkeypatch.setattr(datasheet, "energy_bench", lambda *arguments, **keywords: (None, None))
+    monkeypatch.setattr(datasheet, "chain_ramp", lambda job, first_ns, folder: (first_ns, []))
     job = datasheet.Job(BUFFER, CORNERS["tt"], netlist, 0.016, (netlist,), netlist)
     measured = datasheet.measure([job], tmp_path / "work", 22.0, workers=1)
     deck = next((tmp_path / "work").rglob("pipeline_*/run.sp")).read_text()
@@ -654,3 +655,44 @@ def test_pipeline_decks_carry_the_stated_load(tmp_path, monkeypatch):
     residual = measured[("pfal_buf", "tt")].residual
     print(f"residual {residual:.4f} V; a lag at 4 fF gives {want:.4f} V and at 1 fF {wrong:.6f} V")
     assert residual == pytest.approx(want, rel=0.03)
+
+
+def test_chain_ramp_steps_past_failing_ramps(tmp_path, monkeypatch):
+    # the chains fail below 1.5 ns, so the sweep must start there and name both failures in order
+    tried = []
+
+    def chains(spec, netlist, header, vdd, ramp, stages, pattern, folder, init=None, split=False):
+        tried.append((round(ramp * 1e9, 3), stages))
+        if ramp < 1.5e-9 * (1 - 1e-9):
+            raise chain.ChainError(f"{spec.name} chain of {stages}, random data, T = {ramp:.4g} s: stage 0 "
+                                   f"evaluates wrongly in cycle 4 (Y 1.082 V, Y_N -0.001 V, wants 0; see {folder})")
+
+    monkeypatch.setattr(chain, "simulate_chain", chains)
+    job = datasheet.Job(BUFFER, CORNERS["ss"], tmp_path / "cell.spice", 0.016, (), tmp_path / "driver.spice")
+    first, failures = datasheet.chain_ramp(job, 1.0, tmp_path)
+    print(tried, first, failures)
+    assert first == 1.5 and [ramp for ramp, _ in failures] == [1.0, 1.2]
+    assert tried == [(1.0, 2), (1.2, 2), (1.5, 2), (1.5, 4)]
+
+
+def test_chain_ramp_that_never_works_fails(tmp_path, monkeypatch):
+    def chains(*arguments, **keywords):
+        raise chain.ChainError("wrong")
+
+    monkeypatch.setattr(chain, "simulate_chain", chains)
+    job = datasheet.Job(BUFFER, CORNERS["tt"], tmp_path / "cell.spice", 0.016, (), tmp_path / "driver.spice")
+    with pytest.raises(DatasheetError, match="no listed ramp from 1.5 ns up works"):
+        datasheet.chain_ramp(job, 1.5, tmp_path)
+
+
+def test_page_names_the_ramps_where_chains_fail(tmp_path):
+    measured = made_up_measured()
+    failure = ("pfal_buf chain of 2, random data, T = 1e-09 s: stage 0 evaluates wrongly in cycle 4 (Y 1.082 V, "
+               "Y_N -0.001 V, wants 0; see /tmp/x)")
+    measured["ss"].chain_failures = [(1.0, failure)]
+    flat = " ".join(made_up_page(tmp_path, measured=measured).split())
+    print(flat[flat.index("At ss the cell"):][:400])
+    assert ("At ss the cell works with alternating data from 1.2 ns, but a chain of pfal_buf with the bench's random "
+            "data evaluates wrongly at 1 ns. At 1 ns, stage 0 evaluates wrongly in cycle 4 (Y 1.082 V, Y_N -0.001 V, "
+            "wants 0), so the sweep of that corner starts at 1.2 ns.") in flat
+    assert "/tmp/x" not in flat

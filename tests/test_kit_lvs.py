@@ -1,5 +1,6 @@
 """Tests of the taps under the kit's own LVS"""
 
+import collections
 import subprocess
 import sys
 import time
@@ -10,7 +11,7 @@ import pytest
 
 from glideramp import kitlvs
 from glideramp.rules import load_rules
-from glideramp.spec import StrapSpec, load_spec
+from glideramp.spec import FillSpec, StrapSpec, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kit_lvs"
@@ -29,9 +30,27 @@ R$8 VSS \\$1 ptap1 A=0.126p P=1.44u
 """
 
 
-def require_taps(result, schematic, copies, strap=False):
+GATE_TAPS = {"ntap1": 1, "ptap1": 1}
+
+
+def taps_of(path):
+    """The taps that a cell must carry: a gate both, the strap cell and an endcap a ptap1 only, a spacer none."""
+    spec = load_spec(path, load_rules())
+    if isinstance(spec, StrapSpec):
+        return {"ntap1": 0, "ptap1": 1}
+    if isinstance(spec, FillSpec):
+        return {"ntap1": 0, "ptap1": int(spec.tie)}
+    return GATE_TAPS
+
+
+# a cell with no tap has no device at all
+EMPTY = [spec for spec in SPECS if not any(taps_of(spec).values())]
+DRAWN = [spec for spec in SPECS if spec not in EMPTY]
+
+
+def require_taps(result, schematic, copies, each=GATE_TAPS):
     """Fails unless the kit passed and extracted each tap of the CDL copies times, each with its own A and P.
-    A gate has one ntap1 and one ptap1; the strap cell has no well, so only a ptap1."""
+    each gives how many taps of each kind the cell's CDL must hold."""
     counts, taps = schematic
     print(f"  verdict {'match' if result.passed else 'mismatch'}, circuits {result.circuits}, devices {dict(result.counts)}")
     assert result.passed, f"the kit's LVS found a mismatch: {result.messages}"
@@ -40,7 +59,7 @@ def require_taps(result, schematic, copies, strap=False):
         wanted = [(tap.area, tap.perimeter) for tap in taps if tap.kind == kind]
         found = [(tap.area, tap.perimeter) for tap in result.taps if tap.kind == kind]
         print(f"  {kind}: CDL {wanted}, extracted {found}")
-        assert len(wanted) == (0 if strap and kind == "ntap1" else 1), f"the CDL has {len(wanted)} {kind}"
+        assert len(wanted) == each[kind], f"the CDL has {len(wanted)} {kind}, not {each[kind]}"
         assert result.counts[kind] == copies * len(wanted), f"{result.counts[kind]} {kind} extracted, {copies * len(wanted)} wanted"
         assert found == wanted * copies
 
@@ -63,23 +82,52 @@ def test_specs_exist():
     assert SPECS
 
 
-@pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.stem)
+@pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
 def test_cell_taps_pass_kit_lvs(spec, tmp_path):
     start = time.time()
     gds, cdl = build(spec.stem, tmp_path)
     result = kitlvs.run(gds, cdl, spec.stem, tmp_path / "flat", "flat")
     print(f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 1, isinstance(load_spec(spec, load_rules()), StrapSpec))
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 1, taps_of(spec))
 
 
-@pytest.mark.parametrize("spec", SPECS, ids=lambda spec: spec.stem)
+@pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
 def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
     start = time.time()
     gds, cdl = build(spec.stem, tmp_path)
     array, schematic, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
     result = kitlvs.run(array, schematic, top, tmp_path / "deep", "deep")
     print(f"{top}: kit LVS deep in {time.time() - start:.1f} s")
-    require_taps(result, kitlvs.devices(cdl, spec.stem), 6, isinstance(load_spec(spec, load_rules()), StrapSpec))
+    require_taps(result, kitlvs.devices(cdl, spec.stem), 6, taps_of(spec))
+
+
+@pytest.mark.parametrize("spec", EMPTY, ids=lambda spec: spec.stem)
+def test_empty_cell_gives_the_kit_nothing(spec, tmp_path):
+    # the deck writes no circuit for a layout with no device, so it cannot compare one; extract only
+    gds, cdl = build(spec.stem, tmp_path)
+    assert kitlvs.devices(cdl, spec.stem) == (collections.Counter(), [])
+    array, _, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
+    for layout, name, mode in ((gds, spec.stem, "flat"), (array, top, "deep")):
+        counts, taps = kitlvs.extract(layout, name, tmp_path / mode, mode)
+        print(f"{name}: kit deck {mode} extracts {dict(counts)}")
+        assert counts == collections.Counter() and taps == []
+
+
+def test_extraction_of_a_tap_is_seen(tmp_path):
+    counts, taps = kitlvs.extract(fixture(tmp_path), "taps", tmp_path / "run")
+    print("taps extracted", dict(counts), taps)
+    assert counts["ptap1"] == 1 and counts["ntap1"] == 1
+
+
+def test_extraction_refuses_a_foreign_netlist(tmp_path, monkeypatch):
+    def forged(gds, topcell, folder, mode, kit, switches):
+        Path(folder).mkdir(parents=True)
+        (Path(folder) / "cell_extracted.cir").write_text("* written by this test\n")
+        return Path(gds)
+    monkeypatch.setattr(kitlvs, "launch", forged)
+    with pytest.raises(kitlvs.KitLvsError, match="not written by the kit deck") as error:
+        kitlvs.extract(tmp_path / "cell.gds", "cell", tmp_path / "run")
+    print("refused:", error.value)
 
 
 def test_fixture_taps_pass(tmp_path):
@@ -326,4 +374,42 @@ def test_block_schematic_gives_each_cell_its_substrate(tmp_path):
 def test_block_schematic_refuses_a_mismatch(netlist, schematics):
     with pytest.raises(kitlvs.KitLvsError) as error:
         kitlvs.block_cdl(kitlvs.structural(netlist), schematics)
+    print("refused:", error.value)
+
+
+ENDCAP = """* pfal_endcap
+.SUBCKT pfal_endcap VSS
+RPTAP VSS sub! ptap1 A=0.123p P=1.42u
+.ENDS
+"""
+SPACER = "* pfal_spacer_1\n.SUBCKT pfal_spacer_1 VSS\n.ENDS\n"
+FILLS = {"pfal_buf": BUFFER, "pfal_endcap": ENDCAP, "pfal_spacer_1": SPACER}
+
+
+def test_placed_cells_join_the_block_schematic(tmp_path):
+    placed = {"first": "pfal_buf", "second": "pfal_buf", "ENDCAP_1": "pfal_endcap", "FILLER_1": "pfal_spacer_1"}
+    module = kitlvs.placed_module(kitlvs.structural(PAIR), placed, FILLS)
+    print(module.instances[2:])
+    assert module.instances[2:] == [("pfal_endcap", "ENDCAP_1", {"VSS": "VSS"}), ("pfal_spacer_1", "FILLER_1", {"VSS": "VSS"})]
+    text = kitlvs.block_cdl(module, FILLS)
+    print(text)
+    assert "XENDCAP_1 VSS sub! pfal_endcap" in text and "pfal_spacer_1" not in text
+    netlist = tmp_path / "pair.cdl"
+    netlist.write_text(text)
+    counts, _ = kitlvs.devices(netlist, "pair")
+    assert counts == {"MOS": 6, "ntap1": 2, "ptap1": 3}
+
+
+@pytest.mark.parametrize("placed, schematics, says", [
+    ({"first": "pfal_buf"}, FILLS, "second of pair is not placed"),
+    ({"first": "pfal_buf", "second": "pfal_endcap"}, FILLS, "placed as another cell"),
+    ({"first": "pfal_buf", "second": "pfal_buf", "ENDCAP_1": "pfal_endcap"}, {"pfal_buf": BUFFER}, "no CDL of pfal_endcap"),
+    ({"first": "pfal_buf", "second": "pfal_buf", "ENDCAP_1": "pfal_endcap"}, {"pfal_buf": BUFFER, "pfal_endcap": SPACER},
+     "no circuit pfal_endcap"),
+    ({"first": "pfal_buf", "second": "pfal_buf", "ENDCAP_1": "pfal_endcap"},
+     {"pfal_buf": BUFFER, "pfal_endcap": ENDCAP.replace("pfal_endcap VSS", "pfal_endcap VSS PC")}, "no ports of pair"),
+], ids=["unplaced", "other cell", "no CDL", "other circuit", "strange pin"])
+def test_placed_cells_that_do_not_fit_are_refused(placed, schematics, says):
+    with pytest.raises(kitlvs.KitLvsError, match=says) as error:
+        kitlvs.placed_module(kitlvs.structural(PAIR), placed, schematics)
     print("refused:", error.value)

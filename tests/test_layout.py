@@ -20,8 +20,9 @@ XOR2 = load_spec(ROOT / "tests" / "cases" / "pfal_xor2.toml", RULES)
 OR2 = load_spec(ROOT / "cells" / "pfal_or2.toml", RULES)
 AND3 = load_spec(ROOT / "cells" / "pfal_and3.toml", RULES)
 MAJ3 = load_spec(ROOT / "cells" / "pfal_maj3.toml", RULES)
-GATES = [SPEC, AND2, XOR2, OR2, AND3, MAJ3]
-GATE_IDS = ["buf", "and2", "xor2", "or2", "and3", "maj3"]
+MUX2 = load_spec(ROOT / "cells" / "pfal_mux2.toml", RULES)
+GATES = [SPEC, AND2, XOR2, OR2, AND3, MAJ3, MUX2]
+GATE_IDS = ["buf", "and2", "xor2", "or2", "and3", "maj3", "mux2"]
 
 
 def draw(spec=SPEC, **widths):
@@ -141,6 +142,17 @@ def test_maj3_places_every_device_on_its_own_nodes():
     assert layout.output_spans(gate.plan, MAJ3.outputs) is not None
 
 
+def test_mux2_select_sits_next_to_pc():
+    gate = draw(MUX2)
+    found = chains_between_contacts(gate.plan)
+    print("mux2 strip", " ".join(column.name for column in gate.plan.columns), "rows", gate.row_lists,
+          "input tracks", gate.input_tracks)
+    assert sorted((output, chain) for output, chain, _, _ in found) == sorted(layout.chains(MUX2.f, MUX2.dual, MUX2.outputs))
+    assert all(chain[0] in ("S", "S_N") for _, chain, _, _ in found)
+    assert sorted(column.name for column in gate.plan.gates()).count("S") == 2
+    assert len(gate.row_lists) == 2 and gate.width == 12 * frame(RULES).site_width
+
+
 def test_interleaved_outputs_have_no_spans():
     strip = strip_of("Y A PC A_N Y_N B_N PC B Y C PC C_N Y_N")
     nodes = strip.nodes()
@@ -249,8 +261,9 @@ def test_network_too_wide_for_a_cell(monkeypatch):
         draw(XOR2)
 
 
-@pytest.mark.parametrize("spec, widest", [(XOR2, 1.315), (AND2, 1.53), (OR2, 1.53), (AND3, 1.315), (MAJ3, 1.315)],
-                         ids=["xor2", "and2", "or2", "and3", "maj3"])
+@pytest.mark.parametrize("spec, widest", [(XOR2, 1.315), (AND2, 1.53), (OR2, 1.53), (AND3, 1.315), (MAJ3, 1.315),
+                                           (MUX2, 1.315)],
+                         ids=["xor2", "and2", "or2", "and3", "maj3", "mux2"])
 def test_network_too_tall_for_the_frame(spec, widest):
     print(spec.name, "fits at", widest, "um")
     draw(spec, eval=widest)
@@ -282,7 +295,7 @@ def test_klayout_loads_the_library():
     assert result.returncode == 0, result.stderr
     listed = next(line for line in result.stdout.splitlines() if line.startswith("library GlideRamp cells"))
     assert set(listed.split()[3:]) == {"pfal_buf", "pfal_and2", "pfal_xor2", "pfal_or2", "pfal_and3", "pfal_maj3",
-                                       "pfal_pcstrap"}
+                                       "pfal_mux2", "pfal_pcstrap", "pfal_endcap", "pfal_spacer_1", "pfal_spacer_2"}
     assert "placed pfal_buf" in result.stdout
 
 

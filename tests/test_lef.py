@@ -203,3 +203,53 @@ def test_every_signal_pin_carries_its_antenna_area(path):
             assert "ANTENNAGATEAREA" in body or "ANTENNADIFFAREA" in body, name
         if "DIRECTION OUTPUT" in body:
             assert "ANTENNADIFFAREA" in body, name
+
+
+def blocked_above(macro: dict, name: str) -> list:
+    # list the Metal2 shapes of other nets or OBS between the pin and the cell's top edge, over the pin's width
+    _, height = macro["size"]
+    blocked = []
+    for layer, (x1, y1, x2, y2) in macro["pins"][name]["rects"]:
+        if layer != "Metal2":
+            continue
+        others = [(layer, box) for pin, entry in macro["pins"].items() if pin != name for layer, box in entry["rects"]]
+        for other, (u1, v1, u2, v2) in others + macro["obs"]:
+            if other == "Metal2" and u1 < x2 and u2 > x1 and v2 > y2 and v1 < height:
+                blocked.append((u1, v1, u2, v2))
+    return blocked
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lef").glob("pfal_*.lef")), ids=lambda path: path.stem)
+def test_every_input_is_open_to_the_top_edge(path):
+    # a branch on the pin's Metal2 track reaches it from the channel above an R0 row or below an MX row
+    macro = lef.read_macro(path.read_text())
+    spec = load_spec(ROOT / "cells" / f"{path.stem}.toml", RULES)
+    inputs = [port.name for port in spec.ports if port.side == "top"]
+    for name in inputs:
+        tracks = [box for layer, box in macro["pins"][name]["rects"] if layer == "Metal2"]
+        print(path.stem, name, "Metal2", tracks, "blocked by", blocked_above(macro, name))
+        assert tracks and not blocked_above(macro, name)
+
+
+def test_blocked_input_is_found():
+    macro = lef.read_macro((ROOT / "lef" / "pfal_mux2.lef").read_text())
+    (_, (x1, _, x2, y2)), = [entry for entry in macro["pins"]["S"]["rects"] if entry[0] == "Metal2"]
+    macro["obs"].append(("Metal2", (x2 - 0.01, y2 + 0.2, x2 + 0.3, y2 + 0.3)))
+    assert blocked_above(macro, "S") == [(x2 - 0.01, y2 + 0.2, x2 + 0.3, y2 + 0.3)]
+    macro["obs"][-1] = ("Metal2", (x2, y2 + 0.2, x2 + 0.3, y2 + 0.3))
+    assert blocked_above(macro, "S") == []
+
+
+@pytest.mark.parametrize("name, kind", [("pfal_spacer_1", "CORE SPACER"), ("pfal_spacer_2", "CORE SPACER"),
+                                        ("pfal_endcap", "ENDCAP PRE")])
+def test_fill_cells_keep_the_frame(name, kind, tmp_path):
+    spec = load_spec(ROOT / "cells" / f"{name}.toml", RULES)
+    gds = write_gds(name, tmp_path / f"{name}.gds")
+    fresh, committed = lef.macro_lef(gds, spec, RULES), (ROOT / "lef" / f"{name}.lef").read_text()
+    macro = lef.read_macro(committed)
+    print(name, "class", kind, "size", macro["size"], "pins", list(macro["pins"]), "obs", macro["obs"])
+    assert fresh in committed and f"  CLASS {kind} ;\n" in committed
+    width = round(macro["size"][0] * 1000)
+    assert lef.frame_faults(committed, SITE_LEF.read_text(), db.Box(0, 0, width, BOUNDARY.height()), RULES) == []
+    assert list(macro["pins"]) == ["VSS"] and macro["pins"]["VSS"]["rects"] == [("Metal1", (0, -HALF_RAIL, width / 1000, HALF_RAIL))]
+    assert ("OBS" in committed) == (kind == "ENDCAP PRE")

@@ -48,7 +48,7 @@ def test_spec_of_the_strap():
     ('{ name = "PC4", direction = "input", use = "clock", side = "core" },\n', "", "each once"),
     ('name = "PC2", direction = "input"', 'name = "PC2", direction = "output"', "not a pin"),
     ("phases = 4", "phases = 0", "not a count"),
-    ('kind = "strap"', 'kind = "nokit"', "not gate or strap"),
+    ('kind = "strap"', 'kind = "nokit"', "not gate, strap or fill"),
     ("phases = 4", 'phases = 4\nfunction = "A"', "takes no function"),
 ])
 def test_bad_strap_spec(tmp_path, old, new, says):

@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from glideramp.sim import constraint
 from glideramp.sim.characterise import Tables
 from glideramp.libread import parse_liberty, table_values
 from glideramp.liberty import library_text
 from glideramp.sim.spice import read_corners
-from glideramp.verilog import expression, main, module_text, read_spec
+from glideramp.verilog import VerilogError, expression, main, module_text, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,18 +19,24 @@ BUFFER = ROOT / "cells" / "pfal_buf.toml"
 TYPICAL = ROOT / "lib" / "glideramp_tt.lib"
 
 
-def made_up_library(spec, hold=None):
-    rails = [rail for pair in spec.inputs for rail in pair]
+def made_up_tables(spec, hold=None):
     grid = [[1.0, 1.5, 2.0], [3.0, 3.5, 4.0], [5.0, 5.5, 6.0]]
     limits = {"rise": [-0.1, -0.2, -0.3], "fall": [-0.4, -0.5, -0.6]}
+    rails = [rail for pair in spec.inputs for rail in pair]
     hold = hold or limits
-    tables = Tables((0.5, 2.0, 8.0), (0.001, 0.004, 0.016),
-                    capacitance={pin: (0.002, 0.002, 0.0, 0.0) for pin in rails + ["PC"]},
-                    arcs={pin: {key: grid for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall", "energy_rise", "energy_fall")}
-                          for pin in spec.outputs},
-                    constraints={rail: {"setup_rising": limits, "hold_rising": hold} for rail in rails},
-                    leakage={(bits, clock): 20.0 + 10 * clock
-                             for bits in itertools.product((False, True), repeat=len(spec.inputs)) for clock in (False, True)})
+    return Tables((0.5, 2.0, 8.0), (0.001, 0.004, 0.016),
+                  capacitance={pin: (0.002, 0.002, 0.0, 0.0) for pin in rails + ["PC"]},
+                  arcs={pin: {key: grid for key in ("delay_rise", "slew_rise", "delay_fall", "slew_fall", "energy_rise", "energy_fall")}
+                        for pin in spec.outputs},
+                  constraints={rail: {side: {"setup_rising": limits, "hold_rising": hold}
+                                      for side in constraint.side_states(spec, pair)}
+                               for pair, rails_of_pair in enumerate(spec.inputs) for rail in rails_of_pair},
+                  leakage={(bits, clock): 20.0 + 10 * clock
+                           for bits in itertools.product((False, True), repeat=len(spec.inputs)) for clock in (False, True)})
+
+
+def made_up_library(spec, hold=None):
+    tables = made_up_tables(spec, hold)
     return library_text("glideramp_tt", read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"],
                         [(spec, tables, 19.3536)], [spec.name])
 
@@ -150,3 +157,27 @@ def test_setup_and_hold_keep_their_places():
     assert "    $setuphold(posedge PC, posedge A, -0.2, 0.8);" in text
     assert "    $setuphold(posedge PC, negedge A, -0.5, 1.2);" in text
     assert "    $setuphold(posedge PC, posedge A_N, -0.2, 0.8);" in text
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.9), (0.9, 0.3)], ids=["slow_last", "slow_first"])
+def test_worst_side_state_sets_the_limit(order):
+    # each side state of xor2's A gets its own limits; the larger must reach the model in either order
+    spec = read_spec(CASES / "pfal_xor2.toml")
+    limits = {side: {"rise": [0.1, value, 0.3], "fall": [0.1, value / 2, 0.3]}
+              for side, value in zip(constraint.side_states(spec, 0), order)}
+    tables = made_up_tables(spec)
+    tables.constraints["A"] = {side: {"setup_rising": rows, "hold_rising": rows} for side, rows in limits.items()}
+    text = library_text("glideramp_tt", read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"],
+                        [(spec, tables, 19.3536)], [spec.name])
+    module = module_text(spec, "tests/cases/pfal_xor2.toml", text, "made up")
+    found = re.findall(r"\$setuphold\(posedge PC, (posedge|negedge) A, ([-0-9.e]+), ([-0-9.e]+)\);", module)
+    print(found)
+    assert [(edge, float(setup), float(hold)) for edge, setup, hold in found] == [
+        ("posedge", 0.9, 0.9), ("negedge", 0.45, 0.45)]
+
+
+def test_conditions_on_only_some_tables_fail():
+    spec = read_spec(CASES / "pfal_xor2.toml")
+    text = made_up_library(spec).replace('        when : "B & !B_N";\n', "", 1)
+    with pytest.raises(VerilogError, match="not every one with a condition"):
+        module_text(spec, "tests/cases/pfal_xor2.toml", text, "made up")

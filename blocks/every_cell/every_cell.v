@@ -1,14 +1,16 @@
 // Every row cell in a four-phase half adder, with the majority and the AND of three inputs
 
 // Stage k runs on PC((k mod 4) + 1), so a value moves one stage per phase.
-// The carry is formed twice, once as a AND b and once as (a XOR b) XOR (a OR b),
-// so that pfal_xor2 and pfal_and2 both appear in more than one stage. The
+// The carry is formed twice, once as a AND b and once by pfal_mux2 as a OR b
+// where a XOR b is 0 and as the first carry, which is then 0, where it is 1,
+// so that pfal_mux2's select and both data pairs decide an output. The
 // majority of a, b and c passes through pfal_or2 with the AND of all three,
 // which it already holds, so that every cell of the library appears. a and b
 // enter twice, so that no output drives more than two gate inputs and each
 // load stays within the Liberty files' max_capacitance.
-// route.tcl fixes each pfal_pcstrap instance at the start of a row, so the
-// netlist holds either none or exactly one for each of the block's three rows.
+// route.tcl fixes each pfal_pcstrap instance at the start of a row, right of
+// the row's pfal_endcap, so the netlist holds either none or exactly one for
+// each of the block's three rows. The endcaps and spacers are placed there too.
 module every_cell (a, a_n, b, b_n, c, c_n, sum, sum_n, carry, carry_n, major, major_n, all, all_n,
                    PC1, PC2, PC3, PC4, VSS);
   input a, a_n, b, b_n, c, c_n;
@@ -43,7 +45,7 @@ module every_cell (a, a_n, b, b_n, c, c_n, sum, sum_n, carry, carry_n, major, ma
   pfal_buf stage2_all (.A(all2), .A_N(all2_n), .Y(all3), .Y_N(all3_n), .PC(PC3), .VSS(VSS));
 
   // form a AND b again on PC4
-  pfal_xor2 stage3_both (.A(sum3), .A_N(sum3_n), .B(either3), .B_N(either3_n), .Y(both4), .Y_N(both4_n), .PC(PC4), .VSS(VSS));
+  pfal_mux2 stage3_both (.A(either3), .A_N(either3_n), .B(carry3), .B_N(carry3_n), .S(sum3), .S_N(sum3_n), .Y(both4), .Y_N(both4_n), .PC(PC4), .VSS(VSS));
   pfal_buf stage3_sum (.A(sum3), .A_N(sum3_n), .Y(sum4), .Y_N(sum4_n), .PC(PC4), .VSS(VSS));
   pfal_buf stage3_carry (.A(carry3), .A_N(carry3_n), .Y(carry4), .Y_N(carry4_n), .PC(PC4), .VSS(VSS));
   pfal_buf stage3_major (.A(major3), .A_N(major3_n), .Y(major4), .Y_N(major4_n), .PC(PC4), .VSS(VSS));

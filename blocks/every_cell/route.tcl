@@ -19,6 +19,8 @@ set route_bottom Metal2
 set route_top Metal5
 set route_iterations 64
 set strap_master pfal_pcstrap
+set endcap_master pfal_endcap
+set filler_masters {pfal_spacer_2 pfal_spacer_1}
 set output [file join $root build block]
 
 # time each step
@@ -53,7 +55,7 @@ step "read libraries and netlist" {
   if {[llength $masters] == 0} {
     error "no pfal cell in $netlist"
   }
-  foreach master $masters {
+  foreach master [concat $masters $endcap_master $filler_masters] {
     set lef [file join $root build lef $master.lef]
     if {![file exists $lef]} {
       error "no LEF $lef: run make lef first"
@@ -95,7 +97,9 @@ step "floorplan" {
       lappend straps $instance
     }
   }
-  set sites [expr {int(ceil(double($cell_width) / $rows / $utilisation / $site_width))}]
+  # lengthen each row by its two endcaps, so that they take none of the room for the netlist's cells
+  set endcap_width [[[ord::get_db] findMaster $endcap_master] getWidth]
+  set sites [expr {int(ceil(double($cell_width) / $rows / $utilisation / $site_width)) + 2 * $endcap_width / $site_width}]
   set core_x [microns $margin_x]
   set core_y [microns $margin_y]
   set core_width [expr {$sites * $site_width}]
@@ -129,8 +133,23 @@ step "make tracks" {
   make_tracks TopMetal2
 }
 
+step "place the endcaps" {
+  # close both ends of every row
+  place_endcaps -left_edge $endcap_master -right_edge $endcap_master -prefix ENDCAP_
+  set endcaps 0
+  foreach instance [$block getInsts] {
+    if {[[$instance getMaster] getName] eq $endcap_master} {
+      incr endcaps
+    }
+  }
+  if {$endcaps != 2 * $rows} {
+    error "$endcaps $endcap_master placed, not two for each of the $rows rows"
+  }
+  puts "  $endcaps endcaps"
+}
+
 step "fix the strap cells" {
-  # fix a strap cell at each row start
+  # fix a strap cell at each row start, right of its endcap
   if {[llength $straps] != 0 && [llength $straps] != $rows} {
     error "the netlist has [llength $straps] $strap_master, not one for each of the $rows rows"
   }
@@ -140,7 +159,8 @@ step "fix the strap cells" {
       break
     }
     $instance setOrient [$row getOrient]
-    $instance setLocation {*}[$row getOrigin]
+    lassign [$row getOrigin] x y
+    $instance setLocation [expr {$x + $endcap_width}] $y
     $instance setPlacementStatus FIRM
     puts "  [$instance getName] at the start of [$row getName]"
   }
@@ -226,6 +246,24 @@ step "global placement" {
 step "detailed placement" {
   detailed_placement
   check_placement -verbose
+}
+
+step "fill the rows" {
+  # fill every gap, widest spacer first, and join each filler's VSS to the rail
+  filler_placement $filler_masters
+  add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+  global_connect
+  foreach iterm [$vss getITerms] {
+    $iterm setSpecial
+  }
+  set fillers 0
+  foreach instance [$block getInsts] {
+    if {[lsearch -exact $filler_masters [[$instance getMaster] getName]] >= 0} {
+      incr fillers
+    }
+  }
+  check_placement -verbose
+  puts "  $fillers spacers"
 }
 
 step "global route" {

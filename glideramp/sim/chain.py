@@ -27,9 +27,11 @@ LONGEST_NS = 10.0
 TAIL_NS = (100.0, 1000.0)
 KIT_EDGE_NS = 0.05
 KIT_FUNCTIONS = {"sg13g2_buf_1": "A", "sg13g2_and2_1": "A & B", "sg13g2_xor2_1": "A ^ B", "sg13g2_or2_1": "A | B",
-                 "sg13g2_and3_1": "A & B & C", "kit_maj3": "(A & B) | (B & C) | (A & C)"}
+                 "sg13g2_and3_1": "A & B & C", "kit_maj3": "(A & B) | (B & C) | (A & C)",
+                 "sg13g2_mux2_1": "(S & A1) | (!S & A0)"}
 KIT_PEERS = {"pfal_buf": "sg13g2_buf_1", "pfal_and2": "sg13g2_and2_1", "pfal_xor2": "sg13g2_xor2_1",
-             "pfal_or2": "sg13g2_or2_1", "pfal_and3": "sg13g2_and3_1", "pfal_maj3": "kit_maj3"}
+             "pfal_or2": "sg13g2_or2_1", "pfal_and3": "sg13g2_and3_1", "pfal_maj3": "kit_maj3",
+             "pfal_mux2": "sg13g2_mux2_1"}
 KIT_DRIVER = "sg13g2_buf_1"
 
 # the kit has no majority gate, so pfal_maj3 is set beside three nand2 and a nand3 of the kit

@@ -284,16 +284,17 @@ def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tupl
         tables.arcs[output] = grids
     tables.capacitance = charges
 
-    # take each limit from the slowest side state; a complement rail rises when its pair falls
-    def limit(kind, pair, rising):
-        return [max(value for (k, i, p, r, _), value in bounds.items() if (k, i, p, r) == (kind, step, pair, rising))
-                for step in steps]
+    # keep one limit table per side state; a complement rail rises when its pair falls
+    def limit(kind, pair, rising, side):
+        return [bounds[(kind, step, pair, rising, side)] for step in steps]
 
     for pair, (true, complement) in enumerate(spec.inputs):
         for rail, rising in ((true, True), (complement, False)):
             tables.constraints[rail] = {
-                f"{kind}_rising": {"rise": limit(kind, pair, rising), "fall": limit(kind, pair, not rising)}
-                for kind in constraint.KINDS}
+                side: {f"{kind}_rising": {"rise": limit(kind, pair, rising, side),
+                                          "fall": limit(kind, pair, not rising, side)}
+                       for kind in constraint.KINDS}
+                for side in constraint.side_states(spec, pair)}
     return tables
 
 

@@ -36,6 +36,17 @@ def side_states(spec: CellSpec, pair: int) -> list[tuple]:
     return found
 
 
+def side_levels(spec: CellSpec, pair: int, side: tuple) -> dict[str, bool]:
+    """The level of every rail of the other pairs in one side state, in the order of the spec."""
+    others = [rails for index, rails in enumerate(spec.inputs) if index != pair]
+    if len(side) != len(others):
+        raise ConstraintError(f"{spec.name}: side state {side} does not give {len(others)} other pairs")
+    levels = {}
+    for (true, complement), bit in zip(others, side):
+        levels[true], levels[complement] = bool(bit), not bit
+    return levels
+
+
 def timing(transition_ns: float) -> tuple[float, float, float]:
     """The ramp, PC's edge at 50 % and the end of the judged window, in ns."""
     ramp = ramp_of(transition_ns)

@@ -14,7 +14,10 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 | pfal_or2 | Y = A \| B, Y_N = !(A \| B) | 25.402 um2 (4.32 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_or2.rst` |
 | pfal_and3 | Y = A & B & C, Y_N = !(A & B & C) | 28.224 um2 (4.80 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_and3.rst` |
 | pfal_maj3 | Y = A B + B C + A C, Y_N its complement | 45.158 um2 (7.68 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_maj3.rst` |
+| pfal_mux2 | Y = (S & B) \| (!S & A), Y_N its complement | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss at every side state; datasheet `doc/cells/pfal_mux2.rst` |
 | pfal_pcstrap | no logic: one Metal4 strap per phase on its own Metal3 PC track, and a ptap1 | 16.934 um2 (2.88 um by 5.88 um) | drawn, DRC and LVS clean; the library's tap; its bench shows that no two phases touch and gives each strap's resistance |
+| pfal_endcap | no logic: the VSS rail to the row's end and a ptap1 inside every edge | 5.645 um2 (0.96 um by 5.88 um) | drawn, DRC and LVS clean, its ptap1 seen by the kit's LVS; the library's endcap, placed at both ends of every row of the OpenROAD block |
+| pfal_spacer_1, pfal_spacer_2 | no logic: the VSS rail alone, one and two sites wide | 2.822 and 5.645 um2 | drawn, DRC and LVS clean; the block's rows are filled with them |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -28,6 +31,7 @@ A PFAL cell holds both rails of its result and its own latch, so it is larger th
 | pfal_and3 | 28.224 um2 | sg13g2_and3_1 | 12.70 um2 | 2.22 |
 | pfal_xor2 | 33.869 um2 | sg13g2_xor2_1 | 14.52 um2 | 2.33 |
 | pfal_maj3 | 45.158 um2 | three sg13g2_nand2_1 and one sg13g2_nand3_1 | 30.84 um2 | 1.46 |
+| pfal_mux2 | 33.869 um2 | sg13g2_mux2_1 | 18.14 um2 | 1.87 |
 
 ## Energy per cycle
 
