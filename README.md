@@ -68,7 +68,7 @@ signoff's lvs treats the ntap1 and ptap1 taps as wires. The unit tests therefore
 
 ## Reading the views with other tools
 
-Each Liberty cell is a register that PC clocks and clears: `ff (IQ, IQN)` with `clocked_on : "PC"` and `clear : "!PC"`, Y is `IQ & PC` and Y_N is `IQN & PC`. Both outputs rise through a rising_edge arc from PC and fall through a combinational positive-unate arc from PC, so OpenSTA keeps the recovery in its hold checks with its default settings. pfal_pcstrap has a Liberty cell with its area and pins, marked `dont_use` and `dont_touch`.
+Each Liberty cell is a register that PC clocks and clears: `ff (IQ, IQN)` with `clocked_on : "PC"` and `clear : "!PC"`, Y is `IQ & PC` and Y_N is `IQN & PC`. Both outputs rise through a rising_edge arc from PC and fall through a combinational positive-unate arc from PC, so OpenSTA keeps the recovery in its hold checks with its default settings. An input of a cell with more than one input pair has one setup and one hold table for each side state, the levels of the other pairs under which it decides the output, named by the table's `when`. OpenSTA checks every one of them, and the Verilog model takes the largest. pfal_pcstrap, pfal_endcap and the spacers have Liberty cells with their area and pins, marked `dont_use` and `dont_touch`.
 
 The Verilog models have VSS as a port only when `USE_POWER_PINS` is defined, as the open-source libraries do; the block netlist connects VSS, so read it with `-DUSE_POWER_PINS`. A model judges its input pairs when PC rises: if a pair is not complementary, both outputs are X until PC falls.
 
