@@ -4,6 +4,7 @@ import collections
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +12,7 @@ import pytest
 
 from glideramp import kitlvs
 from glideramp.rules import load_rules
+from glideramp.sim import spice
 from glideramp.spec import FillSpec, StrapSpec, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,22 +84,41 @@ def test_specs_exist():
     assert SPECS
 
 
-@pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_cell_taps_pass_kit_lvs(spec, tmp_path):
+def cell_run(spec, folder):
     start = time.time()
-    gds, cdl = build(spec.stem, tmp_path)
-    result = kitlvs.run(gds, cdl, spec.stem, tmp_path / "flat", "flat")
-    print(f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s")
+    gds, cdl = build(spec.stem, folder)
+    result = kitlvs.run(gds, cdl, spec.stem, folder / "flat", "flat")
+    return result, cdl, f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s"
+
+
+def array_run(spec, folder):
+    start = time.time()
+    gds, cdl = build(spec.stem, folder)
+    array, schematic, top = kitlvs.write_array(gds, cdl, folder / "array")
+    result = kitlvs.run(array, schematic, top, folder / "deep", "deep")
+    return result, cdl, f"{top}: kit LVS deep in {time.time() - start:.1f} s"
+
+
+@pytest.fixture(scope="module")
+def kit_runs(tmp_path_factory):
+    # run every cell and array side by side, since each run of the deck takes one core
+    with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
+        jobs = {(kind, spec.stem): pool.submit(run, spec, tmp_path_factory.mktemp(f"{kind}_{spec.stem}"))
+                for spec in DRAWN for kind, run in (("cell", cell_run), ("array", array_run))}
+    return jobs
+
+
+@pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
+def test_cell_taps_pass_kit_lvs(spec, kit_runs):
+    result, cdl, timing = kit_runs[("cell", spec.stem)].result()
+    print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 1, taps_of(spec))
 
 
 @pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
-    start = time.time()
-    gds, cdl = build(spec.stem, tmp_path)
-    array, schematic, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
-    result = kitlvs.run(array, schematic, top, tmp_path / "deep", "deep")
-    print(f"{top}: kit LVS deep in {time.time() - start:.1f} s")
+def test_array_keeps_six_taps_of_each_kind(spec, kit_runs):
+    result, cdl, timing = kit_runs[("array", spec.stem)].result()
+    print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 6, taps_of(spec))
 
 
