@@ -17,7 +17,7 @@ from glideramp.lef import AbstractError, read_macro
 from glideramp.libread import Group, LibertyError, parse_liberty, table_values
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, FillSpec, StrapSpec, load_spec
+from glideramp.spec import LOGICLESS, CellSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, read_corners
 from glideramp.strap import strap_resistance
 
@@ -30,7 +30,7 @@ FLOOR_RAMP_NS = 10.0
 SLOPE_LIMITS = (-1.2, -0.8)
 STRAP = "pfal_pcstrap"
 INDEX_TOLERANCE = 1e-9
-TIE = 0.01
+RANKED_SHARE = 0.01
 WIDTH = 79
 FEMTO = 1e15
 NANO = 1e9
@@ -200,9 +200,9 @@ def read_liberty(path: Path, spec: CellSpec, load_pf: float = DELAY_LOAD_PF) -> 
                     transitions, rows = axis(table, template, "index_1"), table_values(table)
                     if len(rows) != 1 or len(rows[0]) != len(transitions):
                         raise LibertyError(f"the {edge} table of {true} does not fit its index")
-                    if transitions[transitions.index(min(transitions))] != first:
+                    if min(transitions) != first:
                         raise LibertyError(f"the {kind} tables of {true} start at another transition")
-                    values.append(rows[0][transitions.index(min(transitions))])
+                    values.append(rows[0][transitions.index(first)])
                 when = arc.attributes.get("when", "")
                 constraints.setdefault((true, when), {})[kind.split("_")[0]] = max(values)
         # the page gives them only for a cell with side states
@@ -298,7 +298,7 @@ def vector_delays(spec: CellSpec, corner: Corner, netlist: Path, transition: flo
     return {bits: figures["delay_rise"] for bits, (_, figures) in zip(vectors, found)}
 
 
-def chain_ramp(job: Job, first_ns: float, folder: Path) -> tuple[float, list[str]]:
+def chain_ramp(job: Job, first_ns: float, folder: Path) -> tuple[float, list[tuple[float, str]]]:
     """The first listed ramp from first_ns up at which chains of both lengths work on the bench's random data,
     and the failure of each shorter one."""
     spec, corner = job.spec, job.corner
@@ -697,12 +697,13 @@ def state_lines(spec: CellSpec, liberty: dict, measured: dict, netlist: str) -> 
     lines += table([*names, "Rises", *CORNERS], rows) + [""]
     for pair, name in enumerate(names):
         found = {corner: slowest_state(spec, measured[corner].vector_delays, pair) for corner in CORNERS}
-        levels = {corner: (f"{name} high" if level else f"{name} low") if worst - other >= TIE * worst else "neither"
+        levels = {corner: (f"{name} high" if level else f"{name} low")
+                  if worst - other >= RANKED_SHARE * worst else "neither"
                   for corner, (level, worst, other) in found.items()}
         figures = " and ".join(f"{number(worst, 4)} ns at {corner} against {number(other, 4)} ns"
                                for corner, (_, worst, other) in found.items())
         if set(levels.values()) == {"neither"}:
-            lines += paragraph(f"Neither level of {name} is slower by {number(TIE * 100)} % or more ({figures}).")
+            lines += paragraph(f"Neither level of {name} is slower by {number(RANKED_SHARE * 100)} % or more ({figures}).")
         elif len(set(levels.values())) == 1:
             lines += paragraph(f"The slowest state of {name} is {levels[CORNERS[0]]} ({figures}).")
         else:
@@ -855,7 +856,7 @@ def main(argv: list[str] | None = None) -> int:
         cells, jobs = [], []
         for path in arguments.specs:
             spec = load_spec(path, rules)
-            if isinstance(spec, (StrapSpec, FillSpec)):
+            if isinstance(spec, LOGICLESS):
                 print(f"datasheet: {spec.name} has no logic and no datasheet")
                 continue
             lef = read_lef(arguments.lef / f"{spec.name}.lef", spec)

@@ -13,7 +13,7 @@ from glideramp.sim.characterise import (INPUT_PCT, LOADS_PF, OUTPUT_FALL_PCT, OU
 from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, slew_of
 from glideramp.libread import LibertyError
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, FillSpec, StrapSpec, load_spec
+from glideramp.spec import LOGICLESS, CellSpec, FillSpec, StrapSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, cores, read_corners
 
 LIBRARY = "glideramp"
@@ -109,6 +109,11 @@ def header_text(name: str, corner: Corner, tables: Tables, sources: list[str]) -
     ]
 
 
+def condition(levels: dict) -> str:
+    """A Liberty when of pin levels, in their order."""
+    return " & ".join(name if level else f"!{name}" for name, level in levels.items())
+
+
 def arc_text(related: str, timing_type: str, sense: str | None, parts: list, indent: str) -> list[str]:
     lines = [f"{indent}timing () {{", f"{indent}  related_pin : \"{related}\";",
              f"{indent}  timing_type : {timing_type};"]
@@ -139,9 +144,8 @@ def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
     states = tables.leakage
     lines.append(f"    cell_leakage_power : {number(sum(states.values()) / len(states))};")
     for (bits, clock), power in states.items():
-        literals = [name if level else f"!{name}" for name, level in fourphase.rail_levels(spec, bits).items()]
-        literals.append("PC" if clock else "!PC")
-        lines += ["    leakage_power () {", f"      when : \"{' & '.join(literals)}\";",
+        levels = {**fourphase.rail_levels(spec, bits), "PC": clock}
+        lines += ["    leakage_power () {", f"      when : \"{condition(levels)}\";",
                   f"      value : {number(power)};", "    }"]
 
     # write the pins in the schematic order
@@ -166,12 +170,11 @@ def cell_text(spec: CellSpec, tables: Tables, area: float) -> list[str]:
             lines.append("      nextstate_type : data;")
             pair = next(index for index, rails in enumerate(spec.inputs) if pin in rails)
             for side, limits in tables.constraints[pin].items():
-                literals = [name if level else f"!{name}"
-                            for name, level in constraint.side_levels(spec, pair, side).items()]
+                levels = constraint.side_levels(spec, pair, side)
                 for kind, rows in limits.items():
                     lines += ["      timing () {", "        related_pin : \"PC\";", f"        timing_type : {kind};"]
-                    if literals:
-                        lines.append(f"        when : \"{' & '.join(literals)}\";")
+                    if levels:
+                        lines.append(f"        when : \"{condition(levels)}\";")
                     lines += table_text("rise_constraint", "constraint_template", [rows["rise"]], "        ")
                     lines += table_text("fall_constraint", "constraint_template", [rows["fall"]], "        ")
                     lines.append("      }")
@@ -210,7 +213,7 @@ def strap_capacitance(netlist_text: str, pin: str) -> float:
     return total * 1e12
 
 
-def strap_text(spec: StrapSpec, netlist_text: str, area: float) -> list[str]:
+def strap_text(spec: StrapSpec | FillSpec, netlist_text: str, area: float) -> list[str]:
     """A cell with no logic: its area and pins, kept out of synthesis and resizing."""
     lines = [f"  cell ({spec.name}) {{", f"    area : {number(area, 8)};", "    dont_use : true;",
              "    dont_touch : true;", "    pg_pin (VSS) {", "      voltage_name : VSS;",
@@ -259,7 +262,7 @@ def main(argv: list[str] | None = None) -> int:
             netlist = Path(arguments.netlist.format(cell=spec.name))
             if not netlist.exists():
                 raise LibertyError(f"{netlist}: netlist of {spec.name} not found")
-            if isinstance(spec, (StrapSpec, FillSpec)):
+            if isinstance(spec, LOGICLESS):
                 print(f"liberty: {spec.name} has no logic; it gets its area and pins only")
                 straps.append((spec, netlist.read_text(), cell_area(spec.name, arguments.lef)))
                 continue

@@ -31,8 +31,34 @@ class Port:
     side: str
 
 
+class PortTable:
+    """The pins of a spec in the order of its port table."""
+
+    ports: list[Port]
+
+    @property
+    def pins(self) -> list[str]:
+        return [port.name for port in self.ports]
+
+    def port(self, name: str) -> Port:
+        return next(port for port in self.ports if port.name == name)
+
+
+def port_of(entry, fail) -> Port:
+    if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
+        fail("ports", f"{entry!r} is not a table of name, direction, use and side")
+    return Port(entry["name"], entry["direction"], entry["use"], entry["side"])
+
+
+def count_of(table: dict, key: str, largest: int, fail) -> int:
+    value = table.get(key)
+    if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= largest:
+        fail(key, f"{value!r} is not a count from 1 to {largest}")
+    return value
+
+
 @dataclass(frozen=True)
-class CellSpec:
+class CellSpec(PortTable):
     name: str
     function: str
     inputs: list[tuple[str, str]]
@@ -41,13 +67,6 @@ class CellSpec:
     f: list[list[str]]
     dual: list[list[str]]
     widths: dict[str, float]
-
-    @property
-    def pins(self) -> list[str]:
-        return [port.name for port in self.ports]
-
-    def port(self, name: str) -> Port:
-        return next(port for port in self.ports if port.name == name)
 
 
 def tokenize(text: str) -> list[str]:
@@ -142,19 +161,12 @@ def conducts(network: list[list[str]], values: dict[str, bool]) -> bool:
 
 
 @dataclass(frozen=True)
-class StrapSpec:
+class StrapSpec(PortTable):
     """A row cell with no logic: one power-clock strap per phase and a substrate tap."""
 
     name: str
     ports: list[Port]
     phases: int
-
-    @property
-    def pins(self) -> list[str]:
-        return [port.name for port in self.ports]
-
-    def port(self, name: str) -> Port:
-        return next(port for port in self.ports if port.name == name)
 
 
 def strap_from_table(table: dict, path: Path) -> StrapSpec:
@@ -163,16 +175,12 @@ def strap_from_table(table: dict, path: Path) -> StrapSpec:
 
     if table.get("name") != path.stem:
         fail("name", f"{table.get('name')!r} differs from the file name {path.stem!r}")
-    phases = table.get("phases")
-    if not isinstance(phases, int) or isinstance(phases, bool) or not 1 <= phases <= 8:
-        fail("phases", f"{phases!r} is not a count from 1 to 8")
+    phases = count_of(table, "phases", 8, fail)
     roles = {f"PC{k}": ("input", "clock", "core") for k in range(1, phases + 1)}
     roles["VSS"] = ("inout", "ground", "bottom")
     ports = []
     for entry in table.get("ports", []):
-        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
-            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
-        port = Port(entry["name"], entry["direction"], entry["use"], entry["side"])
+        port = port_of(entry, fail)
         if roles.get(port.name) != (port.direction, port.use, port.side):
             fail("ports", f"{port.name}: {port.direction}, {port.use}, {port.side} is not a pin of a {phases}-phase strap cell")
         ports.append(port)
@@ -185,7 +193,7 @@ def strap_from_table(table: dict, path: Path) -> StrapSpec:
 
 
 @dataclass(frozen=True)
-class FillSpec:
+class FillSpec(PortTable):
     """A row cell with no logic that fills a row or closes its end: the VSS rail, and an endcap's own p+ tie."""
 
     name: str
@@ -197,13 +205,6 @@ class FillSpec:
     def tie(self) -> bool:
         return self.role == "endcap"
 
-    @property
-    def pins(self) -> list[str]:
-        return [port.name for port in self.ports]
-
-    def port(self, name: str) -> Port:
-        return next(port for port in self.ports if port.name == name)
-
 
 def fill_from_table(table: dict, path: Path) -> FillSpec:
     def fail(field, message):
@@ -211,23 +212,21 @@ def fill_from_table(table: dict, path: Path) -> FillSpec:
 
     if table.get("name") != path.stem:
         fail("name", f"{table.get('name')!r} differs from the file name {path.stem!r}")
-    sites = table.get("sites")
-    if not isinstance(sites, int) or isinstance(sites, bool) or not 1 <= sites <= FILL_SITES:
-        fail("sites", f"{sites!r} is not a count from 1 to {FILL_SITES}")
+    sites = count_of(table, "sites", FILL_SITES, fail)
     role = table.get("role")
     if role not in FILL_ROLES:
         fail("role", f"{role!r} is not one of {', '.join(FILL_ROLES)}")
-    ports = []
-    for entry in table.get("ports", []):
-        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
-            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
-        ports.append(Port(entry["name"], entry["direction"], entry["use"], entry["side"]))
+    ports = [port_of(entry, fail) for entry in table.get("ports", [])]
     if ports != [Port("VSS", "inout", "ground", "bottom")]:
         fail("ports", f"{[port.name for port in ports]} must be the one pin VSS, inout, ground, bottom")
     unknown = sorted(set(table) - {"name", "kind", "sites", "role", "ports"})
     if unknown:
         fail("kind", f"a fill cell takes no {', '.join(unknown)}")
     return FillSpec(table["name"], ports, sites, role)
+
+
+# the spec kinds that carry no logic, and so get no timing, function or datasheet
+LOGICLESS = (StrapSpec, FillSpec)
 
 
 def load_spec(path: Path, rules: Rules) -> CellSpec | StrapSpec | FillSpec:
@@ -295,9 +294,7 @@ def spec_from_table(table: dict, rules: Rules, path: Path) -> CellSpec:
     roles |= {"PC": ("input", "clock", "core"), "VSS": ("inout", "ground", "bottom")}
     ports = []
     for entry in field("ports", list):
-        if not isinstance(entry, dict) or sorted(entry) != ["direction", "name", "side", "use"]:
-            fail("ports", f"{entry!r} is not a table of name, direction, use and side")
-        port = Port(entry["name"], entry["direction"], entry["use"], entry["side"])
+        port = port_of(entry, fail)
         names("ports", [port.name])
         for key, allowed in (("direction", DIRECTIONS), ("use", USES), ("side", SIDES)):
             if getattr(port, key) not in allowed:

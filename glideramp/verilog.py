@@ -7,7 +7,7 @@ from pathlib import Path
 from glideramp.libread import LibertyError, parse_liberty, table_values
 from glideramp.liberty import number
 from glideramp.rules import load_rules
-from glideramp.spec import CellSpec, FillSpec, StrapSpec, evaluate, load_spec, tokenize
+from glideramp.spec import LOGICLESS, CellSpec, FillSpec, StrapSpec, evaluate, load_spec, tokenize
 
 LIBERTY = Path("lib/glideramp_tt.lib")
 
@@ -16,7 +16,7 @@ class VerilogError(ValueError):
     pass
 
 
-def read_spec(path: Path) -> CellSpec | StrapSpec:
+def read_spec(path: Path) -> CellSpec | StrapSpec | FillSpec:
     return load_spec(path, load_rules())
 
 
@@ -160,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
         # name the committed twin of a Liberty built under build/
         named = LIBERTY.parent / arguments.liberty.name if arguments.liberty.parts[:1] == ("build",) else arguments.liberty
         spec = read_spec(arguments.spec)
-        if isinstance(spec, (StrapSpec, FillSpec)):
+        if isinstance(spec, LOGICLESS):
             text = strap_module_text(spec, str(arguments.spec))
         else:
             text = module_text(spec, str(arguments.spec), arguments.liberty.read_text(), str(named))

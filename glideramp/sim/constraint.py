@@ -4,7 +4,7 @@ import itertools
 import math
 from concurrent.futures import ThreadPoolExecutor
 
-from glideramp.sim.fourphase import output_of, ramp_of
+from glideramp.sim.fourphase import output_of, rail_levels, ramp_of
 from glideramp.spec import CellSpec
 
 KINDS = ("setup", "hold")
@@ -38,13 +38,10 @@ def side_states(spec: CellSpec, pair: int) -> list[tuple]:
 
 def side_levels(spec: CellSpec, pair: int, side: tuple) -> dict[str, bool]:
     """The level of every rail of the other pairs in one side state, in the order of the spec."""
-    others = [rails for index, rails in enumerate(spec.inputs) if index != pair]
-    if len(side) != len(others):
-        raise ConstraintError(f"{spec.name}: side state {side} does not give {len(others)} other pairs")
-    levels = {}
-    for (true, complement), bit in zip(others, side):
-        levels[true], levels[complement] = bool(bit), not bit
-    return levels
+    if len(side) != len(spec.inputs) - 1:
+        raise ConstraintError(f"{spec.name}: side state {side} does not give {len(spec.inputs) - 1} other pairs")
+    levels = rail_levels(spec, with_pair(tuple(side), pair, False))
+    return {rail: level for rail, level in levels.items() if rail not in spec.inputs[pair]}
 
 
 def timing(transition_ns: float) -> tuple[float, float, float]:
