@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from glideramp.sim import fourphase  # noqa: E402
-from glideramp.libread import LibertyError, parse_liberty  # noqa: E402
+from glideramp.views.libread import LibertyError, parse_liberty  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from glideramp.spec import load_spec  # noqa: E402
 

@@ -155,7 +155,7 @@ extracted netlist alone is too small.
        evaluates wrongly in a pipeline, and the arcs check cannot see it
        because it holds the data.
      - high
-     - Fixed. ``glideramp/liberty.py`` measures the shortest working ramp
+     - Fixed. ``glideramp/views/liberty.py`` measures the shortest working ramp
        of every cell with alternating data at the largest load of the table
        (16 fF) on the extracted netlist and starts each corner's transition
        index at the slowest cell's (0.48 ns at tt and 0.96 ns at ss as 10 to

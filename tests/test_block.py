@@ -12,7 +12,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from glideramp import frame, kitlvs, lef, library
+from glideramp import frame, kitlvs, library
+from glideramp.views import lef
 from glideramp.rules import load_rules
 from glideramp.spec import FillSpec, load_spec
 
@@ -23,7 +24,6 @@ TOP = "every_cell"
 STRAP = "pfal_pcstrap"
 ENDCAP = "pfal_endcap"
 FLIPPED = {"N": "FN", "FS": "S"}
-PROGRESS = re.compile(r"^(==|die |routing:|total run|  followpins|  straps|  pfal|  strap|merge |wrote )")
 
 
 def load_merge():
@@ -77,21 +77,6 @@ def vss_shapes(text):
     entry = re.search(r"^\s*- VSS .*?;\s*$", body[1], re.MULTILINE | re.DOTALL)
     assert entry, "no special net VSS"
     return entry[0]
-
-
-@pytest.fixture(scope="session")
-def block():
-    start = time.time()
-    print("run make block")
-    run = subprocess.run(["make", "block"], cwd=ROOT, capture_output=True, text=True)
-    for line in run.stdout.splitlines():
-        if PROGRESS.match(line):
-            print(" ", line)
-    if run.returncode != 0:
-        print(run.stdout[-4000:], run.stderr[-4000:], sep="\n")
-    assert run.returncode == 0, f"make block exited {run.returncode}"
-    print(f"make block in {time.time() - start:.1f} s")
-    return run.stdout
 
 
 @pytest.fixture(scope="session")

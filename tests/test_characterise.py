@@ -8,11 +8,13 @@ import pytest
 from glideramp.sim import characterise, fourphase, spice
 from glideramp.sim.characterise import (Simulator, measure_capacitance, measure_delays, measure_leakage, slowest,
                                         transition_index)
-from glideramp.libread import LibertyError
+from glideramp.views.libread import LibertyError
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 from glideramp.sim.spice import read_corners
+
+from cases.stand_in import stand_in
 
 SPEC = load_spec(ROOT / "cells" / "pfal_buf.toml", load_rules())
 CORNER = read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"]
@@ -250,3 +252,68 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
     assert constraints["A_N"][(True,)]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
     assert constraints["B_N"][(True,)]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
     assert tables.leakage[((True, False), True)] == 11.0
+
+
+# the pipeline residual and the ramp search on stand-ins
+
+def test_pipeline_that_never_works(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(stand_in(resistance="1meg", swapped=True))
+    with pytest.raises(LibertyError) as caught:
+        characterise.measure_pipeline(SPEC, CORNER, netlist, tmp_path / "pipeline")
+    print(f"rejected: {caught.value}")
+    assert "is wrong in cycles 1, 2, 3, 4, 5, 6, 7" in str(caught.value)
+
+    # the search stops at the longest ramp, in one process
+    trials = {}
+    with pytest.raises(LibertyError) as caught:
+        characterise.shortest_working_ramp(SPEC, CORNER, netlist, 0.016, tmp_path / "search", trials=trials)
+    print(f"rejected: {caught.value}; tried {trials}")
+    assert "no listed ramp" in str(caught.value)
+    assert list(trials) == [f"{max(characterise.RAMPS_NS):g}"] and trials["2"].startswith("wrong in cycles")
+    assert len(list((tmp_path / "search").glob("run_session*.sp"))) == 1
+
+
+def test_pipeline_without_ngspice(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(stand_in(resistance="1meg"))
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SpiceError) as caught:
+        characterise.measure_pipeline(SPEC, CORNER, netlist, tmp_path / "pipeline")
+    print(f"rejected: {caught.value}")
+    assert "could not start" in str(caught.value)
+
+
+def lagging_level(ramp: float, tau: float, vdd: float, phases: int, step: float = 1e-12) -> float:
+    """Level of an output that follows PC through a first-order lag, after the given phases of a cycle it won:
+    3 ends its recovery and 4 its wait."""
+    level, time = 0.0, 0.0
+    while time < phases * ramp:
+        phase, part = divmod(time, ramp)
+        target = [vdd * part / ramp, vdd, vdd * (1 - part / ramp), 0.0][int(phase)]
+        level += (target - level) * step / tau
+        time += step
+    return level
+
+
+def test_pipeline_deck_carries_the_stated_load(tmp_path):
+    # each output follows its latch through 1.25 MOhm, so the 4 fF on it set how far it lags PC at the end of
+    # the recovery and of the wait after it; 1 fF would leave almost nothing
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    netlist = tmp_path / "pfal_buf.spice"
+    netlist.write_text(stand_in(rest_y=0, rest_y_n=0, output="1.25meg"))
+    found = characterise.measure_pipeline(SPEC, CORNER, netlist, tmp_path / "pipeline")
+    deck = (tmp_path / "pipeline" / "run.sp").read_text()
+    print("\n".join(line for line in deck.splitlines() if line.startswith("cload")))
+    load = characterise.PIPELINE_LOAD_FF
+    assert f"cload_y Y 0 {load:g}f" in deck and f"cload_yn Y_N 0 {load:g}f" in deck
+    ramp = characterise.PIPELINE_RAMP_NS * 1e-9
+    for key, phases in (("residual_end_of_recovery_v", 3), ("residual_end_of_wait_v", 4)):
+        want = lagging_level(ramp, 1.25e6 * load * 1e-15, CORNER.vdd, phases)
+        wrong = lagging_level(ramp, 1.25e6 * 1e-15, CORNER.vdd, phases)
+        print(f"{key}: {found[key]:.4f} V; a lag at 4 fF gives {want:.4f} V and at 1 fF {wrong:.6f} V")
+        assert found[key] == pytest.approx(want, rel=0.03)
+    assert found["residual_end_of_recovery_v"] > 2 * found["residual_end_of_wait_v"]
+    assert found["judged_cycles"] == fourphase.CYCLES - 1

@@ -301,11 +301,9 @@ class Latches(Latch):
 
 
 def rounds() -> int:
-    length, count = constraint.GRID, 0
-    while length > 1:
-        length = math.ceil(length / (constraint.COPIES + 1))
-        count += 1
-    return count
+    """The most runs of a search: one for the ends of the bracket, then at least a halving of each open interval
+    per run until the grid's step is left."""
+    return 1 + constraint.BISECTION_STEPS
 
 
 @pytest.mark.parametrize("takes, keeps", [(-0.0231, 0.0442), (0.0311, 0.0582), (-0.0735, -0.0437),
@@ -314,14 +312,14 @@ def rounds() -> int:
 def test_search_lands_where_bisection_does(takes, keeps, rising):
     latches = Latches(BUFFER, {(): (takes, keeps)})
     values = search(latches, 0, rising, TRANSITION)
-    most = constraint.COPIES + 2 + 2 * constraint.COPIES * (rounds() - 1)
+    most = constraint.COPIES * rounds()
     print(f"window {takes * 1e3:.2f} to {keeps * 1e3:.2f} ps: setup {values['setup'] * 1e3:.2f} ps, "
           f"hold {values['hold'] * 1e3:.2f} ps in {latches.runs} runs of {latches.copies} copies, at most {most}")
     for kind, boundary in (("setup", -takes), ("hold", keeps)):
         old = measure(Latch(BUFFER, {(): (takes, keeps)}), kind, 0, rising, TRANSITION)
         assert values[kind] == pytest.approx(old, abs=1e-9)
         assert boundary <= values[kind] <= boundary + STEP
-    assert latches.runs == rounds() and latches.copies <= most
+    assert latches.runs <= rounds() and latches.copies == constraint.COPIES * latches.runs <= most
 
 
 @pytest.mark.parametrize("window", [(-2 * RAMP, -1.5 * RAMP), (1.5 * RAMP, 2 * RAMP)])
@@ -411,7 +409,7 @@ def test_search_on_a_sampler(tmp_path, rising):
           f"hold {values['hold'] * 1e3:.2f} ps, expected {0.4 * RAMP * 1e3:.2f} ps, in {sim.count} runs")
     for kind in constraint.KINDS:
         assert values[kind] == pytest.approx(0.4 * RAMP, abs=0.03 * RAMP)
-    assert sim.count == rounds()
+    assert sim.count <= rounds()
 
 
 @pytest.fixture(scope="module")
@@ -453,3 +451,56 @@ def test_search_matches_bisection_on_the_extracted_buffer(tmp_path, extracted, c
         print(f"pfal_buf {corner} {kind} of A {'rising' if rising else 'falling'} at {transition} ns: "
               f"bisection {value * 1e3:.2f} ps, search {new[rising][kind] * 1e3:.2f} ps, step {step * 1e3:.2f} ps")
         assert abs(new[rising][kind] - value) <= step * 1.001
+
+
+def test_one_process_search_equals_separate_runs(tmp_path, extracted):
+    # the same steps, once altered in one ngspice session and once as a batch process each, must give the same
+    # setup and hold, from the same decks and the same measurements
+    conditions = read_corners(ROOT / "signoff" / "glideramp.limits.toml")["tt"]
+    found = {}
+    for keep in (True, False):
+        sim = Simulator(BUFFER, conditions, extracted, tmp_path / f"keep_{keep}", keep)
+        with sim:
+            found[keep] = search(sim, 0, True, 0.48)
+        print(f"{'one process' if keep else 'separate runs'}: setup {found[keep]['setup'] * 1e3:.3f} ps, hold "
+              f"{found[keep]['hold'] * 1e3:.3f} ps in {sim.count} runs")
+    assert found[True] == found[False]
+    sessions = sorted((tmp_path / "keep_True").glob("run_session*.sp"))
+    assert len(sessions) == 1
+    runs = sorted((tmp_path / "keep_False").glob("run*.sp"))
+    assert runs and len(runs) == len(list((tmp_path / "keep_True").glob("run[0-9]*.sp")))
+    for deck in runs:
+        assert deck.read_text() == (tmp_path / "keep_True" / deck.name).read_text()
+        # ngspice prints a measurement's name in lower case in batch mode, and as given in pipe mode
+        batch, altered = (re.findall(r"^(final_\S+|swing_\S+)\s*=\s*(\S+)", path.with_suffix(".out").read_text().lower(),
+                                     re.MULTILINE) for path in (deck, tmp_path / "keep_True" / deck.name))
+        assert batch and batch == altered, deck.name
+
+
+class Recorder:
+    """A simulator that keeps the sources of each run and answers that the new data won."""
+
+    def __init__(self):
+        self.spec, self.corner, self.runs = BUFFER, CORNER, []
+
+    def run(self, sources, loads, stop_ns, step_ns, measures, copies=None):
+        self.runs.append((sources, stop_ns, step_ns))
+        return {"final_y": VDD, "swing_y": VDD, "final_y_n": 0.0, "swing_y_n": 0.0}
+
+
+@pytest.mark.parametrize("kind, value, change", [("setup", 0.05, 0.95), ("hold", 0.05, 1.05), ("setup", -0.2, 1.2)])
+def test_source_timing_by_hand(kind, value, change):
+    # at a transition of 0.48 ns the ramp is 0.6 ns, and PC's edge sits 0.1 ns plus one and a half ramps in, at
+    # 1.0 ns; the data moves value before it (setup) or after it (hold), over one ramp centred on that time
+    recorder = Recorder()
+    trial(recorder, kind, 0, True, 0.48, (), value)
+    sources, stop, step = recorder.runs[0]
+    lines = {line.split()[0]: line for line in sources}
+    print("\n".join(sources), stop, step)
+    rise, top = (float(value) for value in re.findall(r"([\d.e-]+)n", lines["vpc"])[:2])
+    assert lines["vpc"].startswith("vpc PC 0 pwl(0 0 ") and lines["vpc"].endswith(f"n {VDD})")
+    assert rise == pytest.approx(0.7, abs=1e-12) and top == pytest.approx(1.3, abs=1e-12)
+    begin, end = (float(value) for value in re.findall(r"([\d.e-]+)n", lines["vA"])[:2])
+    assert begin == pytest.approx(change - 0.3, abs=1e-12) and end == pytest.approx(change + 0.3, abs=1e-12)
+    assert lines["vA"].startswith("vA A 0 pwl(0 0 ") and lines["vA"].endswith(f"n {VDD})")
+    assert stop == pytest.approx(1.0 + 0.9 + 2.0 + 0.6 / 50, abs=1e-12) and step == pytest.approx(0.6 / 50, abs=1e-12)

@@ -1,18 +1,22 @@
 """Datasheet tests on made-up views and stand-in cells"""
 
+import json
 import math
 import os
 import re
 import shutil
 from pathlib import Path
 
+import docutils.core
+import docutils.utils
 import pytest
 
-from glideramp import datasheet
+from glideramp.views import datasheet
 
 from glideramp.build import write_gds
-from glideramp.sim import chain, characterise, spice
-from glideramp.datasheet import DatasheetError, Series, energy_svg, read_lef, read_liberty
+from glideramp.sim import chain, characterise, record, spice, sweep
+from glideramp.strap import strap_resistance
+from glideramp.views.datasheet import DatasheetError, Series, energy_svg, read_lef, read_liberty
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
@@ -80,11 +84,25 @@ def arc(corner, output, edge, timing_type, sense=None, swap=False):
             f"      }}\n")
 
 
+# setup and hold of A at the first transition, each the larger of its rise and fall constraint
+CONSTRAINTS = {"tt": {"setup": 0.0123, "hold": 0.0234}, "ss": {"setup": 0.0345, "hold": 0.0456}}
+
+
+def constraint_arcs(corner):
+    arcs = ""
+    for kind, value in CONSTRAINTS[corner].items():
+        arcs += (f"      timing () {{\n        related_pin : \"PC\";\n        timing_type : {kind}_rising;\n"
+                 f"        rise_constraint (constraint_template) {{\n          values (\"{value / 2:g}, 7, 8\");\n"
+                 f"        }}\n        fall_constraint (constraint_template) {{\n"
+                 f"          values (\"{value:g}, 9, 10\");\n        }}\n      }}\n")
+    return arcs
+
+
 def liberty_text(corner, swap=False, cell="pfal_buf", time_unit="1ns", loads="0.001, 0.004, 0.016",
                  drop=None):
     pins = ""
     for pin in ("A", "A_N", "PC"):
-        extra = "      clock : true;\n" if pin == "PC" else ""
+        extra = "      clock : true;\n" if pin == "PC" else constraint_arcs(corner) if pin == "A" else ""
         pins += (f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {CAPACITANCE[corner][pin]};\n"
                  f"      rise_capacitance : 1;\n      fall_capacitance : 1;\n{extra}    }}\n")
     for output, fall_type in (("Y", "combinational"), ("Y_N", "combinational")):
@@ -97,7 +115,9 @@ def liberty_text(corner, swap=False, cell="pfal_buf", time_unit="1ns", loads="0.
             f"  input_threshold_pct_rise : 50;\n  output_threshold_pct_rise : 90;\n  output_threshold_pct_fall : 10;\n"
             f"  lu_table_template (delay_template) {{\n    variable_1 : input_net_transition;\n"
             f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{TRANSITIONS[corner]}\");\n"
-            f"    index_2 (\"{loads}\");\n  }}\n  cell ({cell}) {{\n    area : 1;\n{pins}  }}\n}}\n")
+            f"    index_2 (\"{loads}\");\n  }}\n  lu_table_template (constraint_template) {{\n"
+            f"    variable_1 : related_pin_transition;\n    index_1 (\"{TRANSITIONS[corner]}\");\n  }}\n"
+            f"  cell ({cell}) {{\n    area : 1;\n{pins}  }}\n}}\n")
 
 
 LEF = """# made up for the datasheet tests
@@ -122,6 +142,37 @@ END LIBRARY
 """
 
 
+# the made-up records: the first ramp, its load, and the residual at the end of the wait and of the recovery
+RECORDED = {"tt": (0.5, 16.0, 0.21, 0.25), "ss": (1.2, 10.0, 0.19, 0.23)}
+VECTOR_DELAYS = {"tt": {"0": 0.311, "1": 0.312}, "ss": {"0": 0.611, "1": 0.612}}
+
+
+def measured_body(netlist, corner):
+    first, load, residual, recovered = RECORDED[corner]
+    entry = {"netlist": record.netlist_entry(netlist, "pfal_buf"),
+             "first_ramp": {"ramp_ns": first, "load_ff": load, "trials": {f"{first:g}": "works"}},
+             "vector_delays": {"transition_ns": 0.5, "load_ff": 4.0, "delays_ns": VECTOR_DELAYS[corner]},
+             "pipeline": {"ramp_ns": 10.0, "load_ff": 4.0, "judged_cycles": 7,
+                          "residual_end_of_wait_v": residual, "residual_end_of_recovery_v": recovered}}
+    conditions = CORNERS[corner]
+    return {"corner": {"name": corner, "process": conditions.process, "vdd": conditions.vdd,
+                       "temp": conditions.temp},
+            "command": "made up", "liberty": "made up", "transitions_ns": [0.5], "cells": {"pfal_buf": entry}}
+
+
+def energy_body(folder, netlist, corner):
+    kit = folder / "sg13g2_buf_1.spice"
+    bench = made_up_bench("pfal_buf", "sg13g2_buf_1", corner, CORNERS[corner].vdd, **BENCHES[corner])
+    return sweep.energy_body(BUFFER, CORNERS[corner], bench, netlist, [kit], kit,
+                             folder / f"measured_{corner}.json", BENCHES[corner]["first_ns"], [], "made up")
+
+
+def records(folder, netlist):
+    for corner in ("tt", "ss"):
+        record.write(folder / f"measured_{corner}.json", record.MEASURED, measured_body(netlist, corner))
+        record.write(folder / f"pfal_buf_{corner}.json", record.ENERGY, energy_body(folder, netlist, corner))
+
+
 def views(folder, strap, swap=False, **changes):
     (folder / "lef").mkdir(parents=True)
     (folder / "lef" / "pfal_buf.lef").write_text(LEF)
@@ -132,13 +183,23 @@ def views(folder, strap, swap=False, **changes):
     (folder / "sg13g2_buf_1.spice").write_text(kit_stand_in(KIT_LEAK))
     (folder / "gds").mkdir()
     shutil.copy(strap, folder / "gds" / "pfal_pcstrap.gds")
+    records(folder, netlist)
     return netlist
 
 
-def arguments(folder, netlist=None):
-    return [str(ROOT / "cells" / "pfal_buf.toml"), "--to", str(folder / "doc"), "--lef", str(folder / "lef"),
+def arguments(folder, netlist=None, spec=ROOT / "cells" / "pfal_buf.toml"):
+    return [str(spec), "--to", str(folder / "doc"), "--lef", str(folder / "lef"),
             "--liberty", str(folder / "made_up_{corner}.lib"), "--netlist", str(netlist or folder / "pfal_buf.spice"),
-            "--gds", str(folder / "gds"), "--limits", str(LIMITS), "--work", str(folder / "work")]
+            "--measured", str(folder / "measured_{corner}.json"), "--energy", str(folder / "{cell}_{corner}.json"),
+            "--gds", str(folder / "gds"), "--limits", str(LIMITS)]
+
+
+def rst_problems(text):
+    """The warnings and errors that docutils finds in a page."""
+    settings = {"report_level": 5, "halt_level": 5, "warning_stream": False}
+    document = docutils.core.publish_doctree(text, settings_overrides=settings)
+    return [message.astext() for message in document.findall(docutils.nodes.system_message)
+            if message["level"] >= docutils.utils.Reporter.WARNING_LEVEL]
 
 
 def table_rows(text, first):
@@ -163,9 +224,12 @@ def expected_delay_rows():
 def made_up_measured(order=("tt", "ss"), benches=BENCHES):
     """Measured figures of both corners, with made-up benches, put in the given order."""
     figures = {}
-    for corner, ramp, load, residual in (("tt", 0.5, 16.0, 0.21), ("ss", 1.2, 10.0, 0.19)):
+    for corner in ("tt", "ss"):
+        ramp, load, residual, recovered = RECORDED[corner]
         bench = made_up_bench("pfal_buf", "sg13g2_buf_1", corner, CORNERS[corner].vdd, **benches[corner])
-        figures[corner] = datasheet.Measured(ramp, load, residual, bench, made_up_summary(bench))
+        figures[corner] = datasheet.Measured(ramp, load, residual, recovered, 10.0, 4.0, bench, made_up_summary(bench),
+                                             measured_path=f"measured_{corner}.json",
+                                             energy_path=f"pfal_buf_{corner}.json")
     return {corner: figures[corner] for corner in order}
 
 
@@ -191,7 +255,7 @@ def gate_energy(corner, ramp_ns):
 def test_made_up_figures_land_in_their_rows(tmp_path):
     text = made_up_page(tmp_path)
     print(text)
-    assert text.startswith(".. generated by glideramp.datasheet from made up; do not edit\n")
+    assert text.startswith(".. generated by glideramp.views.datasheet from made up; do not edit\n")
     assert table_rows(text, "Arc") == expected_delay_rows()
     flat = " ".join(text.split())
     assert "(0.5 ns at tt, 0.9 ns at ss)" in flat and "a load of 4 fF" in flat
@@ -203,8 +267,10 @@ def test_made_up_figures_land_in_their_rows(tmp_path):
     assert "4.32 um wide and 5.88 um high, an area of 25.402 um2" in flat
     assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", "0.5 ns"],
                                                ["ss", "1.08 V", "125 °C", "10 fF", "1.2 ns"]]
-    assert table_rows(text, "Corner  Residual") == [["tt", "0.21 V"], ["ss", "0.19 V"]]
+    assert table_rows(text, "Corner  End of recovery") == [["tt", "0.25 V", "0.21 V"], ["ss", "0.23 V", "0.19 V"]]
+    assert table_rows(text, "Pin  Setup tt") == [["A", "0.0123 ns", "0.0234 ns", "0.0345 ns", "0.0456 ns"]]
     assert "\n.. image:: pfal_buf_energy.svg\n" in text
+    assert rst_problems(text) == [] and rule_problems(text) == []
 
 
 def test_swapped_edges_are_caught(tmp_path):
@@ -309,6 +375,27 @@ def test_different_thresholds_are_refused(tmp_path):
     assert "thresholds" in str(caught.value)
 
 
+def test_page_from_records(tmp_path, capsys, strap_gds):
+    views(tmp_path, strap_gds)
+    status = datasheet.main(arguments(tmp_path))
+    print(capsys.readouterr().out)
+    assert status == 0
+    text = (tmp_path / "doc" / "pfal_buf.rst").read_text()
+    print(text)
+    assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", "0.5 ns"],
+                                               ["ss", "1.08 V", "125 °C", "10 fF", "1.2 ns"]]
+    assert table_rows(text, "Corner  End of recovery") == [["tt", "0.25 V", "0.21 V"], ["ss", "0.23 V", "0.19 V"]]
+    rows = table_rows(text, "T")
+    gate, kit = gate_energy("tt", 10.0), BENCHES["tt"]["kit_joules"]
+    assert rows[2] == ["10 ns", "tt", f"{datasheet.number(gate * 1e15)} fJ", f"{datasheet.number(kit * 1e15)} fJ",
+                       datasheet.number(gate / kit)]
+    sources = text.splitlines()[0]
+    for name in ("measured_tt.json", "measured_ss.json", "pfal_buf_tt.json", "pfal_buf_ss.json"):
+        assert name in sources
+    assert rst_problems(text) == []
+    assert not (tmp_path / "work").exists()
+
+
 @pytest.mark.parametrize("remove, words", [
     ("lef/pfal_buf.lef", "LEF not found"),
     ("made_up_tt.lib", "Liberty file not found"),
@@ -316,15 +403,76 @@ def test_different_thresholds_are_refused(tmp_path):
     ("pfal_buf.spice", "no extracted netlist of pfal_buf"),
     ("sg13g2_buf_1.spice", "no extracted netlist of the kit's sg13g2_buf_1"),
     ("gds/pfal_pcstrap.gds", "no GDS of pfal_pcstrap"),
+    ("measured_ss.json", "measured_ss.json: no record"),
+    ("pfal_buf_tt.json", "pfal_buf_tt.json: no record"),
 ])
-def test_missing_inputs_fail_before_any_run(tmp_path, capsys, strap_gds, remove, words):
+def test_missing_inputs_fail(tmp_path, capsys, strap_gds, remove, words):
     views(tmp_path, strap_gds)
     (tmp_path / remove).unlink()
     status = datasheet.main(arguments(tmp_path))
     error = capsys.readouterr().err
     print(f"exit {status}: {error.strip()}")
     assert status == 1 and words in error
-    assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+    assert not (tmp_path / "doc").exists()
+
+
+def spoil_json(path, change):
+    found = json.loads(path.read_text())
+    change(found)
+    path.write_text(json.dumps(found))
+
+
+def drop_run(found):
+    found["runs"] = [run for run in found["runs"] if not (run["pattern"] == "random" and run["stages"] == 2
+                                                          and abs(run["ramp_s"] - 1e-8) < 1e-15)]
+
+
+@pytest.mark.parametrize("name, spoil, words", [
+    ("measured_tt.json", lambda path: path.write_text('{"kind": '), "garbled record"),
+    ("pfal_buf_ss.json", lambda path: path.write_text("not json\n"), "garbled record"),
+    ("measured_tt.json", lambda path: shutil.copy(path.parent / "pfal_buf_tt.json", path),
+     "not a glideramp measurement record"),
+    ("measured_ss.json", lambda path: spoil_json(path, lambda found: found["cells"]["pfal_buf"].pop("pipeline")),
+     "no pipeline"),
+    ("measured_tt.json", lambda path: spoil_json(path, lambda found: found["cells"].pop("pfal_buf")),
+     "no cell pfal_buf"),
+    ("measured_ss.json", lambda path: spoil_json(path, lambda found: found["corner"].update(name="tt")),
+     "not ss"),
+    ("measured_tt.json", lambda path: spoil_json(
+        path, lambda found: found["cells"]["pfal_buf"]["first_ramp"].update(ramp_ns="fast")), "is not a number"),
+    ("pfal_buf_tt.json", lambda path: spoil_json(path, drop_run), "no random chain of 2 at T = 10 ns"),
+    ("pfal_buf_ss.json", lambda path: spoil_json(path, lambda found: found["runs"][0].update(energy_j=None)),
+     "is not a number"),
+    ("pfal_buf_tt.json", lambda path: spoil_json(path, lambda found: found.update(cell="pfal_inv")),
+     "a record of pfal_inv, not of pfal_buf"),
+    ("pfal_buf_ss.json", lambda path: spoil_json(path, lambda found: found.update(version=0)), "record version 0"),
+])
+def test_garbled_records_fail(tmp_path, capsys, strap_gds, name, spoil, words):
+    views(tmp_path, strap_gds)
+    spoil(tmp_path / name)
+    status = datasheet.main(arguments(tmp_path))
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1 and words in error and name in error
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("name", ["pfal_buf.spice", "sg13g2_buf_1.spice"])
+def test_records_of_another_netlist_fail(tmp_path, capsys, strap_gds, name):
+    views(tmp_path, strap_gds)
+    path = tmp_path / name
+    path.write_text(path.read_text().replace(".ends", "RMORE VSS VSS 1k\n.ends"))
+    status = datasheet.main(arguments(tmp_path))
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1 and "made from another netlist" in error
+    assert not (tmp_path / "doc").exists()
+
+
+def test_a_comment_in_the_netlist_is_no_other_netlist(tmp_path, capsys, strap_gds):
+    netlist = views(tmp_path, strap_gds)
+    netlist.write_text("* the cell of a bench\n" + netlist.read_text().replace("\n", "\n\n", 1))
+    assert datasheet.main(arguments(tmp_path)) == 0
 
 
 @pytest.mark.parametrize("name, text, words", [
@@ -332,14 +480,14 @@ def test_missing_inputs_fail_before_any_run(tmp_path, capsys, strap_gds, remove,
     ("sg13g2_buf_1.spice", ".subckt sg13g2_buf_1 Z A VDD VSS\n.ends\n", "cannot tell inputs, output and supplies"),
     ("gds/pfal_pcstrap.gds", "not a layout\n", "cannot read"),
 ])
-def test_garbled_kit_netlist_or_strap_fails_before_any_run(tmp_path, capsys, strap_gds, name, text, words):
+def test_garbled_kit_netlist_or_strap_fails(tmp_path, capsys, strap_gds, name, text, words):
     views(tmp_path, strap_gds)
     (tmp_path / name).write_text(text)
     status = datasheet.main(arguments(tmp_path))
     error = capsys.readouterr().err
     print(f"exit {status}: {error.strip()}")
     assert status == 1 and words in error and name in error
-    assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+    assert not (tmp_path / "doc").exists()
 
 
 def test_liberty_without_the_cell_fails(tmp_path, capsys, strap_gds):
@@ -355,7 +503,7 @@ def test_limits_without_ss_fail(tmp_path, capsys, strap_gds):
     views(tmp_path, strap_gds)
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
-    status = datasheet.main(arguments(tmp_path)[:-4] + ["--limits", str(limits), "--work", str(tmp_path / "work")])
+    status = datasheet.main(arguments(tmp_path)[:-2] + ["--limits", str(limits)])
     error = capsys.readouterr().err
     print(f"exit {status}: {error.strip()}")
     assert status == 1 and "no corner ss" in error
@@ -366,29 +514,25 @@ def cell_value(text, unit):
     return float(text[:-len(unit) - 1])
 
 
-def test_stand_in_datasheet(tmp_path, capsys, strap_gds):
-    # the stand-in works at every listed ramp and rests at 0.2 V and 0.3 V, its PC draws the loss of a shunt
-    # and of a series RC, and the kit's buffer draws only the leak of its VDD
+def test_stand_in_sweep_and_page(tmp_path, capsys, strap_gds):
+    # the stand-in works at every listed ramp, its PC draws the loss of a shunt and of a series RC, and the
+    # kit's buffer draws only the leak of its VDD; make energy sweeps it, and the page takes that record
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    views(tmp_path, strap_gds)
-    status = datasheet.main(arguments(tmp_path))
+    netlist = views(tmp_path, strap_gds)
+    first = min(characterise.RAMPS_NS)
+    for corner in ("tt", "ss"):
+        body = measured_body(netlist, corner)
+        body["cells"]["pfal_buf"]["first_ramp"]["ramp_ns"] = first
+        record.write(tmp_path / f"measured_{corner}.json", record.MEASURED, body)
+    status = sweep.main(["--corner", "tt", "--corner", "ss", "--to", str(tmp_path), "--measured",
+                         str(tmp_path / "measured_{corner}.json"), "--netlist", str(tmp_path / "{cell}.spice"),
+                         "--limits", str(LIMITS), "--work", str(tmp_path / "work"), str(ROOT / "cells" / "pfal_buf.toml")])
     print(capsys.readouterr().out)
     assert status == 0
+    assert datasheet.main(arguments(tmp_path)) == 0
     text = (tmp_path / "doc" / "pfal_buf.rst").read_text()
     print(text)
-
-    first = min(characterise.RAMPS_NS)
-    shortest = f"{first:g} ns"
-    assert table_rows(text, "Corner  VDD") == [["tt", "1.2 V", "25 °C", "16 fF", shortest],
-                                               ["ss", "1.08 V", "125 °C", "10 fF", shortest]]
-    for corner, load in (("tt", "16f"), ("ss", "10f")):
-        deck = (tmp_path / "work" / corner / "pfal_buf" / "ramp_2ns" / "run.sp").read_text()
-        assert f"cload_y Y 0 {load}" in deck and f"cload_yn Y_N 0 {load}" in deck
-    assert table_rows(text, "Corner  Residual") == [["tt", "0.3 V"], ["ss", "0.3 V"]]
-    assert table_rows(text, "Arc") == expected_delay_rows()
-    assert text.splitlines()[0].endswith(f"{tmp_path / 'pfal_buf.spice'}, {tmp_path / 'sg13g2_buf_1.spice'} and "
-                                         f"{tmp_path / 'gds' / 'pfal_pcstrap.gds'}; do not edit")
 
     # set the energies beside the hand formulas
     for row in table_rows(text, "T"):
@@ -420,39 +564,13 @@ def test_stand_in_datasheet(tmp_path, capsys, strap_gds):
         assert cell_value(found["C"], "fF") == pytest.approx(capacitance * 1e15, rel=0.01)
         r_gate = hand.a / (2 * capacitance ** 2 * vdd ** 2)
         assert cell_value(found["R_GATE"], "kOhm") == pytest.approx(r_gate / 1e3, rel=0.1)
+
+    # the stand-in's Y rests at 0.2 V and its Y_N at 0.3 V whenever PC is low after a won cycle
     floor = table_rows(text, "Corner  b")
     print(floor)
-    assert [row[2] for row in floor] == ["0.3 V", "0.3 V"]
-
+    assert [(row[2], row[4]) for row in floor] == [("0.3 V", "0.3 V"), ("0.3 V", "0.3 V")]
     plot = (tmp_path / "doc" / "pfal_buf_energy.svg").read_text()
     assert plot.startswith("<?xml") and plot.count("<circle") == 2 * len(ramps) + 2
-
-
-def test_pipeline_that_never_works(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = tmp_path / "swapped.spice"
-    netlist.write_text(stand_in(resistance=f"{RESISTANCE:g}", swapped=True))
-    corner = CORNERS["tt"]
-    with pytest.raises(DatasheetError) as caught:
-        datasheet.pipeline_residual(BUFFER, corner, netlist, 10.0, 4.0, tmp_path / "pipeline")
-    print(f"rejected: {caught.value}")
-    assert "is wrong in cycles 1, 2, 3, 4, 5, 6, 7" in str(caught.value)
-    with pytest.raises(DatasheetError) as caught:
-        datasheet.shortest_ramp(BUFFER, corner, netlist, 16.0, tmp_path / "search")
-    print(f"rejected: {caught.value}")
-    assert "no listed ramp" in str(caught.value)
-    assert [folder.name for folder in (tmp_path / "search").iterdir()] == ["ramp_2ns"]
-
-
-def test_without_ngspice(tmp_path, monkeypatch):
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text(stand_in(resistance=f"{RESISTANCE:g}"))
-    (tmp_path / "empty").mkdir()
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    with pytest.raises(spice.SpiceError) as caught:
-        datasheet.pipeline_residual(BUFFER, CORNERS["tt"], netlist, 10.0, 4.0, tmp_path / "pipeline")
-    print(f"rejected: {caught.value}")
-    assert "could not start" in str(caught.value)
 
 
 # the energy section on made-up benches
@@ -488,9 +606,12 @@ def test_energy_figures_land_in_their_columns(tmp_path):
     assert fits["R_GATE"] == [
         f"{datasheet.number(figures['a'] / (2 * figures['capacitance'] ** 2 * CORNERS[corner].vdd ** 2) / 1e3)} kOhm"
         for corner, figures in (("tt", tt), ("ss", ss))]
+    # the made-up first gate rests at twice its wait level at the end of the recovery
     assert table_rows(text, "Corner  b") == [
-        ["tt", "0.2 fJ", "0.1 V", f"{datasheet.number(tt['capacitance'] * 0.1 ** 2 / 2 * 1e15)} fJ"],
-        ["ss", "0.15 fJ", "0.12 V", f"{datasheet.number(ss['capacitance'] * 0.12 ** 2 / 2 * 1e15)} fJ"]]
+        ["tt", "0.2 fJ", "0.2 V", f"{datasheet.number(tt['capacitance'] * 0.2 ** 2 / 2 * 1e15)} fJ",
+         "0.1 V", f"{datasheet.number(tt['capacitance'] * 0.1 ** 2 / 2 * 1e15)} fJ"],
+        ["ss", "0.15 fJ", "0.24 V", f"{datasheet.number(ss['capacitance'] * 0.24 ** 2 / 2 * 1e15)} fJ",
+         "0.12 V", f"{datasheet.number(ss['capacitance'] * 0.12 ** 2 / 2 * 1e15)} fJ"]]
     assert "R_PCN = 22 ohm" in flat and "between -1.2 and -0.8" in flat and "only over 1.43 decades" in flat
 
 
@@ -519,14 +640,15 @@ def test_energy_at_1_ns_in_both_corners(tmp_path):
     assert rows[1][:3] == ["1 ns", "ss", f"{datasheet.number(gate_energy('ss', 1.0) * 1e15)} fJ"]
 
 
-def test_energy_section_without_a_residual_fails(tmp_path):
+@pytest.mark.parametrize("levels, when", [("recovered", "recovery"), ("residuals", "wait")])
+def test_energy_section_without_a_residual_fails(tmp_path, levels, when):
     measured = made_up_measured()
     comparison = measured["ss"].summary.phases[datasheet.FLOOR_RAMP_NS]
-    comparison.residuals = (None, None)
+    setattr(comparison, levels, (None, None))
     with pytest.raises(DatasheetError) as caught:
         made_up_page(tmp_path, measured=measured)
     print(f"rejected: {caught.value}")
-    assert "no rest level" in str(caught.value)
+    assert f"no level at the end of the {when}" in str(caught.value)
 
 
 def test_ideal_range_for_the_slope_limit():
@@ -624,67 +746,6 @@ def test_network_text():
         assert (datasheet.network_text(spec.f), datasheet.network_text(spec.dual)) == (f, dual)
 
 
-def lagging_rest(ramp: float, tau: float, vdd: float, step: float = 1e-12) -> float:
-    """Level of an output that follows PC through a first-order lag, at the end of the wait after it won."""
-    level, time = 0.0, 0.0
-    while time < 4 * ramp:
-        phase, part = divmod(time, ramp)
-        target = [vdd * part / ramp, vdd, vdd * (1 - part / ramp), 0.0][int(phase)]
-        level += (target - level) * step / tau
-        time += step
-    return level
-
-
-def test_pipeline_decks_carry_the_stated_load(tmp_path, monkeypatch):
-    # each output follows its latch through 1.25 MOhm, so the 4 fF on it set how far it lags PC and
-    # where it rests after the wait; 1 fF would leave almost nothing
-    netlist = tmp_path / "pfal_buf.spice"
-    netlist.write_text(stand_in(rest_y=0, rest_y_n=0, output="1.25meg"))
-    monkeypatch.setattr(datasheet, "shortest_ramp", lambda *arguments: 0.5)
-    monkeypatch.setattr(datasheet, "energy_bench", lambda *arguments, **keywords: (None, None))
-    monkeypatch.setattr(datasheet, "chain_ramp", lambda job, first_ns, folder: (first_ns, []))
-    job = datasheet.Job(BUFFER, CORNERS["tt"], netlist, 0.016, (netlist,), netlist)
-    measured = datasheet.measure([job], tmp_path / "work", 22.0, workers=1)
-    deck = next((tmp_path / "work").rglob("pipeline_*/run.sp")).read_text()
-    print("\n".join(line for line in deck.splitlines() if line.startswith("cload")))
-    assert f"cload_y Y 0 {datasheet.PIPELINE_LOAD_FF:g}f" in deck
-    assert f"cload_yn Y_N 0 {datasheet.PIPELINE_LOAD_FF:g}f" in deck
-    ramp = datasheet.RESIDUAL_RAMP_NS * 1e-9
-    want = lagging_rest(ramp, 1.25e6 * datasheet.PIPELINE_LOAD_FF * 1e-15, CORNERS["tt"].vdd)
-    wrong = lagging_rest(ramp, 1.25e6 * 1e-15, CORNERS["tt"].vdd)
-    residual = measured[("pfal_buf", "tt")].residual
-    print(f"residual {residual:.4f} V; a lag at 4 fF gives {want:.4f} V and at 1 fF {wrong:.6f} V")
-    assert residual == pytest.approx(want, rel=0.03)
-
-
-def test_chain_ramp_steps_past_failing_ramps(tmp_path, monkeypatch):
-    # the chains fail below 1.5 ns, so the sweep must start there and name both failures in order
-    tried = []
-
-    def chains(spec, netlist, header, vdd, ramp, stages, pattern, folder, init=None, split=False):
-        tried.append((round(ramp * 1e9, 3), stages))
-        if ramp < 1.5e-9 * (1 - 1e-9):
-            raise chain.ChainError(f"{spec.name} chain of {stages}, random data, T = {ramp:.4g} s: stage 0 "
-                                   f"evaluates wrongly in cycle 4 (Y 1.082 V, Y_N -0.001 V, wants 0; see {folder})")
-
-    monkeypatch.setattr(chain, "simulate_chain", chains)
-    job = datasheet.Job(BUFFER, CORNERS["ss"], tmp_path / "cell.spice", 0.016, (), tmp_path / "driver.spice")
-    first, failures = datasheet.chain_ramp(job, 1.0, tmp_path)
-    print(tried, first, failures)
-    assert first == 1.5 and [ramp for ramp, _ in failures] == [1.0, 1.2]
-    assert tried == [(1.0, 2), (1.2, 2), (1.5, 2), (1.5, 4)]
-
-
-def test_chain_ramp_that_never_works_fails(tmp_path, monkeypatch):
-    def chains(*arguments, **keywords):
-        raise chain.ChainError("wrong")
-
-    monkeypatch.setattr(chain, "simulate_chain", chains)
-    job = datasheet.Job(BUFFER, CORNERS["tt"], tmp_path / "cell.spice", 0.016, (), tmp_path / "driver.spice")
-    with pytest.raises(DatasheetError, match="no listed ramp from 1.5 ns up works"):
-        datasheet.chain_ramp(job, 1.5, tmp_path)
-
-
 def test_page_names_the_ramps_where_chains_fail(tmp_path):
     measured = made_up_measured()
     failure = ("pfal_buf chain of 2, random data, T = 1e-09 s: stage 0 evaluates wrongly in cycle 4 (Y 1.082 V, "
@@ -696,3 +757,124 @@ def test_page_names_the_ramps_where_chains_fail(tmp_path):
             "data evaluates wrongly at 1 ns. At 1 ns, stage 0 evaluates wrongly in cycle 4 (Y 1.082 V, Y_N -0.001 V, "
             "wants 0), so the sweep of that corner starts at 1.2 ns.") in flat
     assert "/tmp/x" not in flat
+
+
+# the rules of a table and the pages as reStructuredText
+
+def test_table_rules_are_as_wide_as_their_columns():
+    lines = datasheet.table(["Pin", "A longer header"], [["a much wider value", "x"], ["y", "z"]])
+    print("\n".join(lines))
+    rule = lines[0]
+    assert [len(part) for part in rule.split("  ")] == [len("a much wider value"), len("A longer header")]
+    assert lines[2] == rule and lines[-1] == rule
+    assert lines[3].index("x") == len("a much wider value") + 2
+    assert rst_problems("\n".join(lines) + "\n") == []
+
+
+RULE = re.compile(r"=+(?: +=+)*")
+
+
+def rule_problems(text):
+    """Columns of the simple tables of a page whose rule is not exactly as wide as their widest entry; docutils
+    lets text run past the rule of a last column, so it cannot tell."""
+    lines, problems, at = text.splitlines(), [], 0
+    while at < len(lines):
+        # a heading's underline follows its title, while a table's first rule follows a blank line
+        if not RULE.fullmatch(lines[at]) or (at > 0 and lines[at - 1].strip()):
+            at += 1
+            continue
+
+        # a simple table has a rule above its header, one below it and one at its end
+        rule = lines[at]
+        closing = [index for index in range(at + 1, len(lines)) if lines[index] == rule][:2]
+        end = closing[-1] if closing else at
+        body = [line for line in lines[at + 1:end] if line != rule]
+        spans = [(match.start(), match.end()) for match in re.finditer("=+", rule)]
+        for column, (start, stop) in enumerate(spans):
+            following = spans[column + 1][0] if column + 1 < len(spans) else None
+            widest = max((len(row[start:following].rstrip()) for row in body), default=0)
+            if widest != stop - start:
+                problems.append(f"line {at + 1}: column {column + 1} is {widest} wide under a rule of {stop - start}")
+        at = end + 1
+    return problems
+
+
+@pytest.mark.parametrize("column", [0, 1])
+def test_a_rule_shorter_than_its_column_is_found(column):
+    lines = datasheet.table(["Pin", "Track"], [["A_N", "2.16 um"]])
+    assert rule_problems("\n".join(lines)) == []
+    rule = lines[0].split("  ")
+    rule[column] = rule[column][:-1]
+    short = ["  ".join(rule) if line == lines[0] else line for line in lines]
+    print("\n".join(short))
+    print(rule_problems("\n".join(short)))
+    assert rule_problems("\n".join(short))
+
+
+@pytest.mark.parametrize("page", sorted((ROOT / "doc" / "cells").glob("*.rst")), ids=lambda page: page.stem)
+def test_committed_page_is_clean_restructuredtext(page):
+    text = page.read_text()
+    problems = rst_problems(text) + rule_problems(text)
+    print(page.name, problems)
+    assert problems == []
+
+
+# the pages of the cells with no logic
+
+@pytest.fixture(scope="module")
+def logicless_pages(tmp_path_factory, strap_gds):
+    folder = tmp_path_factory.mktemp("logicless")
+    specs = [str(ROOT / "cells" / f"{name}.toml") for name in ("pfal_pcstrap", "pfal_endcap", "pfal_spacer_1",
+                                                               "pfal_spacer_2")]
+    status = datasheet.main([*specs, "--to", str(folder), "--lef", str(ROOT / "lef"), "--cdl", str(ROOT / "cells"),
+                             "--liberty", str(ROOT / "lib" / "glideramp_{corner}.lib"),
+                             "--gds", str(strap_gds.parent), "--limits", str(LIMITS)])
+    assert status == 0
+    return {path.stem: path.read_text() for path in folder.glob("*.rst")}
+
+
+def test_strap_page(logicless_pages, strap_gds):
+    text = logicless_pages["pfal_pcstrap"]
+    print(text)
+    resistances = strap_resistance(strap_gds, load_rules(), "pfal_pcstrap")
+    assert table_rows(text, "Pin  Resistance") == [[pin, f"{datasheet.number(value)} ohm"]
+                                                   for pin, value in sorted(resistances.items())]
+    assert sorted(resistances) == ["PC1", "PC2", "PC3", "PC4"]
+    assert table_rows(text, "Device") == [["RPTAP", "ptap1", "VSS sub!", "0.123p", "1.42u"]]
+    flat = " ".join(text.split())
+    assert "6 sites of GlideRampSite (0.48 um each)" in flat and "marked dont_use and dont_touch" in flat
+    assert rst_problems(text) == []
+
+
+@pytest.mark.parametrize("name, sites, tap", [("pfal_endcap", "2 sites", True), ("pfal_spacer_1", "1 site", False),
+                                              ("pfal_spacer_2", "2 sites", False)])
+def test_fill_pages(logicless_pages, name, sites, tap):
+    text = logicless_pages[name]
+    print(text)
+    flat = " ".join(text.split())
+    assert f"high, {sites} of GlideRampSite" in flat
+    if tap:
+        assert table_rows(text, "Device") == [["RPTAP", "ptap1", "VSS sub!", "0.123p", "1.42u"]]
+    else:
+        assert "has no tap device" in flat
+    assert "Strap resistance" not in text and rst_problems(text) == []
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda folder: (folder / "cells" / "pfal_endcap.cdl").unlink(), "no CDL of pfal_endcap"),
+    (lambda folder: (folder / "cells" / "pfal_endcap.cdl").write_text(".SUBCKT pfal_endcap VSS\nRPTAP VSS sub! ptap1 "
+                                                                      "A=0.123p\n.ENDS\n"), "cannot read the tap"),
+    (lambda folder: (folder / "lef" / "pfal_endcap.lef").write_text(
+        (ROOT / "lef" / "pfal_endcap.lef").read_text().replace("SIZE 0.96 BY", "SIZE 1.0 BY")), "whole number of sites"),
+])
+def test_garbled_views_of_a_fill_cell_fail(tmp_path, capsys, strap_gds, spoil, words):
+    for name in ("cells", "lef"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    spoil(tmp_path)
+    status = datasheet.main([str(ROOT / "cells" / "pfal_endcap.toml"), "--to", str(tmp_path / "doc"),
+                             "--lef", str(tmp_path / "lef"), "--cdl", str(tmp_path / "cells"),
+                             "--liberty", str(ROOT / "lib" / "glideramp_{corner}.lib"),
+                             "--gds", str(strap_gds.parent), "--limits", str(LIMITS)])
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1 and words in error and not (tmp_path / "doc").exists()

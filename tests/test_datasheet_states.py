@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from glideramp import datasheet
-from glideramp.datasheet import DatasheetError, read_liberty, slowest_state, state_lines
-from glideramp.libread import parse_liberty, table_values
-from glideramp.liberty import library_text
+from glideramp.views import datasheet
+from glideramp.views.datasheet import DatasheetError, constraint_lines, read_liberty, slowest_state, state_lines
+from glideramp.views.libread import parse_liberty, table_values
+from glideramp.views.liberty import library_text
 from glideramp.rules import load_rules
 from glideramp.sim import constraint, spice
 from glideramp.sim.characterise import Tables
@@ -87,7 +87,7 @@ def made_up_measured(tt_slow_high):
         for bits in itertools.product((False, True), repeat=3):
             slow = bits[2] if (corner == "tt") == tt_slow_high else not bits[2]
             delays[bits] = round(base + 0.01 * bits[0] + 0.02 * bits[1] + (0.05 if slow else 0), 4)
-        measured[corner] = datasheet.Measured(0.6, 16.0, 0.2, vector_delays=delays)
+        measured[corner] = datasheet.Measured(0.6, 16.0, 0.2, 0.25, 10.0, 4.0, vector_delays=delays)
     return measured
 
 
@@ -103,7 +103,7 @@ def test_state_section(tmp_path):
     rows = [line.split() for line in text.splitlines() if re.match(r"[01] +[01] +[01] ", line)]
     assert rows[0] == ["0", "0", "0", "Y_N", "0.3", "ns", "0.65", "ns"]
     assert rows[-1] == ["1", "1", "1", "Y", "0.38", "ns", "0.63", "ns"]
-    setups = [line.split() for line in text.splitlines() if line.startswith("S ")]
+    setups = [line.split() for line in constraint_lines(MUX2, liberty) if line.startswith("S ")]
     print(setups)
     assert setups[0] == ["S", "!A", "&", "A_N", "&", "B", "&", "!B_N", "0.255", "ns", "-0.25", "ns", "0.275", "ns",
                          "-0.27", "ns"]
@@ -119,7 +119,7 @@ def test_largest_setup_and_hold_are_named(tmp_path, order):
         if order == "falling":
             values.reverse()
         figures.constraints = dict(zip(keys, values))
-    flat = " ".join("\n".join(state_lines(MUX2, liberty, made_up_measured(True), "stand-in.spice")).split())
+    flat = " ".join("\n".join(constraint_lines(MUX2, liberty)).split())
     print(flat[flat.index("At tt the largest"):])
     setup, hold = (keys[-1], keys[0]) if order == "rising" else (keys[0], keys[-1])
     assert (f"At tt the largest setup is that of {setup[0]} with {setup[1]} (0.5 ns), and the largest hold that of "
@@ -159,7 +159,7 @@ def test_close_states_are_not_ranked(tmp_path, ss_gap, words):
     measured = {}
     for corner, base, gap in (("tt", 0.3, 0.0015), ("ss", 0.6, ss_gap * 0.6)):
         delays = {bits: round(base - (0 if bits[2] else gap), 6) for bits in itertools.product((False, True), repeat=3)}
-        measured[corner] = datasheet.Measured(0.6, 16.0, 0.2, vector_delays=delays)
+        measured[corner] = datasheet.Measured(0.6, 16.0, 0.2, 0.25, 10.0, 4.0, vector_delays=delays)
     flat = " ".join("\n".join(state_lines(MUX2, liberty, measured, "stand-in.spice")).split())
     print(flat)
     assert words in flat

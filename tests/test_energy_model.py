@@ -90,10 +90,14 @@ def test_each_phase_takes_its_own_duration():
 # the printed equations against their own integrals
 
 def test_printed_forms_differ_where_the_integral_does():
+    # (8) has no printed error, so both cycles take E_EV from the integral of i^2 R over the ramp, whose
+    # current is C V/T (1 - exp(-t/RC))
     ramp = 2 * RC
     run, printed = energy.cycle(R, C, VDD, Phases.equal(ramp)), energy.cycle_printed(R, C, VDD, Phases.equal(ramp))
-    print(run, printed, sep="\n")
-    assert printed.e_ev == run.e_ev
+    hand = R * C ** 2 * VDD ** 2 / ramp ** 2 * (ramp - 2 * RC * -math.expm1(-ramp / RC)
+                                                + RC / 2 * -math.expm1(-2 * ramp / RC))
+    print(run, printed, f"E_EV by hand {hand:.6e} J", sep="\n")
+    assert run.e_ev == pytest.approx(hand, rel=1e-9) and printed.e_ev == pytest.approx(hand, rel=1e-9)
     assert printed.e_h > run.e_h and printed.e_rec > run.e_rec and printed.e_w > run.e_w
 
 

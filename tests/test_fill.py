@@ -7,12 +7,13 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from glideramp import fill, kitlvs, verilog
+from glideramp import fill, kitlvs
+from glideramp.views import verilog
 from glideramp.build import write_gds
 from glideramp.frame import frame
 from glideramp.layout import LayoutError, draw_rail_tie
 from glideramp.library import ROOT
-from glideramp.netlist import fill_cdl_text, tap
+from glideramp.views.netlist import fill_cdl_text, tap
 from glideramp.rules import load_rules
 from glideramp.spec import FillSpec, SpecError, load_spec
 

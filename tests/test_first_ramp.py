@@ -4,8 +4,8 @@ import importlib.util
 
 import pytest
 
-from glideramp import liberty
-from glideramp.libread import LibertyError
+from glideramp.views import liberty
+from glideramp.views.libread import LibertyError
 from glideramp.library import ROOT
 
 SPEC = importlib.util.spec_from_file_location("first_ramp", ROOT / "benches" / "first_ramp.py")
@@ -69,12 +69,16 @@ class Stop(Exception):
 def test_liberty_searches_the_first_ramp_at_the_largest_load(monkeypatch, tmp_path, loads):
     seen = []
 
-    def search(spec, corner, netlist, load, folder):
+    def search(spec, corner, netlist, load, folder, trials=None):
         seen.append(load)
         raise Stop
 
+    def pipeline(spec, corner, netlist, folder):
+        return {}
+
     monkeypatch.setattr(liberty, "LOADS_PF", loads)
     monkeypatch.setattr(liberty, "shortest_working_ramp", search)
+    monkeypatch.setattr(liberty, "measure_pipeline", pipeline)
     monkeypatch.chdir(ROOT)
     with pytest.raises(Stop):
         liberty.main(["--corner", "tt", "-o", str(tmp_path / "out.lib"), "--work", str(tmp_path / "work"),

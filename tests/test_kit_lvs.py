@@ -68,7 +68,7 @@ def require_taps(result, schematic, copies, each=GATE_TAPS):
 
 def build(name, folder):
     for command in (["glideramp.build", name, "--to", str(folder)],
-                    ["glideramp.netlist", f"cells/{name}.toml", "-o", str(folder / f"{name}.cdl")]):
+                    ["glideramp.views.netlist", f"cells/{name}.toml", "-o", str(folder / f"{name}.cdl")]):
         print("run", " ".join(command))
         subprocess.run([sys.executable, "-m", *command], cwd=ROOT, check=True)
     return folder / f"{name}.gds", folder / f"{name}.cdl"

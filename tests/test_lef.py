@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from glideramp import lef
+from glideramp.views import lef
 from glideramp.build import write_gds
 from glideramp.library import ROOT
 from glideramp.rules import load_rules

@@ -3,8 +3,8 @@
 import ast
 from pathlib import Path
 
-import glideramp.netlist
-from glideramp.netlist import cdl_text, main, size_text, tie_size
+import glideramp.views.netlist
+from glideramp.views.netlist import cdl_text, main, size_text, tie_size
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
@@ -96,7 +96,7 @@ def test_size_text():
 
 
 def test_imports_no_layout():
-    tree = ast.parse(Path(glideramp.netlist.__file__).read_text())
+    tree = ast.parse(Path(glideramp.views.netlist.__file__).read_text())
     modules = set()
     for node in ast.walk(tree):
         if isinstance(node, ast.Import):

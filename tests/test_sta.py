@@ -1,6 +1,7 @@
 """Tests of the static timing of the routed block every_cell"""
 
 import importlib.util
+import json
 import re
 import shutil
 import subprocess
@@ -9,12 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from glideramp.libread import parse_liberty, table_values
+from glideramp.views.libread import parse_liberty, table_values
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "blocks" / "every_cell"
 BLOCK = ROOT / "build" / "block"
-# make block must run before these tests: it writes the SPEF that they time
+# make block writes the SPEF that these tests time, through the fixture block
 SPEF = BLOCK / "every_cell.spef"
 FAULT = ROOT / "tests" / "faults" / "y_clear_arc.patch"
 SLEW_SHARE = 0.8
@@ -40,6 +41,12 @@ def load_report_module():
 
 
 sta_report = load_report_module()
+
+
+@pytest.fixture(scope="module", autouse=True)
+def routed(block):
+    """The routed block of make block, whose SPEF these tests time."""
+    return block
 
 
 def copy_tree(folder):
@@ -322,3 +329,31 @@ def test_sta_refuses_a_missing_spef(tmp_path):
     (folder / "build" / "block" / "every_cell.spef").unlink()
     run = run_sta(folder)
     assert run.returncode != 0 and "run make block first" in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("arrival, required", [(1.25, 3.5), (3.5, 1.25)])
+def test_checks_read_arrival_and_required(tmp_path, arrival, required):
+    # unequal times in both orders, so that a parser that swaps them or reads one twice fails
+    check = {"slack": (required - arrival) * 1e-9, "source_clock": "PC1", "source_clock_edge": "rise",
+             "target_clock": "PC2", "target_clock_edge": "rise", "data_arrival_time": arrival * 1e-9,
+             "required_time": required * 1e-9, "startpoint": "stage0_a/PC", "endpoint": "stage1_carry/A",
+             "source_path": [{"pin": "stage0_a/PC"}, {"pin": "stage0_a/Y"}, {"pin": "stage1_carry/A"}]}
+    path = tmp_path / "made_up.setup.json"
+    path.write_text(json.dumps({"checks": [check]}))
+    found = sta_report.read_checks(path)[0]
+    print(found)
+    assert (found.arrival, found.required) == pytest.approx((arrival, required))
+    assert found.driver == "stage0_a/Y" and found.endpoint == "stage1_carry/A"
+    line = found.line("setup")
+    again = sta_report.CHECK.match(line)
+    assert again and (float(again.group(7)), float(again.group(8))) == (arrival, required)
+
+
+def test_slack_is_the_gap_between_arrival_and_required(product):
+    # setup slack is the required time less the arrival, hold slack the arrival less the required time
+    _, cases = product
+    for name, case in cases.items():
+        for kind, check in case.checks.items():
+            gap = check.required - check.arrival if kind.endswith("setup") else check.arrival - check.required
+            print(f"{name} {kind}: slack {check.slack:.3f}, arrival {check.arrival:.2f}, required {check.required:.2f}")
+            assert check.slack == pytest.approx(gap, abs=0.011)

@@ -10,7 +10,7 @@ from glideramp import strap
 from glideramp.build import write_gds
 from glideramp.frame import frame
 from glideramp.library import ROOT
-from glideramp.netlist import strap_cdl_text
+from glideramp.views.netlist import strap_cdl_text
 from glideramp.rules import load_rules
 from glideramp.spec import SpecError, StrapSpec, load_spec
 

@@ -51,7 +51,7 @@ def run_bad_pair(model, folder):
 
 
 def copy_writer(folder):
-    """The files that python3 -m glideramp.verilog reads, in a folder of their own."""
+    """The files that python3 -m glideramp.views.verilog reads, in a folder of their own."""
     for name in ("glideramp", "rules", "cells"):
         assert (ROOT / name).is_dir(), f"{ROOT / name} not found"
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
@@ -64,17 +64,17 @@ def write_model(folder, output):
     environment = dict(os.environ, PYTHONPATH=str(folder))
 
     # make sure that the copy, not an installed glideramp, is the one imported
-    found = subprocess.run([sys.executable, "-c", "import glideramp.verilog; print(glideramp.verilog.__file__)"],
+    found = subprocess.run([sys.executable, "-c", "import glideramp.views.verilog; print(glideramp.views.verilog.__file__)"],
                            cwd=folder, env=environment, capture_output=True, text=True)
     assert found.returncode == 0, found.stderr
-    assert Path(found.stdout.strip()).resolve() == (folder / "glideramp" / "verilog.py").resolve(), found.stdout
+    assert Path(found.stdout.strip()).resolve() == (folder / "glideramp" / "views" / "verilog.py").resolve(), found.stdout
 
     # write pfal_and2 from the copy
-    result = subprocess.run([sys.executable, "-m", "glideramp.verilog", "cells/pfal_and2.toml",
+    result = subprocess.run([sys.executable, "-m", "glideramp.views.verilog", "cells/pfal_and2.toml",
                              "--liberty", "lib/glideramp_tt.lib", "-o", str(output)],
                             cwd=folder, env=environment, capture_output=True, text=True)
     print(f"  {result.stdout.strip()} {result.stderr.strip()}")
-    assert result.returncode == 0, f"glideramp.verilog exited {result.returncode}: {result.stderr}"
+    assert result.returncode == 0, f"glideramp.views.verilog exited {result.returncode}: {result.stderr}"
     return output.read_text()
 
 

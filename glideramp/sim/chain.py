@@ -3,7 +3,8 @@
 import itertools
 import math
 import random
-from concurrent.futures import ThreadPoolExecutor
+from collections.abc import Callable
+from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -137,6 +138,9 @@ class Timing:
     def end_of_hold(self, stage: int, cycle: int) -> float:
         return (4 * cycle + stage + 3) * self.ramp
 
+    def end_of_recovery(self, stage: int, cycle: int) -> float:
+        return (4 * cycle + stage + 4) * self.ramp
+
     def end_of_wait(self, stage: int, cycle: int) -> float:
         return (4 * cycle + stage + 5) * self.ramp
 
@@ -198,18 +202,18 @@ def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd:
               f"tran {ramp / STEPS_PER_RAMP:.6e} {timing_.stop + 2 * ramp:.9e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}"]
     names = []
 
-    # sample every stage at the end of each judged hold, and at the end of the wait after it
+    # sample every stage at the end of each judged hold, and at the end of the recovery and wait after it
     for stage in range(stages):
         for cycle in timing_.judged(stage):
             at = timing_.end_of_hold(stage, cycle)
             lines += [f"meas tran y{stage}_{cycle} find v(y{stage}) at={at:.9e}",
                       f"meas tran yn{stage}_{cycle} find v(yn{stage}) at={at:.9e}"]
             names += [f"y{stage}_{cycle}", f"yn{stage}_{cycle}"]
-            rest = timing_.end_of_wait(stage, cycle)
-            if rest <= timing_.stop:
-                lines += [f"meas tran ry{stage}_{cycle} find v(y{stage}) at={rest:.9e}",
-                          f"meas tran ryn{stage}_{cycle} find v(yn{stage}) at={rest:.9e}"]
-                names += [f"ry{stage}_{cycle}", f"ryn{stage}_{cycle}"]
+            for prefix, rest in (("c", timing_.end_of_recovery(stage, cycle)), ("r", timing_.end_of_wait(stage, cycle))):
+                if rest <= timing_.stop:
+                    lines += [f"meas tran {prefix}y{stage}_{cycle} find v(y{stage}) at={rest:.9e}",
+                              f"meas tran {prefix}yn{stage}_{cycle} find v(yn{stage}) at={rest:.9e}"]
+                    names += [f"{prefix}y{stage}_{cycle}", f"{prefix}yn{stage}_{cycle}"]
 
     # integrate every source with its sign over the window
     for name, node in sources.items():
@@ -246,6 +250,7 @@ class ChainRun:
     phases: dict = field(default_factory=dict)
     residuals: tuple = ()
     folder: Path | None = None
+    recovered: tuple = ()
 
 
 def port_order(spec: CellSpec, netlist_text: str) -> list[str]:
@@ -312,17 +317,20 @@ def simulate_chain(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp:
             phases[name] = tuple(sum(found[f"f_{name}_{phase}_{cycle}"] for cycle in cycles) / window
                                  for phase in range(4))
     residuals = residual_levels(found, plan, wants[0])
-    return ChainRun(ramp, stages, pattern, sum(sources.values()), sources, charge, phases, residuals, folder)
+    recovered = residual_levels(found, plan, wants[0], "c")
+    return ChainRun(ramp, stages, pattern, sum(sources.values()), sources, charge, phases, residuals, folder,
+                    recovered)
 
 
-def residual_levels(found: dict, plan: Timing, wants: tuple) -> tuple:
-    """The highest rest level of stage 0's Y and Y_N after a cycle that each output won."""
+def residual_levels(found: dict, plan: Timing, wants: tuple, prefix: str = "r") -> tuple:
+    """The highest level of stage 0's Y and Y_N after a cycle that each output won, at the end of the wait
+    (prefix r) or of the recovery (prefix c)."""
     highest = [None, None]
     for cycle in plan.judged(0):
-        if f"ry0_{cycle}" not in found:
+        if f"{prefix}y0_{cycle}" not in found:
             continue
         index = 0 if wants[cycle] else 1
-        level = found[f"ry0_{cycle}" if index == 0 else f"ryn0_{cycle}"]
+        level = found[f"{prefix}y0_{cycle}" if index == 0 else f"{prefix}yn0_{cycle}"]
         highest[index] = level if highest[index] is None else max(highest[index], level)
     return tuple(highest)
 
@@ -510,6 +518,7 @@ class CellEnergy:
     kit_cell: str = ""
     kit: dict = field(default_factory=dict)
     patterns: tuple = PATTERNS
+    kit_words: dict = field(default_factory=dict)
 
     def per_gate(self, pattern: str) -> list[tuple[float, float]]:
         return [(ramp, per_gate(*self.chains[(pattern, ramp)])) for ramp in self.ramps]
@@ -539,37 +548,83 @@ def kit_words(spec: CellSpec, inputs: int, cycles: int) -> list[tuple]:
     return [word[:inputs] for word in words]
 
 
+def run_data(spec: CellSpec, pattern: str, ramp: float, stages: int) -> Data:
+    """The data of one chain run."""
+    return make_data(spec, pattern, stages, timing(ramp, stages).cycles)
+
+
+def is_split(pattern: str, ramp: float, stages: int) -> bool:
+    """Whether a chain run also splits its sources by phase: the short random chain at the fan-out ramps."""
+    fanout = [ramp_ns * 1e-9 for ramp_ns in FANOUT_RAMPS_NS]
+    return stages == SHORT_CHAIN and pattern == "random" and any(abs(ramp - t) < 1e-3 * t for t in fanout)
+
+
+def chain_folder(folder: Path, pattern: str, ramp: float, stages: int) -> Path:
+    return Path(folder) / f"{pattern}_{ramp * 1e9:.4g}ns_{stages}"
+
+
+def kit_run_words(spec: CellSpec, inputs: int, ramp: float) -> list[tuple]:
+    """The words of one kit gate run: those of the long chain's first stage over its window, and the one before."""
+    plan = timing(ramp, LONG_CHAIN)
+    return kit_words(spec, inputs, plan.cycles)[plan.warm - 1:plan.warm + plan.window]
+
+
+def kit_inputs(cell: str, netlist: Path, folder: Path) -> int:
+    return len(kit_pins(cell, prepare(netlist, folder)[0])[1])
+
+
 def measure_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist: Path, header: str,
                  folder: Path, kit_cell: str, kit_netlist: Path | list, driver: Path, init: str | None = None,
-                 workers: int | None = None, patterns: tuple = PATTERNS) -> CellEnergy:
-    """Both chains at every ramp and pattern, and the kit gate at every ramp, side by side."""
+                 workers: int | None = None, patterns: tuple = PATTERNS, done: dict | None = None) -> CellEnergy:
+    """Both chains at every ramp and pattern, and the kit gate at every ramp, side by side.
+
+    done holds chain runs made already, by (pattern, ramp, stages), which are taken as they are.
+    """
+    with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
+        return start_cell(spec, corner, vdd, first_ns, netlist, header, folder, kit_cell, kit_netlist, driver,
+                          pool, init, patterns, done)()
+
+
+def start_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist: Path, header: str,
+               folder: Path, kit_cell: str, kit_netlist: Path | list, driver: Path, pool: Executor,
+               init: str | None = None, patterns: tuple = PATTERNS, done: dict | None = None) -> Callable:
+    """Submit the runs of measure_cell to pool, and return the call that collects them into a CellEnergy."""
     folder = Path(folder)
     if "random" not in patterns or not set(patterns) <= set(PATTERNS):
         raise ChainError(f"the patterns {patterns} must hold random data and no other than {', '.join(PATTERNS)}")
     ramps = [ramp_ns * 1e-9 for ramp_ns in sweep(first_ns)]
     result = CellEnergy(spec.name, corner, vdd, first_ns, ramps, kit_cell=kit_cell, patterns=tuple(patterns))
-    fanout = [ramp_ns * 1e-9 for ramp_ns in FANOUT_RAMPS_NS]
     primary = kit_netlist[0] if isinstance(kit_netlist, (list, tuple)) else kit_netlist
-    kit_inputs = len(kit_pins(kit_cell, prepare(primary, folder)[0])[1])
+    inputs = kit_inputs(kit_cell, primary, folder)
+    done = done or {}
 
-    def chain_job(job):
-        pattern, ramp, stages = job
-        split = stages == SHORT_CHAIN and pattern == "random" and any(abs(ramp - t) < 1e-3 * t for t in fanout)
+    def chain_job(pattern, ramp, stages):
         return simulate_chain(spec, netlist, header, vdd, ramp, stages, pattern,
-                              folder / f"{pattern}_{ramp * 1e9:.4g}ns_{stages}", init, split)
+                              chain_folder(folder, pattern, ramp, stages), init, is_split(pattern, ramp, stages))
 
-    def kit_job(ramp):
-        plan = timing(ramp, LONG_CHAIN)
-        words = kit_words(spec, kit_inputs, plan.cycles)[plan.warm - 1:plan.warm + plan.window]
+    def kit_job(ramp, words):
         return simulate_kit(kit_cell, kit_netlist, driver, header, vdd, ramp, words,
                             folder / f"{kit_cell}_{ramp * 1e9:.4g}ns", init)
 
-    jobs = [(pattern, ramp, stages) for ramp in ramps for pattern in patterns for stages in (SHORT_CHAIN, LONG_CHAIN)]
-    with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
-        chains = dict(zip(jobs, pool.map(chain_job, jobs)))
-        kits = dict(zip(ramps, pool.map(kit_job, ramps)))
-    for pattern in patterns:
-        for ramp in ramps:
-            result.chains[(pattern, ramp)] = (chains[(pattern, ramp, SHORT_CHAIN)], chains[(pattern, ramp, LONG_CHAIN)])
-    result.kit = kits
-    return result
+    # the longest runs first, so that no core waits at the end
+    chains = {}
+    for ramp in ramps:
+        for pattern in patterns:
+            for stages in (LONG_CHAIN, SHORT_CHAIN):
+                job = (pattern, ramp, stages)
+                chains[job] = done[job] if job in done else pool.submit(chain_job, *job)
+    kits = {}
+    for ramp in ramps:
+        result.kit_words[ramp] = kit_run_words(spec, inputs, ramp)
+        kits[ramp] = pool.submit(kit_job, ramp, result.kit_words[ramp])
+
+    def collect() -> CellEnergy:
+        found = {job: value if isinstance(value, ChainRun) else value.result() for job, value in chains.items()}
+        for pattern in patterns:
+            for ramp in ramps:
+                result.chains[(pattern, ramp)] = (found[(pattern, ramp, SHORT_CHAIN)],
+                                                  found[(pattern, ramp, LONG_CHAIN)])
+        result.kit = {ramp: value.result() for ramp, value in kits.items()}
+        return result
+
+    return collect

@@ -1,19 +1,24 @@
 """Characterisation of PFAL cells in ngspice"""
 
 import itertools
-from concurrent.futures import ThreadPoolExecutor
+from collections.abc import Callable
+from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp.sim import constraint, fourphase, spice
+from glideramp.sim.record import bits_tag
 from glideramp.sim.constraint import net
 from glideramp.sim.fourphase import SLEW_LOWER_PCT, SLEW_UPPER_PCT, output_of, ramp_of
-from glideramp.libread import LibertyError
+from glideramp.views.libread import LibertyError
 from glideramp.spec import CellSpec
 from glideramp.sim.spice import Corner
 
 LOADS_PF = (0.001, 0.002, 0.004, 0.008, 0.016)
 RAMPS_NS = (0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
+VECTOR_LOAD_PF = 0.004
+PIPELINE_RAMP_NS = 10.0
+PIPELINE_LOAD_FF = 4.0
 LONGEST_TRANSITION_NS = 10.0
 TRANSITION_POINTS = 6
 SUPPLIES = {"VSS": "vss"}
@@ -30,18 +35,34 @@ class Tables:
     arcs: dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+    vector_delays: dict = field(default_factory=dict)
 
 
 class Simulator:
-    """Quick runs of one cell at one corner, each deck and output kept in the simulator's own folder."""
+    """Quick runs of one cell at one corner, each deck and output kept in the simulator's own folder.
 
-    def __init__(self, spec: CellSpec, corner: Corner, netlist: str, folder: Path):
+    A simulator that keeps its process runs every deck of the same circuit in one ngspice session and
+    changes only its sources between runs; close it when its search is done.
+    """
+
+    def __init__(self, spec: CellSpec, corner: Corner, netlist: str, folder: Path, keep: bool = False):
         self.spec, self.corner, self.folder = spec, corner, Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "cell.spice").write_text(spice.subcircuit(netlist))
         self.header = spice.corner_header(corner.process, corner.temp) + ".include cell.spice\n"
         self.init = spice.kit_init()
         self.count = 0
+        self.session = spice.Session(self.folder, self.init) if keep else None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def close(self) -> None:
+        if self.session is not None:
+            self.session.close()
 
     def operating_point(self, sources: list[str], nodesets: list[str], expressions: dict) -> dict:
         """Figures of an operating point, each given as an expression of its node voltages and currents."""
@@ -56,28 +77,37 @@ class Simulator:
         except spice.SpiceError as error:
             raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
 
-    def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str],
-            copies: int | None = None) -> dict:
-        """One transient of the cell on its own pins, or of copies instances of it, each on the nets that net
-        gives it and with a 0 V source of its own on VSS."""
-        self.count += 1
+    def parts(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str],
+              copies: int | None = None) -> spice.DeckParts:
+        """The deck of one transient of the cell on its own pins, or of copies instances of it, each on the
+        nets that net gives it and with a 0 V source of its own on VSS."""
         if copies is None:
-            lines = [f"{self.spec.name} quick run {self.count}", self.header, "vss VSS 0 0", *sources,
-                     f"xdut {' '.join(self.spec.pins)} {self.spec.name}"]
+            circuit = [f"{self.spec.name} quick run", self.header.rstrip("\n"), "vss VSS 0 0",
+                       f"xdut {' '.join(self.spec.pins)} {self.spec.name}"]
         else:
-            lines = [f"{self.spec.name} quick run {self.count} of {copies} copies", self.header, *sources]
+            circuit = [f"{self.spec.name} quick run of {copies} copies", self.header.rstrip("\n")]
             for copy in range(copies):
-                lines += [f"{net('vss', copy)} {net('VSS', copy)} 0 0",
-                          f"x{copy} {' '.join(net(pin, copy) for pin in self.spec.pins)} {self.spec.name}"]
-        lines += [f"cload_{pin} {pin} 0 {value}p" for pin, value in loads.items()]
+                circuit += [f"{net('vss', copy)} {net('VSS', copy)} 0 0",
+                            f"x{copy} {' '.join(net(pin, copy) for pin in self.spec.pins)} {self.spec.name}"]
+        circuit += [f"cload_{pin} {pin} 0 {value}p" for pin, value in loads.items()]
 
         # gear integration keeps the PSP models from a vanishing timestep at the stop time
-        lines += [".option method=gear", ".control", "set num_threads=1",
-                  f"tran {step_ns / 10}n {stop_ns}n 0 {step_ns}n",
-                  *measures, ".endc", ".end"]
+        circuit.append(".option method=gear")
+        control = ["set num_threads=1", f"tran {step_ns / 10}n {stop_ns}n 0 {step_ns}n", *measures]
+        return spice.DeckParts(tuple(circuit), tuple(sources), tuple(control))
+
+    def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str],
+            copies: int | None = None) -> dict:
+        """One transient of the deck that parts gives."""
+        parts = self.parts(sources, loads, stop_ns, step_ns, measures, copies)
         names = [line.split()[2] for line in measures if line.startswith("meas ")]
         try:
-            return spice.run(self.folder, "\n".join(lines) + "\n", names, self.init, stem=f"run{self.count}")
+            if self.session is not None:
+                found = self.session.run(parts, names)
+                self.count = self.session.count
+                return found
+            self.count += 1
+            return spice.run(self.folder, parts.text(), names, self.init, stem=f"run{self.count}")
         except spice.SpiceError as error:
             raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
 
@@ -120,25 +150,50 @@ def transition_index(first_ns: float) -> tuple:
 
 
 def shortest_working_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_pf: float, folder: Path,
-                          header: str | None = None, init: str | None = None) -> float:
-    # search with alternating data at the given load, from the longest listed ramp down
+                          header: str | None = None, init: str | None = None, trials: dict | None = None) -> float:
+    """The shortest listed ramp from which every longer one works with alternating data at the given load.
+
+    The walk from the longest ramp down keeps one ngspice session and alters its sources for each ramp.
+    trials, if given, takes the outcome of every ramp tried.
+    """
     if header is None:
         header, init = spice.corner_header(corner.process, corner.temp), spice.kit_init()
     load_ff = load_pf * 1e3
+    with spice.Session(folder, init) as session:
 
-    def works(ramp_ns):
-        run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff,
-                                 folder / f"ramp_{ramp_ns:g}ns", init)
-        wrong = run.wrong()
-        print(f"ramp search: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
-              + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"))
-        return not wrong
+        def works(ramp_ns):
+            run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff, folder, init,
+                                     session=session)
+            wrong = run.wrong()
+            outcome = f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"
+            print(f"ramp search: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: {outcome}",
+                  flush=True)
+            if trials is not None:
+                trials[f"{ramp_ns:g}"] = outcome
+            return not wrong
 
-    ramp = fourphase.shortest_working_ramp(RAMPS_NS, works)
+        ramp = fourphase.shortest_working_ramp(RAMPS_NS, works)
     if ramp is None:
         raise LibertyError(f"{spec.name} {corner.name}: no listed ramp up to {max(RAMPS_NS):g} ns works "
                            f"with alternating data at {load_ff:g} fF")
     return ramp
+
+
+def measure_pipeline(spec: CellSpec, corner: Corner, netlist: Path, folder: Path) -> dict:
+    """The residual of a working alternating-data pipeline at PIPELINE_RAMP_NS, at the end of the recovery
+    and at the end of the wait that follow each won cycle, in V."""
+    header = spice.corner_header(corner.process, corner.temp)
+    run = fourphase.simulate(spec, netlist, header, corner.vdd, PIPELINE_RAMP_NS, PIPELINE_LOAD_FF, folder,
+                             spice.kit_init(), rests=True)
+    if not run.works:
+        raise LibertyError(f"{spec.name} {corner.name}: the pipeline at T = {PIPELINE_RAMP_NS:g} ns and "
+                           f"{PIPELINE_LOAD_FF:g} fF is wrong in cycles {', '.join(map(str, run.wrong()))} "
+                           f"(see {folder})")
+    print(f"pipeline: {spec.name} at {corner.name}, T = {PIPELINE_RAMP_NS:g} ns: residual "
+          f"{run.recovered_residual():.4f} V at the end of recovery, {run.residual():.4f} V at the end of the wait",
+          flush=True)
+    return {"ramp_ns": PIPELINE_RAMP_NS, "load_ff": PIPELINE_LOAD_FF, "judged_cycles": len(run.levels) - 1,
+            "residual_end_of_recovery_v": run.recovered_residual(), "residual_end_of_wait_v": run.residual()}
 
 
 def measure_delays(sim: Simulator, transition: float, points: list) -> list[tuple[str, dict]]:
@@ -236,38 +291,59 @@ def measure_capacitance(sim: Simulator, pin: str) -> tuple[float, float]:
 
 def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple, folder: Path,
                  workers: int | None = None) -> Tables:
+    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
+        return start(spec, corner, netlist, transitions, folder, pool)()
+
+
+def start(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple, folder: Path, pool: Executor) -> Callable:
+    """Submit every run of one cell's characterisation to pool, and return the call that collects its tables.
+
+    A search or a delay deck keeps one ngspice session over all transitions, since only its sources move.
+    """
     tables = Tables(transitions, LOADS_PF)
     folder = Path(folder)
 
-    def simulator(tag):
-        return Simulator(spec, corner, netlist, folder / tag)
+    def simulator(tag, keep=False):
+        return Simulator(spec, corner, netlist, folder / tag, keep)
 
-    # run every deck side by side, one ngspice thread each, the long searches first
+    def searched(sim, pair, rising, side):
+        with sim:
+            return [constraint.search(sim, pair, rising, transition, side) for transition in transitions]
+
+    def delayed(sim, bits):
+        with sim:
+            return [measure_delays(sim, transition, [(bits, load) for load in LOADS_PF]) for transition in transitions]
+
+    # the long searches first, then one delay session per vector with a copy per load
     steps = range(len(transitions))
     rails = [rail for pair in spec.inputs for rail in pair] + ["PC"]
-    searches = [(i, pair, rising, side) for i in steps for pair in range(len(spec.inputs))
-                for rising in (True, False) for side in constraint.side_states(spec, pair)]
-    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
-        found = {}
-        for i, pair, rising, side in searches:
-            sim = simulator(f"limit_{i}_{pair}_{int(rising)}_{bits_tag(side)}")
-            found[(i, pair, rising, side)] = pool.submit(constraint.search, sim, pair, rising, transitions[i], side)
+    searches = [(pair, rising, side) for pair in range(len(spec.inputs)) for rising in (True, False)
+                for side in constraint.side_states(spec, pair)]
+    found = {key: pool.submit(searched, simulator(f"limit_{key[0]}_{int(key[1])}_{bits_tag(key[2])}", keep=True), *key)
+             for key in searches}
+    decks = {bits: pool.submit(delayed, simulator(f"delay_{bits_tag(bits)}", keep=True), bits) for bits in vectors(spec)}
+    charges = {pin: pool.submit(measure_capacitance, simulator(f"charge_{pin}"), pin) for pin in rails}
+    leakage = {(bits, clock): pool.submit(measure_leakage, simulator(f"leakage_{bits_tag(bits)}_{int(clock)}"),
+                                          bits, clock)
+               for bits in vectors(spec) for clock in (False, True)}
 
-        # run one deck per transition and vector, with a copy per load
-        decks = {(i, bits): pool.submit(measure_delays, simulator(f"delay_{i}_{bits_tag(bits)}"), transitions[i],
-                                        [(bits, load) for load in LOADS_PF])
-                 for i in steps for bits in vectors(spec)}
-        charges = {pin: pool.submit(measure_capacitance, simulator(f"charge_{pin}"), pin) for pin in rails}
-        leakage = {(bits, clock): pool.submit(measure_leakage, simulator(f"leakage_{bits_tag(bits)}_{int(clock)}"),
-                                              bits, clock)
-                   for bits in vectors(spec) for clock in (False, True)}
+    def collect() -> Tables:
         tables.leakage = {key: value.result() for key, value in leakage.items()}
-        delays = {(i, j, bits): figures for (i, bits), value in decks.items()
-                  for j, figures in enumerate(value.result())}
-        charges = {key: value.result() for key, value in charges.items()}
+        delays = {(i, j, bits): figures for bits, value in decks.items()
+                  for i, points in enumerate(value.result()) for j, figures in enumerate(points)}
+        tables.capacitance = {key: value.result() for key, value in charges.items()}
 
         # take setup and hold from each search
-        bounds = {(kind, *key): value.result()[kind] for key, value in found.items() for kind in constraint.KINDS}
+        bounds = {(kind, i, *key): values[i][kind] for key, value in found.items()
+                  for values in [value.result()] for i in steps for kind in constraint.KINDS}
+        return tabulate(spec, tables, delays, bounds)
+
+    return collect
+
+
+def tabulate(spec: CellSpec, tables: Tables, delays: dict, bounds: dict) -> Tables:
+    """Fill the arc and constraint tables from the figures of every run."""
+    steps = range(len(tables.transitions))
 
     # take each table from the slowest side state
     for output in spec.outputs:
@@ -282,7 +358,11 @@ def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tupl
             for key in grids:
                 grids[key].append(rows[key])
         tables.arcs[output] = grids
-    tables.capacitance = charges
+
+    # keep the rise delay of every vector at the first transition and one load, for the datasheet
+    column = LOADS_PF.index(VECTOR_LOAD_PF)
+    tables.vector_delays = {bits: figures["delay_rise"] for (i, j, bits), (_, figures) in delays.items()
+                            if (i, j) == (0, column)}
 
     # keep one limit table per side state; a complement rail rises when its pair falls
     def limit(kind, pair, rising, side):
@@ -296,7 +376,3 @@ def characterise(spec: CellSpec, corner: Corner, netlist: str, transitions: tupl
                        for kind in constraint.KINDS}
                 for side in constraint.side_states(spec, pair)}
     return tables
-
-
-def bits_tag(bits: tuple) -> str:
-    return "".join(str(int(bit)) for bit in bits)

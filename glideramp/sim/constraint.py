@@ -10,7 +10,7 @@ from glideramp.spec import CellSpec
 KINDS = ("setup", "hold")
 BISECTION_STEPS = 10
 GRID = 2 ** BISECTION_STEPS
-COPIES = 3
+COPIES = 2
 LOAD_PF = 0.001
 LEAD_NS = 0.1
 SETTLE_NS = 2.0
@@ -114,6 +114,12 @@ def trial(sim, kind: str, pair: int, rising: bool, transition_ns: float, side: t
     return judge(found, *((y, y_n) if high else (y_n, y)), vdd)
 
 
+def parked(transition_ns: float) -> float:
+    """An offset whose data change comes after the judged window, for the copies that a run does not use."""
+    ramp, edge, end = timing(transition_ns)
+    return end + 2 * ramp - edge
+
+
 def outcomes(sim, pair: int, rising: bool, transition_ns: float, side: tuple, offsets: list) -> list[dict]:
     """Per offset in ns of the pair's change from PC's edge, whether setup works (the new data wins) and
     whether hold works (the old data stands), from one deck with a copy of the cell per offset."""
@@ -203,12 +209,34 @@ def narrow(works: int, fails: int, verdicts: dict) -> tuple[int, int]:
     return works, fails
 
 
+def candidates(bounds: dict, verdicts: dict) -> list[int]:
+    """The grid points of the next run, COPIES of them where the open intervals hold that many: at first the
+    two ends of the bracket, then as many points in each open interval as the copies allow, split evenly."""
+    if not verdicts:
+        return [0, GRID]
+    intervals = sorted({tuple(sorted(pair)) for pair in bounds.values() if abs(pair[0] - pair[1]) > 1})
+    wanted, count = set(), 0
+    while len(wanted) < COPIES and count < GRID:
+        count += 1
+        shares = [count // len(intervals) + (index < count % len(intervals)) for index in range(len(intervals))]
+        found = set()
+        for (low, high), share in zip(intervals, shares):
+            found |= between(low, high, share)
+        found -= set(verdicts)
+        if len(found) > COPIES:
+            break
+        wanted = found
+    return sorted(wanted)
+
+
 def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | None = None) -> dict[str, float]:
     """Setup and hold of one pair as measure gives them, from the same runs.
 
     A setup trial at value v runs the deck of a hold trial at -v, so both search the time of one data
-    change, on measure's grid across one ramp each side of PC's edge. Each run holds a copy of the cell
-    per grid point, up to COPIES inside each interval still open, and narrows it to 1 / (COPIES + 1).
+    change, on measure's grid across one ramp each side of PC's edge. Each run holds COPIES copies of the
+    cell, one per grid point: first the ends of the bracket, then points that split the intervals still
+    open. A run with fewer points left parks its spare copies after the judged window, so that every run
+    of a search has the same circuit and one ngspice session serves it.
     """
     spec = sim.spec
     side = checked_side(spec, pair, side)
@@ -219,14 +247,10 @@ def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | Non
     bounds = {"setup": (0, GRID), "hold": (GRID, 0)}
     verdicts = {}
     runs = 0
-    while True:
-        wanted = set() if verdicts else {0, GRID}
-        for works, fails in bounds.values():
-            wanted |= between(works, fails, COPIES)
-        wanted = sorted(wanted - set(verdicts))
-        if not wanted:
-            break
-        found = outcomes(sim, pair, rising, transition_ns, side, [-ramp + index * step for index in wanted])
+    while wanted := candidates(bounds, verdicts):
+        offsets = [-ramp + index * step for index in wanted]
+        offsets += [parked(transition_ns)] * (COPIES - len(offsets))
+        found = outcomes(sim, pair, rising, transition_ns, side, offsets)
         verdicts.update(zip(wanted, found))
         runs += 1
 

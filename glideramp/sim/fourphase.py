@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glideramp.spec import CellSpec, evaluate
-from glideramp.sim.spice import SpiceError, run, subcircuit, values
+from glideramp.sim.spice import DeckParts, Session, SpiceError, run, subcircuit, values
 
 CYCLES = 8
 STRICT = (0.9, 0.1)
@@ -29,6 +29,7 @@ class Run:
     folder: Path
     energy: float | None = None
     rests: tuple = ()
+    recovered: tuple = ()
 
     def wrong(self, bounds: tuple = STRICT) -> list[int]:
         return judge(self.levels, self.expected, self.vdd, bounds)
@@ -38,7 +39,12 @@ class Run:
         return not self.wrong()
 
     def residual(self) -> float:
+        """The residual at the end of the wait that follows a won cycle."""
         return residual(self.rests, self.expected)
+
+    def recovered_residual(self) -> float:
+        """The residual at the end of the recovery of a won cycle, before the wait dissipates part of it."""
+        return residual(self.recovered, self.expected)
 
 
 SLEW_LOWER_PCT = 10
@@ -80,6 +86,10 @@ def end_of_hold(cycle: int, ramp_ns: float) -> float:
     return (4 * cycle + 3) * ramp_ns
 
 
+def end_of_recovery(cycle: int, ramp_ns: float) -> float:
+    return (4 * cycle + 4) * ramp_ns
+
+
 def end_of_wait(cycle: int, ramp_ns: float) -> float:
     return (4 * cycle + 5) * ramp_ns
 
@@ -107,54 +117,58 @@ def ports(netlist: str, name: str) -> list[str]:
     return [word for word in match.group(1).split() if "=" not in word]
 
 
-def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: float, load_ff: float,
-              cycles: int = CYCLES, order: list[str] | None = None, energy: bool = False,
-              rests: bool = False) -> str:
+def deck_parts(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: float, load_ff: float,
+               cycles: int = CYCLES, order: list[str] | None = None, energy: bool = False,
+               rests: bool = False) -> DeckParts:
     ramp = ramp_ns * 1e-9
     order = order or spec.pins
     extended = energy or rests
     vectors = alternating_vectors(spec, cycles + 1 if extended else cycles)
     y, y_n = spec.outputs
-    lines = [f"{spec.name} four-phase pipeline, ramp {ramp_ns:g} ns, load {load_ff:g} fF",
-             header.rstrip("\n"), f".include {include}", "vss VSS 0 0",
-             f"vpc PC 0 pulse(0 {vdd} {ramp:.6e} {ramp:.6e} {ramp:.6e} {ramp:.6e} {4 * ramp:.6e})"]
+    circuit = [f"{spec.name} four-phase pipeline, load {load_ff:g} fF", header.rstrip("\n"), f".include {include}",
+               "vss VSS 0 0", f"xdut {' '.join(order)} {spec.name}", f"cload_y {y} 0 {load_ff:g}f",
+               f"cload_yn {y_n} 0 {load_ff:g}f"]
 
     # drive every rail from its own ideal source
+    sources = [f"vpc PC 0 pulse(0 {vdd} {ramp:.6e} {ramp:.6e} {ramp:.6e} {ramp:.6e} {4 * ramp:.6e})"]
     for pin in [rail for pair in spec.inputs for rail in pair]:
         highs = [rail_levels(spec, bits)[pin] for bits in vectors]
-        lines.append(rail_source(pin, highs, vdd, ramp))
-    lines += [f"xdut {' '.join(order)} {spec.name}", f"cload_y {y} 0 {load_ff:g}f",
-              f"cload_yn {y_n} 0 {load_ff:g}f"]
+        sources.append(rail_source(pin, highs, vdd, ramp))
 
     # the energy per cycle is a small difference of the charge and the recovery, so it needs a tight reltol
     if energy:
-        lines.append(".options reltol=1e-5")
+        circuit.append(".options reltol=1e-5")
+    circuit.append(".option method=gear")
 
     # run figure decks on through the wait of the last cycle, with the next data arriving in it
     stop = end_of_wait(cycles - 1, ramp) + ramp if extended else end_of_hold(cycles - 1, ramp) + ramp
-    lines += [".option method=gear", ".control", "set num_threads=1",
-              f"tran {ramp / STEPS_PER_RAMP:.6e} {stop:.6e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}"]
+    control = ["set num_threads=1", f"tran {ramp / STEPS_PER_RAMP:.6e} {stop:.6e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}"]
 
     # sample both outputs at the end of every hold
     for cycle in range(cycles):
         at = end_of_hold(cycle, ramp)
-        lines.append(f"meas tran y_{cycle} find v({y}) at={at:.6e}")
-        lines.append(f"meas tran yn_{cycle} find v({y_n}) at={at:.6e}")
+        control.append(f"meas tran y_{cycle} find v({y}) at={at:.6e}")
+        control.append(f"meas tran yn_{cycle} find v({y_n}) at={at:.6e}")
 
-    # sample both outputs at the end of the wait that follows every cycle
+    # sample both outputs at the end of the recovery and of the wait that follow every cycle
     if rests:
         for cycle in range(cycles):
-            at = end_of_wait(cycle, ramp)
-            lines.append(f"meas tran rest_y_{cycle} find v({y}) at={at:.6e}")
-            lines.append(f"meas tran rest_yn_{cycle} find v({y_n}) at={at:.6e}")
+            for prefix, at in (("rec", end_of_recovery(cycle, ramp)), ("rest", end_of_wait(cycle, ramp))):
+                control.append(f"meas tran {prefix}_y_{cycle} find v({y}) at={at:.6e}")
+                control.append(f"meas tran {prefix}_yn_{cycle} find v({y_n}) at={at:.6e}")
 
     # integrate the power drawn from PC over the cycles after the first
     if energy:
-        lines += ["let power_pc = -v(PC)*i(vpc)",
-                  f"meas tran energy_pc integ power_pc from={end_of_wait(0, ramp):.6e} "
-                  f"to={end_of_wait(cycles - 1, ramp):.6e}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        control += ["let power_pc = -v(PC)*i(vpc)",
+                    f"meas tran energy_pc integ power_pc from={end_of_wait(0, ramp):.6e} "
+                    f"to={end_of_wait(cycles - 1, ramp):.6e}"]
+    return DeckParts(tuple(circuit), tuple(sources), tuple(control))
+
+
+def deck_text(spec: CellSpec, header: str, include: str, vdd: float, ramp_ns: float, load_ff: float,
+              cycles: int = CYCLES, order: list[str] | None = None, energy: bool = False,
+              rests: bool = False) -> str:
+    return deck_parts(spec, header, include, vdd, ramp_ns, load_ff, cycles, order, energy, rests).text()
 
 
 def expected_outputs(spec: CellSpec, cycles: int = CYCLES) -> tuple:
@@ -169,16 +183,16 @@ def levels_of(found: dict, cycles: int) -> tuple:
     return tuple((found[f"y_{cycle}"], found[f"yn_{cycle}"]) for cycle in range(cycles))
 
 
-def rest_names(cycles: int) -> list[str]:
-    return [name for cycle in range(cycles) for name in (f"rest_y_{cycle}", f"rest_yn_{cycle}")]
+def rest_names(cycles: int, prefix: str = "rest") -> list[str]:
+    return [name for cycle in range(cycles) for name in (f"{prefix}_y_{cycle}", f"{prefix}_yn_{cycle}")]
 
 
-def rests_of(found: dict, cycles: int) -> tuple:
-    return tuple((found[f"rest_y_{cycle}"], found[f"rest_yn_{cycle}"]) for cycle in range(cycles))
+def rests_of(found: dict, cycles: int, prefix: str = "rest") -> tuple:
+    return tuple((found[f"{prefix}_y_{cycle}"], found[f"{prefix}_yn_{cycle}"]) for cycle in range(cycles))
 
 
 def residual(rests: tuple, expected: tuple) -> float:
-    """The highest level at which an output that won a judged cycle rests at the end of the next wait."""
+    """The highest level of an output that won a judged cycle, from levels sampled after every cycle."""
     if len(rests) != len(expected):
         raise FourPhaseError(f"{len(rests)} cycles of rest levels for {len(expected)} expected outputs")
     if len(rests) < 2:
@@ -212,10 +226,11 @@ def judge(levels: tuple, expected: tuple, vdd: float, bounds: tuple = STRICT) ->
 
 def simulate(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp_ns: float, load_ff: float,
              folder: Path, init: str | None = None, cycles: int = CYCLES, energy: bool = False,
-             rests: bool = False) -> Run:
+             rests: bool = False, session: Session | None = None) -> Run:
+    """One pipeline run, in its own batch process, or as the next run of a session whose folder it shares."""
     if (energy or rests) and cycles < 2:
         raise FourPhaseError(f"energy and rest levels need a judged cycle, and {cycles} cycles hold none")
-    folder = Path(folder)
+    folder = Path(folder) if session is None else session.folder
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
     try:
@@ -234,15 +249,17 @@ def simulate(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp_ns: fl
         include = "cell.spice"
     else:
         include = str(netlist)
-    deck = deck_text(spec, header, include, vdd, ramp_ns, load_ff, cycles, order, energy, rests)
-    names = level_names(cycles) + (rest_names(cycles) if rests else []) + (["energy_pc"] if energy else [])
+    parts = deck_parts(spec, header, include, vdd, ramp_ns, load_ff, cycles, order, energy, rests)
+    names = level_names(cycles) + (["energy_pc"] if energy else [])
+    if rests:
+        names += rest_names(cycles) + rest_names(cycles, "rec")
     try:
-        found = run(folder, deck, names, init)
+        found = run(folder, parts.text(), names, init) if session is None else session.run(parts, names)
     except SpiceError as error:
         raise FourPhaseError(str(error)) from None
     per_cycle = found["energy_pc"] / (cycles - 1) if energy else None
     return Run(ramp_ns, load_ff, vdd, expected_outputs(spec, cycles), levels_of(found, cycles), folder,
-               per_cycle, rests_of(found, cycles) if rests else ())
+               per_cycle, rests_of(found, cycles) if rests else (), rests_of(found, cycles, "rec") if rests else ())
 
 
 def shortest_working_ramp(ramps, works: Callable | Mapping):

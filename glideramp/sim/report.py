@@ -24,6 +24,7 @@ class PhaseComparison:
     sources: dict
     model: tuple
     residuals: tuple
+    recovered: tuple = ()
 
     @property
     def totals(self) -> tuple:
@@ -70,7 +71,7 @@ def summarise(measured: CellEnergy, r_pcn: float = 0.0) -> Summary:
         run = measured.fanout(ramp_ns)
         cycle = energy.cycle(r_gate + r_pcn, capacitance, measured.vdd, energy.Phases.equal(run.ramp))
         phases[ramp_ns] = PhaseComparison(run.ramp, run.phases, tuple(cycle.phase(name) for name in PHASES),
-                                          run.residuals)
+                                          run.residuals, run.recovered)
     return Summary(fits, ranges, own, capacitance, r_gate, r_pcn, phases)
 
 
@@ -78,8 +79,8 @@ def number(value: float) -> str:
     return f"{value:.6g}"
 
 
-def lines(measured: CellEnergy, summary: Summary) -> list[str]:
-    """The bench's printout: tables, then one figure a line as 'name = number'."""
+def tables(measured: CellEnergy, summary: Summary) -> list[str]:
+    """The energies of every ramp and pattern, and the phase shares of the fan-out bench, as text."""
     text = [f"energy: {measured.cell} at {measured.corner}, chains of {SHORT_CHAIN} and {LONG_CHAIN} stages, "
             f"kit gate {measured.kit_cell}"]
     text.append(f"{'T ns':>8} {'pattern':>12} {'E(N1) fJ':>10} {'E(N2) fJ':>10} {'per gate fJ':>12} "
@@ -100,44 +101,66 @@ def lines(measured: CellEnergy, summary: Summary) -> list[str]:
         for name, shares in rows:
             text.append(f"{name:>12} " + " ".join(f"{value * FEMTO:>9.4f}" for value in shares)
                         + f" {sum(shares) * FEMTO:>9.4f}")
+    return text
 
-    # the figures
-    figures = {"first_ramp_ns": measured.first_ns, "chain_short": SHORT_CHAIN, "chain_long": LONG_CHAIN}
+
+def figures(measured: CellEnergy, summary: Summary) -> dict[str, float]:
+    """The bench's figures by name, in the units that their names give."""
+    found = {"first_ramp_ns": measured.first_ns, "chain_short": SHORT_CHAIN, "chain_long": LONG_CHAIN}
     random_points = measured.per_gate("random")
     kit_points = sorted(measured.kit.items())
     for ramp_ns in POINT_NS:
         gate, kit = at(random_points, ramp_ns), at(kit_points, ramp_ns)
         if gate is not None:
-            tag = f"{ramp_ns:g}ns"
-            figures.update({f"e_{tag}_fj": gate * FEMTO, f"kit_{tag}_fj": kit * FEMTO, f"ratio_{tag}": gate / kit})
+            found.update(point_figures(ramp_ns, gate, kit))
     for pattern in measured.patterns:
         suffix = "" if pattern == "random" else f"_{pattern}"
-        found: Range = summary.ranges[pattern]
-        figures[f"range_decades{suffix}"] = found.decades
-        figures[f"range_points{suffix}"] = len(found.ramps)
-        if found.slope is not None:
-            figures[f"slope{suffix}"] = found.slope
+        span: Range = summary.ranges[pattern]
+        found[f"range_decades{suffix}"] = span.decades
+        found[f"range_points{suffix}"] = len(span.ramps)
+        if span.slope is not None:
+            found[f"slope{suffix}"] = span.slope
     curve = summary.fits["random"]
     longest = measured.ramps[-1]
-    figures.update({"fit_a_fj_ns": curve.a * FEMTO * NANO, "fit_b_fj": curve.b * FEMTO,
-                    "fit_ct_fj": curve.c * longest * FEMTO, "c_ff": summary.capacitance * FEMTO,
-                    "r_gate_kohm": summary.r_gate / 1e3, "r_pcn_ohm": summary.r_pcn})
+    found.update({"fit_a_fj_ns": curve.a * FEMTO * NANO, "fit_b_fj": curve.b * FEMTO,
+                  "fit_ct_fj": curve.c * longest * FEMTO, "c_ff": summary.capacitance * FEMTO,
+                  "r_gate_kohm": summary.r_gate / 1e3, "r_pcn_ohm": summary.r_pcn})
     for ramp_ns, comparison in summary.phases.items():
         tag = f"{ramp_ns:g}ns"
-        figures[f"model_{tag}_fj"] = sum(comparison.model) * FEMTO
-        for label, level in zip(("y", "yn"), comparison.residuals):
-            if level is not None:
-                figures[f"residual_{label}_{tag}_v"] = level
-        levels = [level for level in comparison.residuals if level is not None]
-        if levels:
-            figures[f"residual_dump_{tag}_fj"] = 0.5 * summary.capacitance * max(levels) ** 2 * FEMTO
-    for pattern in measured.patterns:
-        found = summary.ranges[pattern]
-        if found.slope is None:
-            text.append(f"energy: the {pattern} range holds {len(found.ramps)} ramp(s), so no slope is taken")
+        found[f"model_{tag}_fj"] = sum(comparison.model) * FEMTO
+
+        # read the residual at the end of the recovery, before the wait dissipates part of it, and at the end
+        # of the wait
+        for when, levels in (("recovery", comparison.recovered), ("wait", comparison.residuals)):
+            for label, level in zip(("y", "yn"), levels):
+                if level is not None:
+                    found[f"residual_{label}_{when}_{tag}_v"] = level
+            known = [level for level in levels if level is not None]
+            if known:
+                found[f"residual_dump_{when}_{tag}_fj"] = 0.5 * summary.capacitance * max(known) ** 2 * FEMTO
+    return found
+
+
+def point_figures(ramp_ns: float, gate: float, kit: float) -> dict[str, float]:
+    """The gate's and the kit gate's energy per cycle in fJ at one ramp, and their ratio, gate over kit."""
+    tag = f"{ramp_ns:g}ns"
+    return {f"e_{tag}_fj": gate * FEMTO, f"kit_{tag}_fj": kit * FEMTO, f"ratio_{tag}": gate / kit}
+
+
+def verdicts(ranges: dict) -> list[str]:
+    """A line per pattern on its slope against the spec row."""
+    text = []
+    for pattern, span in ranges.items():
+        if span.slope is None:
+            text.append(f"energy: the {pattern} range holds {len(span.ramps)} ramp(s), so no slope is taken")
         else:
-            verdict = "meets" if slope_meets(found.slope) else "misses"
-            text.append(f"energy: the {pattern} slope {found.slope:.3f} over {found.decades:.2f} decades {verdict} "
+            verdict = "meets" if slope_meets(span.slope) else "misses"
+            text.append(f"energy: the {pattern} slope {span.slope:.3f} over {span.decades:.2f} decades {verdict} "
                         f"{SLOPE_ROW[0]:g} to {SLOPE_ROW[1]:g}")
-    text += [f"{name} = {number(value)}" for name, value in figures.items()]
     return text
+
+
+def lines(measured: CellEnergy, summary: Summary) -> list[str]:
+    """The bench's printout: tables, then one figure a line as 'name = number'."""
+    text = tables(measured, summary) + verdicts({pattern: summary.ranges[pattern] for pattern in measured.patterns})
+    return text + [f"{name} = {number(value)}" for name, value in figures(measured, summary).items()]

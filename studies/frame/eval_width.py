@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from glideramp import netlist  # noqa: E402
+from glideramp.views import netlist  # noqa: E402
 from glideramp.sim import fourphase, spice  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from studies.frame.height import study_spec  # noqa: E402

@@ -36,8 +36,14 @@ def kit_energy(vdd: float, ramp: float, resistance: float) -> float:
 
 
 def made_up_bench(cell: str, kit: str, corner: str, vdd: float, first_ns: float, a: float, b: float, c: float,
-                  capacitance: float, kit_joules: float, rest: float) -> chain.CellEnergy:
-    """A bench whose gate draws exactly a/T + b + cT from its own PC, with the kit's gate at a fixed energy."""
+                  capacitance: float, kit_joules: float, rest: float, recovered: float | None = None,
+                  inputs: int = 1) -> chain.CellEnergy:
+    """A bench whose gate draws exactly a/T + b + cT from its own PC, with the kit's gate at a fixed energy.
+
+    Its first gate rests at rest and 0.9 rest at the end of the wait, and at recovered and 0.9 recovered (twice
+    rest unless given) at the end of the recovery.
+    """
+    recovered = 2 * rest if recovered is None else recovered
     ramps = [ramp_ns * 1e-9 for ramp_ns in chain.sweep(first_ns)]
     bench = chain.CellEnergy(cell, corner, vdd, first_ns, ramps, kit_cell=kit)
     for pattern in chain.PATTERNS:
@@ -45,10 +51,13 @@ def made_up_bench(cell: str, kit: str, corner: str, vdd: float, first_ns: float,
             gate = a / ramp + b + c * ramp
             phases = {"vpc0": (gate, 0.0, 0.0, 0.0)}
             short = chain.ChainRun(ramp, chain.SHORT_CHAIN, pattern, 3 * gate, {"vpc1": gate},
-                                   capacitance * vdd, phases, (rest, 0.9 * rest))
-            long = chain.ChainRun(ramp, chain.LONG_CHAIN, pattern, 5 * gate, {"vpc1": gate}, capacitance * vdd)
+                                   capacitance * vdd, phases, (rest, 0.9 * rest), None, (recovered, 0.9 * recovered))
+            long = chain.ChainRun(ramp, chain.LONG_CHAIN, pattern, 5 * gate, {"vpc1": gate}, capacitance * vdd,
+                                  {}, (None, None), None, (None, None))
             bench.chains[(pattern, ramp)] = (short, long)
     bench.kit = {ramp: kit_joules for ramp in ramps}
+    bench.kit_words = {ramp: [(bool(word % 2),) * inputs for word in range(chain.WINDOW_CYCLES + 1)]
+                       for ramp in ramps}
     return bench
 
 

@@ -5,26 +5,24 @@ import math
 import re
 import sys
 import textwrap
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from glideramp.sim import chain, characterise, fourphase, report, spice
+from glideramp.frame import frame
+from glideramp.sim import chain, characterise, fourphase, record, report, spice, sweep
 from glideramp.sim.characterise import RAMPS_NS
-from glideramp.lef import AbstractError, read_macro
-from glideramp.libread import Group, LibertyError, parse_liberty, table_values
+from glideramp.views.lef import AbstractError, read_macro
+from glideramp.views.libread import Group, LibertyError, parse_liberty, table_values
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
-from glideramp.spec import LOGICLESS, CellSpec, load_spec
+from glideramp.spec import LOGICLESS, CellSpec, StrapSpec, load_spec
 from glideramp.sim.spice import LIMITS, Corner, read_corners
 from glideramp.strap import strap_resistance
 
 CORNERS = ("tt", "ss")
 DELAY_LOAD_PF = 0.004
-PIPELINE_LOAD_FF = 4.0
-RESIDUAL_RAMP_NS = 10.0
 ENERGY_POINTS_NS = (1.0, 10.0)
 FLOOR_RAMP_NS = 10.0
 SLOPE_LIMITS = (-1.2, -0.8)
@@ -70,29 +68,25 @@ class LefFigures:
     height: float
     site: str
     tracks: dict = field(default_factory=dict)
+    straps: dict = field(default_factory=dict)
 
 
 @dataclass
 class Measured:
-    """The runs of one cell at one corner: the ramp search, the residual pipeline and the energy bench."""
+    """The recorded figures of one cell at one corner: the characteriser's ramp search, vector delays and
+    residual pipeline, and the energy sweep."""
     ramp_ns: float
     load_ff: float
     residual: float
+    recovered: float
+    pipeline_ramp_ns: float
+    pipeline_load_ff: float
     bench: chain.CellEnergy | None = None
     summary: report.Summary | None = None
     vector_delays: dict = field(default_factory=dict)
     chain_failures: list = field(default_factory=list)
-
-
-@dataclass(frozen=True)
-class Job:
-    spec: CellSpec
-    corner: Corner
-    netlist: Path
-    max_capacitance: float
-    kit_netlist: tuple
-    driver: Path
-    transition: float | None = None
+    measured_path: str = ""
+    energy_path: str = ""
 
 
 @dataclass(frozen=True)
@@ -228,13 +222,14 @@ def read_lef(path: Path, spec: CellSpec) -> LefFigures:
         raise DatasheetError(f"{path}: the MACRO is {macro['name']}, not {spec.name}")
     width, height = macro["size"]
 
-    # take the Metal2 track of each signal pin, as x of its centre
-    tracks = {}
+    # take the Metal2 track of each signal pin and the Metal4 strap of each PC pin, as x of its centre
+    tracks, straps = {}, {}
     for name, pin in macro["pins"].items():
-        centres = sorted({round((box[0] + box[2]) / 2, 3) for layer, box in pin["rects"] if layer == "Metal2"})
-        if centres:
-            tracks[name] = centres
-    return LefFigures(path, width, height, macro["site"], tracks)
+        for layer, found in (("Metal2", tracks), ("Metal4", straps)):
+            centres = sorted({round((box[0] + box[2]) / 2, 3) for shape, box in pin["rects"] if shape == layer})
+            if centres:
+                found[name] = centres
+    return LefFigures(path, width, height, macro["site"], tracks, straps)
 
 
 def shown(path: Path) -> str:
@@ -259,113 +254,44 @@ def read_kit(path: Path, cell: str) -> None:
         raise DatasheetError(f"{path}: {error}") from None
 
 
-def pipeline(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float, folder: Path,
-             rests: bool = False) -> fourphase.Run:
-    header = spice.corner_header(corner.process, corner.temp)
-    run = fourphase.simulate(spec, netlist, header, corner.vdd, ramp_ns, load_ff, folder, spice.kit_init(),
-                             rests=rests)
-    wrong = run.wrong()
-    print(f"datasheet: {spec.name} at {corner.name}, {load_ff:g} fF, T = {ramp_ns:g} ns: "
-          + (f"wrong in cycles {', '.join(map(str, wrong))}" if wrong else "works"), flush=True)
-    return run
-
-
-def shortest_ramp(spec: CellSpec, corner: Corner, netlist: Path, load_ff: float, folder: Path) -> float:
+def read_measured(path: Path, spec: CellSpec, netlist: Path, corner: Corner) -> Measured:
+    """The characteriser's record of one cell at one corner, refused when it was made from another netlist."""
     try:
-        return characterise.shortest_working_ramp(spec, corner, netlist, load_ff / 1e3, folder)
-    except LibertyError as error:
+        found = record.read(path, record.MEASURED, ("corner", "cells"))
+        where = f"{path} ({spec.name})"
+        if record.field(found["corner"], "name", str(path), str) != corner.name:
+            raise record.RecordError(f"{path}: a record of the corner {found['corner'].get('name')!r}, "
+                                     f"not {corner.name}")
+        entry = found["cells"].get(spec.name) if isinstance(found["cells"], dict) else None
+        if entry is None:
+            raise record.RecordError(f"{path}: no cell {spec.name}")
+        record.check_netlist(record.field(entry, "netlist", where, dict), netlist, where)
+        first = record.field(entry, "first_ramp", where, dict)
+        pipeline = record.field(entry, "pipeline", where, dict)
+        vectors = record.field(entry, "vector_delays", where, dict)
+        delays = {record.tag_bits(tag, len(spec.inputs), where): record.number(value, f"{where}, {tag}")
+                  for tag, value in record.field(vectors, "delays_ns", where, dict).items()}
+        if len(spec.inputs) > 1 and sorted(delays) != sorted(characterise.vectors(spec)):
+            raise record.RecordError(f"{where}: the vector delays do not hold every input vector")
+        return Measured(record.field(first, "ramp_ns", where), record.field(first, "load_ff", where),
+                        record.field(pipeline, "residual_end_of_wait_v", where),
+                        record.field(pipeline, "residual_end_of_recovery_v", where),
+                        record.field(pipeline, "ramp_ns", where), record.field(pipeline, "load_ff", where),
+                        vector_delays=delays, measured_path=shown(path))
+    except record.RecordError as error:
         raise DatasheetError(str(error)) from None
 
 
-def pipeline_residual(spec: CellSpec, corner: Corner, netlist: Path, ramp_ns: float, load_ff: float,
-                      folder: Path) -> float:
-    """The residual in V of a working alternating-data pipeline."""
-    run = pipeline(spec, corner, netlist, ramp_ns, load_ff, folder, rests=True)
-    if not run.works:
-        raise DatasheetError(f"{spec.name} at {corner.name}: the pipeline at T = {ramp_ns:g} ns and {load_ff:g} fF "
-                             f"is wrong in cycles {', '.join(map(str, run.wrong()))} (see {folder})")
-    return run.residual()
-
-
-def vector_delays(spec: CellSpec, corner: Corner, netlist: Path, transition: float, folder: Path) -> dict:
-    """The rise delay in ns from PC of the output that each input vector raises, at one transition."""
-    vectors = characterise.vectors(spec)
+def read_energy(path: Path, spec: CellSpec, netlist: Path, kit_paths: list[Path], entry: Measured,
+                r_pcn: float) -> None:
+    """Add the energy sweep of one cell at one corner to its measured figures."""
     try:
-        sim = characterise.Simulator(spec, corner, Path(netlist).read_text(), folder)
-        found = characterise.measure_delays(sim, transition, [(bits, DELAY_LOAD_PF) for bits in vectors])
-    except LibertyError as error:
+        entry.bench, found = sweep.load(path, spec, netlist, kit_paths)
+        entry.chain_failures = sweep.chain_failures(found, str(path))
+        entry.summary = report.summarise(entry.bench, r_pcn)
+    except (record.RecordError, chain.ChainError) as error:
         raise DatasheetError(str(error)) from None
-    return {bits: figures["delay_rise"] for bits, (_, figures) in zip(vectors, found)}
-
-
-def chain_ramp(job: Job, first_ns: float, folder: Path) -> tuple[float, list[tuple[float, str]]]:
-    """The first listed ramp from first_ns up at which chains of both lengths work on the bench's random data,
-    and the failure of each shorter one."""
-    spec, corner = job.spec, job.corner
-    header = spice.corner_header(corner.process, corner.temp)
-    failures = []
-    for ramp_ns in sorted(ramp for ramp in RAMPS_NS if ramp >= first_ns * (1 - 1e-9)):
-        try:
-            for stages in (chain.SHORT_CHAIN, chain.LONG_CHAIN):
-                chain.simulate_chain(spec, job.netlist, header, corner.vdd, ramp_ns / NANO, stages, "random",
-                                     folder / f"check_{ramp_ns:g}ns_{stages}", spice.kit_init())
-        except chain.ChainError as error:
-            print(f"datasheet: {error}", flush=True)
-            failures.append((ramp_ns, str(error)))
-            continue
-        return ramp_ns, failures
-    raise DatasheetError(f"{spec.name} at {corner.name}: no listed ramp from {first_ns:g} ns up works in a chain "
-                         f"with random data")
-
-
-def energy_bench(job: Job, first_ns: float, folder: Path, r_pcn: float,
-                 workers: int | None = None) -> tuple[chain.CellEnergy, report.Summary]:
-    """The four-phase chains and the kit gate over the sweep from the shortest working ramp, and their fit."""
-    spec, corner = job.spec, job.corner
-    kit_cell = chain.KIT_PEERS[spec.name]
-    print(f"datasheet: {spec.name} at {corner.name}: energy bench beside {kit_cell} from T = {first_ns:g} ns",
-          flush=True)
-    header = spice.corner_header(corner.process, corner.temp)
-    # the alternating data of the signoff bench's second slope row is left out here to save runs
-    measured = chain.measure_cell(spec, corner.name, corner.vdd, first_ns, job.netlist, header, folder, kit_cell,
-                                  list(job.kit_netlist), job.driver, spice.kit_init(), workers, ("random",))
-    summary = report.summarise(measured, r_pcn)
-    print(f"datasheet: {spec.name} at {corner.name}: {len(measured.ramps)} ramps, "
-          f"{number(report.at(measured.per_gate('random'), ENERGY_POINTS_NS[-1]) * FEMTO)} fJ per cycle "
-          f"at T = {ENERGY_POINTS_NS[-1]:g} ns", flush=True)
-    return measured, summary
-
-
-def measure(jobs: list[Job], work: Path, r_pcn: float, workers: int | None = None) -> dict:
-    """Run the ramp search and the residual pipeline of every job side by side, then the energy bench of each."""
-    searches, residuals, vectors = {}, {}, {}
-    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
-        for job in jobs:
-            key = (job.spec.name, job.corner.name)
-            folder = Path(work) / job.corner.name / job.spec.name
-            searches[key] = pool.submit(shortest_ramp, job.spec, job.corner, job.netlist,
-                                        job.max_capacitance * 1e3, folder)
-            residuals[key] = pool.submit(pipeline_residual, job.spec, job.corner, job.netlist, RESIDUAL_RAMP_NS,
-                                         PIPELINE_LOAD_FF, folder / f"pipeline_{RESIDUAL_RAMP_NS:g}ns")
-            if len(job.spec.inputs) > 1:
-                if job.transition is None:
-                    raise DatasheetError(f"{job.spec.name} at {job.corner.name}: no transition for the vector runs")
-                vectors[key] = pool.submit(vector_delays, job.spec, job.corner, job.netlist, job.transition,
-                                           folder / "vectors")
-        measured = {}
-        for job in jobs:
-            key = (job.spec.name, job.corner.name)
-            measured[key] = Measured(searches[key].result(), job.max_capacitance * 1e3, residuals[key].result(),
-                                     vector_delays=vectors[key].result() if key in vectors else {})
-
-    # start each bench at the first ramp where its random-data chains work, one bench after the other
-    for job in jobs:
-        key = (job.spec.name, job.corner.name)
-        entry = measured[key]
-        folder = Path(work) / job.corner.name / job.spec.name / "energy"
-        first_ns, entry.chain_failures = chain_ramp(job, entry.ramp_ns, folder)
-        entry.bench, entry.summary = energy_bench(job, first_ns, folder, r_pcn, workers)
-    return measured
+    entry.energy_path = shown(path)
 
 
 def listing(words: list[str]) -> str:
@@ -477,7 +403,8 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
                        f"cancel. The data is random with a fixed seed ({chain.SEED}). The kit's {kit} is measured "
                        f"as one gate with buffered inputs ({chain.KIT_DRIVER}) and one {kit} as its load, on the "
                        f"same random words with one new word per four ramps, and only its own VDD is integrated. "
-                       f"The runs use ``{netlist}`` and ``{kit_netlist}`` (``make datasheets``).")
+                       f"The runs use ``{netlist}`` and ``{kit_netlist}`` (``make energy``, recorded in "
+                       f"{listing([f'``{measured[name].energy_path}``' for name in CORNERS])}).")
     if kit in chain.COMPOSITES:
         words = {1: "one", 2: "two", 3: "three", 4: "four"}
         parts = listing([f"{words[count]} {part}" for part, count in chain.COMPOSITES[kit].items()])
@@ -537,34 +464,40 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
                        f"of {STRAP} adds R_PCN = {number(summaries[CORNERS[0]].r_pcn)} ohm in series (``{strap}``, "
                        f"``make gds``).")
 
-    # set the floor beside the dump of the residual
-    lines += paragraph(f"The floor b can be set beside the energy C V_res^2 / 2 that is lost when a residual V_res "
-                       f"is dumped. V_res is the higher of the rest levels of {y} and {y_n} after a cycle that the "
-                       f"output won, taken on the first gate of the chain of {short} gates at T = "
-                       f"{number(FLOOR_RAMP_NS)} ns, and C is the capacitance above. The bench also integrates "
-                       f"every source over each of that gate's four phases, but these shares include the energy "
-                       f"that the nodes store and give back later, so they do not show which phase dissipates b. "
-                       f"The table therefore gives this comparison only.")
+    # set the floor beside the dump of the residual, read where the recovery ends
+    lines += paragraph(f"The floor b can be set beside the energy C V_res^2 / 2 of a residual V_res that is not "
+                       f"recovered. In recovery only the latch pMOS returns the charge of the output that won, and "
+                       f"it stops near its threshold. The rest is lost in the pMOS at the end of recovery, in the "
+                       f"wait, and through the evaluation nMOS when the next input rises while PC is low, so the "
+                       f"level must be read at the end of recovery. By the end of the wait most of it is already "
+                       f"gone. The table gives both. V_res is the higher of the levels of {y} and {y_n} after a "
+                       f"cycle that the output won, taken on the first gate of the chain of {short} gates at T = "
+                       f"{number(FLOOR_RAMP_NS)} ns, and C is the capacitance above. The rest of b is lost by the "
+                       f"output that did not win, which PC lifts through the pMOS drain junction while it rises and "
+                       f"the next stage's falling PC pulls below 0 V. The bench also integrates every source over "
+                       f"each of that gate's four phases, but these shares include the energy that the nodes store "
+                       f"and give back later, so they do not show which phase dissipates b.")
     rows = []
     for name in CORNERS:
         summary = summaries[name]
         comparison = summary.phases.get(FLOOR_RAMP_NS)
         if comparison is None:
             raise DatasheetError(f"{spec.name} at {name}: the bench has no fan-out run at T = {FLOOR_RAMP_NS:g} ns")
-        levels = [level for level in comparison.residuals if level is not None]
-        if not levels:
-            raise DatasheetError(f"{spec.name} at {name}: the fan-out run at T = {FLOOR_RAMP_NS:g} ns has no rest "
-                                 f"level after a won cycle")
-        rest = max(levels)
-        dump = summary.capacitance * rest ** 2 / 2
-        rows.append([name, f"{number(summary.fits['random'].b * FEMTO)} fJ", f"{number(rest)} V",
-                     f"{number(dump * FEMTO)} fJ"])
-    lines += table(["Corner", "b", "V_res", "C V_res^2 / 2"], rows) + [""]
+        row = [name, f"{number(summary.fits['random'].b * FEMTO)} fJ"]
+        for when, levels in (("recovery", comparison.recovered), ("wait", comparison.residuals)):
+            known = [level for level in levels if level is not None]
+            if not known:
+                raise DatasheetError(f"{spec.name} at {name}: the fan-out run at T = {FLOOR_RAMP_NS:g} ns has no "
+                                     f"level at the end of the {when} after a won cycle")
+            rest = max(known)
+            row += [f"{number(rest)} V", f"{number(summary.capacitance * rest ** 2 / 2 * FEMTO)} fJ"]
+        rows.append(row)
+    lines += table(["Corner", "b", "V_res, recovery", "C V_res^2 / 2", "V_res, wait", "C V_res^2 / 2"], rows) + [""]
 
     # place the plot
     lines += paragraph(f"The plot gives the energy per cycle over T at both corners, from the shortest working ramp "
                        f"to {duration(longest)}. The markers are the random-data energies of {spec.name}, the solid "
-                       f"lines their fit, and the dashed lines the energies of {kit} (``make datasheets``).")
+                       f"lines their fit, and the dashed lines the energies of {kit} (``make energy``).")
     lines += [f".. image:: {image}", ""]
     return lines
 
@@ -621,7 +554,7 @@ def energy_svg(title: str, series: list[Series]) -> str:
              f'<svg xmlns="http://www.w3.org/2000/svg" width="{coordinate(SVG_WIDTH)}" '
              f'height="{coordinate(SVG_HEIGHT)}" viewBox="0 0 {coordinate(SVG_WIDTH)} {coordinate(SVG_HEIGHT)}" '
              f'font-family="sans-serif" font-size="12">',
-             "<!-- generated by glideramp.datasheet (make datasheets); do not edit -->",
+             "<!-- generated by glideramp.views.datasheet (make datasheets); do not edit -->",
              f'<rect x="0" y="0" width="{coordinate(SVG_WIDTH)}" height="{coordinate(SVG_HEIGHT)}" fill="white"/>',
              f'<text x="{coordinate(PLOT_LEFT)}" y="{coordinate(PLOT_TOP - 18)}" font-size="14">{escape(title)}</text>']
 
@@ -686,8 +619,9 @@ def state_lines(spec: CellSpec, liberty: dict, measured: dict, netlist: str) -> 
     lines = heading("Input states", "-") + [""]
     lines += paragraph(f"The delay tables of the Liberty files hold the slowest input state. The table below gives "
                        f"the rise delay from PC of the output that each state raises, at the first transition of "
-                       f"each corner and {number(DELAY_LOAD_PF * 1e3)} fF, from runs on ``{netlist}`` "
-                       f"(``make datasheets``).")
+                       f"each corner and {number(DELAY_LOAD_PF * 1e3)} fF, from the characteriser's runs on "
+                       f"``{netlist}`` (``make liberty``, recorded in "
+                       f"{listing([f'``{measured[name].measured_path}``' for name in CORNERS])}).")
     rows = []
     for bits in characterise.vectors(spec):
         if any(bits not in measured[name].vector_delays for name in CORNERS):
@@ -710,31 +644,45 @@ def state_lines(spec: CellSpec, liberty: dict, measured: dict, netlist: str) -> 
             lines += paragraph("The slowest state of " + name + " is " + " and ".join(
                 f"{level} at {corner}" for corner, level in levels.items()) + f" ({figures}).")
 
-    # give setup and hold per side state
-    lines += paragraph("Each setup and hold table of the Liberty files is that of one side state, the levels of the "
-                       "other input pairs under which the pin decides the output, and carries it as its ``when``. "
-                       "The table gives the larger of the rise and fall constraint of each true rail at the first "
-                       "transition of each corner. OpenSTA checks every side state and so takes the largest.")
-    rows = []
+    return lines
+
+
+def constraint_lines(spec: CellSpec, liberty: dict) -> list[str]:
+    """Setup and hold of each true rail at the first transition of each corner, per side state."""
+    lines = heading("Setup and hold", "-") + [""]
     keys = list(liberty[CORNERS[0]].constraints)
+    if not keys:
+        raise DatasheetError(f"{spec.name}: the Liberty files give no setup or hold")
     for corner in CORNERS[1:]:
         if sorted(liberty[corner].constraints) != sorted(keys):
             raise DatasheetError(f"{spec.name}: the corners give setup and hold for different side states")
+    sides = len(spec.inputs) > 1
+    text = ("Setup and hold are taken against the rising edge of PC at 50 %, as the setup_rising and hold_rising "
+            "arcs of the Liberty files give them. The table gives the larger of the rise and fall constraint of "
+            "each true rail at the first transition of each corner.")
+    if sides:
+        text += (" Each setup and hold table is that of one side state, the levels of the other input pairs under "
+                 "which the pin decides the output, and carries it as its ``when``. OpenSTA checks every side "
+                 "state and so takes the largest.")
+    lines += paragraph(text)
+    rows = []
     for pin, when in keys:
-        rows.append([pin, when or "any"] + [f"{number(liberty[corner].constraints[(pin, when)][kind])} ns"
-                                            for corner in CORNERS for kind in ("setup", "hold")])
-    lines += table(["Pin", "Side state", *[f"{kind} {corner}" for corner in CORNERS
-                                           for kind in ("Setup", "Hold")]], rows) + [""]
+        rows.append([pin] + ([when or "any"] if sides else [])
+                    + [f"{number(liberty[corner].constraints[(pin, when)][kind])} ns"
+                       for corner in CORNERS for kind in ("setup", "hold")])
+    lines += table(["Pin", *(["Side state"] if sides else []),
+                    *[f"{kind} {corner}" for corner in CORNERS for kind in ("Setup", "Hold")]], rows) + [""]
 
     # name the side state of the largest setup and hold at each corner
-    for corner in CORNERS:
-        figures = liberty[corner].constraints
-        largest = {kind: max(keys, key=lambda key: figures[key][kind]) for kind in ("setup", "hold")}
-        lines += paragraph(f"At {corner} the largest setup is that of {largest['setup'][0]} with "
-                           f"{largest['setup'][1] or 'any side state'} "
-                           f"({number(figures[largest['setup']]['setup'])} ns), and the largest hold that of "
-                           f"{largest['hold'][0]} with {largest['hold'][1] or 'any side state'} "
-                           f"({number(figures[largest['hold']]['hold'])} ns).")
+    if sides:
+        for corner in CORNERS:
+            figures = liberty[corner].constraints
+            largest = {kind: max(keys, key=lambda key: figures[key][kind]) for kind in ("setup", "hold")}
+            lines += paragraph(f"At {corner} the largest setup is that of {largest['setup'][0]} with "
+                               f"{largest['setup'][1] or 'any side state'} "
+                               f"({number(figures[largest['setup']]['setup'])} ns), and the largest hold that of "
+                               f"{largest['hold'][0]} with {largest['hold'][1] or 'any side state'} "
+                               f"({number(figures[largest['hold']]['hold'])} ns).")
     return lines
 
 
@@ -745,7 +693,7 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
     typical, slow = (liberty[name] for name in CORNERS)
     if typical.thresholds != slow.thresholds:
         raise DatasheetError(f"{typical.path} and {slow.path} have different delay thresholds")
-    lines = [f".. generated by glideramp.datasheet from {listing(sources)}; do not edit", ""]
+    lines = [f".. generated by glideramp.views.datasheet from {listing(sources)}; do not edit", ""]
     lines += heading(spec.name, "=") + [""]
     lines += paragraph(f"{spec.name} is a PFAL gate with the outputs {y} = {spec.function} and "
                        f"{y_n} = {complement(spec.function)}. Its F network (PC to {y}) is {network_text(spec.f)}, "
@@ -782,8 +730,9 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"from that value up to {max(RAMPS_NS):g} ns. A shorter ramp can let the residual of the "
                        f"previous cycle steer the latch the wrong way. The ramps are taken from the list "
                        f"{listing([f'{ramp:g}' for ramp in sorted(RAMPS_NS)])} ns. The load is the "
-                       f"max_capacitance of the corner's Liberty file (``make liberty``), and the ramps come from "
-                       f"runs on ``{netlist}`` (``make datasheets``).")
+                       f"max_capacitance of the corner's Liberty file, and the ramps come from the characteriser's "
+                       f"runs on ``{netlist}`` (``make liberty``, recorded in "
+                       f"{listing([f'``{measured[name].measured_path}``' for name in CORNERS])}).")
     rows = [[name, f"{number(corners[name].vdd)} V", f"{number(corners[name].temp)} °C",
              f"{number(liberty[name].max_capacitance * 1e3)} fF", f"{measured[name].ramp_ns:g} ns"]
             for name in CORNERS]
@@ -806,9 +755,10 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"falls to {number(percent[2])} %. In a pipeline it rests at the residual given below "
                        f"instead.")
 
-    # write the input states
+    # write the input states, then setup and hold
     if len(spec.inputs) > 1:
         lines += state_lines(spec, liberty, measured, netlist)
+    lines += constraint_lines(spec, liberty)
 
     # write the energy per cycle
     lines += energy_lines(spec, measured, netlist, kit_netlist, strap, f"{spec.name}_energy.svg")
@@ -816,33 +766,156 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        "as the input that charges the load, so it reads 0. Use the energy per cycle above "
                        "instead.")
 
-    # write the pipeline residual
+    # write the pipeline residual at the end of the recovery and of the wait
     cycles = fourphase.CYCLES - 1
     lines += heading("Pipeline residual", "-") + [""]
+    loads = {(measured[name].pipeline_ramp_ns, measured[name].pipeline_load_ff) for name in CORNERS}
+    if len(loads) != 1:
+        raise DatasheetError(f"{spec.name}: the corners ran their pipelines at different ramps or loads")
+    ramp_ns, load_ff = loads.pop()
     lines += paragraph("In a pipeline the input of a gate falls before the gate recovers, so the high output "
-                       "follows PC down only through its pMOS and rests near the pMOS threshold through the wait "
-                       "phase. The residual is dumped without recovery when the other output wins the next "
-                       "evaluation. The table gives the level of the output that was high, at the end of the "
-                       "following wait phase just before PC rises again, as the largest over the "
-                       f"{cycles} judged cycles of the pipeline at T = {RESIDUAL_RAMP_NS:g} ns with "
-                       f"{number(PIPELINE_LOAD_FF)} fF on each output (``make datasheets``).")
-    rows = [[name, f"{number(measured[name].residual)} V"] for name in CORNERS]
-    lines += table(["Corner", "Residual"], rows)
+                       "follows PC down only through its pMOS and stops near the pMOS threshold. The table gives "
+                       "the level of the output that was high at the end of its recovery, and at the end of the "
+                       "following wait just before PC rises again, each as the largest over the "
+                       f"{cycles} judged cycles of an alternating-data pipeline at T = {number(ramp_ns)} ns with "
+                       f"{number(load_ff)} fF on each output. In the wait the next input moves, which can lower "
+                       "the level through the evaluation devices or lift it through their overlap (``make "
+                       f"liberty``, recorded in {listing([f'``{measured[name].measured_path}``' for name in CORNERS])}).")
+    rows = [[name, f"{number(measured[name].recovered)} V", f"{number(measured[name].residual)} V"]
+            for name in CORNERS]
+    lines += table(["Corner", "End of recovery", "End of wait"], rows)
     return "\n".join(lines) + "\n"
 
 
+TAP = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+(ptap1|ntap1)\s+A=(\S+)\s+P=(\S+)\s*$", re.IGNORECASE)
+ROLES = {"spacer": "fills {sites} of a row and carries the VSS rail across it, with nothing else, so that it can "
+                   "stand beside any row cell in any flip",
+         "endcap": "closes either end of a row in any flip. It carries the VSS rail to the row's end, and its own "
+                   "ptap1 joins the substrate to the rail, kept inside every edge of the cell so that it never "
+                   "merges with a neighbour's tie"}
+
+
+def read_taps(path: Path, name: str) -> list[tuple[str, str, str, str, str, str]]:
+    """The ptap1 and ntap1 devices of a cell's CDL: name, terminals, device, area and perimeter."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no CDL of {name} (make cdl writes it)") from None
+    if not re.search(rf"^\.SUBCKT\s+{re.escape(name)}\b", text, re.IGNORECASE | re.MULTILINE):
+        raise DatasheetError(f"{path}: no .SUBCKT {name}")
+    taps = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][:1] in "Rr" and words[3].lower() in ("ptap1", "ntap1"):
+            match = TAP.match(line.strip())
+            if not match:
+                raise DatasheetError(f"{path}: cannot read the tap line {line.strip()!r}")
+            taps.append(match.groups())
+    return taps
+
+
+def read_cell_liberty(path: Path, name: str) -> tuple[float, list[str]]:
+    """The area of a cell with no logic in a Liberty file, and which of dont_use and dont_touch it carries."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+        cell = single(library.find("cell", name), f"cell {name}")
+        flags = [flag for flag in ("dont_use", "dont_touch") if cell.attributes.get(flag) == "true"]
+        return float(cell.attributes["area"]), flags
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: Liberty file not found (make liberty writes it)") from None
+    except (LibertyError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: {name}: {error}") from None
+
+
+def logicless_text(spec, sources: list[str], lef: LefFigures, site_width: float, taps: list, liberty: dict,
+                   cdl: Path, resistances: dict | None = None, gds: Path | None = None) -> str:
+    """The page of a cell with no logic: its pins, size, taps, Liberty cell and, for the strap, each phase's
+    resistance."""
+    lines = [f".. generated by glideramp.views.datasheet from {listing(sources)}; do not edit", ""]
+    lines += heading(spec.name, "=") + [""]
+    sites = lef.width / site_width
+    if abs(sites - round(sites)) > 1e-6:
+        raise DatasheetError(f"{lef.path}: {spec.name} is {lef.width:g} um wide, not a whole number of sites")
+    sites = round(sites)
+    if isinstance(spec, StrapSpec):
+        lines += paragraph(f"{spec.name} is the library's tap and power-clock strap cell. It carries no logic. Each "
+                           f"of its {spec.phases} Metal4 straps lands on the Metal3 PC track of one phase, so that "
+                           f"all rows of a phase share one strap, and its ptap1 joins the substrate to the VSS rail. "
+                           f"Place it at both ends of every row of a slice and at the interval that the energy gate "
+                           f"allows. In an OpenROAD block place one per row.")
+    else:
+        lines += paragraph(f"{spec.name} carries no logic. It "
+                           + ROLES[spec.role].format(sites=f"{sites} site" + ("s" if sites > 1 else "")) + ".")
+
+    # write the pins
+    lines += heading("Pins", "-") + [""]
+    rows = []
+    for port in spec.ports:
+        place = "rail" if port.use == "ground" else ", ".join(f"Metal4 at {centre:g} um"
+                                                               for centre in lef.straps.get(port.name, []))
+        rows.append([port.name, port.direction, port.use, place])
+    lines += table(["Pin", "Direction", "Use", "Where"], rows) + [""]
+
+    # write the size
+    lines += heading("Size", "-") + [""]
+    lines += paragraph(f"The cell is {lef.width:g} um wide and {lef.height:g} um high, {sites} "
+                       f"site{'s' if sites > 1 else ''} of {lef.site} ({site_width:g} um each), an area of "
+                       f"{lef.width * lef.height:.3f} um2 (``{lef.path.as_posix()}``, ``make lef``).")
+
+    # write the taps
+    lines += heading("Taps", "-") + [""]
+    if taps:
+        lines += paragraph(f"The kit's KLayout LVS extracts each tap below as a device, with the area and "
+                           f"perimeter of its drawn tie, which ``{cdl.as_posix()}`` gives (``make cdl``).")
+        lines += table(["Device", "Model", "Terminals", "Area", "Perimeter"],
+                       [[name, model, f"{first} {second}", area, perimeter]
+                        for name, first, second, model, area, perimeter in taps]) + [""]
+    else:
+        lines += paragraph(f"The cell has no tap device (``{cdl.as_posix()}``, ``make cdl``), so its rows take "
+                           f"their substrate ties from the cells beside it.")
+
+    # write the resistance of each strap
+    if resistances is not None:
+        lines += heading("Strap resistance", "-") + [""]
+        lines += paragraph(f"Each resistance runs from a PC pin's label on its Metal4 strap, through the strap's "
+                           f"Via3 cuts, to the far end of its Metal3 track, counted in squares of the drawn shapes "
+                           f"and the kit's resistance per square and per cut (``{gds.as_posix()}``, ``make gds``). "
+                           f"It is a part of R_PCN only; the energy gate takes R_PCN of the worst gate of each phase "
+                           f"from an assembled slice.")
+        lines += table(["Pin", "Resistance"], [[pin, f"{number(value)} ohm"]
+                                                for pin, value in sorted(resistances.items())]) + [""]
+
+    # write the Liberty cell
+    lines += heading("Liberty", "-") + [""]
+    areas = {area for area, _ in liberty.values()}
+    flags = {tuple(found) for _, found in liberty.values()}
+    if len(areas) != 1 or len(flags) != 1:
+        raise DatasheetError(f"{spec.name}: the corners give different areas or flags")
+    marks = flags.pop()
+    lines += paragraph(f"Both Liberty files hold {spec.name} with an area of {number(areas.pop(), 5)} um2 and its "
+                       f"pins, so that OpenSTA, OpenROAD and Yosys do not black-box it"
+                       + (f". It is marked {listing(list(marks))}, so that no tool places or resizes it on its own"
+                          if marks else "")
+                       + f" ({listing([f'``{shown(path)}``' for path in liberty])}, ``make liberty``).")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="write the datasheet of each PFAL cell")
+    parser = argparse.ArgumentParser(description="write the datasheet of each PFAL cell from its views and records")
     parser.add_argument("specs", type=Path, nargs="+", help="cell specs, cells/NAME.toml")
     parser.add_argument("--to", type=Path, required=True, help="folder for NAME.rst and NAME_energy.svg")
     parser.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the LEF abstracts")
+    parser.add_argument("--cdl", type=Path, default=Path("cells"), help="folder of the CDL schematics")
     parser.add_argument("--liberty", default="lib/glideramp_{corner}.lib", help="Liberty file, per corner")
+    parser.add_argument("--measured", default="build/lib/measured_{corner}.json",
+                        help="measurement record of the characteriser, per corner")
+    parser.add_argument("--energy", default="build/energy/{cell}_{corner}.json",
+                        help="energy record of make energy, per cell and corner")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice",
-                        help="netlist to simulate, per cell; the kit's netlists are read from its folder")
+                        help="netlist that the records must have been made from, per cell; the kit's netlists "
+                             "are read from its folder")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"), help=f"folder of {STRAP}.gds")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
-    parser.add_argument("--work", type=Path, default=Path("build/datasheet"), help="folder for the runs")
-    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the core count)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -851,48 +924,54 @@ def main(argv: list[str] | None = None) -> int:
             raise DatasheetError(f"{arguments.limits}: no corner {', '.join(missing)}")
         corners = {name: corners[name] for name in CORNERS}
         rules = load_rules()
-
-        # read every input before the first run
-        cells, jobs = [], []
-        for path in arguments.specs:
-            spec = load_spec(path, rules)
-            if isinstance(spec, LOGICLESS):
-                print(f"datasheet: {spec.name} has no logic and no datasheet")
-                continue
-            lef = read_lef(arguments.lef / f"{spec.name}.lef", spec)
-            liberty = {name: read_liberty(Path(arguments.liberty.format(corner=name)), spec) for name in CORNERS}
-            netlist = Path(arguments.netlist.format(cell=spec.name))
-            if not netlist.is_file():
-                raise DatasheetError(f"{netlist}: no extracted netlist of {spec.name} (make extract writes it)")
-            if spec.name not in chain.KIT_PEERS:
-                raise DatasheetError(f"{spec.name}: no kit gate is known to set beside it")
-            peer = chain.KIT_PEERS[spec.name]
-            extracted = Path(arguments.netlist).parent
-            peer_netlists = chain.kit_netlists(peer, extracted)
-            read_kit(peer_netlists[0], peer)
-            for part in peer_netlists[1:]:
-                read_kit(part, part.stem)
-            driver = extracted / f"{chain.KIT_DRIVER}.spice"
-            read_kit(driver, chain.KIT_DRIVER)
-            kit_netlists = peer_netlists + [driver] * (driver not in peer_netlists)
-            cells.append((path, spec, lef, liberty, netlist, kit_netlists))
-            jobs += [Job(spec, corners[name], netlist, liberty[name].max_capacitance, tuple(peer_netlists), driver,
-                         liberty[name].transition) for name in CORNERS]
+        site_width = frame(rules).site_width / 1e3
 
         # take R_PCN from the strap cell's drawn squares and vias
         strap = arguments.gds / f"{STRAP}.gds"
         if not strap.is_file():
             raise DatasheetError(f"{strap}: no GDS of {STRAP} (make gds writes it)")
-        r_pcn = max(strap_resistance(strap, rules, STRAP).values())
-        print(f"datasheet: R_PCN of {STRAP} is {r_pcn:.2f} ohm")
+        resistances = strap_resistance(strap, rules, STRAP)
+        r_pcn = max(resistances.values())
 
-        measured = measure(jobs, arguments.work, r_pcn, arguments.workers)
         pages = {}
-        for path, spec, lef, liberty, netlist, kit_netlists in cells:
-            sources = [path.as_posix(), lef.path.as_posix(), *[liberty[name].path.as_posix() for name in CORNERS],
+        for path in arguments.specs:
+            spec = load_spec(path, rules)
+            lef = read_lef(arguments.lef / f"{spec.name}.lef", spec)
+            libraries = [Path(arguments.liberty.format(corner=name)) for name in CORNERS]
+            if isinstance(spec, LOGICLESS):
+                cdl = arguments.cdl / f"{spec.name}.cdl"
+                sources = [path.as_posix(), lef.path.as_posix(), cdl.as_posix(),
+                           *[library.as_posix() for library in libraries]]
+                extra = {}
+                if isinstance(spec, StrapSpec):
+                    sources.append(strap.as_posix())
+                    extra = {"resistances": resistances, "gds": strap}
+                text = logicless_text(spec, sources, lef, site_width, read_taps(cdl, spec.name),
+                                      {library: read_cell_liberty(library, spec.name) for library in libraries},
+                                      cdl, **extra)
+                pages[spec.name] = (text, None)
+                continue
+            liberty = {name: read_liberty(library, spec) for name, library in zip(CORNERS, libraries)}
+            netlist = Path(arguments.netlist.format(cell=spec.name))
+            if not netlist.is_file():
+                raise DatasheetError(f"{netlist}: no extracted netlist of {spec.name} (make extract writes it)")
+            kit, kit_paths, driver = sweep.kit_netlists(spec, netlist.parent)
+            for kit_path in kit_paths + [driver]:
+                read_kit(kit_path, sweep.kit_cell_name(kit_path, kit, kit_paths))
+            kit_netlists = kit_paths + [driver] * (driver not in kit_paths)
+
+            # read both records of each corner, made from this netlist
+            figures = {}
+            for name in CORNERS:
+                figures[name] = read_measured(Path(arguments.measured.format(corner=name)), spec, netlist,
+                                              corners[name])
+                read_energy(Path(arguments.energy.format(cell=spec.name, corner=name)), spec, netlist, kit_paths,
+                            figures[name], r_pcn)
+            sources = [path.as_posix(), lef.path.as_posix(), *[library.as_posix() for library in libraries],
                        arguments.limits.as_posix(), netlist.as_posix(),
-                       *[shown(kit_netlist) for kit_netlist in kit_netlists], strap.as_posix()]
-            figures = {name: measured[(spec.name, name)] for name in CORNERS}
+                       *[shown(kit_netlist) for kit_netlist in kit_netlists], strap.as_posix(),
+                       *[figures[name].measured_path for name in CORNERS],
+                       *[figures[name].energy_path for name in CORNERS]]
             text = datasheet_text(spec, sources, corners, lef, liberty, figures, netlist.as_posix(),
                                   shown(kit_netlists[0]), strap.as_posix())
             pages[spec.name] = (text, energy_svg(*energy_series(spec, figures)))
@@ -903,8 +982,11 @@ def main(argv: list[str] | None = None) -> int:
     arguments.to.mkdir(parents=True, exist_ok=True)
     for name, (text, plot) in pages.items():
         (arguments.to / f"{name}.rst").write_text(text)
-        (arguments.to / f"{name}_energy.svg").write_text(plot)
-        print(f"datasheet: wrote {arguments.to / f'{name}.rst'} and {arguments.to / f'{name}_energy.svg'}")
+        written = [arguments.to / f"{name}.rst"]
+        if plot is not None:
+            (arguments.to / f"{name}_energy.svg").write_text(plot)
+            written.append(arguments.to / f"{name}_energy.svg")
+        print(f"datasheet: wrote {' and '.join(map(str, written))}")
     return 0
 
 
