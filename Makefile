@@ -72,10 +72,10 @@ update: all
 	mkdir -p doc/cells
 	cp build/doc/cells/*.rst build/doc/cells/*.svg doc/cells/
 
-# run the test files side by side, one worker per core that this job may use
+# run the tests side by side, one worker per core that this job may use
 unit:
 	$(START)
-	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile tests
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist worksteal tests
 	$(TOOK)
 
 # the kit's gates that the energy bench and the datasheets set beside the PFAL cells

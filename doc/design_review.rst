@@ -415,12 +415,71 @@ bench and its budget, and rows 21 to 24 and 27 the views.
        60 minutes.
      - medium
      - One search gives setup and hold together, because a setup trial at
-       v runs the same deck as a hold trial at -v, and each run holds three
-       copies of the cell with their own data edges inside every open
-       interval, so it cuts the interval to a quarter on the same grid of
-       2 ramps / 1024. Each delay run holds one copy per load. The table
-       points, side states and criterion are those of before.
+       v runs the same deck as a hold trial at -v. Each run holds two
+       copies of the cell with their own data edges: first at both ends
+       of the bracket, then inside the intervals still open, on the same
+       grid of 2 ramps / 1024. One ngspice session serves a search over
+       all transitions and changes only its sources between runs, and so
+       does each vector's delay deck, which holds one copy per load. The
+       table points, side states and criterion are those of before.
      - ``tests/test_constraint.py`` (the search against the old bisection
        on ``build/extracted/pfal_buf.spice`` at tt and ss, equal in all
-       eight values); the characterisation time of each cell that ``make
-       liberty`` prints, and the CI wall time in each closing note
+       eight values, and the session against a batch process per run,
+       equal in every measurement); the time of ``make liberty`` that
+       ``.ci/run`` prints
+
+Review of the measurement and energy floor plan
+-----------------------------------------------
+
+Measurements made apart from the project compared its energy figures on the
+same extracted netlists, and a schematic study split the floor of a pfal_buf
+chain by device and phase. Rows 32 and 36 concern how each figure is
+measured once and where the residual is read. The other rows of that review
+belong to the energy statistics, the floating-output bench, the block flow
+and the energy gate, and come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With a datasheet that only writes, its energy figures would come
+       from signoff's energy bench alone, which runs after ``make`` has
+       written the datasheets. A fault run of the R_PCN row alone would
+       then find no R_GATE and crash instead of failing the row.
+     - high
+     - ``make energy`` runs the sweep once, after ``make liberty``, and
+       writes ``build/energy/CELL_CORNER.json`` with the hash of the
+       netlist's subcircuit, every run, its words and its energies. The
+       datasheet writer reads it and the characteriser's
+       ``build/lib/measured_CORNER.json``, and runs no simulation. signoff's
+       energy bench runs only the judged points again and prints the
+       recorded value beside each. A record made from another netlist is
+       never used, and the bench then sweeps for itself.
+     - ``tests/test_datasheet.py`` (a missing, garbled or foreign record
+       fails with its path), ``tests/test_sweep.py`` (the record gives back
+       the sweep, and the bench on stand-ins in both modes); the strap
+       fault of the energy gate is still to come
+       (``project:fault:narrowed_pc_strap``)
+   * - 36
+     - The datasheets set b beside 1/2 C V_res^2 with V_res read at the end
+       of the wait (0.0507 V for pfal_buf at tt), after most of the
+       residual has been dissipated, and concluded that the floor is not
+       the residual.
+     - medium
+     - The chain bench and the characteriser's pipeline read both outputs
+       at the end of the recovery and at the end of the wait. The
+       datasheets and the reasons of the slope rows in
+       ``signoff/pending`` give both (pfal_buf at tt, 10 ns: 0.232 V and
+       0.178 fJ at the end of recovery, 0.0507 V and 0.0085 fJ at the end
+       of the wait, ``make energy``). The split of b by device and phase
+       is still to come (``project:study:phase_losses``).
+     - ``tests/test_characterise.py`` (both levels of a pipeline against a
+       first-order lag by hand), ``tests/test_sweep.py`` (both residual
+       figures against a hand calculation), ``tests/test_datasheet.py``
+       (the floor table's columns)

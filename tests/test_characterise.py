@@ -228,9 +228,12 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
                                    "slew_fall": base + 4, "energy_rise": 0.0, "energy_fall": 0.0}))
         return found
 
-    def limits(sim, pair, rising, transition, side):
+    hints = []
+
+    def limits(sim, pair, rising, transition, side, hint=None):
+        hints.append(hint)
         value = transition + 0.1 * pair + (0.01 if rising else 0.02) + 0.001 * sum(side)
-        return {"setup": value, "hold": -value}
+        return {"setup": value, "hold": -value, "setup_index": round(1000 * transition), "hold_index": 1}
 
     monkeypatch.setattr(characterise, "measure_delays", delays)
     monkeypatch.setattr(characterise.constraint, "search", limits)
@@ -251,6 +254,9 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
     assert constraints["A"][(True,)]["setup_rising"]["fall"] == pytest.approx([0.521, 2.021])
     assert constraints["A_N"][(True,)]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
     assert constraints["B_N"][(True,)]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
+
+    # each search of the second transition starts from the boundaries of the first
+    assert sorted(hints, key=str) == sorted([None] * 4 + [(500, 1)] * 4, key=str)
     assert tables.leakage[((True, False), True)] == 11.0
 
 
@@ -317,3 +323,41 @@ def test_pipeline_deck_carries_the_stated_load(tmp_path):
         assert found[key] == pytest.approx(want, rel=0.03)
     assert found["residual_end_of_recovery_v"] > 2 * found["residual_end_of_wait_v"]
     assert found["judged_cycles"] == fourphase.CYCLES - 1
+
+
+@pytest.mark.parametrize("failures, works", [(1, True), (2, False)])
+def test_a_run_that_stops_on_its_timestep_runs_once_more_with_a_tighter_tolerance(tmp_path, monkeypatch, failures,
+                                                                                  works):
+    decks = []
+
+    def stopping(folder, deck, names, init=None, stem="run"):
+        decks.append((stem, deck))
+        if len(decks) <= failures:
+            raise spice.SpiceError("ngspice reported 'doAnalyses: TRAN:  Timestep too small' (see run.out)")
+        return {name: 1.0 for name in names}
+
+    monkeypatch.setattr(spice, "run", stopping)
+    sim = Simulator(SPEC, CORNER, STAND_IN, tmp_path)
+    measures = ["meas tran level find v(Y) at=1n"]
+    if works:
+        assert sim.run(["vpc PC 0 1.2"], {}, 2.0, 0.01, measures) == {"level": 1.0}
+    else:
+        with pytest.raises(LibertyError, match="Timestep too small"):
+            sim.run(["vpc PC 0 1.2"], {}, 2.0, 0.01, measures)
+    print([stem for stem, _ in decks])
+    assert [stem for stem, _ in decks] == ["run1", "run1_retry"]
+    assert ".option reltol" not in decks[0][1] and f".option reltol={characterise.RETRY_RELTOL:g}" in decks[1][1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    decks = []
+
+    def failing(folder, deck, names, init=None, stem="run"):
+        decks.append(stem)
+        raise spice.SpiceError("ngspice printed no level")
+
+    monkeypatch.setattr(spice, "run", failing)
+    with pytest.raises(LibertyError, match="printed no level"):
+        Simulator(SPEC, CORNER, STAND_IN, tmp_path).run(["vpc PC 0 1.2"], {}, 2.0, 0.01,
+                                                        ["meas tran level find v(Y) at=1n"])
+    assert decks == ["run1"]

@@ -322,6 +322,37 @@ def test_search_lands_where_bisection_does(takes, keeps, rising):
     assert latches.runs <= rounds() and latches.copies == constraint.COPIES * latches.runs <= most
 
 
+def index_of(kind, value):
+    """The grid index of a setup or hold value, as the search returns it."""
+    return round((RAMP - value) / STEP) if kind == "setup" else round((value + RAMP) / STEP)
+
+
+@pytest.mark.parametrize("takes, keeps", [(-0.0231, 0.0442), (0.0311, 0.0582), (0.0012, 0.0013), (-0.2, 0.2)])
+@pytest.mark.parametrize("shift", [0, 5, -constraint.HINT_STEPS, constraint.HINT_STEPS + 1, -40, 300])
+def test_hinted_search_lands_where_the_whole_search_does(takes, keeps, shift):
+    # a hint near the boundaries narrows the search; one past HINT_STEPS misses and falls back to the whole bracket
+    whole = search(Latches(BUFFER, {(): (takes, keeps)}), 0, True, TRANSITION)
+    hint = (whole["setup_index"] + shift, whole["hold_index"] + shift)
+    latches = Latches(BUFFER, {(): (takes, keeps)})
+    hinted = search(latches, 0, True, TRANSITION, hint=hint)
+    print(f"window {takes * 1e3:.2f} to {keeps * 1e3:.2f} ps, hint {hint}: setup {hinted['setup'] * 1e3:.2f} ps, "
+          f"hold {hinted['hold'] * 1e3:.2f} ps in {latches.runs} runs")
+    assert hinted == whole
+    assert (hinted["setup_index"], hinted["hold_index"]) == (index_of("setup", whole["setup"]),
+                                                             index_of("hold", whole["hold"]))
+    width = abs(hint[0] - hint[1]) + 2 * constraint.HINT_STEPS
+    if abs(shift) <= constraint.HINT_STEPS:
+        assert latches.runs <= 1 + math.ceil(math.log2(width))
+    else:
+        assert latches.runs <= 2 + rounds()
+
+
+def test_hint_at_the_edge_of_the_grid_is_clamped():
+    latches = Latches(BUFFER, {(): (-0.0231, 0.0442)})
+    found = search(latches, 0, True, TRANSITION, hint=(-50, constraint.GRID + 50))
+    assert found == search(Latches(BUFFER, {(): (-0.0231, 0.0442)}), 0, True, TRANSITION)
+
+
 @pytest.mark.parametrize("window", [(-2 * RAMP, -1.5 * RAMP), (1.5 * RAMP, 2 * RAMP)])
 def test_search_refuses_a_boundary_beyond_one_ramp(window):
     latches = Latches(BUFFER, {(): window})
@@ -437,13 +468,18 @@ def test_search_matches_bisection_on_the_extracted_buffer(tmp_path, extracted, c
     step = 2 * ramp / constraint.GRID
 
     def simulator(tag):
-        return Simulator(BUFFER, conditions, netlist, tmp_path / tag)
+        return Simulator(BUFFER, conditions, netlist, tmp_path / tag, keep=True)
 
-    # run the old bisections and the new searches side by side
+    def closing(method, sim, *arguments):
+        with sim:
+            return method(sim, *arguments)
+
+    # run the old bisections and the new searches side by side, each in one ngspice session
     with ThreadPoolExecutor(max_workers=cores()) as pool:
-        old = {(kind, rising): pool.submit(measure, simulator(f"{kind}_{int(rising)}"), kind, 0, rising, transition)
+        old = {(kind, rising): pool.submit(closing, measure, simulator(f"{kind}_{int(rising)}"), kind, 0, rising,
+                                           transition)
                for kind in constraint.KINDS for rising in (True, False)}
-        new = {rising: pool.submit(search, simulator(f"search_{int(rising)}"), 0, rising, transition)
+        new = {rising: pool.submit(closing, search, simulator(f"search_{int(rising)}"), 0, rising, transition)
                for rising in (True, False)}
         old = {key: value.result() for key, value in old.items()}
         new = {key: value.result() for key, value in new.items()}

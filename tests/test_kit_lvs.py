@@ -4,7 +4,6 @@ import collections
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -12,7 +11,6 @@ import pytest
 
 from glideramp import kitlvs
 from glideramp.rules import load_rules
-from glideramp.sim import spice
 from glideramp.spec import FillSpec, StrapSpec, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,25 +97,17 @@ def array_run(spec, folder):
     return result, cdl, f"{top}: kit LVS deep in {time.time() - start:.1f} s"
 
 
-@pytest.fixture(scope="module")
-def kit_runs(tmp_path_factory):
-    # run every cell and array side by side, since each run of the deck takes one core
-    with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
-        jobs = {(kind, spec.stem): pool.submit(run, spec, tmp_path_factory.mktemp(f"{kind}_{spec.stem}"))
-                for spec in DRAWN for kind, run in (("cell", cell_run), ("array", array_run))}
-    return jobs
-
-
+# each run of the deck is a test of its own, so that pytest-xdist spreads them over the cores
 @pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_cell_taps_pass_kit_lvs(spec, kit_runs):
-    result, cdl, timing = kit_runs[("cell", spec.stem)].result()
+def test_cell_taps_pass_kit_lvs(spec, tmp_path):
+    result, cdl, timing = cell_run(spec, tmp_path)
     print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 1, taps_of(spec))
 
 
 @pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_array_keeps_six_taps_of_each_kind(spec, kit_runs):
-    result, cdl, timing = kit_runs[("array", spec.stem)].result()
+def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
+    result, cdl, timing = array_run(spec, tmp_path)
     print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 6, taps_of(spec))
 

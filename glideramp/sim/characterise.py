@@ -19,6 +19,7 @@ RAMPS_NS = (0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
 VECTOR_LOAD_PF = 0.004
 PIPELINE_RAMP_NS = 10.0
 PIPELINE_LOAD_FF = 4.0
+RETRY_RELTOL = 1e-4
 LONGEST_TRANSITION_NS = 10.0
 TRANSITION_POINTS = 6
 SUPPLIES = {"VSS": "vss"}
@@ -98,16 +99,29 @@ class Simulator:
 
     def run(self, sources: list[str], loads: dict, stop_ns: float, step_ns: float, measures: list[str],
             copies: int | None = None) -> dict:
-        """One transient of the deck that parts gives."""
+        """One transient of the deck that parts gives.
+
+        A transient that stops with a timestep too small, as one with a data edge near a latch's balance
+        point can, runs once more on its own with the tighter RETRY_RELTOL.
+        """
         parts = self.parts(sources, loads, stop_ns, step_ns, measures, copies)
         names = [line.split()[2] for line in measures if line.startswith("meas ")]
         try:
-            if self.session is not None:
-                found = self.session.run(parts, names)
-                self.count = self.session.count
-                return found
-            self.count += 1
-            return spice.run(self.folder, parts.text(), names, self.init, stem=f"run{self.count}")
+            try:
+                if self.session is not None:
+                    found = self.session.run(parts, names)
+                    self.count = self.session.count
+                    return found
+                self.count += 1
+                return spice.run(self.folder, parts.text(), names, self.init, stem=f"run{self.count}")
+            except spice.SpiceError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                tighter = spice.DeckParts(parts.circuit + (f".option reltol={RETRY_RELTOL:g}",), parts.sources,
+                                          parts.control)
+                print(f"{self.spec.name} {self.corner.name}: run {self.count} stopped with a timestep too small; "
+                      f"it runs again with reltol {RETRY_RELTOL:g}", flush=True)
+                return spice.run(self.folder, tighter.text(), names, self.init, stem=f"run{self.count}_retry")
         except spice.SpiceError as error:
             raise LibertyError(f"{self.spec.name} {self.corner.name}: {error}") from None
 
@@ -306,9 +320,14 @@ def start(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple, fold
     def simulator(tag, keep=False):
         return Simulator(spec, corner, netlist, folder / tag, keep)
 
+    # start each transition's search from the boundaries of the one before
     def searched(sim, pair, rising, side):
+        found, hint = [], None
         with sim:
-            return [constraint.search(sim, pair, rising, transition, side) for transition in transitions]
+            for transition in transitions:
+                found.append(constraint.search(sim, pair, rising, transition, side, hint))
+                hint = (found[-1]["setup_index"], found[-1]["hold_index"])
+        return found
 
     def delayed(sim, bits):
         with sim:

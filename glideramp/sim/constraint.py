@@ -11,6 +11,8 @@ KINDS = ("setup", "hold")
 BISECTION_STEPS = 10
 GRID = 2 ** BISECTION_STEPS
 COPIES = 2
+# the steps of the grid beyond a neighbouring transition's boundaries that a hinted search tries first
+HINT_STEPS = 16
 LOAD_PF = 0.001
 LEAD_NS = 0.1
 SETTLE_NS = 2.0
@@ -210,13 +212,15 @@ def narrow(works: int, fails: int, verdicts: dict) -> tuple[int, int]:
 
 
 def candidates(bounds: dict, verdicts: dict) -> list[int]:
-    """The grid points of the next run, COPIES of them where the open intervals hold that many: at first the
-    two ends of the bracket, then as many points in each open interval as the copies allow, split evenly."""
-    if not verdicts:
-        return [0, GRID]
+    """The grid points of the next run, COPIES of them where the open intervals hold that many: the ends of
+    the whole bracket while one of them is still open and untried, else as many points in each open interval
+    as the copies allow, split evenly."""
+    ends = [end for end in (0, GRID) if end not in verdicts and any(end in pair for pair in bounds.values())]
+    if ends:
+        return ends
     intervals = sorted({tuple(sorted(pair)) for pair in bounds.values() if abs(pair[0] - pair[1]) > 1})
     wanted, count = set(), 0
-    while len(wanted) < COPIES and count < GRID:
+    while intervals and len(wanted) < COPIES and count < GRID:
         count += 1
         shares = [count // len(intervals) + (index < count % len(intervals)) for index in range(len(intervals))]
         found = set()
@@ -229,14 +233,17 @@ def candidates(bounds: dict, verdicts: dict) -> list[int]:
     return sorted(wanted)
 
 
-def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | None = None) -> dict[str, float]:
-    """Setup and hold of one pair as measure gives them, from the same runs.
+def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | None = None,
+           hint: tuple | None = None) -> dict[str, float]:
+    """Setup and hold of one pair as measure gives them, from the same runs, and the grid index of each.
 
     A setup trial at value v runs the deck of a hold trial at -v, so both search the time of one data
     change, on measure's grid across one ramp each side of PC's edge. Each run holds COPIES copies of the
-    cell, one per grid point: first the ends of the bracket, then points that split the intervals still
-    open. A run with fewer points left parks its spare copies after the judged window, so that every run
-    of a search has the same circuit and one ngspice session serves it.
+    cell, one per grid point, and splits the intervals still open. The first run tries the ends of the
+    bracket; with a hint, the setup and hold indices of a neighbouring transition, it tries HINT_STEPS
+    beyond them instead, and keeps that narrower bracket where both edges hold. A run with fewer points
+    left parks its spare copies after the judged window, so that every run of a search has the same
+    circuit and one ngspice session serves it.
     """
     spec = sim.spec
     side = checked_side(spec, pair, side)
@@ -244,29 +251,43 @@ def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | Non
     step = 2 * ramp / GRID
 
     # index 0 changes the data one ramp before PC's edge, index GRID one ramp after it
-    bounds = {"setup": (0, GRID), "hold": (GRID, 0)}
-    verdicts = {}
-    runs = 0
-    while wanted := candidates(bounds, verdicts):
-        offsets = [-ramp + index * step for index in wanted]
+    whole = {"setup": (0, GRID), "hold": (GRID, 0)}
+    bounds, verdicts, runs = dict(whole), {}, 0
+
+    def run(indices):
+        offsets = [-ramp + index * step for index in indices]
         offsets += [parked(transition_ns)] * (COPIES - len(offsets))
-        found = outcomes(sim, pair, rising, transition_ns, side, offsets)
-        verdicts.update(zip(wanted, found))
+        verdicts.update(zip(indices, outcomes(sim, pair, rising, transition_ns, side, offsets)))
+
+    # try the bracket of the hint, and keep it where it holds for both kinds
+    if hint is not None:
+        low, high = max(0, min(hint) - HINT_STEPS), min(GRID, max(hint) + HINT_STEPS)
+        run([low, high])
+        runs += 1
+        narrow_bounds = {"setup": (low, high), "hold": (high, low)}
+        if all(verdicts[works][kind] and not verdicts[fails][kind] for kind, (works, fails) in narrow_bounds.items()):
+            bounds = narrow_bounds
+
+    checked = bounds != whole
+    while wanted := candidates(bounds, verdicts):
+        run(wanted)
         runs += 1
 
-        # refuse a boundary outside the bracket, as measure does
-        if runs == 1:
-            for kind, (works, fails) in bounds.items():
+        # refuse a boundary outside the whole bracket, as measure does
+        if not checked and 0 in verdicts and GRID in verdicts:
+            for kind, (works, fails) in whole.items():
                 if not verdicts[works][kind] or verdicts[fails][kind]:
                     raise ConstraintError(unchanged(sim, kind, pair, rising, transition_ns, side))
+            checked = True
         bounds = {kind: narrow(*bounds[kind], {index: verdict[kind] for index, verdict in verdicts.items()})
                   for kind in KINDS}
 
     values = {"setup": ramp - bounds["setup"][0] * step, "hold": -ramp + bounds["hold"][0] * step}
     print(f"constraint: {spec.name} {sim.corner.name} {spec.inputs[pair][0]} {'rise' if rising else 'fall'} "
           f"at {transition_ns:g} ns, side {side}: setup {values['setup'] * 1e3:.2f} ps, "
-          f"hold {values['hold'] * 1e3:.2f} ps from {len(verdicts)} copies in {runs} runs")
-    return values
+          f"hold {values['hold'] * 1e3:.2f} ps from {len(verdicts)} copies in {runs} runs"
+          + (f", hint {hint}" if hint is not None else ""))
+    return {**values, "setup_index": bounds["setup"][0], "hold_index": bounds["hold"][0]}
 
 
 def slowest(sim_factory, kind: str, pair: int, rising: bool, transition_ns: float) -> float:

@@ -15,9 +15,9 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 | pfal_and3 | Y = A & B & C, Y_N = !(A & B & C) | 28.224 um2 (4.80 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_and3.rst` |
 | pfal_maj3 | Y = A B + B C + A C, Y_N its complement | 45.158 um2 (7.68 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss; datasheet `doc/cells/pfal_maj3.rst` |
 | pfal_mux2 | Y = (S & B) \| (!S & A), Y_N its complement | 33.869 um2 (5.76 um by 5.88 um) | drawn, DRC and LVS clean, taps seen by the kit's LVS; characterised at tt and ss at every side state; datasheet `doc/cells/pfal_mux2.rst` |
-| pfal_pcstrap | no logic: one Metal4 strap per phase on its own Metal3 PC track, and a ptap1 | 16.934 um2 (2.88 um by 5.88 um) | drawn, DRC and LVS clean; the library's tap; its bench shows that no two phases touch and gives each strap's resistance |
-| pfal_endcap | no logic: the VSS rail to the row's end and a ptap1 inside every edge | 5.645 um2 (0.96 um by 5.88 um) | drawn, DRC and LVS clean, its ptap1 seen by the kit's LVS; the library's endcap, placed at both ends of every row of the OpenROAD block |
-| pfal_spacer_1, pfal_spacer_2 | no logic: the VSS rail alone, one and two sites wide | 2.822 and 5.645 um2 | drawn, DRC and LVS clean; the block's rows are filled with them |
+| pfal_pcstrap | no logic: one Metal4 strap per phase on its own Metal3 PC track, and a ptap1 | 16.934 um2 (2.88 um by 5.88 um) | drawn, DRC and LVS clean; the library's tap; its bench shows that no two phases touch and gives each strap's resistance; datasheet `doc/cells/pfal_pcstrap.rst` |
+| pfal_endcap | no logic: the VSS rail to the row's end and a ptap1 inside every edge | 5.645 um2 (0.96 um by 5.88 um) | drawn, DRC and LVS clean, its ptap1 seen by the kit's LVS; the library's endcap, placed at both ends of every row of the OpenROAD block; datasheet `doc/cells/pfal_endcap.rst` |
+| pfal_spacer_1, pfal_spacer_2 | no logic: the VSS rail alone, one and two sites wide | 2.822 and 5.645 um2 | drawn, DRC and LVS clean; the block's rows are filled with them; datasheets `doc/cells/pfal_spacer_1.rst` and `pfal_spacer_2.rst` |
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -35,7 +35,7 @@ A PFAL cell holds both rails of its result and its own latch, so it is larger th
 
 ## Energy per cycle
 
-The energy bench (`benches/energy.py`, run by signoff at tt and ss on the extracted netlists) measures the energy of one gate as (E(4) - E(2)) / 2, where E(N) is the net energy of every source of a chain of N gates of the cell on successive phases, with random data. It sets the kit's static gate beside it, measured as one gate with buffered inputs and one load gate on its own VDD at one new word per four ramps. The figures below come from `signoff run signoff/glideramp.toml --only spec` (energy per cycle in fJ, tt).
+`make energy` measures the energy of one gate as (E(4) - E(2)) / 2, where E(N) is the net energy of every source of a chain of N gates of the cell on successive phases, with random data. It sets the kit's static gate beside it, measured as one gate with buffered inputs and one load gate on its own VDD at one new word per four ramps. The sweep runs once per build, from the shortest working ramp that `make liberty` recorded, and writes `build/energy/CELL_CORNER.json`, which the datasheets read. signoff's energy bench (`benches/energy.py`) simulates only the points that its rows judge once more, on signoff's own extraction, and prints the recorded value beside each. The figures below come from `make energy` (energy per cycle in fJ, tt).
 
 | Cell | T = 1 ns | kit gate at 1 ns | T = 10 ns | kit gate at 10 ns |
 |---|---|---|---|---|
@@ -58,7 +58,17 @@ bash .ci/install && make   # install the package and build every cell and view i
 make test                  # unit tests, rebuild, extraction and the full sign-off
 ```
 
-`make` writes GDS, LEF, CDL, Verilog, Liberty and the datasheets into `build/`. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`, then writes the datasheets in `doc/cells/` from the new Liberty. The characteriser keeps the deck and output of every ngspice run under `build/liberty/CORNER/CELL/`, so a failed run can be inspected there. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
+`make` writes GDS, LEF, CDL, Verilog, Liberty, the measurement records and the datasheets into `build/`, and takes about 12 minutes on 2 cores, most of it in `make liberty` and `make energy`. Set `PYTHON` to choose the interpreter (`make PYTHON=python3.11`). Each target prints its wall time at its end, and `build/time/all` collects them.
+
+| Target | Writes | From |
+|---|---|---|
+| `make liberty` | `build/lib/glideramp_CORNER.lib`, and `build/lib/measured_CORNER.json` with each cell's shortest working ramp, the rise delay of each input vector and the pipeline residual | the netlists of `make extract` |
+| `make energy` | `build/energy/CELL_CORNER.json`, every run of the energy sweep with its words and energies | the same netlists and `measured_CORNER.json` |
+| `make datasheets` | `build/doc/cells/CELL.rst` and the energy plots | the committed LEF, CDL and Liberty and both records, with no simulation |
+
+A record names the netlist that it was made from by the hash of the cell's subcircuit, and a step that reads a record made from another netlist stops with a message. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`, then writes the datasheets in `doc/cells/` from the new Liberty. The characteriser keeps the deck and output of every ngspice run under `build/liberty/CORNER/CELL/`, and the sweep under `build/energy/runs/`, so a failed run can be inspected there. A search keeps one ngspice process and writes each of its runs as a plain deck too (`runN.sp`), which `ngspice -b` runs on its own. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
+
+`make unit` runs the test files side by side, one pytest-xdist worker per core.
 
 ## Sign-off
 
@@ -78,7 +88,7 @@ The Verilog models have VSS as a port only when `USE_POWER_PINS` is defined, as 
 |---|---|---|
 | Yosys | `sh blocks/every_cell/yosys_check.sh` | the block elaborates on the models with `hierarchy -check`, with no black box |
 | Icarus Verilog | `sh blocks/every_cell/icarus.sh` | 64 random words through the four-phase block on the models, with every sum and carry checked |
-| OpenSTA | `make sta` | setup and hold between stages at both corners, at T = 2.5 ns and at each corner's shortest working ramp, on the parasitics that OpenROAD extracts; the report is `blocks/every_cell/sta.rpt` |
+| OpenSTA | `make sta` | setup and hold between stages at both corners, at T = 2.5 ns and at each corner's shortest working ramp, on the parasitics that OpenROAD extracts; `make sta` writes the report to `build/block/sta.rpt`, and signoff's rebuilt item holds the committed copy `blocks/every_cell/sta.rpt` equal to it |
 
 In your own STA script, set both the clock transition and the input transition of every PC port to the slew of the ramp (0.8 T with the library's 10 to 90 % thresholds), because OpenSTA reads the rising arc with the first and the combinational fall with the second.
 
@@ -90,7 +100,7 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 
 | Folder | Contents |
 |---|---|
-| `glideramp/` | the package: rule and spec loaders, frame, layout, PCell library, netlister, LEF, Liberty and Verilog writers; `glideramp/sim` holds the ngspice harness, the four-phase runs, the characteriser and the energy bench, and `glideramp/model` the energy model |
+| `glideramp/` | the package: rule and spec loaders, frame, layout and PCell library; `glideramp/views` holds the CDL netlister, the LEF, Liberty, Verilog and datasheet writers and the Liberty reader, `glideramp/sim` the ngspice harness, the four-phase runs, the characteriser, the energy sweep and its records, and `glideramp/model` the energy model |
 | `cells/` | cell specs and their generated CDL |
 | `rules/` | the kit's layout values, each with its rule name |
 | `lef/`, `lib/`, `verilog/` | generated views |
@@ -99,4 +109,4 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the frame, the energy model, the design review and the datasheet of each cell (`doc/cells/`) |
+| `doc/` | the frame, the energy model, the design review, the CI budget and the datasheet of each cell, strap, endcap and spacer (`doc/cells/`) |
