@@ -416,17 +416,21 @@ bench and its budget, and rows 21 to 24 and 27 the views.
      - medium
      - One search gives setup and hold together, because a setup trial at
        v runs the same deck as a hold trial at -v. Each run holds two
-       copies of the cell with their own data edges: first at both ends
-       of the bracket, then inside the intervals still open, on the same
-       grid of 2 ramps / 1024. One ngspice session serves a search over
-       all transitions and changes only its sources between runs, and so
-       does each vector's delay deck, which holds one copy per load. The
-       table points, side states and criterion are those of before.
+       copies of the cell with their own data edges, on the same grid of
+       2 ramps / 1024. The first transition's search starts at both ends
+       of the bracket. The next one starts 16 steps beyond the boundaries
+       of the one before, and each later one 6 steps beyond the trend of
+       the two before, and falls back to the whole bracket where that
+       narrower one does not hold. One ngspice session serves a search
+       over all transitions and changes only its sources between runs,
+       and so does each vector's delay deck, which holds one copy per
+       load. The table points, side states and criterion are those of
+       before.
      - ``tests/test_constraint.py`` (the search against the old bisection
        on ``build/extracted/pfal_buf.spice`` at tt and ss, equal in all
-       eight values, and the session against a batch process per run,
-       equal in every measurement); the time of ``make liberty`` that
-       ``.ci/run`` prints
+       eight values, a hinted search against the whole one, and the
+       session against a batch process per run, equal in every
+       measurement); the time of ``make liberty`` that ``.ci/run`` prints
 
 Review of the measurement and energy floor plan
 -----------------------------------------------

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from glideramp.sim import characterise, fourphase, spice
+from glideramp.sim import characterise, constraint, fourphase, spice
 from glideramp.sim.characterise import (Simulator, measure_capacitance, measure_delays, measure_leakage, slowest,
                                         transition_index)
 from glideramp.views.libread import LibertyError
@@ -230,8 +230,8 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
 
     hints = []
 
-    def limits(sim, pair, rising, transition, side, hint=None):
-        hints.append(hint)
+    def limits(sim, pair, rising, transition, side, hint=None, reach=None):
+        hints.append((hint, reach))
         value = transition + 0.1 * pair + (0.01 if rising else 0.02) + 0.001 * sum(side)
         return {"setup": value, "hold": -value, "setup_index": round(1000 * transition), "hold_index": 1}
 
@@ -255,8 +255,14 @@ def test_tables_take_each_measurement_to_its_place(monkeypatch, tmp_path):
     assert constraints["A_N"][(True,)]["setup_rising"]["rise"] == pytest.approx([0.521, 2.021])
     assert constraints["B_N"][(True,)]["hold_rising"]["rise"] == pytest.approx([-0.621, -2.121])
 
-    # each search of the second transition starts from the boundaries of the first
-    assert sorted(hints, key=str) == sorted([None] * 4 + [(500, 1)] * 4, key=str)
+    # each search of the second transition starts from the boundaries of the first, and of the third from their
+    # trend
+    steps = constraint.HINT_STEPS, constraint.TREND_STEPS
+    assert sorted(hints, key=str) == sorted([(None, steps[0])] * 4 + [((500, 1), steps[0])] * 4, key=str)
+    hints.clear()
+    characterise.characterise(spec, CORNER, "", (0.5, 2.0, 3.0), tmp_path / "three", workers=2)
+    assert sorted(hints, key=str) == sorted([(None, steps[0])] * 4 + [((500, 1), steps[0])] * 4
+                                            + [((3500, 1), steps[1])] * 4, key=str)
     assert tables.leakage[((True, False), True)] == 11.0
 
 

@@ -328,20 +328,22 @@ def index_of(kind, value):
 
 
 @pytest.mark.parametrize("takes, keeps", [(-0.0231, 0.0442), (0.0311, 0.0582), (0.0012, 0.0013), (-0.2, 0.2)])
-@pytest.mark.parametrize("shift", [0, 5, -constraint.HINT_STEPS, constraint.HINT_STEPS + 1, -40, 300])
-def test_hinted_search_lands_where_the_whole_search_does(takes, keeps, shift):
-    # a hint near the boundaries narrows the search; one past HINT_STEPS misses and falls back to the whole bracket
+@pytest.mark.parametrize("reach", [constraint.HINT_STEPS, constraint.TREND_STEPS])
+@pytest.mark.parametrize("shift", [0, 5, -1, 1, -40, 300])
+def test_hinted_search_lands_where_the_whole_search_does(takes, keeps, reach, shift):
+    # a hint near the boundaries narrows the search; one past its reach misses and falls back to the whole bracket
+    shift = {-1: -reach, 1: reach + 1}.get(shift, shift)
     whole = search(Latches(BUFFER, {(): (takes, keeps)}), 0, True, TRANSITION)
     hint = (whole["setup_index"] + shift, whole["hold_index"] + shift)
     latches = Latches(BUFFER, {(): (takes, keeps)})
-    hinted = search(latches, 0, True, TRANSITION, hint=hint)
-    print(f"window {takes * 1e3:.2f} to {keeps * 1e3:.2f} ps, hint {hint}: setup {hinted['setup'] * 1e3:.2f} ps, "
-          f"hold {hinted['hold'] * 1e3:.2f} ps in {latches.runs} runs")
+    hinted = search(latches, 0, True, TRANSITION, hint=hint, reach=reach)
+    print(f"window {takes * 1e3:.2f} to {keeps * 1e3:.2f} ps, hint {hint} within {reach}: setup "
+          f"{hinted['setup'] * 1e3:.2f} ps, hold {hinted['hold'] * 1e3:.2f} ps in {latches.runs} runs")
     assert hinted == whole
     assert (hinted["setup_index"], hinted["hold_index"]) == (index_of("setup", whole["setup"]),
                                                              index_of("hold", whole["hold"]))
-    width = abs(hint[0] - hint[1]) + 2 * constraint.HINT_STEPS
-    if abs(shift) <= constraint.HINT_STEPS:
+    width = abs(hint[0] - hint[1]) + 2 * reach
+    if abs(shift) <= reach:
         assert latches.runs <= 1 + math.ceil(math.log2(width))
     else:
         assert latches.runs <= 2 + rounds()

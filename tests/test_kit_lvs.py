@@ -64,12 +64,17 @@ def require_taps(result, schematic, copies, each=GATE_TAPS):
         assert found == wanted * copies
 
 
-def build(name, folder):
-    for command in (["glideramp.build", name, "--to", str(folder)],
-                    ["glideramp.views.netlist", f"cells/{name}.toml", "-o", str(folder / f"{name}.cdl")]):
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every cell's GDS and CDL, written once by the project's own commands."""
+    folder = tmp_path_factory.mktemp("built")
+    names = [spec.stem for spec in SPECS]
+    commands = [["glideramp.build", *names, "--to", str(folder)]]
+    commands += [["glideramp.views.netlist", f"cells/{name}.toml", "-o", str(folder / f"{name}.cdl")] for name in names]
+    for command in commands:
         print("run", " ".join(command))
         subprocess.run([sys.executable, "-m", *command], cwd=ROOT, check=True)
-    return folder / f"{name}.gds", folder / f"{name}.cdl"
+    return {name: (folder / f"{name}.gds", folder / f"{name}.cdl") for name in names}
 
 
 def fixture(folder):
@@ -82,16 +87,16 @@ def test_specs_exist():
     assert SPECS
 
 
-def cell_run(spec, folder):
+def cell_run(spec, built, folder):
     start = time.time()
-    gds, cdl = build(spec.stem, folder)
+    gds, cdl = built[spec.stem]
     result = kitlvs.run(gds, cdl, spec.stem, folder / "flat", "flat")
     return result, cdl, f"{spec.stem}: kit LVS flat in {time.time() - start:.1f} s"
 
 
-def array_run(spec, folder):
+def array_run(spec, built, folder):
     start = time.time()
-    gds, cdl = build(spec.stem, folder)
+    gds, cdl = built[spec.stem]
     array, schematic, top = kitlvs.write_array(gds, cdl, folder / "array")
     result = kitlvs.run(array, schematic, top, folder / "deep", "deep")
     return result, cdl, f"{top}: kit LVS deep in {time.time() - start:.1f} s"
@@ -99,23 +104,23 @@ def array_run(spec, folder):
 
 # each run of the deck is a test of its own, so that pytest-xdist spreads them over the cores
 @pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_cell_taps_pass_kit_lvs(spec, tmp_path):
-    result, cdl, timing = cell_run(spec, tmp_path)
+def test_cell_taps_pass_kit_lvs(spec, built, tmp_path):
+    result, cdl, timing = cell_run(spec, built, tmp_path)
     print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 1, taps_of(spec))
 
 
 @pytest.mark.parametrize("spec", DRAWN, ids=lambda spec: spec.stem)
-def test_array_keeps_six_taps_of_each_kind(spec, tmp_path):
-    result, cdl, timing = array_run(spec, tmp_path)
+def test_array_keeps_six_taps_of_each_kind(spec, built, tmp_path):
+    result, cdl, timing = array_run(spec, built, tmp_path)
     print(timing)
     require_taps(result, kitlvs.devices(cdl, spec.stem), 6, taps_of(spec))
 
 
 @pytest.mark.parametrize("spec", EMPTY, ids=lambda spec: spec.stem)
-def test_empty_cell_gives_the_kit_nothing(spec, tmp_path):
+def test_empty_cell_gives_the_kit_nothing(spec, built, tmp_path):
     # the deck writes no circuit for a layout with no device, so it cannot compare one; extract only
-    gds, cdl = build(spec.stem, tmp_path)
+    gds, cdl = built[spec.stem]
     assert kitlvs.devices(cdl, spec.stem) == (collections.Counter(), [])
     array, _, top = kitlvs.write_array(gds, cdl, tmp_path / "array")
     for layout, name, mode in ((gds, spec.stem, "flat"), (array, top, "deep")):

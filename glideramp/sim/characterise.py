@@ -320,13 +320,17 @@ def start(spec: CellSpec, corner: Corner, netlist: str, transitions: tuple, fold
     def simulator(tag, keep=False):
         return Simulator(spec, corner, netlist, folder / tag, keep)
 
-    # start each transition's search from the boundaries of the one before
+    # start each transition's search from the boundaries of the one before, or from the trend of the two before
     def searched(sim, pair, rising, side):
-        found, hint = [], None
+        found = []
         with sim:
             for transition in transitions:
-                found.append(constraint.search(sim, pair, rising, transition, side, hint))
-                hint = (found[-1]["setup_index"], found[-1]["hold_index"])
+                indices = [(values["setup_index"], values["hold_index"]) for values in found[-2:]]
+                if len(indices) == 2:
+                    hint, reach = tuple(2 * last - first for first, last in zip(*indices)), constraint.TREND_STEPS
+                else:
+                    hint, reach = (indices[0] if indices else None), constraint.HINT_STEPS
+                found.append(constraint.search(sim, pair, rising, transition, side, hint, reach))
         return found
 
     def delayed(sim, bits):

@@ -11,8 +11,10 @@ KINDS = ("setup", "hold")
 BISECTION_STEPS = 10
 GRID = 2 ** BISECTION_STEPS
 COPIES = 2
-# the steps of the grid beyond a neighbouring transition's boundaries that a hinted search tries first
+# the steps of the grid beyond a hinted boundary that a search tries first: after one transition, and after two
+# whose trend it extends
 HINT_STEPS = 16
+TREND_STEPS = 6
 LOAD_PF = 0.001
 LEAD_NS = 0.1
 SETTLE_NS = 2.0
@@ -234,15 +236,15 @@ def candidates(bounds: dict, verdicts: dict) -> list[int]:
 
 
 def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | None = None,
-           hint: tuple | None = None) -> dict[str, float]:
+           hint: tuple | None = None, reach: int = HINT_STEPS) -> dict[str, float]:
     """Setup and hold of one pair as measure gives them, from the same runs, and the grid index of each.
 
     A setup trial at value v runs the deck of a hold trial at -v, so both search the time of one data
     change, on measure's grid across one ramp each side of PC's edge. Each run holds COPIES copies of the
     cell, one per grid point, and splits the intervals still open. The first run tries the ends of the
-    bracket; with a hint, the setup and hold indices of a neighbouring transition, it tries HINT_STEPS
-    beyond them instead, and keeps that narrower bracket where both edges hold. A run with fewer points
-    left parks its spare copies after the judged window, so that every run of a search has the same
+    bracket; with a hint, the setup and hold indices expected from neighbouring transitions, it tries reach
+    steps beyond them instead, and keeps that narrower bracket where both edges hold. A run with fewer
+    points left parks its spare copies after the judged window, so that every run of a search has the same
     circuit and one ngspice session serves it.
     """
     spec = sim.spec
@@ -261,7 +263,7 @@ def search(sim, pair: int, rising: bool, transition_ns: float, side: tuple | Non
 
     # try the bracket of the hint, and keep it where it holds for both kinds
     if hint is not None:
-        low, high = max(0, min(hint) - HINT_STEPS), min(GRID, max(hint) + HINT_STEPS)
+        low, high = max(0, min(hint) - reach), min(GRID, max(hint) + reach)
         run([low, high])
         runs += 1
         narrow_bounds = {"setup": (low, high), "hold": (high, low)}

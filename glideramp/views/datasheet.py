@@ -788,11 +788,11 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
 
 
 TAP = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+(ptap1|ntap1)\s+A=(\S+)\s+P=(\S+)\s*$", re.IGNORECASE)
-ROLES = {"spacer": "fills {sites} of a row and carries the VSS rail across it, with nothing else, so that it can "
-                   "stand beside any row cell in any flip",
-         "endcap": "closes either end of a row in any flip. It carries the VSS rail to the row's end, and its own "
-                   "ptap1 joins the substrate to the rail, kept inside every edge of the cell so that it never "
-                   "merges with a neighbour's tie"}
+ROLES = {"spacer": "{name} fills {sites} of a row and carries no logic. It holds the VSS rail and nothing else, so "
+                   "it can stand beside any row cell in any flip.",
+         "endcap": "{name} closes either end of a row in any flip and carries no logic. It takes the VSS rail to the "
+                   "row's end, and its own ptap1 joins the substrate to the rail. The tie is kept inside every edge "
+                   "of the cell, so it never merges with a neighbour's tie."}
 
 
 def read_taps(path: Path, name: str) -> list[tuple[str, str, str, str, str, str]]:
@@ -838,14 +838,13 @@ def logicless_text(spec, sources: list[str], lef: LefFigures, site_width: float,
         raise DatasheetError(f"{lef.path}: {spec.name} is {lef.width:g} um wide, not a whole number of sites")
     sites = round(sites)
     if isinstance(spec, StrapSpec):
-        lines += paragraph(f"{spec.name} is the library's tap and power-clock strap cell. It carries no logic. Each "
+        lines += paragraph(f"{spec.name} is the library's tap and power-clock strap cell, and carries no logic. Each "
                            f"of its {spec.phases} Metal4 straps lands on the Metal3 PC track of one phase, so that "
-                           f"all rows of a phase share one strap, and its ptap1 joins the substrate to the VSS rail. "
-                           f"Place it at both ends of every row of a slice and at the interval that the energy gate "
-                           f"allows. In an OpenROAD block place one per row.")
+                           f"all rows of a phase can share one strap, and its ptap1 joins the substrate to the VSS "
+                           f"rail. An OpenROAD block places one in each row.")
     else:
-        lines += paragraph(f"{spec.name} carries no logic. It "
-                           + ROLES[spec.role].format(sites=f"{sites} site" + ("s" if sites > 1 else "")) + ".")
+        count = {1: "one site", 2: "two sites"}.get(sites, f"{sites} sites")
+        lines += paragraph(ROLES[spec.role].format(name=spec.name, sites=count))
 
     # write the pins
     lines += heading("Pins", "-") + [""]
@@ -880,8 +879,8 @@ def logicless_text(spec, sources: list[str], lef: LefFigures, site_width: float,
         lines += paragraph(f"Each resistance runs from a PC pin's label on its Metal4 strap, through the strap's "
                            f"Via3 cuts, to the far end of its Metal3 track, counted in squares of the drawn shapes "
                            f"and the kit's resistance per square and per cut (``{gds.as_posix()}``, ``make gds``). "
-                           f"It is a part of R_PCN only; the energy gate takes R_PCN of the worst gate of each phase "
-                           f"from an assembled slice.")
+                           f"It is only a part of R_PCN. The energy gate will take R_PCN of the worst gate of each "
+                           f"phase from an assembled slice.")
         lines += table(["Pin", "Resistance"], [[pin, f"{number(value)} ohm"]
                                                 for pin, value in sorted(resistances.items())]) + [""]
 
