@@ -134,6 +134,26 @@ def test_residual_of_each_output(stand_in_runs):
     assert residual_y == pytest.approx(0.2, abs=0.01) and residual_y_n == pytest.approx(0.3, abs=0.01)
 
 
+def test_a_series_of_chains_equals_a_run_of_each(tmp_path):
+    netlist = written(tmp_path, stand_in(resistance=f"{R_STAND_IN:g}", capacitance=f"{C_STAND_IN:g}"))
+    ramps = [RAMP, 10 * RAMP, 3 * RAMP]
+    together = chain.simulate_chains(BUFFER, netlist, "", VDD, ramps, chain.SHORT_CHAIN, "random", tmp_path / "series",
+                                     INIT)
+    for index, ramp in enumerate(ramps):
+        alone = chain.simulate_chain(BUFFER, netlist, "", VDD, ramp, chain.SHORT_CHAIN, "random",
+                                     tmp_path / f"alone{index}", INIT, chain.is_split("random", ramp, chain.SHORT_CHAIN))
+        print(f"T = {ramp:g} s: {alone.energy:.6e} J alone, {together[index].energy:.6e} J in the series")
+        for field in ("ramp", "stages", "pattern", "energy", "sources", "charge", "phases", "residuals", "recovered"):
+            assert getattr(together[index], field) == getattr(alone, field), field
+    assert together[1].phases and not together[2].phases
+
+
+def test_a_wrong_evaluation_in_a_series_names_its_ramp(tmp_path):
+    netlist = written(tmp_path, stand_in(swapped=True))
+    with pytest.raises(ChainError, match=f"T = {RAMP:.4g} s: stage 0 evaluates wrongly"):
+        chain.simulate_chains(BUFFER, netlist, "", VDD, [RAMP, 2 * RAMP], 2, "random", tmp_path / "run", INIT)
+
+
 def test_a_wrong_evaluation_fails(tmp_path):
     netlist = written(tmp_path, stand_in(swapped=True))
     with pytest.raises(ChainError, match="evaluates wrongly in cycle") as caught:
@@ -247,6 +267,18 @@ def test_kit_gate_draws_its_own_vdd(tmp_path):
     want = VDD ** 2 * 4 * RAMP / 1e6
     print(f"{found * 1e15:.4f} fJ against {want * 1e15:.4f} fJ")
     assert found == pytest.approx(want, rel=1e-3)
+
+
+def test_a_series_of_kit_runs_equals_a_run_of_each(tmp_path):
+    netlist = written(tmp_path, KIT_STAND_IN.format(high=1, low=0), "kit.spice")
+    ramps = [RAMP, 5 * RAMP, 2 * RAMP]
+    words = [[(bool((index + shift) % 3),) for index in range(6)] for shift in range(3)]
+    together = chain.simulate_kits("sg13g2_buf_1", netlist, netlist, "", VDD, ramps, words, tmp_path / "series", INIT)
+    alone = [chain.simulate_kit("sg13g2_buf_1", netlist, netlist, "", VDD, ramp, own, tmp_path / f"alone{index}", INIT)
+             for index, (ramp, own) in enumerate(zip(ramps, words))]
+    print(together, alone)
+    assert together == alone
+    assert together[1] == pytest.approx(VDD ** 2 * 4 * 5 * RAMP / 1e6, rel=1e-3)
 
 
 def test_kit_gate_with_a_wrong_output_fails(tmp_path):

@@ -107,3 +107,33 @@ def test_alter_commands(line, command):
 def test_lines_that_cannot_be_altered(line):
     with pytest.raises(SpiceError):
         print(alter_command(line))
+
+
+# several decks of one circuit in one batch process
+
+def test_a_series_equals_a_batch_run_of_each_deck(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    steps = [parts(1.0, 0.0), parts(2.0, 0.0), parts(1.0, 0.2), parts(1.0, 0.0)]
+    text = spice.series([step.text() for step in steps])
+    print(text)
+    names = [spice.series_name(name, index) for index in range(len(steps)) for name in ("late", "cross")]
+    found = spice.run(tmp_path / "series", text, names, "set num_threads=1\n")
+    for index, step in enumerate(steps):
+        alone = batch(tmp_path / f"alone{index}", step)
+        print(index, alone)
+        assert {name: found[spice.series_name(name, index)] for name in alone} == alone
+
+    # each alter follows the deck before it, so the last deck sets v1 and v2 back to the first deck's levels
+    blocks = text.split("destroy all")
+    assert blocks[1].count("alter ") == 1 and blocks[2].count("alter ") == 2 and blocks[3].count("alter ") == 1
+
+
+@pytest.mark.parametrize("other, words", [
+    (DeckParts(CIRCUIT[:-1] + ("r2 bias out 20k",), parts(2.0, 0.0).sources, parts(2.0, 0.0).control).text(),
+     "more than its sources"),
+    (DeckParts(CIRCUIT, parts(2.0, 0.0).sources[:1], parts(2.0, 0.0).control).text(), "other sources"),
+    (parts(2.0, 0.0).text().replace(".control\n", ""), "no .control"),
+])
+def test_a_series_of_other_circuits_is_refused(other, words):
+    with pytest.raises(SpiceError, match=words):
+        spice.series([parts(1.0, 0.0).text(), other])

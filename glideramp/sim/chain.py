@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from glideramp.sim.fourphase import STRICT, ports, rail_source
-from glideramp.sim.spice import SpiceError, cores, run, subcircuit
+from glideramp.sim.spice import SpiceError, cores, run, series, series_name, subcircuit
 from glideramp.spec import CellSpec, evaluate
 
 SEED = 1
@@ -162,6 +162,7 @@ class Deck:
     text: str
     names: list
     sources: dict
+    split: bool = False
 
 
 def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd: float, timing_: Timing,
@@ -235,7 +236,7 @@ def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd:
                     lines.append(f"meas tran f_{name}_{phase}_{cycle} integ p_{name} from={begin:.9e} to={end:.9e}")
                     names.append(f"f_{name}_{phase}_{cycle}")
     lines += [".endc", ".end"]
-    return Deck("\n".join(lines) + "\n", names, sources)
+    return Deck("\n".join(lines) + "\n", names, sources, split)
 
 
 @dataclass
@@ -280,21 +281,50 @@ def prepare(netlist: Path, folder: Path, name: str = "cell.spice") -> tuple[str,
     return text, str(netlist)
 
 
+def chain_plan(spec: CellSpec, order: list[str], header: str, include: str, vdd: float, ramp: float, stages: int,
+               pattern: str, split: bool) -> tuple[Timing, Data, Deck]:
+    plan = timing(ramp, stages)
+    data = make_data(spec, pattern, stages, plan.cycles)
+    return plan, data, chain_deck(spec, order, header, include, vdd, plan, data, split)
+
+
 def simulate_chain(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp: float, stages: int,
                    pattern: str, folder: Path, init: str | None = None, split: bool = False) -> ChainRun:
     """Run one chain, refuse a wrong evaluation in any stage and cycle, and return its energy per cycle."""
     folder = Path(folder)
     text, include = prepare(netlist, folder)
-    order = port_order(spec, text)
-    plan = timing(ramp, stages)
-    data = make_data(spec, pattern, stages, plan.cycles)
-    deck = chain_deck(spec, order, header, include, vdd, plan, data, split)
+    plan, data, deck = chain_plan(spec, port_order(spec, text), header, include, vdd, ramp, stages, pattern, split)
     try:
         found = run(folder, deck.text, deck.names, init)
     except SpiceError as error:
         raise ChainError(f"{spec.name} chain of {stages} at T = {ramp:.4g} s: {error}") from None
+    return chain_outcome(spec, vdd, plan, data, deck, found, folder, split)
 
-    # judge every stage in every judged cycle
+
+def simulate_chains(spec: CellSpec, netlist: Path, header: str, vdd: float, ramps: list[float], stages: int,
+                    pattern: str, folder: Path, init: str | None = None) -> list[ChainRun]:
+    """The chains of one length and data pattern at several ramps, in turn in one batch ngspice process, each
+    split by phase where simulate_chain would split it; the figures equal those of a process per ramp."""
+    folder = Path(folder)
+    text, include = prepare(netlist, folder)
+    order = port_order(spec, text)
+    plans = [chain_plan(spec, order, header, include, vdd, ramp, stages, pattern, is_split(pattern, ramp, stages))
+             for ramp in ramps]
+    names = [series_name(name, index) for index, (_, _, deck) in enumerate(plans) for name in deck.names]
+    try:
+        found = run(folder, series([deck.text for _, _, deck in plans]), names, init)
+    except SpiceError as error:
+        raise ChainError(f"{spec.name} chains of {stages} at T = {', '.join(f'{ramp:.4g}' for ramp in ramps)} s: "
+                         f"{error}") from None
+    return [chain_outcome(spec, vdd, plan, data, deck, {name: found[series_name(name, index)] for name in deck.names},
+                          folder, bool(deck.split))
+            for index, (plan, data, deck) in enumerate(plans)]
+
+
+def chain_outcome(spec: CellSpec, vdd: float, plan: Timing, data: Data, deck: Deck, found: dict, folder: Path,
+                  split: bool) -> ChainRun:
+    """Judge every stage in every judged cycle of one chain run, and take its energies and levels."""
+    ramp, stages, pattern = plan.ramp, plan.stages, data.pattern
     wants = expected(spec, data, stages)
     high, low = STRICT
     for stage in range(stages):
@@ -467,10 +497,27 @@ def kit_netlists(cell: str, extracted: Path) -> list[Path]:
     return [Path(extracted) / f"{cell}.spice"]
 
 
-def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramp: float,
-                 words: list[tuple], folder: Path, init: str | None = None) -> float:
-    """Energy per word in J that a kit gate draws from its own VDD, with every word's output checked."""
-    folder = Path(folder)
+@dataclass(frozen=True)
+class KitPlan:
+    """What every deck of one kit gate shares: its function, pins, netlists, header and supply."""
+    cell: str
+    function: str
+    order: list
+    inputs: list
+    out: str
+    header: str
+    includes: list
+    vdd: float
+
+    def deck(self, ramp: float, words: list[tuple]) -> Deck:
+        if len(words[0]) != len(self.inputs):
+            raise ChainError(f"{self.cell} has {len(self.inputs)} inputs, and the words have {len(words[0])} bits")
+        return kit_deck(self.cell, self.order, self.inputs, self.out, self.header, self.includes, self.vdd, ramp,
+                        words, 1, len(words) - 1)
+
+
+def kit_plan(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, folder: Path) -> KitPlan:
+    """The shared part of a kit gate's runs, from its netlists, which it prepares in folder."""
     function = KIT_FUNCTIONS.get(cell)
     if function is None:
         raise ChainError(f"{cell}: no function known for this kit cell")
@@ -481,23 +528,48 @@ def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd
         if path.resolve() not in [known.resolve() for known in netlists[:index + 1]]:
             includes.append(prepare(path, folder, f"part{index}.spice")[1])
     order, inputs, out = kit_pins(cell, text)
-    if len(words[0]) != len(inputs):
-        raise ChainError(f"{cell} has {len(inputs)} inputs, and the words have {len(words[0])} bits")
-    start, window = 1, len(words) - 1
-    deck = kit_deck(cell, order, inputs, out, header, includes, vdd, ramp, words, start, window)
+    return KitPlan(cell, function, order, inputs, out, header, includes, vdd)
+
+
+def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramp: float,
+                 words: list[tuple], folder: Path, init: str | None = None) -> float:
+    """Energy per word in J that a kit gate draws from its own VDD, with every word's output checked."""
+    folder = Path(folder)
+    plan = kit_plan(cell, netlist, driver, header, vdd, folder)
+    deck = plan.deck(ramp, words)
     try:
         found = run(folder, deck.text, deck.names, init)
     except SpiceError as error:
         raise ChainError(f"{cell} at T = {ramp:.4g} s: {error}") from None
+    return kit_outcome(cell, plan, vdd, ramp, words, found, folder)
 
+
+def simulate_kits(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramps: list[float],
+                  words: list[list[tuple]], folder: Path, init: str | None = None) -> list[float]:
+    """simulate_kit at several ramps, each with its own words, in turn in one batch ngspice process."""
+    folder = Path(folder)
+    plan = kit_plan(cell, netlist, driver, header, vdd, folder)
+    decks = [plan.deck(ramp, own) for ramp, own in zip(ramps, words)]
+    names = [series_name(name, index) for index, deck in enumerate(decks) for name in deck.names]
+    try:
+        found = run(folder, series([deck.text for deck in decks]), names, init)
+    except SpiceError as error:
+        raise ChainError(f"{cell} at T = {', '.join(f'{ramp:.4g}' for ramp in ramps)} s: {error}") from None
+    return [kit_outcome(cell, plan, vdd, ramp, own, {name: found[series_name(name, index)] for name in deck.names},
+                        folder)
+            for index, (ramp, own, deck) in enumerate(zip(ramps, words, decks))]
+
+
+def kit_outcome(cell: str, plan: KitPlan, vdd: float, ramp: float, words: list[tuple], found: dict,
+                folder: Path) -> float:
     # check the output of every word after the first
     for word in range(1, len(words)):
-        want = evaluate(function, {pin.upper(): bit for pin, bit in zip(inputs, words[word])})
+        want = evaluate(plan.function, {pin.upper(): bit for pin, bit in zip(plan.inputs, words[word])})
         level = found[f"out_{word}"]
         if not (level > 0.9 * vdd if want else level < 0.1 * vdd):
             raise ChainError(f"{cell} at T = {ramp:.4g} s: word {word} gives {level:.3f} V, wants {int(want)} "
                              f"(see {folder})")
-    return found["e_dut"] / window
+    return found["e_dut"] / (len(words) - 1)
 
 
 # the whole sweep of one cell at one corner
@@ -598,33 +670,29 @@ def start_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist
     inputs = kit_inputs(kit_cell, primary, folder)
     done = done or {}
 
-    def chain_job(pattern, ramp, stages):
-        return simulate_chain(spec, netlist, header, vdd, ramp, stages, pattern,
-                              chain_folder(folder, pattern, ramp, stages), init, is_split(pattern, ramp, stages))
-
-    def kit_job(ramp, words):
-        return simulate_kit(kit_cell, kit_netlist, driver, header, vdd, ramp, words,
-                            folder / f"{kit_cell}_{ramp * 1e9:.4g}ns", init)
-
-    # the longest runs first, so that no core waits at the end
-    chains = {}
-    for ramp in ramps:
+    # run each pattern and chain length, and the kit gate, as one batch process over the ramps not done yet,
+    # the long chains first, so that no core waits at the end
+    series = {}
+    for stages in (LONG_CHAIN, SHORT_CHAIN):
         for pattern in patterns:
-            for stages in (LONG_CHAIN, SHORT_CHAIN):
-                job = (pattern, ramp, stages)
-                chains[job] = done[job] if job in done else pool.submit(chain_job, *job)
-    kits = {}
-    for ramp in ramps:
-        result.kit_words[ramp] = kit_run_words(spec, inputs, ramp)
-        kits[ramp] = pool.submit(kit_job, ramp, result.kit_words[ramp])
+            todo = [ramp for ramp in ramps if (pattern, ramp, stages) not in done]
+            if todo:
+                series[(pattern, stages)] = (todo, pool.submit(simulate_chains, spec, netlist, header, vdd, todo,
+                                                               stages, pattern, folder / f"{pattern}_{stages}", init))
+    result.kit_words = {ramp: kit_run_words(spec, inputs, ramp) for ramp in ramps}
+    kits = pool.submit(simulate_kits, kit_cell, kit_netlist, driver, header, vdd, ramps,
+                       [result.kit_words[ramp] for ramp in ramps], folder / kit_cell, init)
 
     def collect() -> CellEnergy:
-        found = {job: value if isinstance(value, ChainRun) else value.result() for job, value in chains.items()}
+        found = dict(done)
+        for _, job in series.values():
+            for chained in job.result():
+                found[(chained.pattern, chained.ramp, chained.stages)] = chained
         for pattern in patterns:
             for ramp in ramps:
                 result.chains[(pattern, ramp)] = (found[(pattern, ramp, SHORT_CHAIN)],
                                                   found[(pattern, ramp, LONG_CHAIN)])
-        result.kit = {ramp: value.result() for ramp, value in kits.items()}
+        result.kit = dict(zip(ramps, kits.result()))
         return result
 
     return collect

@@ -167,6 +167,49 @@ def alter_command(line: str) -> str:
     return f"alter @{name}[{kind}] = [ {' '.join(points)} ]"
 
 
+MEASURE = re.compile(r"^(meas\s+\w+\s+)(\w+)(.*)$", re.IGNORECASE)
+
+
+def series_name(name: str, index: int) -> str:
+    """The name of a measurement of the index-th deck of a series."""
+    return name if index == 0 else f"{name}__{index}"
+
+
+def series(decks: list[str]) -> str:
+    """One batch deck that runs decks of the same circuit in turn, which saves the loading of the models and
+    subcircuits for every deck after the first.
+
+    The first deck stands whole; each other one adds 'destroy all', an alter command for every source that
+    differs, and its own control lines, with each measurement renamed as series_name gives.
+    """
+    def split(text):
+        lines = text.splitlines()
+        try:
+            begin, end = lines.index(".control"), lines.index(".endc")
+        except ValueError:
+            raise SpiceError("a deck of a series has no .control block") from None
+        return lines[:begin], lines[begin + 1:end]
+
+    body, control = split(decks[0])
+    sources = {source_shape(line)[0]: line for line in body[1:] if SOURCE.match(line)}
+    circuit = [line for line in body[1:] if not SOURCE.match(line)]
+    lines = [*body, ".control", *control]
+    for index, deck in enumerate(decks[1:], start=1):
+        own, own_control = split(deck)
+        if [line for line in own[1:] if not SOURCE.match(line)] != circuit:
+            raise SpiceError(f"deck {index} of a series differs from the first in more than its sources")
+        own_sources = {source_shape(line)[0]: line for line in own[1:] if SOURCE.match(line)}
+        if sorted(own_sources) != sorted(sources):
+            raise SpiceError(f"deck {index} of a series has other sources than the first")
+        lines.append("destroy all")
+        lines += [alter_command(line) for name, line in own_sources.items() if line != sources[name]]
+        sources = own_sources
+        for line in own_control:
+            match = MEASURE.match(line)
+            lines.append(f"{match[1]}{series_name(match[2], index)}{match[3]}" if match else line)
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
 class Session:
     """One ngspice process in pipe mode that keeps its circuit loaded and changes only its sources.
 

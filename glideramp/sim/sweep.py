@@ -282,6 +282,9 @@ def main(argv: list[str] | None = None) -> int:
         if unknown := sorted(set(arguments.alternating) - {job.spec.name for job in jobs}):
             raise RecordError(f"no logic cell {', '.join(unknown)} among the specs given")
 
+        # the cells with the most inputs have the longest runs, so they go first
+        jobs.sort(key=lambda job: (-len(job.spec.inputs), -len(job.patterns), job.spec.name, job.corner.name))
+
         # sweep every cell and corner in one pool, each from the first ramp where its random chains work
         with ThreadPoolExecutor(max_workers=arguments.workers or cores()) as pool:
             firsts, failures = first_ramps(jobs, pool, arguments.work)
