@@ -58,7 +58,7 @@ bash .ci/install && make   # install the package and build every cell and view i
 make test                  # unit tests, rebuild, extraction and the full sign-off
 ```
 
-`make` writes GDS, LEF, CDL, Verilog, Liberty, the measurement records and the datasheets into `build/`, and takes about 12 minutes on 2 cores, most of it in `make liberty` and `make energy`. Set `PYTHON` to choose the interpreter (`make PYTHON=python3.11`). Each target prints its wall time at its end, and `build/time/all` collects them.
+`make` writes GDS, LEF, CDL, Verilog, Liberty, the measurement records and the datasheets into `build/`, and takes about 13 minutes on 2 cores, most of it in `make liberty` and `make energy`. Set `PYTHON` to choose the interpreter (`make PYTHON=python3.11`). Each target prints its wall time at its end, and `build/time/all` collects them.
 
 | Target | Writes | From |
 |---|---|---|
