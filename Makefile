@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/pfal_*.toml)))
 SPECS := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
 
 # the cells whose signoff energy bench also judges the slope with alternating data
-ENERGY_BENCHES := pfal_buf pfal_and2 pfal_xor2
+ENERGY_BENCHES := pfal_buf pfal_and2 pfal_xor2 pfal_or2 pfal_and3 pfal_maj3 pfal_mux2
 
 .PHONY: all gds lef cdl verilog liberty energy datasheets update unit extract signoff block block-sim block-yosys sta \
 	test clean

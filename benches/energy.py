@@ -60,8 +60,8 @@ def judged_points(spec, corner, netlist, header, folder, measured, r_pcn, kit_pa
     recorded = report.figures(measured, summary)
     again = sweep.recheck(spec, measured, summary.ranges, netlist, header, None, folder, kit_paths, driver)
     text = report.tables(measured, summary)
-    figures = {name: value for name, value in recorded.items() if not name.startswith(("slope", "e_", "kit_",
-                                                                                        "ratio_"))}
+    figures = {name: value for name, value in recorded.items()
+               if not name.startswith(("slope", "e_", "kit_", "ratio_", "unc_"))}
     slopes = {}
     for pattern in measured.patterns:
         suffix = "" if pattern == "random" else f"_{pattern}"
@@ -70,7 +70,8 @@ def judged_points(spec, corner, netlist, header, folder, measured, r_pcn, kit_pa
             figures[f"slope{suffix}"] = slope
         slopes[pattern] = chain.Range(summary.ranges[pattern].ramps, slope)
     for ramp, kit in again.kit.items():
-        figures.update(report.point_figures(ramp * sweep.NANO, again.gates[("random", ramp)], kit))
+        figures.update(report.point_figures(ramp * sweep.NANO, again.gates[("random", ramp)],
+                                            kit.weighted(measured.pairs), kit.uniform()))
     text += report.verdicts(slopes)
 
     # set each figure of a second simulation beside its recorded value

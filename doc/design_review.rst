@@ -438,9 +438,12 @@ Review of the measurement and energy floor plan
 Measurements made apart from the project compared its energy figures on the
 same extracted netlists, and a schematic study split the floor of a pfal_buf
 chain by device and phase. Rows 32 and 36 concern how each figure is
-measured once and where the residual is read. The other rows of that review
-belong to the energy statistics, the floating-output bench, the block flow
-and the energy gate, and come with those parts.
+measured once and where the residual is read, and rows 31, 34, 35 and 37 the
+statistics of the energy bench, the kit gate, the leakage and the slope rows.
+The other rows of that review belong to the floating-output bench, the block
+flow and the energy gate, and come with those parts. The figures in the rows
+come from ``make energy`` (``build/energy/CELL_CORNER.json``) unless a study is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +454,24 @@ and the energy gate, and come with those parts.
      - Severity
      - Fix
      - Covered by
+   * - 31
+     - Two seeds agreeing within 5 % at 10 ns needs a spread of 1.8 % or
+       less, and an 8-cycle window gave 34 % for pfal_and2. Chains through
+       the complement rails give the measured and2 gates A = 1 in 5/8 and
+       11/16 of the cycles, while a de Bruijn kit gate sees 1/2.
+     - high
+     - Seed agreement is a study, not a CI row. The window is one period of
+       8 cycles of balanced random words, sized from the budget, and the
+       difference of its two halves is printed as the uncertainty. The kit
+       gate's energy for each ordered pair of words, from one de Bruijn run,
+       is weighted by the pairs that the measured gates saw, and the uniform
+       average is printed too. The kit runs only at 1 ns and 10 ns, and
+       alternating data only at the two ends of the range.
+     - ``studies/energy_seeds`` (seed 1 at 8 cycles within -24 % to +7 % of
+       the mean of four seeds at 128 cycles, at tt and 10 ns);
+       ``tests/test_chain.py`` (every ordered pair once for 1 to 3 inputs, a
+       stand-in kit with known energy per pair, a weighted figure counted by
+       hand, change rates and pairs of a crossed and2 counted by hand)
    * - 32
      - With a datasheet that only writes, its energy figures would come
        from signoff's energy bench alone, which runs after ``make`` has
@@ -470,6 +491,30 @@ and the energy gate, and come with those parts.
        the sweep, and the bench on stand-ins in both modes); the strap
        fault of the energy gate is still to come
        (``project:fault:narrowed_pc_strap``)
+   * - 34
+     - The printed leakage floor c T can be negative: pfal_xor2 at tt
+       fitted -0.077 fJ at 1 us while its energy rose by 0.020 fJ from
+       100 ns to 1 us, because the residual part of b falls with T.
+     - medium
+     - c is named only as a coefficient of the fit. The static energy is
+       taken from the static power summed over every source, at three
+       points of each phase with the inputs one phase ahead, and printed at
+       1 us (0.14 to 0.28 fJ at tt, 0.75 to 1.1 fJ at ss). At ss it and a/T
+       give 1.11 to 1.42 times the measured rise of E from 100 ns to 1 us.
+     - ``tests/test_chain.py`` (a resistor on PC gives 5/3 V^2 T/R; the
+       schematic pfal_buf at ss within 25 % of the rise of E); the static
+       table of every datasheet
+   * - 35
+     - The kit peers were averaged over 8 words of seed 1 whose third input
+       was 1 in every word: sg13g2_and3_1 read 4.99 fJ per cycle against
+       2.06 fJ exact (extracted, tt, 1 ns), sg13g2_and2_1 4.44 against 2.92,
+       sg13g2_buf_1 2.86 against 3.81.
+     - high
+     - The kit runs on a de Bruijn sequence of its words (row 31). Its
+       uniform averages at tt and 1 ns are now 2.06 fJ for sg13g2_and3_1,
+       2.91 fJ for sg13g2_and2_1 and 3.81 fJ for sg13g2_buf_1.
+     - ``tests/test_chain.py``: sg13g2_buf_1's energy per output toggle
+       times its toggles within 2 % of its de Bruijn total
    * - 36
      - The datasheets set b beside 1/2 C V_res^2 with V_res read at the end
        of the wait (0.0507 V for pfal_buf at tt), after most of the
@@ -481,9 +526,129 @@ and the energy gate, and come with those parts.
        datasheets and the reasons of the slope rows in
        ``signoff/pending`` give both (pfal_buf at tt, 10 ns: 0.232 V and
        0.178 fJ at the end of recovery, 0.0507 V and 0.0085 fJ at the end
-       of the wait, ``make energy``). The split of b by device and phase
-       is still to come (``project:study:phase_losses``).
+       of the wait, ``make energy``). The channel loss of each kind of
+       device in each phase now splits b in every datasheet
+       (``doc/energy.rst``, "What sets the floor").
      - ``tests/test_characterise.py`` (both levels of a pipeline against a
        first-order lag by hand), ``tests/test_sweep.py`` (both residual
        figures against a hand calculation), ``tests/test_datasheet.py``
        (the floor table's columns)
+   * - 37
+     - The slope rows: a grows as R C^2, b as C V_res^2 and the first
+       working ramp as R C, so the range scales as (VDD / V_res)^2. Widths
+       from 0.2 to 1.2 um gave 0.7 to 0.9 decades on the schematic
+       pfal_buf, and -0.8 needs 1.43.
+     - medium
+     - No change to the rows. They stay in ``signoff/pending`` with their
+       measurements, now for all seven cells with random and alternating
+       data.
+     - ``studies/floor`` (widths from 0.3 to 1.2 um give 0.55 to 0.73
+       decades on the schematic and extracted pfal_buf, L = 0.25 um on the
+       schematic 0.97 decades) and the pending rows
+
+Review of the energy bench as built
+-----------------------------------
+
+The energy bench of step 10 changed how the data is made (one period of
+balanced random words), how the kit gate is run (a de Bruijn sequence, at a
+larger step) and added the static energy and the loss split. A reviewer given
+only the requirement and the plan read the design, ran no simulation and
+checked the logic of the chains, the counts of 8-bit streams, the slope
+formula and Simpson's rule in small Python checks. The first row was found
+against the first version of the data, whose bits were independent in every
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With independent random bits, 8 cycles and seed 1, side input B of
+       gate 3 was 1 in all 8 cycles for pfal_and2, pfal_or2 and pfal_xor2,
+       so pfal_or2's gate 3 never switched and its gate 4 saw a constant
+       chained input. 45 % of the 256 periodic 8-bit streams change in 2 or
+       fewer, or 6 or more, of their cycles.
+     - high
+     - Each input's bits in the window are balanced: as many ones as zeros,
+       changing in half of the cycles, at random run lengths and shift. The
+       bench refuses data in which a measured gate's output never changes.
+     - ``tests/test_chain.py`` (balanced and periodic words at 8 and 32
+       cycles; an or2 gate held at 1 is refused); the change rates in every
+       datasheet
+   * - 2
+     - The slope between the ends of a range that ends where a/T just
+       exceeds b + cT passes -0.8 only over 1.43 decades, so a gate that is
+       adiabatic at its short ramps can fail the rows.
+     - high
+     - None in the bench. The plan fixes the range and the rows (row 37 of
+       the review above); each miss stays open with its measurement.
+     - the slope rows of ``signoff/pending``; ``studies/floor``
+   * - 3
+     - The sweep at 8 cycles takes about 7.5 minutes on 2 cores against the
+       7 of the budget, so the window cannot grow, and the loss split adds
+       saved vectors of every device.
+     - high
+     - The kit's largest step is T/10 and the static points three per
+       phase, each checked against a finer run. The split adds 7 to 13 % to
+       the runs at 10 ns and 100 ns only (pfal_xor2 4.9 s against 5.2 s,
+       pfal_maj3 6.5 s against 7.4 s for a chain of 4). The overrun stays in
+       ``project:study:ci_budget``.
+     - the per-target times that ``.ci/run`` prints; ``doc/budget.rst``
+   * - 4
+     - If every input alternated in step, crossed and2, and3 and or2 chains
+       and xor2 would hold some gates constant under alternating data.
+     - medium
+     - None needed. The side inputs are held at a state in which the
+       output follows the chained input, so every gate of every chain
+       alternates.
+     - ``tests/test_chain.py`` (every stage alternates, for all seven cells)
+   * - 5
+     - The static energy and a/T give 1.11 to 1.42 times the measured rise
+       of E from 100 ns to 1 us at ss. Three points per phase could be the
+       cause for a leakage that turns on between them.
+     - medium
+     - Nine points per phase change the static energy of pfal_buf and
+       pfal_mux2 at ss by 0.3 % or less, so the points are not the cause.
+       The explanation by the falling residual is given as such, not as a
+       measurement.
+     - ``tests/test_chain.py`` (the schematic pfal_buf within 25 %);
+       ``doc/energy.rst``
+   * - 6
+     - The loss split closes within 5 % with little margin, and a rule that
+       took gate nets from the chain rather than from the cell would file
+       chained-input evaluation devices as latch nMOS without changing the
+       sum.
+     - medium
+     - The devices are classified from the cell's own subcircuit ports. The
+       split of pfal_buf at ss and 100 ns reads 5.31 % low and is open as
+       ``project:study:phase_losses``; the junction and gate currents are
+       not added.
+     - ``tests/test_chain.py`` (two latch pMOS, two latch nMOS and every
+       network device of each cell; the schematic pfal_buf's losses within
+       5 % of its sources at 10 ns)
+   * - 7
+     - Internal nodes of series stacks keep charge from earlier words, so
+       the stored energy at the window's ends could differ after a warm-up
+       of two cycles, and each half holds the energy stored at the middle.
+     - medium to low
+     - No node check is added. The losses, which hold no stored energy, add
+       up to the sources' figure within 5 % in every run but one (row 6),
+       so the ends store nearly the same energy. The halves are read as a
+       generous bound (``studies/energy_seeds``).
+     - ``doc/energy.rst``; the loss rows of each datasheet
+   * - 8
+     - The same-data kit figure rests on 16 pairs of words from gates 3
+       and 4, at most 16 of the 64 pairs of a three-input cell, each pair
+       simulated once.
+     - low to medium
+     - The bench prints how many distinct pairs the measured gates saw
+       (``pairs_seen``), and the labels come from the gates' own inputs,
+       crossed where the chain is crossed. A de Bruijn run of order 3, which
+       would bound the effect of older words on the kit's stack nodes, was
+       not run.
+     - ``tests/test_chain.py`` (the pairs of a crossed and2 counted by hand)

@@ -4,13 +4,14 @@ import importlib.util
 import itertools
 import math
 import os
+import re
 from pathlib import Path
 
 import pytest
 
 from glideramp.library import ROOT
 from glideramp.rules import load_rules
-from glideramp.sim import chain, fourphase, report
+from glideramp.sim import chain, fourphase, report, spice
 from glideramp.sim.chain import ChainError, Fit, adiabatic_range, fit
 from glideramp.sim.spice import SpiceError, run
 from glideramp.spec import load_spec
@@ -65,7 +66,8 @@ def test_random_data_is_fixed_and_shared_by_both_chains():
     assert 0 < sum(short.chained) < 12
 
 
-@pytest.mark.parametrize("spec", [BUFFER, AND2, XOR2])
+@pytest.mark.parametrize("spec", [load_spec(path, load_rules()) for path in sorted((ROOT / "cells").glob("pfal_*.toml"))
+                                  if path.stem in chain.KIT_PEERS], ids=lambda spec: spec.name)
 def test_alternating_data_makes_every_stage_alternate(spec):
     data = chain.make_data(spec, "alternating", chain.LONG_CHAIN, 8)
     for stage, bits in enumerate(chain.expected(spec, data, chain.LONG_CHAIN)):
@@ -75,12 +77,79 @@ def test_alternating_data_makes_every_stage_alternate(spec):
 
 def test_side_inputs_reach_the_expected_outputs():
     data = chain.Data("random", (True, False, True, True), ((( True, False, False, True),), ((False, False, True, True),)))
+    # an and2 chain is crossed, so its second stage takes the complement of the first stage's output
     rows = chain.expected(AND2, data, 2)
     assert rows[0] == (True, False, False, True)
-    assert rows[1] == (False, False, False, True)
+    assert rows[1] == (False, False, True, False)
     rows = chain.expected(XOR2, data, 2)
     assert rows[0] == (False, False, True, False)
     assert rows[1] == (False, False, False, True)
+
+
+@pytest.mark.parametrize("cell, crossed", [("pfal_buf", False), ("pfal_and2", True), ("pfal_or2", True),
+                                           ("pfal_and3", True), ("pfal_xor2", False), ("pfal_maj3", False),
+                                           ("pfal_mux2", False)])
+def test_chains_that_would_settle_are_crossed(cell, crossed):
+    # with random side inputs an and chain settles to 0 and an or chain to 1 unless each gate takes the
+    # complement pair; the others keep the chained input at one half
+    spec = load_spec(ROOT / "cells" / f"{cell}.toml", RULES)
+    assert chain.crossed(spec) == crossed
+    plan = chain.timing(RAMP, chain.LONG_CHAIN)
+    deck = chain.chain_deck(spec, spec.pins, "", "cell.spice", VDD, plan, chain.plan_data(spec, "random", plan))
+    line = next(line for line in deck.text.splitlines() if line.startswith("x1 "))
+    nets = dict(zip(spec.pins, line.split()[1:]))
+    true, complement = spec.inputs[0]
+    print(cell, line)
+    assert (nets[true], nets[complement]) == (("yn0", "y0") if crossed else ("y0", "yn0"))
+
+
+def test_change_rates_and_pairs_of_a_crossed_and2_count_by_hand(monkeypatch):
+    # a window of 4 cycles (2 to 5): stage 0 and 1 are held, stage 2 toggles B, stage 3 sees B fall once
+    monkeypatch.setattr(chain, "WINDOW_CYCLES", 4)
+    held = (True,) * 7
+    sides = ((held,), (held,), ((False, True, False, True, False, True, False),),
+             ((True, True, True, False, False, False, False),))
+    data = chain.Data("random", held, sides)
+
+    # stage 1 takes the complement of 1, so stage 2 sees A = 1 and gives B; stage 3 sees A = !B of stage 2
+    rates = chain.change_rates(AND2, data=data)
+    print(rates)
+    assert rates == {2: {"A": 0.0, "B": 1.0, "Y": 1.0}, 3: {"A": 1.0, "B": 0.25, "Y": 0.5}}
+    pairs = chain.seen_words(AND2, data=data)
+    one, zero = True, False
+    assert pairs == {((one, one), (one, zero)): 2, ((one, zero), (one, one)): 2,
+                     ((zero, one), (one, one)): 1, ((one, one), (zero, zero)): 1,
+                     ((zero, zero), (one, zero)): 1, ((one, zero), (zero, zero)): 1}
+
+
+@pytest.mark.parametrize("window", [8, 32])
+def test_random_words_repeat_with_the_window_and_are_balanced(window):
+    plan = chain.timing(RAMP, chain.LONG_CHAIN, window)
+    data = chain.plan_data(AND2, "random", plan)
+    for bits in (data.chained, *[side for stage in data.sides for side in stage]):
+        assert all(bits[cycle] == bits[cycle + plan.window] for cycle in range(plan.cycles - plan.window))
+
+        # half of the window's bits are ones, and the bit changes in half of its cycles, counted round the period
+        period = bits[plan.warm:plan.warm + window]
+        changes = sum(period[index] != period[index - 1] for index in range(window))
+        assert sum(period) == window // 2 and changes == window // 2
+    for odd in (6, 7):
+        with pytest.raises(ChainError, match="whole number of four cycles"):
+            chain.timing(RAMP, 2, odd)
+
+
+def test_a_measured_gate_that_never_switches_is_refused(monkeypatch):
+    # an or2 whose third gate sees B = 1 in every cycle gives 1 all the time
+    monkeypatch.setattr(chain, "WINDOW_CYCLES", 4)
+    held, toggled = (True,) * 7, (False, True, False, True, False, True, False)
+    or2 = load_spec(ROOT / "cells" / "pfal_or2.toml", RULES)
+    data = chain.Data("random", toggled, ((toggled,), (toggled,), (held,), (toggled,)))
+    rates = chain.change_rates(or2, data=data)
+    print(rates)
+    assert rates[2]["Y"] == 0
+    with pytest.raises(ChainError, match="measured stage 2 never changes"):
+        chain.check_rates(or2, rates)
+    chain.check_rates(or2, chain.change_rates(or2))
 
 
 # runs on a stand-in with known energy
@@ -123,6 +192,22 @@ def test_chain_difference_is_one_stage(stand_in_runs):
     assert long.sources["vin_t"] == pytest.approx(short.sources["vin_t"], rel=1e-3)
 
 
+def test_uncertainty_is_the_gap_of_the_halves_in_either_order():
+    def pair(first, second):
+        short = chain.ChainRun(RAMP, 2, "random", 3e-15, {}, 0.0, halves=(3e-15, 3e-15))
+        long = chain.ChainRun(RAMP, 4, "random", 5e-15, {}, 0.0, halves=(first, second))
+        return short, long
+
+    assert chain.uncertainty(*pair(5.4e-15, 4.6e-15)) == pytest.approx(0.4e-15)
+    assert chain.uncertainty(*pair(4.6e-15, 5.4e-15)) == pytest.approx(0.4e-15)
+    short, long = pair(5e-15, 5e-15)
+    long.halves = ()
+    with pytest.raises(ChainError, match="halves"):
+        chain.uncertainty(short, long)
+    with pytest.raises(ChainError, match="loss of each device"):
+        chain.loss_split(short, long)
+
+
 def test_difference_needs_two_lengths(stand_in_runs):
     with pytest.raises(ChainError, match="both chains"):
         chain.per_gate(stand_in_runs[2], stand_in_runs[2])
@@ -158,6 +243,30 @@ def test_a_wrong_evaluation_fails(tmp_path):
     netlist = written(tmp_path, stand_in(swapped=True))
     with pytest.raises(ChainError, match="evaluates wrongly in cycle") as caught:
         chain.simulate_chain(BUFFER, netlist, "", VDD, RAMP, 2, "random", tmp_path / "run", INIT)
+    print("refused:", caught.value)
+
+
+def test_static_energy_of_a_resistor_on_pc(tmp_path):
+    # the stand-in's PC sees 1 MOhm to VSS: V^2/R at VDD in the hold, a mean of V^2/3R over each ramp and
+    # nothing in the wait, so 5/3 V^2 T/R a cycle
+    netlist = written(tmp_path, stand_in(resistance=f"{R_STAND_IN:g}", capacitance=f"{C_STAND_IN:g}"))
+    static = chain.simulate_leakage(BUFFER, netlist, "", VDD, tmp_path / "run", INIT)
+    counts = {(False,): 3, (True,): 1}
+    found = chain.leakage_energy(static, counts, RAMP)
+    want = 5 / 3 * VDD ** 2 * RAMP / R_STAND_IN
+    print(f"{found * 1e15:.5f} fJ against {want * 1e15:.5f} fJ")
+    assert found == pytest.approx(want, rel=1e-3)
+    assert static[(True,)][1][0] == pytest.approx(VDD ** 2 / R_STAND_IN, rel=1e-3)
+    with pytest.raises(ChainError, match="no static power of the word"):
+        chain.leakage_energy(static, {(False, True): 1}, RAMP)
+    with pytest.raises(ChainError, match="levels in each of 4 phases"):
+        chain.leakage_energy({(False,): static[(False,)][:3]}, {(False,): 1}, RAMP)
+
+
+def test_static_currents_of_swapped_outputs_fail(tmp_path):
+    netlist = written(tmp_path, stand_in(swapped=True))
+    with pytest.raises(ChainError, match="outputs rest at") as caught:
+        chain.simulate_leakage(BUFFER, netlist, "", VDD, tmp_path / "run", INIT)
     print("refused:", caught.value)
 
 
@@ -265,8 +374,8 @@ def test_kit_gate_draws_its_own_vdd(tmp_path):
     words = [(bool(index % 3),) for index in range(6)]
     found = chain.simulate_kit("sg13g2_buf_1", netlist, netlist, "", VDD, RAMP, words, tmp_path / "run", INIT)
     want = VDD ** 2 * 4 * RAMP / 1e6
-    print(f"{found * 1e15:.4f} fJ against {want * 1e15:.4f} fJ")
-    assert found == pytest.approx(want, rel=1e-3)
+    print(f"{[energy * 1e15 for energy in found.energies]} fJ against {want * 1e15:.4f} fJ")
+    assert len(found.energies) == 5 and found.energies == pytest.approx([want] * 5, rel=1e-3)
 
 
 def test_a_series_of_kit_runs_equals_a_run_of_each(tmp_path):
@@ -278,7 +387,87 @@ def test_a_series_of_kit_runs_equals_a_run_of_each(tmp_path):
              for index, (ramp, own) in enumerate(zip(ramps, words))]
     print(together, alone)
     assert together == alone
-    assert together[1] == pytest.approx(VDD ** 2 * 4 * 5 * RAMP / 1e6, rel=1e-3)
+    assert together[1].energies[0] == pytest.approx(VDD ** 2 * 4 * 5 * RAMP / 1e6, rel=1e-3)
+
+
+# the kit gate on every pair of words
+
+@pytest.mark.parametrize("width", [1, 2, 3])
+def test_de_bruijn_gives_every_ordered_pair_once(width):
+    words = chain.de_bruijn(width)
+    pairs = chain.word_pairs(words)
+    print(width, len(words), words[:6])
+    assert len(pairs) == 4 ** width and len(set(pairs)) == 4 ** width
+    assert all(len(word) == width for word in words) and words[0] == words[-1]
+    with pytest.raises(ChainError):
+        chain.de_bruijn(0)
+
+
+# a buffer whose VDD pays C V^2 for each rise of its output and V^2 4T/R of leak in every word
+KIT_RISE = """.subckt sg13g2_buf_1 X A VDD VSS
+BX X VSS V = max(0, min(V(VDD), V(A)))
+BQ VDD VSS I = {capacitance} * max(0, ddt(V(X)))
+RLEAK VDD VSS 1meg
+.ends
+"""
+
+
+def test_kit_energy_of_each_pair_of_words(tmp_path):
+    capacitance = 5e-15
+    netlist = written(tmp_path, KIT_RISE.format(capacitance=f"{capacitance:g}"), "kit.spice")
+    words = chain.de_bruijn(1)
+    found = chain.simulate_kit("sg13g2_buf_1", netlist, netlist, "", VDD, RAMP, words, tmp_path / "run", INIT)
+    leak, rise = VDD ** 2 * 4 * RAMP / 1e6, capacitance * VDD ** 2
+    pairs = found.pairs()
+    print({pair: energy * 1e15 for pair, energy in pairs.items()})
+
+    # only the pair from 0 to 1 pays for the rise
+    for (before, now), energy in pairs.items():
+        want = leak + (rise if (before, now) == ((False,), (True,)) else 0.0)
+        assert energy == pytest.approx(want, rel=2e-2), (before, now)
+    assert found.uniform() == pytest.approx(leak + rise / 4, rel=2e-2)
+
+    # a stream that rises twice in six pairs, counted by hand
+    stream = [(False,), (True,), (True,), (False,), (True,), (False,), (False,)]
+    counts = {}
+    for pair in chain.word_pairs(stream):
+        counts[pair] = counts.get(pair, 0) + 1
+    assert found.weighted(counts) == pytest.approx(leak + 2 * rise / 6, rel=2e-2)
+
+
+def test_kit_figures_refuse_missing_or_repeated_pairs():
+    run = chain.KitRun(1e-9, ((False,), (True,), (False,)), (1e-15, 2e-15))
+    assert run.weighted({((False,), (True,)): 3, ((True,), (False,)): 1}) == pytest.approx(1.25e-15)
+    with pytest.raises(ChainError, match="2 of the 4 pairs"):
+        run.uniform()
+    with pytest.raises(ChainError, match="no pair"):
+        run.weighted({((True,), (True,)): 1})
+    with pytest.raises(ChainError, match="no pairs of words"):
+        run.weighted({})
+    with pytest.raises(ChainError, match="twice"):
+        chain.KitRun(1e-9, ((False,), (True,), (False,), (True,)), (1e-15, 2e-15, 3e-15)).pairs()
+
+
+def test_kit_buffer_energy_per_toggle_times_its_toggles(tmp_path):
+    # the hand calculation of the kit figure: sg13g2_buf_1 of the kit's CDL, its energy per output toggle from
+    # an alternating run, times the toggles of the de Bruijn words, against the de Bruijn run's total
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    cdl = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl"
+           / "sg13g2_stdcell.cdl").read_text()
+    body = re.search(r"^\.SUBCKT sg13g2_buf_1 .*?^\.ENDS", cdl, re.MULTILINE | re.DOTALL | re.IGNORECASE)[0]
+    netlist = written(tmp_path, body + "\n", "sg13g2_buf_1.cdl")
+    header = spice.corner_header("tt", 25)
+    words = chain.de_bruijn(1)
+    alternating = [(bool(index % 2),) for index in range(9)]
+    debruijn, toggled = chain.simulate_kits("sg13g2_buf_1", netlist, netlist, header, VDD, [RAMP, RAMP],
+                                            [words, alternating], tmp_path / "run", spice.kit_init())
+    function, inputs = chain.KIT_FUNCTIONS["sg13g2_buf_1"], ["A"]
+    per_toggle = sum(toggled.energies) / toggled.toggles(function, inputs)
+    total = sum(debruijn.energies)
+    print(f"{per_toggle * 1e15:.4f} fJ a toggle, {debruijn.toggles(function, inputs)} toggles, "
+          f"{total * 1e15:.4f} fJ in all")
+    assert debruijn.toggles(function, inputs) == 2 and toggled.toggles(function, inputs) == 8
+    assert total == pytest.approx(per_toggle * 2, rel=0.02)
 
 
 def test_kit_gate_with_a_wrong_output_fails(tmp_path):
@@ -328,3 +517,59 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert BENCH.main(["pfal_buf"]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+# the loss split and the static energy of the schematic buffer on the kit's models
+
+def schematic_chains(tmp_path, corner, ramps):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    conditions = spice.read_corners(ROOT / "signoff" / "glideramp.limits.toml")[corner]
+    header = spice.corner_header(conditions.process, conditions.temp)
+    netlist = ROOT / "cells" / "pfal_buf.cdl"
+    runs = {stages: chain.simulate_chains(BUFFER, netlist, header, conditions.vdd, ramps, stages, "random",
+                                          tmp_path / f"chain{stages}", spice.kit_init())
+            for stages in (chain.SHORT_CHAIN, chain.LONG_CHAIN)}
+    return conditions, header, netlist, runs
+
+
+def test_channel_losses_add_up_to_the_sources(tmp_path):
+    _, _, netlist, runs = schematic_chains(tmp_path, "tt", [10e-9])
+    short, long = runs[chain.SHORT_CHAIN][0], runs[chain.LONG_CHAIN][0]
+    kinds = sorted(device.kind for device in chain.cell_devices(BUFFER, netlist.read_text()))
+    assert kinds == ["evaluate", "evaluate", "latch_n", "latch_n", "latch_p", "latch_p"]
+    split = chain.loss_split(short, long)
+    gate = chain.per_gate(short, long)
+    total = sum(split.values())
+    print({f"{kind} {chain.PHASES[phase]}": round(value * 1e15, 4) for (kind, phase), value in split.items()},
+          f"all {total * 1e15:.4f} fJ against {gate * 1e15:.4f} fJ")
+    assert total == pytest.approx(gate, rel=0.05)
+
+    # no current flows through a gate while its PC holds, so a phase taken from the wrong stage would show here
+    hold = sum(value for (_, phase), value in split.items() if phase == 1)
+    assert 0 <= hold < 0.05 * total
+
+
+def test_static_energy_against_the_rise_of_e_at_ss(tmp_path):
+    # from 100 ns to 1 us the energy of a gate rises by its static energy, less the fall of a/T and of the
+    # residual part of b, which the static figure does not hold
+    conditions, header, netlist, runs = schematic_chains(tmp_path, "ss", [100e-9, 1e-6])
+    low, high = (chain.per_gate(short, long) for short, long in zip(runs[chain.SHORT_CHAIN], runs[chain.LONG_CHAIN]))
+    static = chain.simulate_leakage(BUFFER, netlist, header, conditions.vdd, tmp_path / "static", spice.kit_init())
+    words = chain.single_words(chain.seen_words(BUFFER))
+    rise = chain.leakage_energy(static, words, 1e-6) - chain.leakage_energy(static, words, 100e-9)
+    print(f"E rises by {(high - low) * 1e15:.4f} fJ, the static energy by {rise * 1e15:.4f} fJ")
+    assert high - low == pytest.approx(rise, rel=0.25)
+
+
+@pytest.mark.parametrize("cell", sorted(chain.KIT_PEERS))
+def test_devices_of_each_cell_are_told_apart(cell):
+    # two latch pMOS and two latch nMOS, and every device of the networks (MF and MD in the CDL) evaluates
+    spec = load_spec(ROOT / "cells" / f"{cell}.toml", RULES)
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    kinds = [device.kind for device in chain.cell_devices(spec, text)]
+    networks = sum(1 for line in text.splitlines() if line.startswith(("MF", "MD")))
+    print(cell, {kind: kinds.count(kind) for kind in chain.DEVICE_KINDS}, networks)
+    assert kinds.count("latch_p") == 2 and kinds.count("latch_n") == 2
+    assert kinds.count("evaluate") == networks > 0
+    with pytest.raises(ChainError, match="neither an input nor an output"):
+        chain.cell_devices(spec, text.replace("MN1 Y Y_N VSS", "MN1 Y net9 VSS"))

@@ -195,11 +195,18 @@ def arguments(folder, netlist=None, spec=ROOT / "cells" / "pfal_buf.toml"):
 
 
 def rst_problems(text):
-    """The warnings and errors that docutils finds in a page."""
-    settings = {"report_level": 5, "halt_level": 5, "warning_stream": False}
+    """The warnings and errors that docutils finds in a page, in the parse and in its transforms (such as an
+    undefined substitution), which the document tree alone does not hold."""
+    settings = {"report_level": 2, "halt_level": 5, "warning_stream": False}
     document = docutils.core.publish_doctree(text, settings_overrides=settings)
-    return [message.astext() for message in document.findall(docutils.nodes.system_message)
-            if message["level"] >= docutils.utils.Reporter.WARNING_LEVEL]
+    messages = list(document.findall(docutils.nodes.system_message)) + list(document.transform_messages)
+    return [message.astext() for message in messages if message["level"] >= docutils.utils.Reporter.WARNING_LEVEL]
+
+
+def test_rst_check_sees_problems_of_the_transforms():
+    # an undefined substitution is found only when the transforms run, after the parse
+    assert rst_problems("A loss of |ids vds| a cycle.\n") == ['<string>:1: (ERROR/3) Undefined substitution referenced: "ids vds".']
+    assert rst_problems("A loss of ``|ids vds|`` a cycle.\n") == []
 
 
 def table_rows(text, first):
@@ -387,8 +394,10 @@ def test_page_from_records(tmp_path, capsys, strap_gds):
     assert table_rows(text, "Corner  End of recovery") == [["tt", "0.25 V", "0.21 V"], ["ss", "0.23 V", "0.19 V"]]
     rows = table_rows(text, "T")
     gate, kit = gate_energy("tt", 10.0), BENCHES["tt"]["kit_joules"]
-    assert rows[2] == ["10 ns", "tt", f"{datasheet.number(gate * 1e15)} fJ", f"{datasheet.number(kit * 1e15)} fJ",
-                       datasheet.number(gate / kit)]
+    spread = 0.1 * gate
+    assert rows[2] == ["10 ns", "tt", f"{datasheet.number(gate * 1e15)} +- {datasheet.number(spread * 1e15, 2)} fJ",
+                       f"{datasheet.number(kit * 1e15)} fJ", f"{datasheet.number(kit * 1e15)} fJ",
+                       datasheet.number(gate / kit), datasheet.number(gate / kit)]
     sources = text.splitlines()[0]
     for name in ("measured_tt.json", "measured_ss.json", "pfal_buf_tt.json", "pfal_buf_ss.json"):
         assert name in sources
@@ -542,9 +551,12 @@ def test_stand_in_sweep_and_page(tmp_path, capsys, strap_gds):
         kit = kit_energy(vdd, ramp, KIT_LEAK)
         print(f"T = {row[0]} at {corner}: {row[2]} and {row[3]}, by the formulas {gate * 1e15:.4f} fJ and "
               f"{kit * 1e15:.4f} fJ")
-        assert cell_value(row[2], "fJ") == pytest.approx(gate * 1e15, rel=0.01)
+        assert cell_value(row[2].split(" +- ")[0] + " fJ", "fJ") == pytest.approx(gate * 1e15, rel=0.01)
+
+        # the stand-in kit draws the same energy in every word, so both of its figures are that
         assert cell_value(row[3], "fJ") == pytest.approx(kit * 1e15, rel=0.01)
-        assert float(row[4]) == pytest.approx(gate / kit, rel=0.02)
+        assert cell_value(row[4], "fJ") == pytest.approx(kit * 1e15, rel=0.01)
+        assert float(row[5]) == pytest.approx(gate / kit, rel=0.02) and row[6] == row[5]
 
     # fit the hand formula at the same ramps, whose shortest ones leave the series RC unsettled, and take C from
     # the charge of one evaluation
@@ -579,14 +591,16 @@ def test_energy_figures_land_in_their_columns(tmp_path):
     text = made_up_page(tmp_path)
     print(text)
     rows = table_rows(text, "T")
-    assert rows[1] == ["1 ns", "ss", "does not work", "not run"]
+    kit_ss = f"{datasheet.number(BENCHES['ss']['kit_joules'] * 1e15)} fJ"
+    assert rows[1] == ["1 ns", "ss", "not run", kit_ss, kit_ss]
     flat = " ".join(text.split())
-    assert "At ss, T = 1 ns is shorter than the first ramp of the sweep (1.2 ns), so neither gate is run there." in flat
-    assert "At tt" not in flat
+    assert "At ss, T = 1 ns is shorter than the first ramp of the sweep (1.2 ns), so pfal_buf is not run there." in flat
+    assert "At tt, T" not in flat
     for row, (ramp_ns, corner) in zip([rows[0], rows[2], rows[3]], [(1.0, "tt"), (10.0, "tt"), (10.0, "ss")]):
         gate, kit = gate_energy(corner, ramp_ns), BENCHES[corner]["kit_joules"]
-        want = [f"{ramp_ns:g} ns", corner, f"{datasheet.number(gate * 1e15)} fJ",
-                f"{datasheet.number(kit * 1e15)} fJ", datasheet.number(gate / kit)]
+        want = [f"{ramp_ns:g} ns", corner, f"{datasheet.number(gate * 1e15)} +- {datasheet.number(0.1 * gate * 1e15, 2)} fJ",
+                f"{datasheet.number(kit * 1e15)} fJ", f"{datasheet.number(kit * 1e15)} fJ",
+                datasheet.number(gate / kit), datasheet.number(gate / kit)]
         print(row, want)
         assert row == want
 
@@ -602,6 +616,7 @@ def test_energy_figures_land_in_their_columns(tmp_path):
     slopes = [math.log(gate_energy(corner, end) / gate_energy(corner, start)) / math.log(end / start)
               for corner, start, end in (("tt", 0.5, 2.15), ("ss", 1.2, 4.64))]
     assert fits["Slope"] == [datasheet.number(slope) for slope in slopes]
+    assert fits["Slope, alternating"] == fits["Slope"]
     assert fits["C"] == ["6 fF", "7 fF"]
     assert fits["R_GATE"] == [
         f"{datasheet.number(figures['a'] / (2 * figures['capacitance'] ** 2 * CORNERS[corner].vdd ** 2) / 1e3)} kOhm"
@@ -613,6 +628,56 @@ def test_energy_figures_land_in_their_columns(tmp_path):
         ["ss", "0.15 fJ", "0.24 V", f"{datasheet.number(ss['capacitance'] * 0.24 ** 2 / 2 * 1e15)} fJ",
          "0.12 V", f"{datasheet.number(ss['capacitance'] * 0.12 ** 2 / 2 * 1e15)} fJ"]]
     assert "R_PCN = 22 ohm" in flat and "between -1.2 and -0.8" in flat and "only over 1.43 decades" in flat
+
+
+def test_rates_static_energy_and_floor_split_land_in_their_tables(tmp_path):
+    text = made_up_page(tmp_path)
+    flat = " ".join(text.split())
+
+    # the change rates come from the bench's own data, the same at both corners
+    rates = chain.change_rates(BUFFER)
+    assert table_rows(text, "Gate") == [[f"{stage + 1} of 4", datasheet.number(found["A"]), datasheet.number(found["Y"])]
+                                        for stage, found in sorted(rates.items())]
+
+    # the made-up gate draws 1e-10 W in every word and level: 4 T of it a cycle
+    static = table_rows(text, "Corner  Static")
+    print(static)
+    for row, corner in zip(static, ("tt", "ss")):
+        figures = BENCHES[corner]
+        rise = gate_energy(corner, 1000.0) - gate_energy(corner, 100.0)
+        hand = 1e-10 * 4 * (1e-6 - 1e-7) + figures["a"] * (1 / 1e-6 - 1 / 1e-7)
+        assert row == [corner, "0.4 fJ", f"{datasheet.number(rise * 1e15)} fJ", f"{datasheet.number(hand * 1e15)} fJ"]
+
+    # the made-up split gives the evaluation nMOS 0.4 of the energy in the wait, the latch nMOS 0.3 in the
+    # evaluation, the latch pMOS 0.2 in the recovery and 0.1 in the wait
+    split = table_rows(text, "Corner  T")
+    print(split)
+    gate = gate_energy("tt", 100.0)
+    share = datasheet.number(0.4 * gate * 1e15)
+    assert split[5] == ["tt", "100 ns", "evaluation nMOS", "0", "0", "0", share, share]
+    assert split[8][:3] == ["tt", "100 ns", "all devices"] and split[8][-1] == datasheet.number(gate * 1e15)
+    assert split[9] == ["tt", "100 ns", "every source", datasheet.number(gate * 1e15)]
+    assert (f"At tt the largest parts are the evaluation nMOS in the wait phase "
+            f"({datasheet.number(0.4 * gate * 1e15)} fJ), the latch nMOS in the evaluate phase "
+            f"({datasheet.number(0.3 * gate * 1e15)} fJ) and the latch pMOS in the recover phase "
+            f"({datasheet.number(0.2 * gate * 1e15)} fJ)") in flat
+
+
+def test_floor_split_of_a_netlist_without_devices(tmp_path):
+    measured = made_up_measured()
+    measured["ss"].bench.devices = 0
+    flat = " ".join(made_up_page(tmp_path, measured=measured).split())
+    assert "At ss the netlist holds no MOS device, so its loss is not split." in flat and "At tt the largest" in flat
+
+    # a netlist with devices and no split is refused
+    measured = made_up_measured()
+    for pair in measured["tt"].bench.chains.values():
+        for run in pair:
+            run.losses.clear()
+    with pytest.raises(DatasheetError) as caught:
+        made_up_page(tmp_path, measured=measured)
+    print(f"rejected: {caught.value}")
+    assert "did not take the loss of each device" in str(caught.value)
 
 
 def test_energy_section_in_either_corner_order(tmp_path):
@@ -637,7 +702,8 @@ def test_energy_at_1_ns_in_both_corners(tmp_path):
     rows = table_rows(text, "T")
     print(rows)
     assert all("does not work" not in row for row in rows) and "T = 1 ns is shorter" not in " ".join(text.split())
-    assert rows[1][:3] == ["1 ns", "ss", f"{datasheet.number(gate_energy('ss', 1.0) * 1e15)} fJ"]
+    gate = gate_energy("ss", 1.0)
+    assert rows[1][:3] == ["1 ns", "ss", f"{datasheet.number(gate * 1e15)} +- {datasheet.number(0.1 * gate * 1e15, 2)} fJ"]
 
 
 @pytest.mark.parametrize("levels, when", [("recovered", "recovery"), ("residuals", "wait")])
@@ -809,6 +875,13 @@ def test_a_rule_shorter_than_its_column_is_found(column):
     print("\n".join(short))
     print(rule_problems("\n".join(short)))
     assert rule_problems("\n".join(short))
+
+
+@pytest.mark.parametrize("page", sorted((ROOT / "doc").glob("*.rst")), ids=lambda page: page.stem)
+def test_committed_document_is_clean_restructuredtext(page):
+    problems = rst_problems(page.read_text())
+    print(page.name, problems)
+    assert problems == []
 
 
 @pytest.mark.parametrize("page", sorted((ROOT / "doc" / "cells").glob("*.rst")), ids=lambda page: page.stem)

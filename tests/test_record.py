@@ -73,16 +73,16 @@ def test_write_and_read(tmp_path):
     record.write(path, record.MEASURED, {"cells": {"x": 1.5e-12}, "corner": {"name": "tt"}})
     found = record.read(path, record.MEASURED, ("cells", "corner"))
     print(path.read_text())
-    assert found["cells"] == {"x": 1.5e-12} and found["version"] == record.VERSION
+    assert found["cells"] == {"x": 1.5e-12} and found["version"] == record.VERSIONS[record.MEASURED]
 
 
 @pytest.mark.parametrize("text, error, words", [
     (None, MissingRecord, "no record"),
     ("{\"kind\": ", RecordError, "garbled record"),
     ("[1, 2]", RecordError, "not a glideramp measurement record"),
-    (json.dumps({"kind": record.ENERGY, "version": record.VERSION}), RecordError, "not a glideramp measurement"),
+    (json.dumps({"kind": record.ENERGY, "version": record.VERSIONS[record.ENERGY]}), RecordError, "not a glideramp measurement"),
     (json.dumps({"kind": record.MEASURED, "version": 0, "cells": {}}), RecordError, "record version 0"),
-    (json.dumps({"kind": record.MEASURED, "version": record.VERSION}), RecordError, "has no cells"),
+    (json.dumps({"kind": record.MEASURED, "version": record.VERSIONS[record.MEASURED]}), RecordError, "has no cells"),
 ])
 def test_read_refuses(tmp_path, text, error, words):
     path = tmp_path / "record.json"

@@ -62,7 +62,8 @@ def test_record_gives_back_the_sweep(tmp_path):
     run = found["runs"][0]
     data = chain.run_data(BUFFER, run["pattern"], run["ramp_s"], run["stages"])
     assert run["words"]["chained"] == record.bits_tag(data.chained)
-    assert len(found["kit_runs"]) == len(bench.ramps) and all(entry["words"] for entry in found["kit_runs"])
+    assert len(found["kit_runs"]) == len(chain.KIT_RAMPS_NS) and all(entry["words"] for entry in found["kit_runs"])
+    assert measured.static == bench.static and measured.pairs == bench.pairs
 
 
 def test_record_of_another_netlist_is_refused(tmp_path):
@@ -83,7 +84,14 @@ def test_record_of_another_kit_netlist_is_refused(tmp_path):
 
 @pytest.mark.parametrize("change, words", [
     (lambda found: found["runs"].pop(3), r"no (random|alternating) chain of \d at T = "),
-    (lambda found: found["kit_runs"].pop(0), "no run of sg13g2_buf_1 at T = 0.5 ns"),
+    (lambda found: found["kit_runs"].pop(0), "no run of sg13g2_buf_1 at T = 1 ns"),
+    (lambda found: found["kit_runs"][1].update(words=["0", "2", "1"]), "'2' is not a word of 1 bits"),
+    (lambda found: found["kit_runs"][1]["energies_j"].pop(), "5 words of the kit gate and 3 energies"),
+    (lambda found: found["runs"][2].update(halves_j=[1e-15]), "not two energies"),
+    (lambda found: found["runs"][2].update(losses_j=[[0, "latch", 1, 1e-15]]), "not a stage, a kind of device"),
+    (lambda found: found["static_w"].pop("1"), "static power of 1 words, not 2"),
+    (lambda found: found.update(static_levels=[0, 1]), "other levels of PC"),
+    (lambda found: found.update(window_cycles=16), "made with a window of 16 cycles"),
     (lambda found: found["runs"][0].update(pattern="stepped"), "no data pattern 'stepped'"),
     (lambda found: found["runs"][1]["sources_j"].update(vpc1="a lot"), "not a number"),
     (lambda found: found["runs"][0].update(residuals_wait_v=[0.1]), "not two levels"),
@@ -206,6 +214,21 @@ def test_printout_against_a_hand_calculation():
     assert printed["ratio_10ns"] == pytest.approx(gate / kit, rel=1e-5) and gate < kit
     assert printed["residual_dump_recovery_10ns_fj"] == pytest.approx(capacitance * 0.2 ** 2 / 2 * 1e15, rel=1e-5)
     assert printed["residual_dump_wait_10ns_fj"] == pytest.approx(capacitance * 0.1 ** 2 / 2 * 1e15, rel=1e-5)
+
+    # the halves differ by a tenth of the gate, the kit draws the same in every pair, the losses split the
+    # gate as FLOOR_SHARES and the gate draws 0.1 nW in every state, 4T of it a cycle
+    assert printed["unc_10ns_fj"] == pytest.approx(0.1 * gate * 1e15, rel=1e-5)
+    assert printed["kit_uniform_10ns_fj"] == printed["kit_10ns_fj"]
+    assert printed["ratio_uniform_10ns"] == printed["ratio_10ns"]
+    slow = a / 1e-7 + MADE_UP["b"] + MADE_UP["c"] * 1e-7
+    assert printed["loss_sum_100ns_fj"] == pytest.approx(slow * 1e15, rel=1e-5)
+    assert printed["loss_evaluate_wait_100ns_fj"] == pytest.approx(0.4 * slow * 1e15, rel=1e-5)
+    assert printed["loss_latch_p_recover_100ns_fj"] == pytest.approx(0.2 * slow * 1e15, rel=1e-5)
+    assert printed["loss_gap_100ns_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["leakage_1us_fj"] == pytest.approx(0.4, rel=1e-5)
+    assert printed["static_rise_100ns_1us_fj"] == pytest.approx(0.36 + a * (1e6 - 1e7) * 1e15, rel=1e-5)
+    rates = chain.change_rates(BUFFER)
+    assert printed["rate_s2_a"] == rates[2]["A"] and printed["rate_s3_y"] == rates[3]["Y"]
 
 
 # the signoff bench on stand-ins

@@ -3,8 +3,9 @@
 import itertools
 import math
 import random
+import threading
 from collections.abc import Callable
-from concurrent.futures import Executor, ThreadPoolExecutor
+from concurrent.futures import Executor, Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,8 +25,13 @@ RELTOL = 1e-5
 TRTOL = 1
 STEPS_PER_RAMP = 200
 MAX_STEPS_PER_RAMP = 100
+# a kit gate switches only at its input edges, which the step control follows, so its step is bounded by T/10:
+# within 0.02 fJ of every pair's energy at T/100 for the majority peer, 2.7 times faster
+KIT_STEPS_PER_RAMP = 10
 LONGEST_NS = 10.0
 TAIL_NS = (100.0, 1000.0)
+KIT_RAMPS_NS = (1.0, 10.0)
+LOSS_RAMPS_NS = (10.0, 100.0)
 KIT_EDGE_NS = 0.05
 KIT_FUNCTIONS = {"sg13g2_buf_1": "A", "sg13g2_and2_1": "A & B", "sg13g2_xor2_1": "A ^ B", "sg13g2_or2_1": "A | B",
                  "sg13g2_and3_1": "A & B & C", "kit_maj3": "(A & B) | (B & C) | (A & C)",
@@ -75,6 +81,25 @@ class Data:
         return tuple(pair[cycle] for pair in self.sides[stage])
 
 
+def crossed(spec: CellSpec) -> bool:
+    """Whether each stage takes the previous stage's outputs crossed, Y_N on its true chained input and Y on the
+    complement, because with random side inputs the plain chain would settle to a constant."""
+    sides = list(itertools.product((False, True), repeat=len(spec.inputs) - 1))
+    low, high = (sum(output(spec, bit, state) for state in sides) / len(sides) for bit in (False, True))
+
+    # the chained input is 1 with probability p, and the output with low + (high - low) p
+    gain = high - low
+    if abs(gain) > 1 - 1e-9:
+        return False
+    plain = low / (1 - gain)
+    if 1e-9 < plain < 1 - 1e-9:
+        return False
+    complement = (1 - low) / (1 + gain)
+    if not 1e-9 < complement < 1 - 1e-9:
+        raise ChainError(f"{spec.name}: its chained input settles to a constant in either polarity")
+    return True
+
+
 def sensitising_sides(spec: CellSpec) -> tuple:
     # hold the side pairs where the output follows the chained input
     for sides in itertools.product((True, False), repeat=len(spec.inputs) - 1):
@@ -83,12 +108,38 @@ def sensitising_sides(spec: CellSpec) -> tuple:
     raise ChainError(f"{spec.name}: no side state lets {spec.inputs[0][0]} reach the output")
 
 
-def make_data(spec: CellSpec, pattern: str, stages: int, cycles: int, seed: int = SEED) -> Data:
+def balanced_bits(generator: random.Random, period: int) -> list[bool]:
+    """A random periodic bit sequence with as many ones as zeros and a change in half of its cycles: the ones
+    and the zeros each fall into period/4 runs of random lengths, and the whole is turned by a random shift."""
+    runs = period // 4
+
+    def lengths(total: int) -> list[int]:
+        cuts = sorted(generator.sample(range(1, total), runs - 1))
+        return [end - begin for begin, end in zip([0] + cuts, cuts + [total])]
+
+    bits = []
+    for ones, zeros in zip(lengths(period // 2), lengths(period // 2)):
+        bits += [True] * ones + [False] * zeros
+    shift = generator.randrange(period)
+    return bits[shift:] + bits[:shift]
+
+
+def make_data(spec: CellSpec, pattern: str, stages: int, cycles: int, seed: int | None = None,
+              period: int | None = None, offset: int = 0) -> Data:
+    """The data of every cycle. Without a period the random bits are independent in every cycle; with one,
+    each input repeats a balanced sequence of that period (balanced_bits), counted from offset, so that no
+    input of a short window stays at one level."""
     if pattern == "random":
-        generator = random.Random(seed)
-        chained = tuple(generator.random() < 0.5 for _ in range(cycles))
-        sides = tuple(tuple(tuple(generator.random() < 0.5 for _ in range(cycles))
-                            for _ in spec.inputs[1:]) for _ in range(stages))
+        generator = random.Random(SEED if seed is None else seed)
+
+        def bits() -> tuple:
+            if period is None:
+                return tuple(generator.random() < 0.5 for _ in range(cycles))
+            base = balanced_bits(generator, period)
+            return tuple(base[(cycle - offset) % period] for cycle in range(cycles))
+
+        chained = bits()
+        sides = tuple(tuple(bits() for _ in spec.inputs[1:]) for _ in range(stages))
     elif pattern == "alternating":
         chained = tuple(cycle % 2 == 0 for cycle in range(cycles))
         held = sensitising_sides(spec)
@@ -96,6 +147,12 @@ def make_data(spec: CellSpec, pattern: str, stages: int, cycles: int, seed: int 
     else:
         raise ChainError(f"no data pattern {pattern!r}; use {' or '.join(PATTERNS)}")
     return Data(pattern, chained, sides)
+
+
+def plan_data(spec: CellSpec, pattern: str, plan: "Timing", seed: int | None = None) -> Data:
+    """The data of a chain run, whose random words repeat with the window, so that the window holds one whole
+    period and every node stores the same energy at its two ends."""
+    return make_data(spec, pattern, plan.stages, plan.cycles, seed, plan.window, plan.warm)
 
 
 def output(spec: CellSpec, chained: bool, sides: tuple) -> bool:
@@ -111,7 +168,20 @@ def expected(spec: CellSpec, data: Data, stages: int) -> list[tuple]:
     for stage in range(stages):
         bits = tuple(output(spec, bits[cycle], data.side_bits(stage, cycle)) for cycle in range(len(bits)))
         rows.append(bits)
+        if crossed(spec):
+            bits = tuple(not bit for bit in bits)
     return rows
+
+
+def inputs_seen(spec: CellSpec, data: Data, stages: int) -> list[list[tuple]]:
+    """The word on the true input of each pair, chained input first, of every stage in every cycle."""
+    outputs = expected(spec, data, stages)
+    flip = crossed(spec)
+    words = []
+    for stage in range(stages):
+        chained = data.chained if stage == 0 else tuple(bit != flip for bit in outputs[stage - 1])
+        words.append([(chained[cycle],) + data.side_bits(stage, cycle) for cycle in range(len(chained))])
+    return words
 
 
 # one chain run
@@ -148,13 +218,21 @@ class Timing:
         begin = (4 * cycle + stage + 1 + phase) * self.ramp
         return begin, begin + self.ramp
 
+    @property
+    def middle(self) -> float:
+        return 4 * (self.warm + self.window // 2) * self.ramp
+
     def judged(self, stage: int) -> list[int]:
         # from cycle 1, since cycle 0 starts from a fresh latch, to the last hold before the stop
         return [cycle for cycle in range(1, self.cycles) if self.end_of_hold(stage, cycle) <= self.stop]
 
 
-def timing(ramp: float, stages: int) -> Timing:
-    return Timing(ramp, stages, 1 + math.ceil(stages / 4))
+def timing(ramp: float, stages: int, window: int | None = None) -> Timing:
+    window = WINDOW_CYCLES if window is None else window
+    if window < 4 or window % 4:
+        raise ChainError(f"a window of {window} cycles is not a whole number of four cycles, so its words cannot "
+                         f"be balanced and its halves cannot be equal")
+    return Timing(ramp, stages, 1 + math.ceil(stages / 4), window)
 
 
 @dataclass(frozen=True)
@@ -163,10 +241,61 @@ class Deck:
     names: list
     sources: dict
     split: bool = False
+    devices: tuple = ()
+
+
+DEVICE_KINDS = ("evaluate", "latch_n", "latch_p")
+
+
+@dataclass(frozen=True)
+class Device:
+    """A MOS device of a cell, by its instance name in ngspice, its model and its part of the gate."""
+    name: str
+    model: str
+    kind: str
+
+    def vector(self, stage: int, what: str) -> str:
+        # the kit's MOS subcircuits hold one PSP instance named N and the model's name
+        return f"@n.x{stage}.{self.name}.n{self.model}[{what}]"
+
+
+def cell_devices(spec: CellSpec, netlist_text: str) -> tuple:
+    """The MOS devices of the cell's subcircuit: latch pMOS, latch nMOS (gate on an output) and evaluation
+    devices (gate on an input)."""
+    inside, found = False, []
+    outputs = {pin.upper() for pin in spec.outputs}
+    inputs = {pin.upper() for pair in spec.inputs for pin in pair}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == spec.name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        if not inside or words[0][:1] not in "MmXx" or len(words) < 6:
+            continue
+        model = words[5].lower()
+        if "mos" not in model:
+            continue
+        name = ("x" + words[0] if words[0][:1] in "Mm" else words[0]).lower()
+        gate = words[2].upper()
+        if "pmos" in model:
+            kind = "latch_p"
+        elif gate in outputs:
+            kind = "latch_n"
+        elif gate in inputs:
+            kind = "evaluate"
+        else:
+            raise ChainError(f"{spec.name}: the nMOS {words[0]} has its gate on {words[2]}, neither an input nor "
+                             f"an output")
+        found.append(Device(name, model, kind))
+    return tuple(found)
 
 
 def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd: float, timing_: Timing,
-               data: Data, split: bool = False) -> Deck:
+               data: Data, split: bool = False, devices: tuple = ()) -> Deck:
     """A chain of stages on PC1 to PC4 in turn, each on its own PC source."""
     ramp, stages = timing_.ramp, timing_.stages
     y, y_n = spec.outputs
@@ -197,10 +326,13 @@ def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd:
         if missing:
             raise ChainError(f"{spec.name}: no net for the ports {missing}")
         lines.append(f"x{stage} {' '.join(nets[pin] for pin in order)} {spec.name}")
-        previous = (f"y{stage}", f"yn{stage}")
+        previous = (f"yn{stage}", f"y{stage}") if crossed(spec) else (f"y{stage}", f"yn{stage}")
 
-    lines += [f".options reltol={RELTOL:g} trtol={TRTOL:g}", ".option method=gear", ".control", "set num_threads=1",
-              f"tran {ramp / STEPS_PER_RAMP:.6e} {timing_.stop + 2 * ramp:.9e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}"]
+    lines += [f".options reltol={RELTOL:g} trtol={TRTOL:g}", ".option method=gear", ".control", "set num_threads=1"]
+    if devices:
+        lines.append("save all " + " ".join(device.vector(stage, what) for stage in range(stages)
+                                            for device in devices for what in ("ids", "vds")))
+    lines.append(f"tran {ramp / STEPS_PER_RAMP:.6e} {timing_.stop + 2 * ramp:.9e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}")
     names = []
 
     # sample every stage at the end of each judged hold, and at the end of the recovery and wait after it
@@ -216,11 +348,27 @@ def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd:
                               f"meas tran {prefix}yn{stage}_{cycle} find v(yn{stage}) at={rest:.9e}"]
                     names += [f"{prefix}y{stage}_{cycle}", f"{prefix}yn{stage}_{cycle}"]
 
-    # integrate every source with its sign over the window
+    # integrate every source with its sign over the window and over each half of it
     for name, node in sources.items():
         lines += [f"let p_{name} = -v({node}) * i({name})",
-                  f"meas tran e_{name} integ p_{name} from={timing_.start:.9e} to={timing_.stop:.9e}"]
-        names.append(f"e_{name}")
+                  f"meas tran e_{name} integ p_{name} from={timing_.start:.9e} to={timing_.stop:.9e}",
+                  f"meas tran h0_{name} integ p_{name} from={timing_.start:.9e} to={timing_.middle:.9e}",
+                  f"meas tran h1_{name} integ p_{name} from={timing_.middle:.9e} to={timing_.stop:.9e}"]
+        names += [f"e_{name}", f"h0_{name}", f"h1_{name}"]
+
+    # integrate the channel loss |ids vds| of every device over each phase of its own stage
+    for stage in range(stages if devices else 0):
+        shift = f"(time - {(stage + 1) * ramp:.9e})"
+        lines.append(f"let ph{stage} = floor({shift} / {ramp:.9e}) - 4 * floor({shift} / {4 * ramp:.9e})")
+        for phase in range(4):
+            lines.append(f"let m{stage}_{phase} = ph{stage} eq {phase}")
+        for index, device in enumerate(devices):
+            lines.append(f"let l{stage}_{index} = abs({device.vector(stage, 'ids')} * {device.vector(stage, 'vds')})")
+            for phase in range(4):
+                lines += [f"let w{stage}_{index}_{phase} = l{stage}_{index} * m{stage}_{phase}",
+                          f"meas tran d{stage}_{index}_{phase} integ w{stage}_{index}_{phase} "
+                          f"from={timing_.start:.9e} to={timing_.stop:.9e}"]
+                names.append(f"d{stage}_{index}_{phase}")
 
     # take the charge of the tested stage's evaluations, and split every source by stage 0's phases
     tested = min(1, stages - 1)
@@ -236,7 +384,7 @@ def chain_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd:
                     lines.append(f"meas tran f_{name}_{phase}_{cycle} integ p_{name} from={begin:.9e} to={end:.9e}")
                     names.append(f"f_{name}_{phase}_{cycle}")
     lines += [".endc", ".end"]
-    return Deck("\n".join(lines) + "\n", names, sources, split)
+    return Deck("\n".join(lines) + "\n", names, sources, split, tuple(devices))
 
 
 @dataclass
@@ -252,6 +400,12 @@ class ChainRun:
     residuals: tuple = ()
     folder: Path | None = None
     recovered: tuple = ()
+    halves: tuple = ()
+    losses: dict = field(default_factory=dict)
+
+    def loss(self, kind: str, phase: int) -> float:
+        """The channel loss per cycle of one kind of device in one phase, summed over every stage."""
+        return sum(value for (_, own, step), value in self.losses.items() if own == kind and step == phase)
 
 
 def port_order(spec: CellSpec, netlist_text: str) -> list[str]:
@@ -282,18 +436,22 @@ def prepare(netlist: Path, folder: Path, name: str = "cell.spice") -> tuple[str,
 
 
 def chain_plan(spec: CellSpec, order: list[str], header: str, include: str, vdd: float, ramp: float, stages: int,
-               pattern: str, split: bool) -> tuple[Timing, Data, Deck]:
+               pattern: str, split: bool, devices: tuple = ()) -> tuple[Timing, Data, Deck]:
     plan = timing(ramp, stages)
-    data = make_data(spec, pattern, stages, plan.cycles)
-    return plan, data, chain_deck(spec, order, header, include, vdd, plan, data, split)
+    data = plan_data(spec, pattern, plan)
+    return plan, data, chain_deck(spec, order, header, include, vdd, plan, data, split, devices)
 
 
 def simulate_chain(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp: float, stages: int,
-                   pattern: str, folder: Path, init: str | None = None, split: bool = False) -> ChainRun:
-    """Run one chain, refuse a wrong evaluation in any stage and cycle, and return its energy per cycle."""
+                   pattern: str, folder: Path, init: str | None = None, split: bool = False,
+                   losses: bool = False) -> ChainRun:
+    """Run one chain, refuse a wrong evaluation in any stage and cycle, and return its energy per cycle; split
+    takes every source by phase, and losses the channel loss of every device."""
     folder = Path(folder)
     text, include = prepare(netlist, folder)
-    plan, data, deck = chain_plan(spec, port_order(spec, text), header, include, vdd, ramp, stages, pattern, split)
+    devices = cell_devices(spec, text) if losses else ()
+    plan, data, deck = chain_plan(spec, port_order(spec, text), header, include, vdd, ramp, stages, pattern, split,
+                                  devices)
     try:
         found = run(folder, deck.text, deck.names, init)
     except SpiceError as error:
@@ -304,12 +462,14 @@ def simulate_chain(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp:
 def simulate_chains(spec: CellSpec, netlist: Path, header: str, vdd: float, ramps: list[float], stages: int,
                     pattern: str, folder: Path, init: str | None = None) -> list[ChainRun]:
     """The chains of one length and data pattern at several ramps, in turn in one batch ngspice process, each
-    split by phase where simulate_chain would split it; the figures equal those of a process per ramp."""
+    split by phase and by device where is_split and has_losses say; the figures equal those of a process per
+    ramp."""
     folder = Path(folder)
     text, include = prepare(netlist, folder)
     order = port_order(spec, text)
-    plans = [chain_plan(spec, order, header, include, vdd, ramp, stages, pattern, is_split(pattern, ramp, stages))
-             for ramp in ramps]
+    devices = cell_devices(spec, text)
+    plans = [chain_plan(spec, order, header, include, vdd, ramp, stages, pattern, is_split(pattern, ramp, stages),
+                        devices if has_losses(pattern, ramp) else ()) for ramp in ramps]
     names = [series_name(name, index) for index, (_, _, deck) in enumerate(plans) for name in deck.names]
     try:
         found = run(folder, series([deck.text for _, _, deck in plans]), names, init)
@@ -348,8 +508,18 @@ def chain_outcome(spec: CellSpec, vdd: float, plan: Timing, data: Data, deck: De
                                  for phase in range(4))
     residuals = residual_levels(found, plan, wants[0])
     recovered = residual_levels(found, plan, wants[0], "c")
+    half = window // 2
+    halves = tuple(sum(found[f"h{index}_{name}"] for name in deck.sources) / half for index in range(2))
+
+    # add up the channel loss of each kind of device in each stage and phase
+    losses = {}
+    for stage in range(stages if deck.devices else 0):
+        for index, device in enumerate(deck.devices):
+            for phase in range(4):
+                key = (stage, device.kind, phase)
+                losses[key] = losses.get(key, 0.0) + found[f"d{stage}_{index}_{phase}"] / window
     return ChainRun(ramp, stages, pattern, sum(sources.values()), sources, charge, phases, residuals, folder,
-                    recovered)
+                    recovered, halves, losses)
 
 
 def residual_levels(found: dict, plan: Timing, wants: tuple, prefix: str = "r") -> tuple:
@@ -372,6 +542,25 @@ def per_gate(short: ChainRun, long: ChainRun) -> float:
     if short.ramp != long.ramp or short.pattern != long.pattern:
         raise ChainError("the chains of a difference must share their ramp and data")
     return (long.energy - short.energy) / (long.stages - short.stages)
+
+
+def uncertainty(short: ChainRun, long: ChainRun) -> float:
+    """The difference between the per gate energies of the two halves of the window, taken as positive."""
+    per_gate(short, long)
+    if len(short.halves) != 2 or len(long.halves) != 2:
+        raise ChainError(f"the chains at T = {short.ramp:.4g} s have no energies of the halves of their window")
+    first, second = ((long.halves[index] - short.halves[index]) / (long.stages - short.stages) for index in (0, 1))
+    return abs(first - second)
+
+
+def loss_split(short: ChainRun, long: ChainRun) -> dict:
+    """The channel loss per gate and cycle of each kind of device in each phase, (kind, phase) to J, as the
+    difference of the chains like per_gate."""
+    per_gate(short, long)
+    if not short.losses or not long.losses:
+        raise ChainError(f"the chains at T = {short.ramp:.4g} s did not take the loss of each device")
+    return {(kind, phase): (long.loss(kind, phase) - short.loss(kind, phase)) / (long.stages - short.stages)
+            for kind in DEVICE_KINDS for phase in range(4)}
 
 
 # the fit E(T) = a/T + b + c T
@@ -439,6 +628,74 @@ def adiabatic_range(points: list[tuple[float, float]], curve: Fit, first: float)
 
 # the kit's static gates
 
+def de_bruijn(width: int) -> list[tuple]:
+    """Words of width bits in which every ordered pair of words follows once: the cyclic de Bruijn sequence of
+    order 2 over the 2^width words, with its first word repeated at the end."""
+    if width < 1:
+        raise ChainError(f"no words of {width} bits")
+    size = 2 ** width
+    symbols, prefix = [], [0, 0, 0]
+
+    # join the Lyndon words of length 1 and 2, in lexicographic order
+    def extend(length: int, period: int) -> None:
+        if length > 2:
+            if 2 % period == 0:
+                symbols.extend(prefix[1:period + 1])
+            return
+        prefix[length] = prefix[length - period]
+        extend(length + 1, period)
+        for symbol in range(prefix[length - period] + 1, size):
+            prefix[length] = symbol
+            extend(length + 1, length)
+
+    extend(1, 1)
+    symbols.append(symbols[0])
+    return [tuple(bool(symbol >> (width - 1 - bit) & 1) for bit in range(width)) for symbol in symbols]
+
+
+def word_pairs(words: list[tuple]) -> list[tuple]:
+    """Each word with the one before it, from the second word on."""
+    return [(words[index - 1], words[index]) for index in range(1, len(words))]
+
+
+@dataclass(frozen=True)
+class KitRun:
+    """A kit gate's energy from its VDD for each word, each word with the one before it, in J."""
+    ramp: float
+    words: tuple
+    energies: tuple
+
+    def pairs(self) -> dict:
+        found = {}
+        for pair, energy in zip(word_pairs(list(self.words)), self.energies):
+            if pair in found:
+                raise ChainError(f"the kit's words hold the pair {pair} twice")
+            found[pair] = energy
+        return found
+
+    def uniform(self) -> float:
+        """The mean over every ordered pair of words: the exact average over uniformly random words."""
+        pairs = self.pairs()
+        width = len(self.words[0])
+        if len(pairs) != 4 ** width:
+            raise ChainError(f"the kit's words hold {len(pairs)} of the {4 ** width} pairs of {width}-bit words")
+        return sum(pairs.values()) / len(pairs)
+
+    def weighted(self, counts: dict) -> float:
+        """The mean over pairs of words, each weighted by how often it occurs in counts."""
+        pairs = self.pairs()
+        total = sum(counts.values())
+        if total <= 0:
+            raise ChainError("no pairs of words to weight the kit's energies with")
+        if missing := [pair for pair in counts if pair not in pairs]:
+            raise ChainError(f"the kit's run holds no pair {missing[0]}")
+        return sum(pairs[pair] * count for pair, count in counts.items()) / total
+
+    def toggles(self, function: str, inputs: list) -> int:
+        """How often the output changes from word to word."""
+        levels = [evaluate(function, {pin.upper(): bit for pin, bit in zip(inputs, word)}) for word in self.words]
+        return sum(before != after for before, after in zip(levels, levels[1:]))
+
 def kit_pins(cell: str, netlist_text: str) -> tuple[list[str], list[str], str]:
     """The port order, the inputs and the output of a kit cell."""
     order = ports(netlist_text, cell)
@@ -479,13 +736,15 @@ def kit_deck(cell: str, order: list[str], inputs: list[str], out: str, header: s
 
     stop = (start + window) * period
     lines += [f".options reltol={RELTOL:g} trtol={TRTOL:g}", ".option method=gear", ".control", "set num_threads=1",
-              f"tran {ramp / STEPS_PER_RAMP:.6e} {stop + ramp / 10:.9e} 0 {ramp / MAX_STEPS_PER_RAMP:.6e}",
-              "let p_dut = -v(vdd_dut) * i(vdd_dut)",
-              f"meas tran e_dut integ p_dut from={start * period:.9e} to={stop:.9e}"]
-    names = ["e_dut"]
+              f"tran {ramp / STEPS_PER_RAMP:.6e} {stop + ramp / 10:.9e} 0 {ramp / KIT_STEPS_PER_RAMP:.6e}",
+              "let p_dut = -v(vdd_dut) * i(vdd_dut)"]
+    names = []
     for word in range(1, start + window):
         lines.append(f"meas tran out_{word} find v(out) at={(word + 1) * period - ramp / 10:.9e}")
         names.append(f"out_{word}")
+        if word >= start:
+            lines.append(f"meas tran e_w{word} integ p_dut from={word * period:.9e} to={(word + 1) * period:.9e}")
+            names.append(f"e_w{word}")
     lines += [".endc", ".end"]
     return Deck("\n".join(lines) + "\n", names, {"vdd_dut": "vdd_dut"})
 
@@ -532,8 +791,9 @@ def kit_plan(cell: str, netlist: Path | list, driver: Path, header: str, vdd: fl
 
 
 def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramp: float,
-                 words: list[tuple], folder: Path, init: str | None = None) -> float:
-    """Energy per word in J that a kit gate draws from its own VDD, with every word's output checked."""
+                 words: list[tuple], folder: Path, init: str | None = None) -> KitRun:
+    """The energy of each word after the first that a kit gate draws from its own VDD, with every word's output
+    checked."""
     folder = Path(folder)
     plan = kit_plan(cell, netlist, driver, header, vdd, folder)
     deck = plan.deck(ramp, words)
@@ -545,7 +805,7 @@ def simulate_kit(cell: str, netlist: Path | list, driver: Path, header: str, vdd
 
 
 def simulate_kits(cell: str, netlist: Path | list, driver: Path, header: str, vdd: float, ramps: list[float],
-                  words: list[list[tuple]], folder: Path, init: str | None = None) -> list[float]:
+                  words: list[list[tuple]], folder: Path, init: str | None = None) -> list[KitRun]:
     """simulate_kit at several ramps, each with its own words, in turn in one batch ngspice process."""
     folder = Path(folder)
     plan = kit_plan(cell, netlist, driver, header, vdd, folder)
@@ -561,7 +821,7 @@ def simulate_kits(cell: str, netlist: Path | list, driver: Path, header: str, vd
 
 
 def kit_outcome(cell: str, plan: KitPlan, vdd: float, ramp: float, words: list[tuple], found: dict,
-                folder: Path) -> float:
+                folder: Path) -> KitRun:
     # check the output of every word after the first
     for word in range(1, len(words)):
         want = evaluate(plan.function, {pin.upper(): bit for pin, bit in zip(plan.inputs, words[word])})
@@ -569,7 +829,159 @@ def kit_outcome(cell: str, plan: KitPlan, vdd: float, ramp: float, words: list[t
         if not (level > 0.9 * vdd if want else level < 0.1 * vdd):
             raise ChainError(f"{cell} at T = {ramp:.4g} s: word {word} gives {level:.3f} V, wants {int(want)} "
                              f"(see {folder})")
-    return found["e_dut"] / (len(words) - 1)
+    return KitRun(ramp, tuple(tuple(word) for word in words),
+                  tuple(found[f"e_w{word}"] for word in range(1, len(words))))
+
+
+# the static currents of a cell
+
+# the static power is taken at these fractions of each phase's moving level, and Simpson's rule over them
+# gives the mean over the phase
+LEAKAGE_LEVELS = (0.0, 0.5, 1.0)
+SIMPSON = (1 / 6, 4 / 6, 1 / 6)
+
+
+def static_state(phase: int, fraction: float, vdd: float) -> tuple[float, float]:
+    """The level of PC and the scale of the word's high input rails in one phase of a gate in a chain, at a
+    fraction of the level that moves in it: the inputs (the stage before) lead the gate by one phase, so they
+    are high while PC rises, fall while PC holds, stay low while PC falls and rise while PC waits."""
+    return {0: (fraction * vdd, 1.0), 1: (vdd, 1 - fraction), 2: ((1 - fraction) * vdd, 0.0),
+            3: (0.0, fraction)}[phase]
+
+
+def leakage_deck(spec: CellSpec, order: list[str], header: str, include: str, vdd: float) -> tuple[str, list]:
+    """One copy of the cell for every input word, phase and level, each on its own sources, the static power
+    that each copy draws from all of them, and its outputs."""
+    lines = [f"{spec.name} static currents", header.rstrip("\n"), f".include {include}", "vss vss 0 0"]
+    control, names, nodeset = [], [], []
+    y, y_n = spec.outputs
+    for index, word in enumerate(itertools.product((False, True), repeat=len(spec.inputs))):
+        high = output(spec, word[0], word[1:])
+        for phase in range(4):
+            for step, fraction in enumerate(LEAKAGE_LEVELS):
+                level, scale = static_state(phase, fraction, vdd)
+                copy = f"{index}_{phase}_{step}"
+                nets = {y: f"y_{copy}", y_n: f"yn_{copy}", "PC": f"pc_{copy}", "VSS": "vss"}
+                lines.append(f"vpc_{copy} pc_{copy} 0 {level:.6g}")
+                power = [f"-v(pc_{copy}) * i(vpc_{copy})"]
+                for (true, complement), bit in zip(spec.inputs, word):
+                    for pin, on in ((true, bit), (complement, not bit)):
+                        node = f"i{copy}_{pin.lower()}"
+                        lines.append(f"v{node} {node} 0 {scale * vdd if on else 0:.6g}")
+                        power.append(f"-v({node}) * i(v{node})")
+                        nets[pin] = node
+                lines.append(f"x{copy} {' '.join(nets[pin] for pin in order)} {spec.name}")
+
+                # start the latch on the side that the evaluation set, since the op has a second solution in
+                # which the latch holds the losing side against the evaluation devices
+                nodeset += [f"v(y_{copy})={level if high else 0:.6g}", f"v(yn_{copy})={0 if high else level:.6g}"]
+                control += [f"let s_{copy} = {' + '.join(power)}", f"print s_{copy}"]
+                names.append(f"s_{copy}")
+
+        # read the outputs of the copy that holds the word with PC at VDD
+        copy = f"{index}_1_0"
+        control += [f"let oy_{index} = v(y_{copy})", f"let on_{index} = v(yn_{copy})", f"print oy_{index} on_{index}"]
+        names += [f"oy_{index}", f"on_{index}"]
+    lines += [".nodeset " + " ".join(nodeset), ".options reltol=1e-6", ".control", "set num_threads=1", "op",
+              *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def simulate_leakage(spec: CellSpec, netlist: Path, header: str, vdd: float, folder: Path,
+                     init: str | None = None) -> dict:
+    """The static power in W that the cell draws in every input word, in each phase at each of LEAKAGE_LEVELS,
+    word to four tuples of powers; a copy with PC at VDD whose outputs do not hold the word's value fails."""
+    folder = Path(folder)
+    text, include = prepare(netlist, folder)
+    deck, names = leakage_deck(spec, port_order(spec, text), header, include, vdd)
+    try:
+        found = run(folder, deck, names, init)
+    except SpiceError as error:
+        raise ChainError(f"{spec.name} static currents: {error}") from None
+    words = list(itertools.product((False, True), repeat=len(spec.inputs)))
+    high, low = STRICT
+    for index, word in enumerate(words):
+        y, y_n = found[f"oy_{index}"], found[f"on_{index}"]
+        winner, loser = (y, y_n) if output(spec, word[0], word[1:]) else (y_n, y)
+        if not (winner > high * vdd and loser < low * vdd):
+            raise ChainError(f"{spec.name} static currents: with PC at VDD and the word {word} the outputs rest at "
+                             f"Y {y:.3f} V and Y_N {y_n:.3f} V (see {folder})")
+    return {word: tuple(tuple(found[f"s_{index}_{phase}_{step}"] for step in range(len(LEAKAGE_LEVELS)))
+                        for phase in range(4))
+            for index, word in enumerate(words)}
+
+
+def leakage_energy(static: dict, counts: dict, ramp: float) -> float:
+    """The static energy of one cycle at ramp T: each word's mean static power over each phase, times T,
+    weighted by counts of words."""
+    total = sum(counts.values())
+    if total <= 0:
+        raise ChainError("no words to weight the static power with")
+    if missing := [word for word in counts if word not in static]:
+        raise ChainError(f"no static power of the word {missing[0]}")
+    energy = 0.0
+    for word, count in counts.items():
+        phases = static[word]
+        if len(phases) != 4 or any(len(powers) != len(LEAKAGE_LEVELS) for powers in phases):
+            raise ChainError(f"the static power of {word} is not {len(LEAKAGE_LEVELS)} levels in each of 4 phases")
+        energy += count * sum(sum(weight * power for weight, power in zip(SIMPSON, powers)) for powers in phases)
+    return energy * ramp / total
+
+
+# the words that the measured gates see
+
+def measured_stages() -> range:
+    """The stages of the long chain that its difference with the short one measures."""
+    return range(SHORT_CHAIN, LONG_CHAIN)
+
+
+def window_cycles(plan: Timing) -> range:
+    return range(plan.warm, plan.warm + plan.window)
+
+
+def seen_words(spec: CellSpec, pattern: str = "random", ramp: float = 1e-9, data: Data | None = None) -> dict:
+    """How often the measured stages saw each pair of successive words in the window, (before, now) to count."""
+    plan = timing(ramp, LONG_CHAIN)
+    words = inputs_seen(spec, data or plan_data(spec, pattern, plan), LONG_CHAIN)
+    counts = {}
+    for stage in measured_stages():
+        for cycle in window_cycles(plan):
+            pair = (words[stage][cycle - 1], words[stage][cycle])
+            counts[pair] = counts.get(pair, 0) + 1
+    return counts
+
+
+def check_rates(spec: CellSpec, rates: dict) -> None:
+    """Refuse data in which a measured stage's output never changes, since its energy would be that of a gate
+    that does not switch."""
+    for stage, found in sorted(rates.items()):
+        if found[spec.outputs[0]] == 0:
+            raise ChainError(f"{spec.name}: the output of measured stage {stage} never changes in the window "
+                             f"({', '.join(f'{pin} {rate:g}' for pin, rate in found.items())})")
+
+
+def single_words(pairs: dict) -> dict:
+    counts = {}
+    for (_, word), count in pairs.items():
+        counts[word] = counts.get(word, 0) + count
+    return counts
+
+
+def change_rates(spec: CellSpec, pattern: str = "random", ramp: float = 1e-9, data: Data | None = None) -> dict:
+    """For each measured stage, the fraction of the window's cycles in which each input pair and the output
+    differ from the cycle before, stage to {pin: fraction}."""
+    plan = timing(ramp, LONG_CHAIN)
+    data = data or plan_data(spec, pattern, plan)
+    words, outputs = inputs_seen(spec, data, LONG_CHAIN), expected(spec, data, LONG_CHAIN)
+    cycles = window_cycles(plan)
+    rates = {}
+    for stage in measured_stages():
+        found = {}
+        for index, (pin, _) in enumerate(spec.inputs):
+            found[pin] = sum(words[stage][c][index] != words[stage][c - 1][index] for c in cycles) / len(cycles)
+        found[spec.outputs[0]] = sum(outputs[stage][c] != outputs[stage][c - 1] for c in cycles) / len(cycles)
+        rates[stage] = found
+    return rates
 
 
 # the whole sweep of one cell at one corner
@@ -580,7 +992,13 @@ TESTED_STAGE = 1
 
 @dataclass
 class CellEnergy:
-    """Energy per gate and cycle of one cell at one corner, with the kit's gate beside it."""
+    """Energy per gate and cycle of one cell at one corner, with the kit's gate beside it.
+
+    chains holds both chains by (pattern, ramp), random data at every ramp and alternating data at the two
+    ends of the random range; kit holds the kit gate's run by ramp, static the cell's static power by word,
+    pairs how often the measured stages saw each pair of successive words, and devices the count of MOS
+    devices in the cell's netlist.
+    """
     cell: str
     corner: str
     vdd: float
@@ -590,10 +1008,19 @@ class CellEnergy:
     kit_cell: str = ""
     kit: dict = field(default_factory=dict)
     patterns: tuple = PATTERNS
-    kit_words: dict = field(default_factory=dict)
+    static: dict = field(default_factory=dict)
+    pairs: dict = field(default_factory=dict)
+    rates: dict = field(default_factory=dict)
+    devices: int = 0
+
+    def pattern_ramps(self, pattern: str) -> list[float]:
+        return sorted(ramp for own, ramp in self.chains if own == pattern)
 
     def per_gate(self, pattern: str) -> list[tuple[float, float]]:
-        return [(ramp, per_gate(*self.chains[(pattern, ramp)])) for ramp in self.ramps]
+        return [(ramp, per_gate(*self.chains[(pattern, ramp)])) for ramp in self.pattern_ramps(pattern)]
+
+    def uncertainty(self, pattern: str, ramp: float) -> float:
+        return uncertainty(*self.chains[(pattern, ramp)])
 
     def own_pc(self) -> list[tuple[float, float]]:
         # the tested stage's own PC in the long chain, so the fan-out's loss stays out of R_GATE
@@ -604,25 +1031,49 @@ class CellEnergy:
         ramp = max(ramp for ramp in self.ramps if ramp <= LONGEST_NS * 1e-9 * (1 + 1e-9))
         return self.chains[("random", ramp)][1].charge / self.vdd
 
+    def ramp(self, ramp_ns: float) -> float | None:
+        """The swept ramp of ramp_ns, in s, or None."""
+        for ramp in self.ramps:
+            if abs(ramp - ramp_ns * 1e-9) <= 1e-3 * ramp:
+                return ramp
+        return None
+
     def fanout(self, ramp_ns: float) -> ChainRun:
-        ramp = min(self.ramps, key=lambda value: abs(value - ramp_ns * 1e-9))
-        if abs(ramp - ramp_ns * 1e-9) > 1e-3 * ramp:
+        ramp = self.ramp(ramp_ns)
+        if ramp is None:
             raise ChainError(f"{self.cell} at {self.corner}: the sweep has no ramp of {ramp_ns:g} ns")
         return self.chains[("random", ramp)][0]
 
+    def kit_run(self, ramp_ns: float) -> KitRun | None:
+        for ramp, found in self.kit.items():
+            if abs(ramp - ramp_ns * 1e-9) <= 1e-3 * ramp:
+                return found
+        return None
 
-def kit_words(spec: CellSpec, inputs: int, cycles: int) -> list[tuple]:
-    # the random data of the chain's first stage: its chained bit, then its side bits
-    data = make_data(spec, "random", LONG_CHAIN, cycles)
-    words = [(data.chained[cycle],) + data.side_bits(0, cycle) for cycle in range(cycles)]
-    if inputs > len(words[0]):
-        raise ChainError(f"the kit gate has {inputs} inputs and the PFAL cell only {len(words[0])} pairs")
-    return [word[:inputs] for word in words]
+    def kit_energy(self, ramp_ns: float) -> float | None:
+        """The kit gate's energy per word at ramp_ns on the pairs of words that the measured stages saw."""
+        found = self.kit_run(ramp_ns)
+        return None if found is None else found.weighted(self.pairs)
+
+    def losses(self, ramp_ns: float) -> dict:
+        ramp = self.ramp(ramp_ns)
+        if ramp is None:
+            raise ChainError(f"{self.cell} at {self.corner}: the sweep has no ramp of {ramp_ns:g} ns")
+        return loss_split(*self.chains[("random", ramp)])
+
+    def leakage(self, ramp: float) -> float:
+        return leakage_energy(self.static, single_words(self.pairs), ramp)
+
+
+def random_range(measured: CellEnergy) -> Range:
+    """The adiabatic range of the random data's fit."""
+    points = measured.per_gate("random")
+    return adiabatic_range(points, fit(points), measured.first_ns * 1e-9)
 
 
 def run_data(spec: CellSpec, pattern: str, ramp: float, stages: int) -> Data:
     """The data of one chain run."""
-    return make_data(spec, pattern, stages, timing(ramp, stages).cycles)
+    return plan_data(spec, pattern, timing(ramp, stages))
 
 
 def is_split(pattern: str, ramp: float, stages: int) -> bool:
@@ -631,24 +1082,31 @@ def is_split(pattern: str, ramp: float, stages: int) -> bool:
     return stages == SHORT_CHAIN and pattern == "random" and any(abs(ramp - t) < 1e-3 * t for t in fanout)
 
 
+def has_losses(pattern: str, ramp: float) -> bool:
+    """Whether a chain run also takes the channel loss of every device: random data at the ramps of the split."""
+    return pattern == "random" and any(abs(ramp - t * 1e-9) < 1e-3 * t * 1e-9 for t in LOSS_RAMPS_NS)
+
+
 def chain_folder(folder: Path, pattern: str, ramp: float, stages: int) -> Path:
     return Path(folder) / f"{pattern}_{ramp * 1e9:.4g}ns_{stages}"
-
-
-def kit_run_words(spec: CellSpec, inputs: int, ramp: float) -> list[tuple]:
-    """The words of one kit gate run: those of the long chain's first stage over its window, and the one before."""
-    plan = timing(ramp, LONG_CHAIN)
-    return kit_words(spec, inputs, plan.cycles)[plan.warm - 1:plan.warm + plan.window]
 
 
 def kit_inputs(cell: str, netlist: Path, folder: Path) -> int:
     return len(kit_pins(cell, prepare(netlist, folder)[0])[1])
 
 
+def kit_sequence(spec: CellSpec, inputs: int) -> list[tuple]:
+    """The kit gate's words: every ordered pair of its input words once, which the cell's words must match."""
+    if inputs != len(spec.inputs):
+        raise ChainError(f"the kit gate has {inputs} inputs and {spec.name} {len(spec.inputs)} pairs")
+    return de_bruijn(inputs)
+
+
 def measure_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist: Path, header: str,
                  folder: Path, kit_cell: str, kit_netlist: Path | list, driver: Path, init: str | None = None,
                  workers: int | None = None, patterns: tuple = PATTERNS, done: dict | None = None) -> CellEnergy:
-    """Both chains at every ramp and pattern, and the kit gate at every ramp, side by side.
+    """The random chains at every ramp, the alternating chains at the ends of the random range, the kit gate
+    at the ramps of the ratios and the static currents.
 
     done holds chain runs made already, by (pattern, ramp, stages), which are taken as they are.
     """
@@ -665,34 +1123,89 @@ def start_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist
     if "random" not in patterns or not set(patterns) <= set(PATTERNS):
         raise ChainError(f"the patterns {patterns} must hold random data and no other than {', '.join(PATTERNS)}")
     ramps = [ramp_ns * 1e-9 for ramp_ns in sweep(first_ns)]
-    result = CellEnergy(spec.name, corner, vdd, first_ns, ramps, kit_cell=kit_cell, patterns=tuple(patterns))
+    result = CellEnergy(spec.name, corner, vdd, first_ns, ramps, kit_cell=kit_cell, patterns=tuple(patterns),
+                        pairs=seen_words(spec), rates=change_rates(spec))
+    check_rates(spec, result.rates)
+    result.devices = len(cell_devices(spec, prepare(netlist, folder)[0]))
     primary = kit_netlist[0] if isinstance(kit_netlist, (list, tuple)) else kit_netlist
-    inputs = kit_inputs(kit_cell, primary, folder)
-    done = done or {}
+    words = kit_sequence(spec, kit_inputs(kit_cell, primary, folder))
+    done = dict(done or {})
 
-    # run each pattern and chain length, and the kit gate, as one batch process over the ramps not done yet,
-    # the long chains first, so that no core waits at the end
-    series = {}
-    for stages in (LONG_CHAIN, SHORT_CHAIN):
-        for pattern in patterns:
-            todo = [ramp for ramp in ramps if (pattern, ramp, stages) not in done]
-            if todo:
-                series[(pattern, stages)] = (todo, pool.submit(simulate_chains, spec, netlist, header, vdd, todo,
-                                                               stages, pattern, folder / f"{pattern}_{stages}", init))
-    result.kit_words = {ramp: kit_run_words(spec, inputs, ramp) for ramp in ramps}
-    kits = pool.submit(simulate_kits, kit_cell, kit_netlist, driver, header, vdd, ramps,
-                       [result.kit_words[ramp] for ramp in ramps], folder / kit_cell, init)
+    def submit(pattern: str, todo: list[float]) -> dict:
+        # run each chain length as one batch process over the ramps not done yet, the long chain first
+        jobs = {}
+        for stages in (LONG_CHAIN, SHORT_CHAIN):
+            own = [ramp for ramp in todo if (pattern, ramp, stages) not in done]
+            if own:
+                jobs[stages] = pool.submit(simulate_chains, spec, netlist, header, vdd, own, stages, pattern,
+                                           folder / f"{pattern}_{stages}", init)
+        return jobs
 
-    def collect() -> CellEnergy:
-        found = dict(done)
-        for _, job in series.values():
+    random_jobs = submit("random", ramps)
+    kit_ramps = [ramp_ns * 1e-9 for ramp_ns in KIT_RAMPS_NS]
+    kits = pool.submit(simulate_kits, kit_cell, kit_netlist, driver, header, vdd, kit_ramps,
+                       [words] * len(kit_ramps), folder / kit_cell, init)
+    static = pool.submit(simulate_leakage, spec, netlist, header, vdd, folder / "static", init)
+
+    # start the alternating chains at the ends of the random range as soon as the random chains are done
+    alternating: Future = Future()
+    lock = threading.Lock()
+    started = []
+
+    def take(found: dict, jobs: dict) -> None:
+        for job in jobs.values():
             for chained in job.result():
                 found[(chained.pattern, chained.ramp, chained.stages)] = chained
-        for pattern in patterns:
+
+    def random_done(_) -> None:
+        with lock:
+            if started or not all(job.done() for job in random_jobs.values()):
+                return
+            started.append(True)
+        try:
+            take(done, random_jobs)
             for ramp in ramps:
-                result.chains[(pattern, ramp)] = (found[(pattern, ramp, SHORT_CHAIN)],
-                                                  found[(pattern, ramp, LONG_CHAIN)])
-        result.kit = dict(zip(ramps, kits.result()))
+                result.chains[("random", ramp)] = (done[("random", ramp, SHORT_CHAIN)],
+                                                   done[("random", ramp, LONG_CHAIN)])
+            span = random_range(result)
+            ends = [span.ramps[0], span.ramps[-1]] if "alternating" in patterns and span.slope is not None else []
+            jobs = submit("alternating", ends)
+            if not jobs:
+                alternating.set_result((ends, {}))
+                return
+            waiting = list(jobs.values())
+
+            def alternating_done(_) -> None:
+                with lock:
+                    if len(started) > 1 or not all(job.done() for job in waiting):
+                        return
+                    started.append(True)
+                try:
+                    found = {}
+                    take(found, jobs)
+                    alternating.set_result((ends, found))
+                except Exception as error:
+                    alternating.set_exception(error)
+
+            for job in waiting:
+                job.add_done_callback(alternating_done)
+        except Exception as error:
+            alternating.set_exception(error)
+
+    if random_jobs:
+        for job in list(random_jobs.values()):
+            job.add_done_callback(random_done)
+    else:
+        random_done(None)
+
+    def collect() -> CellEnergy:
+        ends, found = alternating.result()
+        done.update(found)
+        for ramp in ends:
+            result.chains[("alternating", ramp)] = (done[("alternating", ramp, SHORT_CHAIN)],
+                                                    done[("alternating", ramp, LONG_CHAIN)])
+        result.kit = {run.ramp: run for run in kits.result()}
+        result.static = static.result()
         return result
 
     return collect

@@ -8,7 +8,8 @@ from pathlib import Path
 
 MEASURED = "glideramp measurement record"
 ENERGY = "glideramp energy record"
-VERSION = 1
+# the energy record gained the kit runs of every pair of words, the static power and the channel losses
+VERSIONS = {MEASURED: 1, ENERGY: 2}
 
 
 class RecordError(ValueError):
@@ -91,7 +92,7 @@ def finite(value):
 def write(path: Path, kind: str, body: dict) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    record = finite({"kind": kind, "version": VERSION, **body})
+    record = finite({"kind": kind, "version": VERSIONS[kind], **body})
     path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
 
 
@@ -110,8 +111,8 @@ def read(path: Path, kind: str, keys: tuple = ()) -> dict:
         raise RecordError(f"{path}: garbled record ({error.msg} at line {error.lineno})") from None
     if not isinstance(record, dict) or record.get("kind") != kind:
         raise RecordError(f"{path}: not a {kind}")
-    if record.get("version") != VERSION:
-        raise RecordError(f"{path}: record version {record.get('version')!r}, not {VERSION}")
+    if record.get("version") != VERSIONS[kind]:
+        raise RecordError(f"{path}: record version {record.get('version')!r}, not {VERSIONS[kind]}")
     missing = [key for key in keys if key not in record]
     if missing:
         raise RecordError(f"{path}: the record has no {', '.join(missing)}")

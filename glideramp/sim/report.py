@@ -1,15 +1,17 @@
 """Figures of the four-phase energy bench"""
 
+import math
 from dataclasses import dataclass
 
 from glideramp.model import energy
-from glideramp.sim.chain import (FANOUT_RAMPS_NS, LONG_CHAIN, PHASES, SHORT_CHAIN, CellEnergy, ChainError,
-                                 Fit, Range, adiabatic_range, fit)
+from glideramp.sim.chain import (DEVICE_KINDS, FANOUT_RAMPS_NS, KIT_RAMPS_NS, LONG_CHAIN, LOSS_RAMPS_NS, PHASES,
+                                 SHORT_CHAIN, CellEnergy, ChainError, Fit, Range, adiabatic_range, fit)
 
 FEMTO = 1e15
 NANO = 1e9
-POINT_NS = (1.0, 10.0)
+POINT_NS = KIT_RAMPS_NS
 SLOPE_ROW = (-1.2, -0.8)
+LEAKAGE_NS = (100.0, 1000.0)
 
 
 def slope_meets(slope: float | None) -> bool:
@@ -49,12 +51,26 @@ def at(points: list[tuple[float, float]], ramp_ns: float) -> float | None:
     return None
 
 
+def end_slope(points: list[tuple[float, float]], ends: list[float]) -> float | None:
+    """The slope of log E over log T between the energies at the two given ramps, or None if one is missing."""
+    found = dict(points)
+    if len(ends) < 2 or ends[0] not in found or ends[-1] not in found:
+        return None
+    (t1, t2), (e1, e2) = (ends[0], ends[-1]), (found[ends[0]], found[ends[-1]])
+    if e1 <= 0 or e2 <= 0:
+        raise ChainError(f"no log slope through energies {e1!r} and {e2!r}")
+    return math.log(e2 / e1) / math.log(t2 / t1)
+
+
 def summarise(measured: CellEnergy, r_pcn: float = 0.0) -> Summary:
-    fits, ranges = {}, {}
+    """The fit of the random data, its adiabatic range, and every other pattern's slope over that range."""
+    points = measured.per_gate("random")
+    fits = {"random": fit(points)}
+    ranges = {"random": adiabatic_range(points, fits["random"], measured.first_ns / NANO)}
+    ends = ranges["random"].ramps if ranges["random"].slope is not None else []
     for pattern in measured.patterns:
-        points = measured.per_gate(pattern)
-        fits[pattern] = fit(points)
-        ranges[pattern] = adiabatic_range(points, fits[pattern], measured.first_ns / NANO)
+        if pattern != "random":
+            ranges[pattern] = Range(list(ends), end_slope(measured.per_gate(pattern), ends))
 
     # R_GATE from the tested stage's own PC and the charge of its evaluations
     own = fit(measured.own_pc())
@@ -80,18 +96,39 @@ def number(value: float) -> str:
 
 
 def tables(measured: CellEnergy, summary: Summary) -> list[str]:
-    """The energies of every ramp and pattern, and the phase shares of the fan-out bench, as text."""
+    """The energies of every ramp and pattern, the kit gate, the change rates, the phase shares of the fan-out
+    bench, the channel loss of each kind of device and the static energy, as text."""
     text = [f"energy: {measured.cell} at {measured.corner}, chains of {SHORT_CHAIN} and {LONG_CHAIN} stages, "
             f"kit gate {measured.kit_cell}"]
     text.append(f"{'T ns':>8} {'pattern':>12} {'E(N1) fJ':>10} {'E(N2) fJ':>10} {'per gate fJ':>12} "
-                f"{'kit fJ':>8} {'ratio':>7}")
+                f"{'halves fJ':>10}")
     for pattern in measured.patterns:
-        for ramp in measured.ramps:
+        for ramp in measured.pattern_ramps(pattern):
             short, long = measured.chains[(pattern, ramp)]
             gate = (long.energy - short.energy) / (long.stages - short.stages)
-            kit = measured.kit[ramp]
+            spread = measured.uncertainty(pattern, ramp)
             text.append(f"{ramp * NANO:>8.4g} {pattern:>12} {short.energy * FEMTO:>10.4f} {long.energy * FEMTO:>10.4f} "
-                        f"{gate * FEMTO:>12.4f} {kit * FEMTO:>8.4f} {gate / kit:>7.3f}")
+                        f"{gate * FEMTO:>12.4f} {spread * FEMTO:>10.4f}")
+
+    # the kit gate on the measured stages' pairs of words, and on every pair once
+    text.append(f"kit gate {measured.kit_cell}, energy per word in fJ on the {len(measured.pairs)} pairs of words "
+                f"that the measured stages saw, and on every pair once")
+    text.append(f"{'T ns':>8} {'same data':>10} {'uniform':>10} {'gate':>10} {'ratio':>7} {'uniform':>8}")
+    random_points = measured.per_gate("random")
+    for ramp_ns in POINT_NS:
+        run = measured.kit_run(ramp_ns)
+        if run is None:
+            continue
+        same, uniform = run.weighted(measured.pairs), run.uniform()
+        gate = at(random_points, ramp_ns)
+        shown = (f"{gate * FEMTO:>10.4f} {gate / same:>7.3f} {gate / uniform:>8.3f}" if gate is not None
+                 else f"{'none':>10}")
+        text.append(f"{ramp_ns:>8.4g} {same * FEMTO:>10.4f} {uniform * FEMTO:>10.4f} {shown}")
+
+    # the fraction of cycles in which each input pair and the output of a measured stage change
+    for stage, rates in sorted(measured.rates.items()):
+        text.append(f"measured stage {stage} changes in a fraction of the cycles: "
+                    + ", ".join(f"{pin} {rate:.3f}" for pin, rate in rates.items()))
 
     # phase shares of the fan-out bench, whose sources also move the energy that the nodes store
     for ramp_ns, comparison in summary.phases.items():
@@ -101,18 +138,50 @@ def tables(measured: CellEnergy, summary: Summary) -> list[str]:
         for name, shares in rows:
             text.append(f"{name:>12} " + " ".join(f"{value * FEMTO:>9.4f}" for value in shares)
                         + f" {sum(shares) * FEMTO:>9.4f}")
+
+    # the channel loss of each kind of device in each phase of its own gate
+    for ramp_ns, split in loss_splits(measured).items():
+        text.append(f"channel loss |ids vds| per gate at T {ramp_ns:g} ns, fJ per cycle in each phase of the gate")
+        text.append(f"{'devices':>12} " + " ".join(f"{name:>9}" for name in PHASES) + f" {'cycle':>9}")
+        for kind in DEVICE_KINDS:
+            shares = [split[(kind, phase)] for phase in range(4)]
+            text.append(f"{kind:>12} " + " ".join(f"{value * FEMTO:>9.4f}" for value in shares)
+                        + f" {sum(shares) * FEMTO:>9.4f}")
+        gate = at(random_points, ramp_ns)
+        text.append(f"{'all':>12} {sum(split.values()) * FEMTO:>49.4f} against {gate * FEMTO:.4f} from the sources")
+
+    # the static energy from the static power of every word
+    if measured.static:
+        for ramp_ns in LEAKAGE_NS:
+            text.append(f"static energy at T {ramp_ns:g} ns: {measured.leakage(ramp_ns / NANO) * FEMTO:.4f} fJ per "
+                        f"cycle")
     return text
+
+
+def loss_splits(measured: CellEnergy) -> dict:
+    """The channel loss per gate of each kind of device and phase, by ramp in ns, where the sweep took it."""
+    found = {}
+    for ramp_ns in LOSS_RAMPS_NS:
+        ramp = measured.ramp(ramp_ns)
+        if ramp is not None and ("random", ramp) in measured.chains and all(
+                run.losses for run in measured.chains[("random", ramp)]):
+            found[ramp_ns] = measured.losses(ramp_ns)
+    return found
 
 
 def figures(measured: CellEnergy, summary: Summary) -> dict[str, float]:
     """The bench's figures by name, in the units that their names give."""
     found = {"first_ramp_ns": measured.first_ns, "chain_short": SHORT_CHAIN, "chain_long": LONG_CHAIN}
     random_points = measured.per_gate("random")
-    kit_points = sorted(measured.kit.items())
     for ramp_ns in POINT_NS:
-        gate, kit = at(random_points, ramp_ns), at(kit_points, ramp_ns)
-        if gate is not None:
-            found.update(point_figures(ramp_ns, gate, kit))
+        gate, run = at(random_points, ramp_ns), measured.kit_run(ramp_ns)
+        if gate is not None and run is not None:
+            found.update(point_figures(ramp_ns, gate, run.weighted(measured.pairs), run.uniform()))
+            found[f"unc_{ramp_ns:g}ns_fj"] = measured.uncertainty("random", measured.ramp(ramp_ns)) * FEMTO
+    for stage, rates in sorted(measured.rates.items()):
+        for pin, rate in rates.items():
+            found[f"rate_s{stage}_{pin.lower()}"] = rate
+    found["pairs_seen"] = len(measured.pairs)
     for pattern in measured.patterns:
         suffix = "" if pattern == "random" else f"_{pattern}"
         span: Range = summary.ranges[pattern]
@@ -138,13 +207,37 @@ def figures(measured: CellEnergy, summary: Summary) -> dict[str, float]:
             known = [level for level in levels if level is not None]
             if known:
                 found[f"residual_dump_{when}_{tag}_fj"] = 0.5 * summary.capacitance * max(known) ** 2 * FEMTO
+
+    # the channel loss of each kind of device and phase, and their sum beside the sources' figure
+    for ramp_ns, split in loss_splits(measured).items():
+        tag = f"{ramp_ns:g}ns"
+        for (kind, phase), value in split.items():
+            found[f"loss_{kind}_{PHASES[phase]}_{tag}_fj"] = value * FEMTO
+        gate = at(random_points, ramp_ns)
+        found[f"loss_sum_{tag}_fj"] = sum(split.values()) * FEMTO
+        found[f"loss_gap_{tag}_pct"] = 100 * (sum(split.values()) - gate) / gate
+
+    # the static energy, and the rise of E from 100 ns to 1 us beside the rise that it and a/T give
+    if measured.static:
+        short, long = (ramp_ns / NANO for ramp_ns in LEAKAGE_NS)
+        found["leakage_1us_fj"] = measured.leakage(long) * FEMTO
+        found["leakage_100ns_fj"] = measured.leakage(short) * FEMTO
+        low, high = at(random_points, LEAKAGE_NS[0]), at(random_points, LEAKAGE_NS[1])
+        if low is not None and high is not None:
+            found["rise_100ns_1us_fj"] = (high - low) * FEMTO
+            found["static_rise_100ns_1us_fj"] = (measured.leakage(long) - measured.leakage(short)
+                                                 + curve.a * (1 / long - 1 / short)) * FEMTO
     return found
 
 
-def point_figures(ramp_ns: float, gate: float, kit: float) -> dict[str, float]:
-    """The gate's and the kit gate's energy per cycle in fJ at one ramp, and their ratio, gate over kit."""
+def point_figures(ramp_ns: float, gate: float, kit: float, uniform: float | None = None) -> dict[str, float]:
+    """The gate's and the kit gate's energy per cycle in fJ at one ramp, and their ratio, gate over kit; with
+    the kit's uniform average, that and its ratio too."""
     tag = f"{ramp_ns:g}ns"
-    return {f"e_{tag}_fj": gate * FEMTO, f"kit_{tag}_fj": kit * FEMTO, f"ratio_{tag}": gate / kit}
+    found = {f"e_{tag}_fj": gate * FEMTO, f"kit_{tag}_fj": kit * FEMTO, f"ratio_{tag}": gate / kit}
+    if uniform is not None:
+        found.update({f"kit_uniform_{tag}_fj": uniform * FEMTO, f"ratio_uniform_{tag}": gate / uniform})
+    return found
 
 
 def verdicts(ranges: dict) -> list[str]:

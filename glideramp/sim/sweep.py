@@ -50,8 +50,9 @@ def data_entry(data: chain.Data) -> dict:
 
 def run_entry(spec: CellSpec, run: ChainRun) -> dict:
     return {"pattern": run.pattern, "ramp_s": run.ramp, "stages": run.stages, "energy_j": run.energy,
-            "sources_j": dict(run.sources), "charge_c": run.charge,
+            "sources_j": dict(run.sources), "charge_c": run.charge, "halves_j": list(run.halves),
             "phases_j": {name: list(shares) for name, shares in run.phases.items()},
+            "losses_j": [[stage, kind, phase, value] for (stage, kind, phase), value in sorted(run.losses.items())],
             "residuals_wait_v": list(run.residuals), "residuals_recovery_v": list(run.recovered),
             "words": data_entry(chain.run_data(spec, run.pattern, run.ramp, run.stages))}
 
@@ -61,9 +62,10 @@ def energy_body(spec: CellSpec, corner: Corner, measured: CellEnergy, netlist: P
     """The body of an energy record: every run, its words and its energies."""
     runs = [run_entry(spec, run) for key in sorted(measured.chains, key=lambda key: (key[0], key[1]))
             for run in measured.chains[key]]
-    kit_runs = [{"ramp_s": ramp, "energy_j": measured.kit[ramp],
-                 "words": [record.bits_tag(word) for word in measured.kit_words[ramp]]}
-                for ramp in sorted(measured.kit)]
+    kit_runs = [{"ramp_s": ramp, "words": [record.bits_tag(word) for word in run.words],
+                 "energies_j": list(run.energies)} for ramp, run in sorted(measured.kit.items())]
+    static = {record.bits_tag(word): [list(powers) for powers in phases]
+              for word, phases in sorted(measured.static.items())}
     return {"cell": spec.name, "command": command,
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
             "netlist": record.netlist_entry(netlist, spec.name),
@@ -74,8 +76,10 @@ def energy_body(spec: CellSpec, corner: Corner, measured: CellEnergy, netlist: P
             "measured_record": Path(measured_path).as_posix(), "alternating_first_ramp_ns": alternating_first_ns,
             "first_ramp_ns": measured.first_ns, "chain_failures": [[ramp, text] for ramp, text in failures],
             "patterns": list(measured.patterns), "seed": chain.SEED, "chains": [SHORT_CHAIN, LONG_CHAIN],
-            "window_cycles": chain.WINDOW_CYCLES, "ramps_s": list(measured.ramps), "runs": runs,
-            "kit_runs": kit_runs}
+            "window_cycles": chain.WINDOW_CYCLES, "ramps_s": list(measured.ramps),
+            "pattern_ramps_s": {pattern: measured.pattern_ramps(pattern) for pattern in measured.patterns},
+            "devices": measured.devices, "runs": runs, "kit_runs": kit_runs,
+            "static_levels": list(chain.LEAKAGE_LEVELS), "static_w": static}
 
 
 def chain_run(entry: dict, where: str) -> ChainRun:
@@ -92,18 +96,37 @@ def chain_run(entry: dict, where: str) -> ChainRun:
             raise RecordError(f"{where}: {key} is {found!r}, not two levels")
         return tuple(found)
 
+    halves = field(entry, "halves_j", where, list)
+    if len(halves) != 2:
+        raise RecordError(f"{where}: halves_j is {halves!r}, not two energies")
+    losses = {}
+    for item in field(entry, "losses_j", where, list):
+        if (not isinstance(item, list) or len(item) != 4 or not isinstance(item[0], int)
+                or item[1] not in chain.DEVICE_KINDS or item[2] not in range(4)):
+            raise RecordError(f"{where}: a loss {item!r} is not a stage, a kind of device, a phase and an energy")
+        losses[(item[0], item[1], item[2])] = number(item[3], f"{where}, losses_j")
     return ChainRun(field(entry, "ramp_s", where), stages, pattern, field(entry, "energy_j", where),
                     {name: field(sources, name, where) for name in sources}, field(entry, "charge_c", where),
                     {name: tuple(number(share, f"{where}, {name}") for share in shares)
                      for name, shares in phases.items()},
-                    levels("residuals_wait_v"), None, levels("residuals_recovery_v"))
+                    levels("residuals_wait_v"), None, levels("residuals_recovery_v"),
+                    tuple(number(half, f"{where}, halves_j") for half in halves), losses)
+
+
+def kit_run(entry: dict, width: int, where: str) -> chain.KitRun:
+    words = [record.tag_bits(word, width, where) for word in field(entry, "words", where, list)]
+    energies = [number(value, f"{where}, energies_j") for value in field(entry, "energies_j", where, list)]
+    if len(words) < 2 or len(energies) != len(words) - 1:
+        raise RecordError(f"{where}: {len(words)} words of the kit gate and {len(energies)} energies")
+    return chain.KitRun(field(entry, "ramp_s", where), tuple(words), tuple(energies))
 
 
 def load(path: Path, spec: CellSpec, netlist: Path, kit_paths: list[Path] | None = None) -> tuple[CellEnergy, dict]:
     """The sweep of an energy record as a CellEnergy, and the record; a record of another netlist of the cell
-    or of its kit gate, a missing run or a garbled value raises RecordError."""
+    or of its kit gate, of another window or seed, a missing run or a garbled value raises RecordError."""
     found = record.read(path, record.ENERGY, ("cell", "corner", "netlist", "kit", "first_ramp_ns", "patterns",
-                                              "ramps_s", "runs", "kit_runs", "chain_failures"))
+                                              "ramps_s", "pattern_ramps_s", "runs", "kit_runs", "chain_failures",
+                                              "window_cycles", "seed", "static_levels", "static_w", "devices"))
     where = str(path)
     if found["cell"] != spec.name:
         raise RecordError(f"{path}: a record of {found['cell']}, not of {spec.name}")
@@ -115,26 +138,46 @@ def load(path: Path, spec: CellSpec, netlist: Path, kit_paths: list[Path] | None
             raise RecordError(f"{where}: {len(entries)} kit netlists, not {len(kit_paths)}")
         for entry, kit_path in zip(entries, kit_paths):
             record.check_netlist(entry, kit_path, where)
+    if (found["window_cycles"], found["seed"]) != (chain.WINDOW_CYCLES, chain.SEED):
+        raise record.ForeignRecord(f"{where}: made with a window of {found['window_cycles']} cycles and seed "
+                                   f"{found['seed']}, not {chain.WINDOW_CYCLES} and {chain.SEED}")
     corner = field(found, "corner", where, dict)
     patterns = tuple(field(found, "patterns", where, list))
     ramps = [number(ramp, f"{where}, ramps_s") for ramp in field(found, "ramps_s", where, list)]
     measured = CellEnergy(spec.name, field(corner, "name", where, str), field(corner, "vdd", where),
-                          field(found, "first_ramp_ns", where), ramps, kit_cell=kit, patterns=patterns)
+                          field(found, "first_ramp_ns", where), ramps, kit_cell=kit, patterns=patterns,
+                          pairs=chain.seen_words(spec), rates=chain.change_rates(spec),
+                          devices=field(found, "devices", where, int))
     runs = {}
     for index, entry in enumerate(field(found, "runs", where, list)):
         run = chain_run(entry, f"{where} run {index}")
         runs[(run.pattern, run.ramp, run.stages)] = run
+    pattern_ramps = field(found, "pattern_ramps_s", where, dict)
     for pattern in patterns:
-        for ramp in ramps:
+        own = ramps if pattern == "random" else [number(ramp, f"{where}, pattern_ramps_s")
+                                                 for ramp in field(pattern_ramps, pattern, where, list)]
+        for ramp in own:
             missing = [stages for stages in (SHORT_CHAIN, LONG_CHAIN) if (pattern, ramp, stages) not in runs]
             if missing:
                 raise RecordError(f"{where}: no {pattern} chain of {missing[0]} at T = {ramp * NANO:g} ns")
             measured.chains[(pattern, ramp)] = (runs[(pattern, ramp, SHORT_CHAIN)], runs[(pattern, ramp, LONG_CHAIN)])
+    width = len(spec.inputs)
     for index, entry in enumerate(field(found, "kit_runs", where, list)):
-        measured.kit[field(entry, "ramp_s", f"{where} kit run {index}")] = field(entry, "energy_j",
-                                                                                 f"{where} kit run {index}")
-    if missing := [ramp for ramp in ramps if ramp not in measured.kit]:
-        raise RecordError(f"{where}: no run of {kit} at T = {missing[0] * NANO:g} ns")
+        run = kit_run(entry, width, f"{where} kit run {index}")
+        measured.kit[run.ramp] = run
+    if missing := [ramp_ns for ramp_ns in chain.KIT_RAMPS_NS if measured.kit_run(ramp_ns) is None]:
+        raise RecordError(f"{where}: no run of {kit} at T = {missing[0]:g} ns")
+    if field(found, "static_levels", where, list) != list(chain.LEAKAGE_LEVELS):
+        raise RecordError(f"{where}: static power taken at other levels of PC than {list(chain.LEAKAGE_LEVELS)}")
+    for tag, phases in field(found, "static_w", where, dict).items():
+        if not isinstance(phases, list) or len(phases) != 4 or any(
+                not isinstance(powers, list) or len(powers) != len(chain.LEAKAGE_LEVELS) for powers in phases):
+            raise RecordError(f"{where}: the static power of {tag} is {phases!r}, not "
+                              f"{len(chain.LEAKAGE_LEVELS)} levels in each of 4 phases")
+        measured.static[record.tag_bits(tag, width, where)] = tuple(
+            tuple(number(power, f"{where}, static_w") for power in powers) for powers in phases)
+    if len(measured.static) != 2 ** width:
+        raise RecordError(f"{where}: static power of {len(measured.static)} words, not {2 ** width}")
     return measured, found
 
 
@@ -149,7 +192,7 @@ def chain_failures(found: dict, where: str) -> list[tuple[float, str]]:
 
 @dataclass
 class Recheck:
-    """The points of the spec rows simulated once more: per gate energies by (pattern, ramp), kit energies by ramp."""
+    """The points of the spec rows simulated once more: per gate energies by (pattern, ramp), kit runs by ramp."""
     gates: dict
     kit: dict
 
@@ -162,7 +205,7 @@ class Recheck:
 
 def recheck(spec: CellSpec, measured: CellEnergy, ranges: dict, netlist: Path, header: str, init: str | None,
             folder: Path, kit_paths: list[Path], driver: Path, workers: int | None = None) -> Recheck:
-    """Run again the chains at both ends of each pattern's range, and both chains and the kit gate at
+    """Run again the chains at both ends of each pattern's range, both chains at 10 ns, and the kit gate at
     10 ns, on the given netlist; each gate energy is (E(N2) - E(N1)) / (N2 - N1) as in the sweep."""
     points = {(pattern, ramp) for pattern, span in ranges.items() if span.slope is not None
               for ramp in (span.ramps[0], span.ramps[-1])}
@@ -174,9 +217,8 @@ def recheck(spec: CellSpec, measured: CellEnergy, ranges: dict, netlist: Path, h
                     chain.simulate_chain, spec, netlist, header, vdd, ramp, stages, pattern,
                     chain.chain_folder(folder, pattern, ramp, stages), init, chain.is_split(pattern, ramp, stages))
                 for pattern, ramp in sorted(points) for stages in (LONG_CHAIN, SHORT_CHAIN)}
-        inputs = chain.kit_inputs(measured.kit_cell, kit_paths[0], Path(folder))
-        kits = {ramp: pool.submit(chain.simulate_kit, measured.kit_cell, kit_paths, driver, header, vdd, ramp,
-                                  chain.kit_run_words(spec, inputs, ramp),
+        words = chain.kit_sequence(spec, chain.kit_inputs(measured.kit_cell, kit_paths[0], Path(folder)))
+        kits = {ramp: pool.submit(chain.simulate_kit, measured.kit_cell, kit_paths, driver, header, vdd, ramp, words,
                                   Path(folder) / f"{measured.kit_cell}_{ramp * NANO:.4g}ns", init)
                 for ramp in ten}
         gates = {(pattern, ramp): chain.per_gate(runs[(pattern, ramp, SHORT_CHAIN)].result(),

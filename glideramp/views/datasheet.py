@@ -23,7 +23,7 @@ from glideramp.strap import strap_resistance
 
 CORNERS = ("tt", "ss")
 DELAY_LOAD_PF = 0.004
-ENERGY_POINTS_NS = (1.0, 10.0)
+ENERGY_POINTS_NS = chain.KIT_RAMPS_NS
 FLOOR_RAMP_NS = 10.0
 SLOPE_LIMITS = (-1.2, -0.8)
 STRAP = "pfal_pcstrap"
@@ -382,9 +382,11 @@ def fit_column(bench: chain.CellEnergy, summary: report.Summary) -> list[str]:
         extent = duration(found.ramps[0] * NANO)
     else:
         extent = f"{duration(found.ramps[0] * NANO)} to {duration(found.ramps[-1] * NANO)}"
+    toggled = summary.ranges.get("alternating")
     return [f"{number(curve.a * FEMTO * NANO)} fJ ns", f"{number(curve.b * FEMTO)} fJ",
             f"{number(curve.c * longest * FEMTO)} fJ", extent, number(found.decades),
             "none" if found.slope is None else number(found.slope),
+            "none" if toggled is None or toggled.slope is None else number(toggled.slope),
             f"{number(summary.capacitance * FEMTO)} fF", f"{number(summary.r_gate / 1e3)} kOhm"]
 
 
@@ -394,44 +396,74 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
     benches, summaries, kit = corner_benches(spec, measured)
     y, y_n = spec.outputs
     short, long = chain.SHORT_CHAIN, chain.LONG_CHAIN
+    window = chain.WINDOW_CYCLES
+    (chained, _), sides = spec.inputs[0], [true for true, _ in spec.inputs[1:]]
     lines = heading("Energy per cycle", "-") + [""]
+    wiring = (f"Each gate takes the outputs of the gate before it crossed ({y_n} on {chained} and {y} on its "
+              f"complement), because with random side inputs the plain chain's {chained} would settle to a "
+              f"constant. " if chain.crossed(spec) else "")
+    side_text = (f"The side inputs ({listing(sides)}) of every gate are independent random words. " if sides else "")
     lines += paragraph(f"The energy per cycle of one gate is measured in uniform chains of {short} and {long} "
                        f"gates of {spec.name}, with each gate on the next phase (PC1 to PC4 in turn) and on its "
                        f"own PC source. Every source of a chain is integrated with its sign (reltol "
                        f"{exponent(chain.RELTOL)}), so the charge that flows back into a source counts. The energy "
                        f"of one gate is (E({long}) - E({short})) / {long - short}, in which the ends of the chains "
-                       f"cancel. The data is random with a fixed seed ({chain.SEED}). The kit's {kit} is measured "
-                       f"as one gate with buffered inputs ({chain.KIT_DRIVER}) and one {kit} as its load, on the "
-                       f"same random words with one new word per four ramps, and only its own VDD is integrated. "
-                       f"The runs use ``{netlist}`` and ``{kit_netlist}`` (``make energy``, recorded in "
+                       f"cancel. {wiring}{side_text}The random words have a fixed seed ({chain.SEED}) and repeat "
+                       f"every {window} cycles, and the energy is integrated over one such period, so each node "
+                       f"stores the same energy at both ends of it. The difference between the energies of the "
+                       f"two halves of the period is given as the uncertainty of the figure. The runs use "
+                       f"``{netlist}`` (``make energy``, recorded in "
                        f"{listing([f'``{measured[name].energy_path}``' for name in CORNERS])}).")
+    lines += paragraph(f"The kit's {kit} is measured as one gate with buffered inputs ({chain.KIT_DRIVER}) and one "
+                       f"{kit} as its load, with one new word per four ramps, and only its own VDD is integrated "
+                       f"(``{kit_netlist}``). Its words follow a de Bruijn sequence, in which every ordered pair of "
+                       f"words occurs once, and the energy of each word is taken with the word before it. Its "
+                       f"figure on the same data is the mean of these energies, each pair weighted by how often "
+                       f"the measured gates of {spec.name} saw it. The mean over every pair, which is the exact "
+                       f"average over uniformly random words, is given beside it. The kit runs only at the ramps of "
+                       f"the ratios, because its energy hardly changes with T.")
     if kit in chain.COMPOSITES:
         words = {1: "one", 2: "two", 3: "three", 4: "four"}
         parts = listing([f"{words[count]} {part}" for part, count in chain.COMPOSITES[kit].items()])
         lines += paragraph(f"The kit has no gate of this function, so {kit} is made of {parts} "
                            f"(``benches/{kit}.spice``).")
 
-    # set the gate beside the kit's at each listed ramp
+    # set the gate beside the kit's at each ramp of the ratios
     rows, gaps = [], []
     for ramp_ns in ENERGY_POINTS_NS:
         for name in CORNERS:
             bench = benches[name]
-            if ramp_ns < bench.first_ns * (1 - 1e-9):
-                rows.append([f"{ramp_ns:g} ns", name, "does not work", "not run", ""])
+            run = bench.kit_run(ramp_ns)
+            if run is None:
+                raise DatasheetError(f"{spec.name} at {name}: no run of {kit} at T = {ramp_ns:g} ns")
+            same, uniform = run.weighted(bench.pairs), run.uniform()
+            if same <= 0 or uniform <= 0:
+                raise DatasheetError(f"{kit} at {name} draws {same!r} J at T = {ramp_ns:g} ns")
+            kit_cells = [f"{number(same * FEMTO)} fJ", f"{number(uniform * FEMTO)} fJ"]
+            ramp = bench.ramp(ramp_ns)
+            if ramp is None:
+                rows.append([f"{ramp_ns:g} ns", name, "not run", *kit_cells, "", ""])
                 gaps.append(f"At {name}, T = {ramp_ns:g} ns is shorter than the first ramp of the sweep "
-                            f"({bench.first_ns:g} ns), so neither gate is run there.")
+                            f"({bench.first_ns:g} ns), so {spec.name} is not run there.")
                 continue
             gate = report.at(bench.per_gate("random"), ramp_ns)
-            peer = report.at(sorted(bench.kit.items()), ramp_ns)
-            if gate is None or peer is None:
-                raise DatasheetError(f"{spec.name} at {name}: the sweep has no ramp of {ramp_ns:g} ns")
-            if peer <= 0:
-                raise DatasheetError(f"{kit} at {name} draws {peer!r} J at T = {ramp_ns:g} ns")
-            rows.append([f"{ramp_ns:g} ns", name, f"{number(gate * FEMTO)} fJ", f"{number(peer * FEMTO)} fJ",
-                         number(gate / peer)])
-    lines += table(["T", "Corner", spec.name, kit, "Ratio"], rows) + [""]
+            spread = bench.uncertainty("random", ramp)
+            rows.append([f"{ramp_ns:g} ns", name, f"{number(gate * FEMTO)} +- {number(spread * FEMTO, 2)} fJ",
+                         *kit_cells, number(gate / same), number(gate / uniform)])
+    lines += table(["T", "Corner", spec.name, f"{kit}, same data", f"{kit}, uniform", "Ratio", "Ratio, uniform"],
+                   rows) + [""]
     if gaps:
         lines += paragraph(" ".join(gaps))
+
+    # give the change rates of the measured gates, which the data fixes at every corner and ramp
+    bench = benches[CORNERS[0]]
+    pins = list(next(iter(bench.rates.values())))
+    rows = [[f"{stage + 1} of {long}"] + [number(rates[pin]) for pin in pins]
+            for stage, rates in sorted(bench.rates.items())]
+    lines += paragraph(f"The measured gates are gates {listing([str(stage + 1) for stage in sorted(bench.rates)])} "
+                       f"of the chain of {long}. The table gives the fraction of the {window} cycles in which each "
+                       f"of their inputs and their output {pins[-1]} change.")
+    lines += table(["Gate", *pins], rows) + [""]
 
     # say where random data fails above the shortest working ramp
     for name in CORNERS:
@@ -449,34 +481,50 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
     shallow = max(SLOPE_LIMITS)
     lines += paragraph(f"The random-data energies of each corner are fitted with E(T) = a/T + b + cT, each "
                        f"weighted by 1/E. The adiabatic range holds the swept ramps at which a/T exceeds b + cT, "
-                       f"and its slope is that of log E over log T between the energies at its two ends. The spec "
-                       f"row wants a slope between {number(SLOPE_LIMITS[0])} and {number(SLOPE_LIMITS[1])}. Note "
-                       f"that even an ideal a/T + b, over a range that ends where a/T = b, reaches {number(shallow)} "
-                       f"only over {number(ideal_decades(shallow))} decades or more. C is the charge that the tested "
-                       f"gate draws from its own PC during its evaluations at T = {number(chain.LONGEST_NS)} ns, "
-                       f"divided by VDD. R_GATE is a/(2 C^2 VDD^2), with a fitted to the energy of that PC source "
-                       f"alone.")
+                       f"and its slope is that of log E over log T between the energies at its two ends. The "
+                       f"alternating data (every input of the chain toggling, the side inputs held where the "
+                       f"output follows) is run at the two ends of that range only. The spec rows want a slope "
+                       f"between {number(SLOPE_LIMITS[0])} and {number(SLOPE_LIMITS[1])}. Note that even an ideal "
+                       f"a/T + b, over a range that ends where a/T = b, reaches {number(shallow)} only over "
+                       f"{number(ideal_decades(shallow))} decades or more. c is a coefficient of the fit and not the "
+                       f"leakage. C is the charge that the tested gate draws from its own PC during its evaluations "
+                       f"at T = {number(chain.LONGEST_NS)} ns, divided by VDD. R_GATE is a/(2 C^2 VDD^2), with a "
+                       f"fitted to the energy of that PC source alone.")
     columns = {name: fit_column(benches[name], summaries[name]) for name in CORNERS}
-    labels = ["a", "b", f"cT at T = {duration(longest)}", "Adiabatic range", "Decades", "Slope", "C", "R_GATE"]
+    labels = ["a", "b", f"cT at T = {duration(longest)}", "Adiabatic range", "Decades", "Slope",
+              "Slope, alternating", "C", "R_GATE"]
     rows = [[label] + [columns[name][index] for name in CORNERS] for index, label in enumerate(labels)]
     lines += table(["Figure", *CORNERS], rows) + [""]
     lines += paragraph(f"The bench drives each PC pin from an ideal source, so R_GATE is the gate's own. The strap "
                        f"of {STRAP} adds R_PCN = {number(summaries[CORNERS[0]].r_pcn)} ohm in series (``{strap}``, "
                        f"``make gds``).")
 
-    # set the floor beside the dump of the residual, read where the recovery ends
+    # give the static energy beside the rise of E at long ramps
+    short_ns, long_ns = report.LEAKAGE_NS
+    rows = []
+    for name in CORNERS:
+        bench, curve = benches[name], summaries[name].fits["random"]
+        low, high = (report.at(bench.per_gate("random"), ramp_ns) for ramp_ns in report.LEAKAGE_NS)
+        leak_low, leak_high = (bench.leakage(ramp_ns / NANO) for ramp_ns in report.LEAKAGE_NS)
+        expected = leak_high - leak_low + curve.a * (NANO / long_ns - NANO / short_ns)
+        rows.append([name, f"{number(leak_high * FEMTO)} fJ", f"{number((high - low) * FEMTO)} fJ",
+                     f"{number(expected * FEMTO)} fJ"])
+    lines += paragraph(f"The static energy is taken from the static power of the gate, summed over every "
+                       f"source, with PC and the input rails held at {len(chain.LEAKAGE_LEVELS)} points of each "
+                       f"phase. The inputs lead the gate by one phase, so they are high while PC rises, fall while "
+                       f"PC holds, stay low while PC falls and rise while PC waits. The mean over the points of a "
+                       f"phase (Simpson's rule) lasts T, and the words are weighted as the measured gates saw "
+                       f"them. The table sets the rise of the measured E from {duration(short_ns)} to "
+                       f"{duration(long_ns)} beside the rise that the static energy and the fit's a/T give. The "
+                       f"measured rise is the smaller one where the residual part of b falls as T grows.")
+    lines += table(["Corner", f"Static energy at {duration(long_ns)}", "Rise of E",
+                    "Static rise and a/T"], rows) + [""]
+
+    # set the floor beside the dump of the residual, and split it by device and phase
     lines += paragraph(f"The floor b can be set beside the energy C V_res^2 / 2 of a residual V_res that is not "
-                       f"recovered. In recovery only the latch pMOS returns the charge of the output that won, and "
-                       f"it stops near its threshold. The rest is lost in the pMOS at the end of recovery, in the "
-                       f"wait, and through the evaluation nMOS when the next input rises while PC is low, so the "
-                       f"level must be read at the end of recovery. By the end of the wait most of it is already "
-                       f"gone. The table gives both. V_res is the higher of the levels of {y} and {y_n} after a "
-                       f"cycle that the output won, taken on the first gate of the chain of {short} gates at T = "
-                       f"{number(FLOOR_RAMP_NS)} ns, and C is the capacitance above. The rest of b is lost by the "
-                       f"output that did not win, which PC lifts through the pMOS drain junction while it rises and "
-                       f"the next stage's falling PC pulls below 0 V. The bench also integrates every source over "
-                       f"each of that gate's four phases, but these shares include the energy that the nodes store "
-                       f"and give back later, so they do not show which phase dissipates b.")
+                       f"recovered. V_res is the higher of the levels of {y} and {y_n} after a cycle that the output "
+                       f"won, taken on the first gate of the chain of {short} gates at T = {number(FLOOR_RAMP_NS)} "
+                       f"ns at the end of the recovery and at the end of the wait, and C is the capacitance above.")
     rows = []
     for name in CORNERS:
         summary = summaries[name]
@@ -493,13 +541,55 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
             row += [f"{number(rest)} V", f"{number(summary.capacitance * rest ** 2 / 2 * FEMTO)} fJ"]
         rows.append(row)
     lines += table(["Corner", "b", "V_res, recovery", "C V_res^2 / 2", "V_res, wait", "C V_res^2 / 2"], rows) + [""]
+    lines += loss_lines(spec, benches)
 
     # place the plot
     lines += paragraph(f"The plot gives the energy per cycle over T at both corners, from the shortest working ramp "
                        f"to {duration(longest)}. The markers are the random-data energies of {spec.name}, the solid "
-                       f"lines their fit, and the dashed lines the energies of {kit} (``make energy``).")
+                       f"lines their fit, and the dashed lines the energies of {kit} on the same data "
+                       f"(``make energy``).")
     lines += [f".. image:: {image}", ""]
     return lines
+
+
+DEVICE_NAMES = {"evaluate": "evaluation nMOS", "latch_n": "latch nMOS", "latch_p": "latch pMOS"}
+
+
+def loss_lines(spec: CellSpec, benches: dict) -> list[str]:
+    """The channel loss of each kind of device in each phase at the ramps of the split, and the largest parts."""
+    lines = paragraph(f"The channel loss of every device, the integral of ``|ids vds|``, is taken in each phase of its "
+                      f"own gate at {listing([duration(ramp_ns) for ramp_ns in chain.LOSS_RAMPS_NS])}, per gate "
+                      f"as the difference of the two chains, and set beside the energy from every source. At "
+                      f"{duration(max(chain.LOSS_RAMPS_NS))} a/T is small, so the split there names the parts of b.")
+    rows, named = [], []
+    for name in CORNERS:
+        if benches[name].devices == 0:
+            named.append(f"At {name} the netlist holds no MOS device, so its loss is not split.")
+            continue
+        for ramp_ns in chain.LOSS_RAMPS_NS:
+            try:
+                split = benches[name].losses(ramp_ns)
+            except chain.ChainError as error:
+                raise DatasheetError(f"{spec.name} at {name}: {error}") from None
+            gate = report.at(benches[name].per_gate("random"), ramp_ns)
+            for kind in chain.DEVICE_KINDS:
+                shares = [split[(kind, phase)] for phase in range(4)]
+                rows.append([name, duration(ramp_ns), DEVICE_NAMES[kind],
+                             *[number(share * FEMTO) for share in shares], number(sum(shares) * FEMTO)])
+            total = sum(split.values())
+            rows.append([name, duration(ramp_ns), "all devices",
+                         *[number(sum(split[(kind, phase)] for kind in chain.DEVICE_KINDS) * FEMTO)
+                           for phase in range(4)], number(total * FEMTO)])
+            rows.append([name, duration(ramp_ns), "every source", "", "", "", "", number(gate * FEMTO)])
+            if ramp_ns == max(chain.LOSS_RAMPS_NS):
+                largest = sorted(split.items(), key=lambda item: -item[1])[:3]
+                parts = listing([f"the {DEVICE_NAMES[kind]} in the {chain.PHASES[phase]} phase "
+                                 f"({number(value * FEMTO)} fJ)" for (kind, phase), value in largest])
+                named.append(f"At {name} the largest parts are {parts}, of {number(total * FEMTO)} fJ in all.")
+    if rows:
+        lines += table(["Corner", "T", "Devices", *[f"{phase} (fJ)" for phase in chain.PHASES], "cycle (fJ)"],
+                       rows) + [""]
+    return lines + paragraph(" ".join(named))
 
 
 def energy_series(spec: CellSpec, measured: dict) -> tuple[str, list[Series]]:
@@ -514,7 +604,8 @@ def energy_series(spec: CellSpec, measured: dict) -> tuple[str, list[Series]]:
         line = tuple((ramp * NANO, curve(ramp) * FEMTO) for ramp in samples)
         series.append(Series(f"{spec.name} {name}", COLOURS[name], points, line))
     for name in CORNERS:
-        line = tuple((ramp * NANO, value * FEMTO) for ramp, value in sorted(benches[name].kit.items()))
+        bench = benches[name]
+        line = tuple((ramp * NANO, run.weighted(bench.pairs) * FEMTO) for ramp, run in sorted(bench.kit.items()))
         series.append(Series(f"{kit} {name}", COLOURS[name], (), line, dashed=True))
     return f"Energy per cycle of {spec.name} and {kit}", series
 

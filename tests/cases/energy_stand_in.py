@@ -1,8 +1,12 @@
 """Stand-ins for the energy section of the datasheet"""
 
+import itertools
 import math
 
+from glideramp.library import ROOT
+from glideramp.rules import load_rules
 from glideramp.sim import chain, report
+from glideramp.spec import load_spec
 
 from cases.stand_in import stand_in
 
@@ -35,29 +39,46 @@ def kit_energy(vdd: float, ramp: float, resistance: float) -> float:
     return vdd ** 2 * 4 * ramp / resistance
 
 
+# the parts of a made-up gate's energy in the loss split, (kind of device, phase) to fraction
+FLOOR_SHARES = {("evaluate", 3): 0.4, ("latch_n", 0): 0.3, ("latch_p", 2): 0.2, ("latch_p", 3): 0.1}
+
+
 def made_up_bench(cell: str, kit: str, corner: str, vdd: float, first_ns: float, a: float, b: float, c: float,
                   capacitance: float, kit_joules: float, rest: float, recovered: float | None = None,
-                  inputs: int = 1) -> chain.CellEnergy:
-    """A bench whose gate draws exactly a/T + b + cT from its own PC, with the kit's gate at a fixed energy.
+                  spread: float = 0.1, static_watts: float = 1e-10) -> chain.CellEnergy:
+    """A bench whose gate draws exactly a/T + b + cT from its own PC, with the kit's gate at a fixed energy per
+    word.
 
     Its first gate rests at rest and 0.9 rest at the end of the wait, and at recovered and 0.9 recovered (twice
-    rest unless given) at the end of the recovery.
+    rest unless given) at the end of the recovery. The two halves of each window differ by spread times the
+    gate's energy, the channel losses split the gate's energy as FLOOR_SHARES, and the gate draws static_watts
+    in every word and level of PC.
     """
+    spec = load_spec(ROOT / "cells" / f"{cell}.toml", load_rules())
     recovered = 2 * rest if recovered is None else recovered
     ramps = [ramp_ns * 1e-9 for ramp_ns in chain.sweep(first_ns)]
-    bench = chain.CellEnergy(cell, corner, vdd, first_ns, ramps, kit_cell=kit)
+    bench = chain.CellEnergy(cell, corner, vdd, first_ns, ramps, kit_cell=kit, pairs=chain.seen_words(spec),
+                             rates=chain.change_rates(spec), devices=6)
     for pattern in chain.PATTERNS:
         for ramp in ramps:
             gate = a / ramp + b + c * ramp
             phases = {"vpc0": (gate, 0.0, 0.0, 0.0)}
+            losses = {}
+            if chain.has_losses(pattern, ramp):
+                losses = {(chain.SHORT_CHAIN, kind, phase): 2 * gate * FLOOR_SHARES.get((kind, phase), 0.0)
+                          for kind in chain.DEVICE_KINDS for phase in range(4)}
             short = chain.ChainRun(ramp, chain.SHORT_CHAIN, pattern, 3 * gate, {"vpc1": gate},
-                                   capacitance * vdd, phases, (rest, 0.9 * rest), None, (recovered, 0.9 * recovered))
+                                   capacitance * vdd, phases, (rest, 0.9 * rest), None, (recovered, 0.9 * recovered),
+                                   (3 * gate, 3 * gate), {key: 0.0 for key in losses})
             long = chain.ChainRun(ramp, chain.LONG_CHAIN, pattern, 5 * gate, {"vpc1": gate}, capacitance * vdd,
-                                  {}, (None, None), None, (None, None))
+                                  {}, (None, None), None, (None, None),
+                                  (5 * gate + spread * gate, 5 * gate - spread * gate), losses)
             bench.chains[(pattern, ramp)] = (short, long)
-    bench.kit = {ramp: kit_joules for ramp in ramps}
-    bench.kit_words = {ramp: [(bool(word % 2),) * inputs for word in range(chain.WINDOW_CYCLES + 1)]
-                       for ramp in ramps}
+    words = chain.de_bruijn(len(spec.inputs))
+    bench.kit = {ramp_ns * 1e-9: chain.KitRun(ramp_ns * 1e-9, tuple(words), (kit_joules,) * (len(words) - 1))
+                 for ramp_ns in chain.KIT_RAMPS_NS}
+    bench.static = {word: ((static_watts,) * len(chain.LEAKAGE_LEVELS),) * 4
+                    for word in itertools.product((False, True), repeat=len(spec.inputs))}
     return bench
 
 

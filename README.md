@@ -35,15 +35,23 @@ A PFAL cell holds both rails of its result and its own latch, so it is larger th
 
 ## Energy per cycle
 
-`make energy` measures the energy of one gate as (E(4) - E(2)) / 2, where E(N) is the net energy of every source of a chain of N gates of the cell on successive phases, with random data. It sets the kit's static gate beside it, measured as one gate with buffered inputs and one load gate on its own VDD at one new word per four ramps. The sweep runs once per build, from the shortest working ramp that `make liberty` recorded, and writes `build/energy/CELL_CORNER.json`, which the datasheets read. signoff's energy bench (`benches/energy.py`) simulates only the points that its rows judge once more, on signoff's own extraction, and prints the recorded value beside each. The figures below come from `make energy` (energy per cycle in fJ, tt).
+`make energy` measures the energy of one gate as (E(4) - E(2)) / 2, where E(N) is the net energy of every source of a chain of N gates of the cell on successive phases. The side inputs of every gate are independent random words that repeat every 8 cycles, and where the function would let the chained input settle to a constant (and2, and3, or2), each gate takes the complement pair of the gate before it. The kit's static gate runs once on a de Bruijn sequence of its input words, and its energy for each ordered pair of words is weighted by how often the measured PFAL gates saw that pair, so both gates are compared on the same data. Its mean over every pair, the exact average over uniformly random words, stands beside it. `doc/energy.rst` says how the figures are measured, what sets the floor and why the slope rows are open.
 
-| Cell | T = 1 ns | kit gate at 1 ns | T = 10 ns | kit gate at 10 ns |
-|---|---|---|---|---|
-| pfal_buf | 0.752 | 2.86 (sg13g2_buf_1) | 0.268 | 2.87 |
-| pfal_and2 | 0.755 | 4.44 (sg13g2_and2_1) | 0.257 | 4.45 |
-| pfal_xor2 | 3.39 | 4.78 (sg13g2_xor2_1) | 1.38 | 4.85 |
+The sweep runs once per build, from the shortest working ramp that `make liberty` recorded, and writes `build/energy/CELL_CORNER.json`, which the datasheets read. signoff's energy bench (`benches/energy.py`) runs for every logic cell at both corners and simulates only the points that its rows judge once more, on signoff's own extraction, printing the recorded value beside each. The figures below come from `make energy` (energy per cycle in fJ, tt). The uncertainty is the difference between the two halves of the 8-cycle window, and each kit and ratio column gives the figure on the same data, then on uniformly random data.
 
-The energy falls more slowly than 1/T: the slope of log E over log T misses the specification's -0.8 for every cell, and each miss is listed in `signoff/pending`. Each datasheet gives both corners, the fit E(T) = a/T + b + cT and a plot.
+| Cell | T = 1 ns | T = 10 ns | Kit gate | Kit at 1 ns | Kit at 10 ns | Ratio at 1 ns | Ratio at 10 ns |
+|---|---|---|---|---|---|---|---|
+| pfal_buf | 0.756 ± 0.014 | 0.266 ± 0.0082 | sg13g2_buf_1 | 3.81 / 3.81 | 3.81 / 3.81 | 0.198 / 0.198 | 0.0696 / 0.0696 |
+| pfal_and2 | 1.2 ± 0.49 | 0.508 ± 0.52 | sg13g2_and2_1 | 3.85 / 2.91 | 3.87 / 2.93 | 0.313 / 0.414 | 0.131 / 0.173 |
+| pfal_xor2 | 2.89 ± 0.57 | 1.19 ± 0.32 | sg13g2_xor2_1 | 4.66 / 5.56 | 4.71 / 5.63 | 0.621 / 0.52 | 0.252 / 0.211 |
+| pfal_or2 | 1.11 ± 0.15 | 0.42 ± 0.18 | sg13g2_or2_1 | 4.07 / 3.11 | 4.1 / 3.13 | 0.272 / 0.357 | 0.103 / 0.134 |
+| pfal_and3 | 1.86 ± 0.21 | 0.915 ± 0.18 | sg13g2_and3_1 | 2.4 / 2.06 | 2.43 / 2.09 | 0.777 / 0.906 | 0.376 / 0.438 |
+| pfal_maj3 | 3.16 ± 1.1 | 1.36 ± 0.68 | three sg13g2_nand2_1 and a sg13g2_nand3_1 | 8.44 / 8.95 | 8.53 / 9.05 | 0.374 / 0.353 | 0.159 / 0.15 |
+| pfal_mux2 | 2.09 ± 0.17 | 0.973 ± 0.24 | sg13g2_mux2_1 | 5.08 / 7.65 | 5.14 / 7.72 | 0.411 / 0.273 | 0.189 / 0.126 |
+
+Eight cycles are few. Each input of the window is balanced (as many ones as zeros, changing in half of the cycles), but the figure still depends on the words drawn: `studies/energy_seeds` finds seed 1's figures at 10 ns between 24 % below (pfal_or2) and 7 % above (pfal_and3) the mean of four seeds over 128 cycles, and gives the window that two seeds need to agree within 5 %.
+
+The energy falls more slowly than 1/T: the slope of log E over log T misses the specification's -0.8 for every cell, and each miss is listed in `signoff/pending`. Each datasheet gives both corners, the fit E(T) = a/T + b + cT, the static energy, the channel loss of each kind of device in each phase, and a plot.
 
 ## Energy model
 
@@ -109,4 +117,4 @@ The PCells form a library named GlideRamp. To load it in the KLayout GUI, set `G
 | `benches/` | sign-off benches, such as the alternating-data pipeline at the first Liberty ramp |
 | `studies/` | short simulation studies with their results |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the frame, the energy model, the design review, the CI budget and the datasheet of each cell, strap, endcap and spacer (`doc/cells/`) |
+| `doc/` | the frame, the energy model, the energy measurement, the design review, the CI budget and the datasheet of each cell, strap, endcap and spacer (`doc/cells/`) |
