@@ -18,68 +18,97 @@ on an otherwise idle host.
 Steps
 -----
 
-The last pair ran ad9d2fd and then 8ba5fba. Both ended in ``SIGNOFF OPEN``
-with the same open rows.
+The last pair ran ad9d2fd and then 6c67227, which added the energy bench of
+all seven logic cells to ``make energy`` and to the sign-off. The pair before
+it ran ad9d2fd and then 8ba5fba. Every run ended in ``SIGNOFF OPEN`` with only
+the rows of ``signoff/pending`` open.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 14 16
+   :widths: 34 11 11 11 11 12
 
    * - Step
      - ad9d2fd (s)
      - 8ba5fba (s)
+     - ad9d2fd (s)
+     - 6c67227 (s)
      - Budget (min)
    * - install
      - 7
+     - 8
+     - 8
      - 8
      -
    * - unit tests (``make unit``)
      - 246
      - 148
+     - 227
+     - 137
      - 3
    * - layouts, views and extraction
      - 9
+     - 10
+     - 8
      - 10
      - 4
    * - characterisation, two corners (``make liberty``)
      - 744
      - 310
+     - 699
+     - 299
      - 7
    * - energy sweep, seven logic cells, two corners (``make energy``)
      - in datasheets
      - 441
+     - in datasheets
+     - 429
      - 7
    * - datasheets (``make datasheets``)
      - 583
+     - 1
+     - 501 with the next step
      - 1
      - 0.5
    * - Verilog, OpenROAD block, Icarus, Yosys, STA
      - 13
      - 10
+     -
+     - 12
      - 2
    * - slices, router, slice benches
+     - none yet
+     - none yet
      - none yet
      - none yet
      - 6
    * - signoff run with faults
      - 410
      - 166
+     - 382
+     - 299
      - 6.5
    * - total
      - 2012
      - 1094
+     - 1825
+     - 1194
      - 38
 
-8ba5fba took 0.54 of the time of ad9d2fd. Two earlier pairs of ad9d2fd with
-db2f1ea, which still ran each energy ramp in its own ngspice process, gave
-1738 s against 1159 s and 1833 s against 1218 s (0.67 both times).
+8ba5fba took 0.54 of the time of ad9d2fd, and 6c67227 0.65. Two earlier pairs
+of ad9d2fd with db2f1ea, which still ran each energy ramp in its own ngspice
+process, gave 1738 s against 1159 s and 1833 s against 1218 s (0.67 both
+times).
 
-Every step except the energy sweep is inside its row. The sweep took 441 s
-against 420 s, and on the slower host it would take about 11.5 minutes. It
-runs the chains of two lengths and the kit gate at every ramp of every logic
-cell, which the energy bench of the next step of the plan changes (the kit
-only at 1 ns and 10 ns, and a window sized from this table), so the overrun
-stays listed in ``signoff/pending`` until then.
+Every step except the energy sweep is inside its row. The sweep of 6c67227
+took 429 s against 420 s, and on the slower host it would take about 11
+minutes. It runs the random chains at every ramp of every logic cell with a
+window of 8 cycles, the alternating chains at the two ends of each range and
+the kit gate at 1 ns and 10 ns. A window of 4 cycles, the shortest in which
+every input can be balanced, would leave each input one pattern of two ones and
+two zeros and widen the spread that ``studies/energy_seeds`` gives at 8, so the
+window stays at 8 cycles (``doc/energy.rst``). The overrun stays listed in ``signoff/pending``. The sign-off of 6c67227 runs the
+energy bench of seven cells at two corners, 15 to 50 s each beside the other
+benches, and took 299 s in all.
 
 Where the time went
 -------------------
@@ -93,7 +122,7 @@ datasheet writer runs no simulation at all, and the signoff energy bench
 re-simulates only the points that its rows judge.
 
 The unit tests run on every core with ``pytest-xdist``. The slowest tests of
-each run are below.
+the first pair are below.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +160,5 @@ each run are below.
      - 6.9
 
 With 950 tests against 780, the unit tests took 146.9 s of pytest time
-against 245.4 s.
+against 245.4 s. In the second pair 998 tests took 135.8 s against 226.6 s, and
+the slowest of 6c67227 took 8.8 s (the energy model's longest ramp).

@@ -435,6 +435,15 @@ def test_kit_energy_of_each_pair_of_words(tmp_path):
     assert found.weighted(counts) == pytest.approx(leak + 2 * rise / 6, rel=2e-2)
 
 
+def test_a_missing_word_energy_of_the_kit_fails(tmp_path):
+    netlist = written(tmp_path, KIT_STAND_IN.format(high=1, low=0), "kit.spice")
+    plan = chain.kit_plan("sg13g2_buf_1", netlist, netlist, "", VDD, tmp_path / "plan")
+    deck = plan.deck(RAMP, chain.de_bruijn(1))
+    text = "\n".join(line for line in deck.text.splitlines() if "e_w3 " not in line) + "\n"
+    with pytest.raises(SpiceError, match="printed no e_w3"):
+        run(tmp_path / "run", text, deck.names, INIT)
+
+
 def test_kit_figures_refuse_missing_or_repeated_pairs():
     run = chain.KitRun(1e-9, ((False,), (True,), (False,)), (1e-15, 2e-15))
     assert run.weighted({((False,), (True,)): 3, ((True,), (False,)): 1}) == pytest.approx(1.25e-15)

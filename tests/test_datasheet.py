@@ -20,6 +20,7 @@ from glideramp.views.datasheet import DatasheetError, Series, energy_svg, read_l
 from glideramp.rules import load_rules
 from glideramp.spec import load_spec
 
+from cases import energy_stand_in
 from cases.energy_stand_in import (kit_energy, kit_stand_in, made_up_bench, made_up_summary, pfal_energy,
                                    pfal_stand_in)
 from cases.stand_in import stand_in
@@ -661,6 +662,22 @@ def test_rates_static_energy_and_floor_split_land_in_their_tables(tmp_path):
             f"({datasheet.number(0.4 * gate * 1e15)} fJ), the latch nMOS in the evaluate phase "
             f"({datasheet.number(0.3 * gate * 1e15)} fJ) and the latch pMOS in the recover phase "
             f"({datasheet.number(0.2 * gate * 1e15)} fJ)") in flat
+
+
+@pytest.mark.parametrize("shares", [
+    {("evaluate", 3): 0.5, ("latch_p", 2): 0.3, ("latch_n", 0): 0.2},
+    {("evaluate", 3): 0.2, ("latch_p", 2): 0.3, ("latch_n", 0): 0.5},
+])
+def test_largest_parts_of_the_floor_in_either_order(tmp_path, monkeypatch, shares):
+    monkeypatch.setattr(energy_stand_in, "FLOOR_SHARES", shares)
+    flat = " ".join(made_up_page(tmp_path).split())
+    gate = gate_energy("tt", 100.0)
+    order = sorted(shares.items(), key=lambda item: -item[1])
+    names = {"evaluate": "evaluation nMOS", "latch_n": "latch nMOS", "latch_p": "latch pMOS"}
+    want = ", ".join(f"the {names[kind]} in the {chain.PHASES[phase]} phase ({datasheet.number(share * gate * 1e15)} fJ)"
+                     for (kind, phase), share in order[:2])
+    print(want)
+    assert f"At tt the largest parts are {want} and the" in flat
 
 
 def test_floor_split_of_a_netlist_without_devices(tmp_path):

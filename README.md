@@ -71,7 +71,7 @@ make test                  # unit tests, rebuild, extraction and the full sign-o
 | Target | Writes | From |
 |---|---|---|
 | `make liberty` | `build/lib/glideramp_CORNER.lib`, and `build/lib/measured_CORNER.json` with each cell's shortest working ramp, the rise delay of each input vector and the pipeline residual | the netlists of `make extract` |
-| `make energy` | `build/energy/CELL_CORNER.json`, every run of the energy sweep with its words and energies | the same netlists and `measured_CORNER.json` |
+| `make energy` | `build/energy/CELL_CORNER.json`: every chain run of the energy sweep with its words, energies and channel losses, the kit gate's energy for every pair of words, and the static power of every word | the same netlists and `measured_CORNER.json` |
 | `make datasheets` | `build/doc/cells/CELL.rst` and the energy plots | the committed LEF, CDL and Liberty and both records, with no simulation |
 
 A record names the netlist that it was made from by the hash of the cell's subcircuit, and a step that reads a record made from another netlist stops with a message. `make update` copies the built views over the committed ones in `cells/`, `lef/`, `verilog/` and `lib/`, then writes the datasheets in `doc/cells/` from the new Liberty. The characteriser keeps the deck and output of every ngspice run under `build/liberty/CORNER/CELL/`, and the sweep under `build/energy/runs/`, so a failed run can be inspected there. A search keeps one ngspice process and writes each of its runs as a plain deck too (`runN.sp`), which `ngspice -b` runs on its own. The sign-off compares the committed views with freshly built ones, so commit the views after every change to a generator.
