@@ -470,8 +470,10 @@ named.
      - ``studies/energy_seeds`` (seed 1 at 8 cycles within -24 % to +7 % of
        the mean of four seeds at 128 cycles, at tt and 10 ns);
        ``tests/test_chain.py`` (every ordered pair once for 1 to 3 inputs, a
-       stand-in kit with known energy per pair, a weighted figure counted by
-       hand, change rates and pairs of a crossed and2 counted by hand)
+       stand-in kit with known energy per pair, a weighted figure against
+       the pair counts of a stream written out in the test, and the change
+       rates and pairs of a crossed and2 against values written out in the
+       test)
    * - 32
      - With a datasheet that only writes, its energy figures would come
        from signoff's energy bench alone, which runs after ``make`` has
@@ -530,7 +532,7 @@ named.
        device in each phase now splits b in every datasheet
        (``doc/energy.rst``, "What sets the floor").
      - ``tests/test_characterise.py`` (both levels of a pipeline against a
-       first-order lag by hand), ``tests/test_sweep.py`` (both residual
+       first-order lag in closed form), ``tests/test_sweep.py`` (both residual
        figures against a hand calculation), ``tests/test_datasheet.py``
        (the floor table's columns)
    * - 37
@@ -651,4 +653,5 @@ cycle.
        crossed where the chain is crossed. A de Bruijn run of order 3, which
        would bound the effect of older words on the kit's stack nodes, was
        not run.
-     - ``tests/test_chain.py`` (the pairs of a crossed and2 counted by hand)
+     - ``tests/test_chain.py`` (the pairs of a crossed and2 against values
+       written out in the test)

@@ -427,7 +427,7 @@ def test_kit_energy_of_each_pair_of_words(tmp_path):
         assert energy == pytest.approx(want, rel=2e-2), (before, now)
     assert found.uniform() == pytest.approx(leak + rise / 4, rel=2e-2)
 
-    # a stream that rises twice in six pairs, counted by hand
+    # a stream that rises twice in six pairs, its pairs counted from the stream
     stream = [(False,), (True,), (True,), (False,), (True,), (False,), (False,)]
     counts = {}
     for pair in chain.word_pairs(stream):

@@ -162,26 +162,26 @@ def output(spec: CellSpec, chained: bool, sides: tuple) -> bool:
     return evaluate(spec.function, levels)
 
 
+def propagate(spec: CellSpec, data: Data, stages: int) -> tuple[list[list[tuple]], list[tuple]]:
+    """The word on the true input of each pair, chained input first, and the output, of every stage in every
+    cycle."""
+    flip = crossed(spec)
+    words, outputs, chained = [], [], data.chained
+    for stage in range(stages):
+        words.append([(chained[cycle],) + data.side_bits(stage, cycle) for cycle in range(len(chained))])
+        outputs.append(tuple(output(spec, word[0], word[1:]) for word in words[-1]))
+        chained = tuple(bit != flip for bit in outputs[-1])
+    return words, outputs
+
+
 def expected(spec: CellSpec, data: Data, stages: int) -> list[tuple]:
     """The output of every stage in every cycle."""
-    rows, bits = [], data.chained
-    for stage in range(stages):
-        bits = tuple(output(spec, bits[cycle], data.side_bits(stage, cycle)) for cycle in range(len(bits)))
-        rows.append(bits)
-        if crossed(spec):
-            bits = tuple(not bit for bit in bits)
-    return rows
+    return propagate(spec, data, stages)[1]
 
 
 def inputs_seen(spec: CellSpec, data: Data, stages: int) -> list[list[tuple]]:
     """The word on the true input of each pair, chained input first, of every stage in every cycle."""
-    outputs = expected(spec, data, stages)
-    flip = crossed(spec)
-    words = []
-    for stage in range(stages):
-        chained = data.chained if stage == 0 else tuple(bit != flip for bit in outputs[stage - 1])
-        words.append([(chained[cycle],) + data.side_bits(stage, cycle) for cycle in range(len(chained))])
-    return words
+    return propagate(spec, data, stages)[0]
 
 
 # one chain run
@@ -456,7 +456,7 @@ def simulate_chain(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp:
         found = run(folder, deck.text, deck.names, init)
     except SpiceError as error:
         raise ChainError(f"{spec.name} chain of {stages} at T = {ramp:.4g} s: {error}") from None
-    return chain_outcome(spec, vdd, plan, data, deck, found, folder, split)
+    return chain_outcome(spec, vdd, plan, data, deck, found, folder)
 
 
 def simulate_chains(spec: CellSpec, netlist: Path, header: str, vdd: float, ramps: list[float], stages: int,
@@ -477,12 +477,12 @@ def simulate_chains(spec: CellSpec, netlist: Path, header: str, vdd: float, ramp
         raise ChainError(f"{spec.name} chains of {stages} at T = {', '.join(f'{ramp:.4g}' for ramp in ramps)} s: "
                          f"{error}") from None
     return [chain_outcome(spec, vdd, plan, data, deck, {name: found[series_name(name, index)] for name in deck.names},
-                          folder, bool(deck.split))
+                          folder)
             for index, (plan, data, deck) in enumerate(plans)]
 
 
-def chain_outcome(spec: CellSpec, vdd: float, plan: Timing, data: Data, deck: Deck, found: dict, folder: Path,
-                  split: bool) -> ChainRun:
+def chain_outcome(spec: CellSpec, vdd: float, plan: Timing, data: Data, deck: Deck, found: dict,
+                  folder: Path) -> ChainRun:
     """Judge every stage in every judged cycle of one chain run, and take its energies and levels."""
     ramp, stages, pattern = plan.ramp, plan.stages, data.pattern
     wants = expected(spec, data, stages)
@@ -501,7 +501,7 @@ def chain_outcome(spec: CellSpec, vdd: float, plan: Timing, data: Data, deck: De
     sources = {name: found[f"e_{name}"] / window for name in deck.sources}
     charge = sum(found[f"q_{cycle}"] for cycle in range(plan.warm, plan.warm + window)) / window
     phases = {}
-    if split:
+    if deck.split:
         cycles = range(plan.warm, plan.warm + window)
         for name in deck.sources:
             phases[name] = tuple(sum(found[f"f_{name}_{phase}_{cycle}"] for cycle in cycles) / window
@@ -603,6 +603,14 @@ def solve3(matrix: list, right: list) -> list:
     return [rows[i][3] / rows[i][i] / scale[i] for i in range(3)]
 
 
+def log_slope(first: tuple[float, float], last: tuple[float, float]) -> float:
+    """The slope of log E over log T between two points (T, E)."""
+    (t1, e1), (t2, e2) = first, last
+    if e1 <= 0 or e2 <= 0:
+        raise ChainError(f"no log slope through energies {e1!r} and {e2!r}")
+    return math.log(e2 / e1) / math.log(t2 / t1)
+
+
 @dataclass(frozen=True)
 class Range:
     """The ramps where a/T exceeds b + c T, and the slope of log E over log T between its ends."""
@@ -620,10 +628,7 @@ def adiabatic_range(points: list[tuple[float, float]], curve: Fit, first: float)
               if ramp >= first * (1 - 1e-9) and curve.a / ramp > curve.b + curve.c * ramp]
     if len(inside) < 2:
         return Range([ramp for ramp, _ in inside], None)
-    (t1, e1), (t2, e2) = inside[0], inside[-1]
-    if e1 <= 0 or e2 <= 0:
-        raise ChainError(f"no log slope through energies {e1!r} and {e2!r}")
-    return Range([ramp for ramp, _ in inside], math.log(e2 / e1) / math.log(t2 / t1))
+    return Range([ramp for ramp, _ in inside], log_slope(inside[0], inside[-1]))
 
 
 # the kit's static gates
@@ -939,13 +944,19 @@ def window_cycles(plan: Timing) -> range:
     return range(plan.warm, plan.warm + plan.window)
 
 
+def window_words(spec: CellSpec, pattern: str, ramp: float, data: Data | None) -> tuple:
+    """The window's cycles and, for every stage of the long chain, its words and outputs in every cycle."""
+    plan = timing(ramp, LONG_CHAIN)
+    words, outputs = propagate(spec, data or plan_data(spec, pattern, plan), LONG_CHAIN)
+    return window_cycles(plan), words, outputs
+
+
 def seen_words(spec: CellSpec, pattern: str = "random", ramp: float = 1e-9, data: Data | None = None) -> dict:
     """How often the measured stages saw each pair of successive words in the window, (before, now) to count."""
-    plan = timing(ramp, LONG_CHAIN)
-    words = inputs_seen(spec, data or plan_data(spec, pattern, plan), LONG_CHAIN)
+    cycles, words, _ = window_words(spec, pattern, ramp, data)
     counts = {}
     for stage in measured_stages():
-        for cycle in window_cycles(plan):
+        for cycle in cycles:
             pair = (words[stage][cycle - 1], words[stage][cycle])
             counts[pair] = counts.get(pair, 0) + 1
     return counts
@@ -970,10 +981,7 @@ def single_words(pairs: dict) -> dict:
 def change_rates(spec: CellSpec, pattern: str = "random", ramp: float = 1e-9, data: Data | None = None) -> dict:
     """For each measured stage, the fraction of the window's cycles in which each input pair and the output
     differ from the cycle before, stage to {pin: fraction}."""
-    plan = timing(ramp, LONG_CHAIN)
-    data = data or plan_data(spec, pattern, plan)
-    words, outputs = inputs_seen(spec, data, LONG_CHAIN), expected(spec, data, LONG_CHAIN)
-    cycles = window_cycles(plan)
+    cycles, words, outputs = window_words(spec, pattern, ramp, data)
     rates = {}
     for stage in measured_stages():
         found = {}
@@ -1049,11 +1057,6 @@ class CellEnergy:
             if abs(ramp - ramp_ns * 1e-9) <= 1e-3 * ramp:
                 return found
         return None
-
-    def kit_energy(self, ramp_ns: float) -> float | None:
-        """The kit gate's energy per word at ramp_ns on the pairs of words that the measured stages saw."""
-        found = self.kit_run(ramp_ns)
-        return None if found is None else found.weighted(self.pairs)
 
     def losses(self, ramp_ns: float) -> dict:
         ramp = self.ramp(ramp_ns)
@@ -1147,21 +1150,37 @@ def start_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist
                        [words] * len(kit_ramps), folder / kit_cell, init)
     static = pool.submit(simulate_leakage, spec, netlist, header, vdd, folder / "static", init)
 
-    # start the alternating chains at the ends of the random range as soon as the random chains are done
+    # start the alternating chains at the ends of the random range as soon as the random chains are done; each
+    # callback acts once, when the last of its jobs is done
     alternating: Future = Future()
     lock = threading.Lock()
-    started = []
+    handled = set()
+
+    def last_of(event: str, jobs) -> bool:
+        with lock:
+            if event in handled or not all(job.done() for job in jobs):
+                return False
+            handled.add(event)
+            return True
 
     def take(found: dict, jobs: dict) -> None:
         for job in jobs.values():
             for chained in job.result():
                 found[(chained.pattern, chained.ramp, chained.stages)] = chained
 
+    def alternating_done(ends: list, jobs: dict) -> None:
+        if not last_of("alternating", jobs.values()):
+            return
+        try:
+            found = {}
+            take(found, jobs)
+            alternating.set_result((ends, found))
+        except Exception as error:
+            alternating.set_exception(error)
+
     def random_done(_) -> None:
-        with lock:
-            if started or not all(job.done() for job in random_jobs.values()):
-                return
-            started.append(True)
+        if not last_of("random", random_jobs.values()):
+            return
         try:
             take(done, random_jobs)
             for ramp in ramps:
@@ -1172,30 +1191,14 @@ def start_cell(spec: CellSpec, corner: str, vdd: float, first_ns: float, netlist
             jobs = submit("alternating", ends)
             if not jobs:
                 alternating.set_result((ends, {}))
-                return
-            waiting = list(jobs.values())
-
-            def alternating_done(_) -> None:
-                with lock:
-                    if len(started) > 1 or not all(job.done() for job in waiting):
-                        return
-                    started.append(True)
-                try:
-                    found = {}
-                    take(found, jobs)
-                    alternating.set_result((ends, found))
-                except Exception as error:
-                    alternating.set_exception(error)
-
-            for job in waiting:
-                job.add_done_callback(alternating_done)
+            for job in list(jobs.values()):
+                job.add_done_callback(lambda _: alternating_done(ends, jobs))
         except Exception as error:
             alternating.set_exception(error)
 
-    if random_jobs:
-        for job in list(random_jobs.values()):
-            job.add_done_callback(random_done)
-    else:
+    for job in list(random_jobs.values()):
+        job.add_done_callback(random_done)
+    if not random_jobs:
         random_done(None)
 
     def collect() -> CellEnergy:

@@ -1,11 +1,11 @@
 """Figures of the four-phase energy bench"""
 
-import math
 from dataclasses import dataclass
 
 from glideramp.model import energy
 from glideramp.sim.chain import (DEVICE_KINDS, FANOUT_RAMPS_NS, KIT_RAMPS_NS, LONG_CHAIN, LOSS_RAMPS_NS, PHASES,
-                                 SHORT_CHAIN, CellEnergy, ChainError, Fit, Range, adiabatic_range, fit)
+                                 SHORT_CHAIN, CellEnergy, ChainError, Fit, Range, adiabatic_range, fit, log_slope,
+                                 per_gate)
 
 FEMTO = 1e15
 NANO = 1e9
@@ -56,10 +56,17 @@ def end_slope(points: list[tuple[float, float]], ends: list[float]) -> float | N
     found = dict(points)
     if len(ends) < 2 or ends[0] not in found or ends[-1] not in found:
         return None
-    (t1, t2), (e1, e2) = (ends[0], ends[-1]), (found[ends[0]], found[ends[-1]])
-    if e1 <= 0 or e2 <= 0:
-        raise ChainError(f"no log slope through energies {e1!r} and {e2!r}")
-    return math.log(e2 / e1) / math.log(t2 / t1)
+    return log_slope((ends[0], found[ends[0]]), (ends[-1], found[ends[-1]]))
+
+
+def static_rise(measured: CellEnergy, curve: Fit) -> tuple[float | None, float]:
+    """The measured rise of E from the first to the second ramp of LEAKAGE_NS (None if one is not swept), and
+    the rise that the static energy and the fit's a/T give."""
+    short, long = (ramp_ns / NANO for ramp_ns in LEAKAGE_NS)
+    points = measured.per_gate("random")
+    low, high = at(points, LEAKAGE_NS[0]), at(points, LEAKAGE_NS[1])
+    given = measured.leakage(long) - measured.leakage(short) + curve.a * (1 / long - 1 / short)
+    return (None if low is None or high is None else high - low), given
 
 
 def summarise(measured: CellEnergy, r_pcn: float = 0.0) -> Summary:
@@ -105,7 +112,7 @@ def tables(measured: CellEnergy, summary: Summary) -> list[str]:
     for pattern in measured.patterns:
         for ramp in measured.pattern_ramps(pattern):
             short, long = measured.chains[(pattern, ramp)]
-            gate = (long.energy - short.energy) / (long.stages - short.stages)
+            gate = per_gate(short, long)
             spread = measured.uncertainty(pattern, ramp)
             text.append(f"{ramp * NANO:>8.4g} {pattern:>12} {short.energy * FEMTO:>10.4f} {long.energy * FEMTO:>10.4f} "
                         f"{gate * FEMTO:>12.4f} {spread * FEMTO:>10.4f}")
@@ -222,11 +229,10 @@ def figures(measured: CellEnergy, summary: Summary) -> dict[str, float]:
         short, long = (ramp_ns / NANO for ramp_ns in LEAKAGE_NS)
         found["leakage_1us_fj"] = measured.leakage(long) * FEMTO
         found["leakage_100ns_fj"] = measured.leakage(short) * FEMTO
-        low, high = at(random_points, LEAKAGE_NS[0]), at(random_points, LEAKAGE_NS[1])
-        if low is not None and high is not None:
-            found["rise_100ns_1us_fj"] = (high - low) * FEMTO
-            found["static_rise_100ns_1us_fj"] = (measured.leakage(long) - measured.leakage(short)
-                                                 + curve.a * (1 / long - 1 / short)) * FEMTO
+        rise, given = static_rise(measured, curve)
+        if rise is not None:
+            found["rise_100ns_1us_fj"] = rise * FEMTO
+            found["static_rise_100ns_1us_fj"] = given * FEMTO
     return found
 
 

@@ -1,7 +1,6 @@
 """Energy sweeps of the logic cells"""
 
 import argparse
-import math
 import shlex
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -200,7 +199,7 @@ class Recheck:
         if span.slope is None:
             return None
         first, last = span.ramps[0], span.ramps[-1]
-        return math.log(self.gates[(pattern, last)] / self.gates[(pattern, first)]) / math.log(last / first)
+        return chain.log_slope((first, self.gates[(pattern, first)]), (last, self.gates[(pattern, last)]))
 
 
 def recheck(spec: CellSpec, measured: CellEnergy, ranges: dict, netlist: Path, header: str, init: str | None,

@@ -503,12 +503,12 @@ def energy_lines(spec: CellSpec, measured: dict, netlist: str, kit_netlist: str,
     short_ns, long_ns = report.LEAKAGE_NS
     rows = []
     for name in CORNERS:
-        bench, curve = benches[name], summaries[name].fits["random"]
-        low, high = (report.at(bench.per_gate("random"), ramp_ns) for ramp_ns in report.LEAKAGE_NS)
-        leak_low, leak_high = (bench.leakage(ramp_ns / NANO) for ramp_ns in report.LEAKAGE_NS)
-        expected = leak_high - leak_low + curve.a * (NANO / long_ns - NANO / short_ns)
-        rows.append([name, f"{number(leak_high * FEMTO)} fJ", f"{number((high - low) * FEMTO)} fJ",
-                     f"{number(expected * FEMTO)} fJ"])
+        bench = benches[name]
+        rise, given = report.static_rise(bench, summaries[name].fits["random"])
+        if rise is None:
+            raise DatasheetError(f"{spec.name} at {name}: the sweep has no ramp of {short_ns:g} ns or {long_ns:g} ns")
+        rows.append([name, f"{number(bench.leakage(long_ns / NANO) * FEMTO)} fJ", f"{number(rise * FEMTO)} fJ",
+                     f"{number(given * FEMTO)} fJ"])
     lines += paragraph(f"The static energy is taken from the static power of the gate, summed over every "
                        f"source, with PC and the input rails held at {len(chain.LEAKAGE_LEVELS)} points of each "
                        f"phase. The inputs lead the gate by one phase, so they are high while PC rises, fall while "
