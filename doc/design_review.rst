@@ -655,3 +655,22 @@ cycle.
        not run.
      - ``tests/test_chain.py`` (the pairs of a crossed and2 against values
        written out in the test)
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Slow transistors at 1.08 V and 25 °C fail the ss file's first
+       transition: the old winner's residual matches the new winner's lift.
+     - high
+     - None drawn yet; each datasheet gives the working ramp.
+     - ``first_ramp*_ss_range_ok``; ``studies/first_transition``

@@ -14,7 +14,7 @@ import pytest
 from glideramp.views import datasheet
 
 from glideramp.build import write_gds
-from glideramp.sim import chain, characterise, record, spice, sweep
+from glideramp.sim import chain, characterise, fourphase, record, spice, sweep
 from glideramp.strap import strap_resistance
 from glideramp.views.datasheet import DatasheetError, Series, energy_svg, read_lef, read_liberty
 from glideramp.rules import load_rules
@@ -241,7 +241,7 @@ def made_up_measured(order=("tt", "ss"), benches=BENCHES):
     return {corner: figures[corner] for corner in order}
 
 
-def made_up_page(folder, swap=False, corners=("tt", "ss"), measured=None):
+def made_up_page(folder, swap=False, corners=("tt", "ss"), measured=None, shortest=None):
     (folder / "lef").mkdir(parents=True, exist_ok=True)
     (folder / "lef" / "pfal_buf.lef").write_text(LEF)
     liberty = {}
@@ -251,7 +251,20 @@ def made_up_page(folder, swap=False, corners=("tt", "ss"), measured=None):
         liberty[corner] = read_liberty(path, BUFFER)
     return datasheet.datasheet_text(BUFFER, ["made up"], CORNERS, read_lef(folder / "lef" / "pfal_buf.lef", BUFFER),
                                     liberty, measured or made_up_measured(), "stand-in.spice", "kit.spice",
-                                    "strap.gds")
+                                    "strap.gds", shortest or made_up_shortest(liberty))
+
+
+def made_up_shortest(liberty, later=None):
+    """Every cell and condition at the first ramp of its file, but the one given, which works from a later ramp."""
+    found = {}
+    for corner in ("tt", "ss"):
+        first = fourphase.ramp_of(liberty[corner].transition)
+        entries = {("pfal_buf", corner, vdd, temp, data): first
+                   for vdd in (1.08, 1.2) for temp in (25.0, 125.0) for data in ("ideal", "alternating", "pairs")}
+        if later and later[1] == corner:
+            entries[later[:5]] = None if later[5] is None else first + later[5]
+        found[corner] = (f"made_up_{corner}.csv", entries)
+    return found
 
 
 def gate_energy(corner, ramp_ns):
@@ -378,7 +391,8 @@ def test_different_thresholds_are_refused(tmp_path):
     liberty = {corner: read_liberty(tmp_path / f"made_up_{corner}.lib", BUFFER) for corner in ("tt", "ss")}
     with pytest.raises(DatasheetError) as caught:
         datasheet.datasheet_text(BUFFER, ["made up"], CORNERS, read_lef(tmp_path / "lef" / "pfal_buf.lef", BUFFER),
-                                 liberty, made_up_measured(), "stand-in.spice", "kit.spice", "strap.gds")
+                                 liberty, made_up_measured(), "stand-in.spice", "kit.spice", "strap.gds",
+                                 made_up_shortest(liberty))
     print(f"rejected: {caught.value}")
     assert "thresholds" in str(caught.value)
 
@@ -968,3 +982,56 @@ def test_garbled_views_of_a_fill_cell_fail(tmp_path, capsys, strap_gds, spoil, w
     error = capsys.readouterr().err
     print(f"exit {status}: {error.strip()}")
     assert status == 1 and words in error and not (tmp_path / "doc").exists()
+
+
+# the crossings at which a cell misses its file's first transition
+
+def first_transition_rows(text):
+    if not re.search(r"^File\s+Transistors", text, re.MULTILINE):
+        return []
+    return table_rows(text, "File")
+
+
+def liberty_of(folder):
+    made_up_page(folder)
+    return {corner: read_liberty(folder / f"made_up_{corner}.lib", BUFFER) for corner in ("tt", "ss")}
+
+
+def test_page_without_a_miss_says_so(tmp_path):
+    text = made_up_page(tmp_path)
+    assert "works at the first transition of each file and every longer ramp in every case." in " ".join(text.split())
+    assert first_transition_rows(text) == []
+
+
+@pytest.mark.parametrize("later, shown", [(0.001, None), (1e-12, None), (None, "none of the file's ramps")])
+def test_page_lists_a_ramp_past_the_first(tmp_path, later, shown):
+    liberty = liberty_of(tmp_path)
+    key = ("pfal_buf", "ss", 1.08, 25.0, "pairs")
+    shortest = made_up_shortest(liberty, (*key, later))
+    text = made_up_page(tmp_path, shortest=shortest)
+    first = fourphase.ramp_of(liberty["ss"].transition)
+    rows = first_transition_rows(text)
+    print(rows)
+    if later == 1e-12:
+        assert rows == []
+    else:
+        works = shown or f"{datasheet.number(first + later)} ns"
+        assert rows == [["ss", "ss", "1.08 V", "25 °C", "pipeline, every pair of words", works]]
+
+
+def test_page_lists_misses_of_both_files(tmp_path):
+    liberty = liberty_of(tmp_path)
+    shortest = made_up_shortest(liberty, ("pfal_buf", "tt", 1.2, 125.0, "ideal", 0.5))
+    shortest["ss"][1][("pfal_buf", "ss", 1.2, 25.0, "alternating")] = None
+    rows = first_transition_rows(made_up_page(tmp_path, shortest=shortest))
+    print(rows)
+    assert [row[:5] for row in rows] == [["tt", "tt", "1.2 V", "125 °C", "ideal sources"],
+                                         ["ss", "ss", "1.2 V", "25 °C", "pipeline, alternating data"]]
+
+
+def test_page_without_entries_of_the_cell_fails(tmp_path):
+    liberty = liberty_of(tmp_path)
+    shortest = made_up_shortest(liberty)
+    shortest["ss"] = ("made_up_ss.csv", {("pfal_and2",) + key[1:]: value for key, value in shortest["ss"][1].items()})
+    with pytest.raises(DatasheetError, match="no entry of pfal_buf"):
+        made_up_page(tmp_path, shortest=shortest)

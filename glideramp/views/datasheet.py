@@ -43,6 +43,8 @@ SVG_WIDTH = PLOT_LEFT + PLOT_WIDTH + 24.0 + LEGEND_WIDTH
 SVG_HEIGHT = PLOT_TOP + PLOT_HEIGHT + 64.0
 FIT_SAMPLES = 64
 COLOURS = {"tt": "#1f5fa8", "ss": "#c0392b"}
+ARRANGEMENTS = {"ideal": "ideal sources", "alternating": "pipeline, alternating data",
+                "pairs": "pipeline, every pair of words"}
 
 
 class DatasheetError(ValueError):
@@ -777,8 +779,39 @@ def constraint_lines(spec: CellSpec, liberty: dict) -> list[str]:
     return lines
 
 
+def first_transition_lines(spec: CellSpec, liberty: dict, shortest: dict) -> list[str]:
+    """The crossings of supply, temperature and transistors at which the cell misses its file's first
+    transition, from the pipeline study of each corner's Liberty file."""
+    misses, paths = [], []
+    for name in CORNERS:
+        path, found = shortest[name]
+        paths.append(f"``{path}``")
+        entries = {key: value for key, value in found.items() if key[0] == spec.name}
+        if not entries:
+            raise DatasheetError(f"{path}: no entry of {spec.name}")
+        first = fourphase.ramp_of(liberty[name].transition)
+        for (_, process, vdd, temp, data), ramp in sorted(entries.items()):
+            if ramp is None or ramp > first * (1 + INDEX_TOLERANCE):
+                works = "none of the file's ramps" if ramp is None else f"{number(ramp)} ns"
+                misses.append([name, process, f"{number(vdd)} V", f"{number(temp)} °C", ARRANGEMENTS[data], works])
+    lines = paragraph(f"``studies/first_transition`` runs the extracted cell at every ramp of each Liberty file, "
+                      f"with tt, ss and ff transistors at 1.08 V and 1.2 V for the ss file, with tt transistors at "
+                      f"1.2 V for the tt file, and at 25 °C and 125 °C, in three arrangements: ideal sources with "
+                      f"16 fF on each output as above, and a pipeline of real cells (pfal_buf drivers on the phase "
+                      f"before, a copy of the cell on the phase after, 16 fF in all on each output and 200 ohm in "
+                      f"series with each PC pin) with alternating data and with every ordered pair of input words. "
+                      f"A cycle in which a driver is wrong counts against the ramp. The figures are in "
+                      f"{listing(paths)}.")
+    if not misses:
+        return lines + paragraph("The cell works at the first transition of each file and every longer ramp in "
+                                 "every case.")
+    lines += paragraph("The cell works at the first transition of each file and every longer ramp in every case "
+                       "but those below, where it works from the ramp given. Run it there at that ramp or longer.")
+    return lines + table(["File", "Transistors", "VDD", "Temperature", "Arrangement", "Works from T"], misses) + [""]
+
+
 def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFigures, liberty: dict,
-                   measured: dict, netlist: str, kit_netlist: str, strap: str) -> str:
+                   measured: dict, netlist: str, kit_netlist: str, strap: str, shortest: dict) -> str:
     """The page of one cell, from its LEF, its Liberty figures and its runs of each corner."""
     y, y_n = spec.outputs
     typical, slow = (liberty[name] for name in CORNERS)
@@ -828,6 +861,7 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
              f"{number(liberty[name].max_capacitance * 1e3)} fF", f"{measured[name].ramp_ns:g} ns"]
             for name in CORNERS]
     lines += table(["Corner", "VDD", "Temperature", "max_capacitance", "Shortest working T"], rows) + [""]
+    lines += first_transition_lines(spec, liberty, shortest)
 
     # write the delays
     lines += heading("Delays", "-") + [""]
@@ -1006,6 +1040,8 @@ def main(argv: list[str] | None = None) -> int:
                              "are read from its folder")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"), help=f"folder of {STRAP}.gds")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
+    parser.add_argument("--first-transition", default=str(ROOT / "studies" / "first_transition" / "shortest_{corner}.csv"),
+                        help="shortest working ramps of the pipeline study, per corner's Liberty file")
     arguments = parser.parse_args(argv)
 
     try:
@@ -1022,6 +1058,10 @@ def main(argv: list[str] | None = None) -> int:
             raise DatasheetError(f"{strap}: no GDS of {STRAP} (make gds writes it)")
         resistances = strap_resistance(strap, rules, STRAP)
         r_pcn = max(resistances.values())
+        shortest = {}
+        for name in CORNERS:
+            path = Path(arguments.first_transition.format(corner=name))
+            shortest[name] = (shown(path), record.read_shortest(path))
 
         pages = {}
         for path in arguments.specs:
@@ -1061,9 +1101,10 @@ def main(argv: list[str] | None = None) -> int:
                        arguments.limits.as_posix(), netlist.as_posix(),
                        *[shown(kit_netlist) for kit_netlist in kit_netlists], strap.as_posix(),
                        *[figures[name].measured_path for name in CORNERS],
-                       *[figures[name].energy_path for name in CORNERS]]
+                       *[figures[name].energy_path for name in CORNERS],
+                       *[shortest[name][0] for name in CORNERS]]
             text = datasheet_text(spec, sources, corners, lef, liberty, figures, netlist.as_posix(),
-                                  shown(kit_netlists[0]), strap.as_posix())
+                                  shown(kit_netlists[0]), strap.as_posix(), shortest)
             pages[spec.name] = (text, energy_svg(*energy_series(spec, figures)))
     except ValueError as error:
         print(f"datasheet: {error}", file=sys.stderr)

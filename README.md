@@ -21,6 +21,8 @@ A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its po
 
 The cells still to come are listed in `signoff/pending`.
 
+With slow transistors at 1.08 V and 25 °C, no logic cell works at the ss Liberty file's first transition (T = 1.5 ns), in signoff's first_ramp bench or in a pipeline of real cells. Each datasheet gives the ramp from which the cell works there, from `studies/first_transition`, and `signoff/pending` lists each miss. With typical or fast transistors, at 1.2 V, or at 125 °C, every logic cell works at the first transition of each file.
+
 A PFAL cell holds both rails of its result and its own latch, so it is larger than the kit's static gate of the same function. The areas come from the LEF of each cell (`make lef`) and the kit's LEF.
 
 | Cell | Area | Kit gate | Kit area | Ratio |
