@@ -47,7 +47,8 @@ at tt and 10 ns. The figures of seed 1 at 8 cycles lie between 24 % below
 (pfal_or2) and 7 % above (pfal_and3) the mean of the four seeds at 128 cycles,
 and two seeds agree within 5 % from about 16 to 126 cycles, depending on the
 cell (pfal_buf needs no more than 8). The halves of the 8-cycle window differ
-by more than that, so read the uncertainty as a generous bound.
+by more than that, so at 10 ns, where the study ran, read the uncertainty as a
+generous bound. At 1 ns it is not one for pfal_mux2.
 
 The kit's gate
 --------------

@@ -11,7 +11,7 @@ from pathlib import Path
 from xml.sax.saxutils import escape
 
 from glideramp.frame import frame
-from glideramp.sim import chain, characterise, fourphase, record, report, spice, sweep
+from glideramp.sim import chain, characterise, constraint, fourphase, record, report, spice, sweep
 from glideramp.sim.characterise import RAMPS_NS
 from glideramp.views.lef import AbstractError, read_macro
 from glideramp.views.libread import Group, LibertyError, parse_liberty, table_values
@@ -752,7 +752,13 @@ def constraint_lines(spec: CellSpec, liberty: dict) -> list[str]:
     sides = len(spec.inputs) > 1
     text = ("Setup and hold are taken against the rising edge of PC at 50 %, as the setup_rising and hold_rising "
             "arcs of the Liberty files give them. The table gives the larger of the rise and fall constraint of "
-            "each true rail at the first transition of each corner.")
+            "each true rail at the first transition of each corner. Each trial swaps both rails of the pin over "
+            "one ramp of PC, on a latch whose outputs start at 0 V with "
+            f"{number(constraint.LOAD_PF * 1e3)} fF on each output. It passes when the output that should win "
+            f"ends above {number(constraint.FINAL_PCT)} % of VDD and the other moves by less than "
+            f"{number(constraint.STAND_PCT)} % of VDD. A pair that swaps while PC is high lifts the low output "
+            "without flipping the latch, so read a hold by that criterion and not by the Liberty's output "
+            "thresholds.")
     if sides:
         text += (" Each setup and hold table is that of one side state, the levels of the other input pairs under "
                  "which the pin decides the output, and carries it as its ``when``. OpenSTA checks every side "
@@ -856,7 +862,9 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"{listing([f'{ramp:g}' for ramp in sorted(RAMPS_NS)])} ns. The load is the "
                        f"max_capacitance of the corner's Liberty file, and the ramps come from the characteriser's "
                        f"runs on ``{netlist}`` (``make liberty``, recorded in "
-                       f"{listing([f'``{measured[name].measured_path}``' for name in CORNERS])}).")
+                       f"{listing([f'``{measured[name].measured_path}``' for name in CORNERS])}). The cells are "
+                       f"characterised and checked from 25 °C to 125 °C. Below 25 °C, slow transistors at 1.08 V "
+                       f"fail at the ss file's first transition.")
     rows = [[name, f"{number(corners[name].vdd)} V", f"{number(corners[name].temp)} °C",
              f"{number(liberty[name].max_capacitance * 1e3)} fF", f"{measured[name].ramp_ns:g} ns"]
             for name in CORNERS]
@@ -878,7 +886,9 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
     lines += table(["Arc", "Edge", *CORNERS], rows) + [""]
     lines += paragraph(f"The falls are characterised with the input held through recovery, so the output "
                        f"falls to {number(percent[2])} %. In a pipeline it rests at the residual given below "
-                       f"instead.")
+                       f"instead. The rises are characterised on a latch whose outputs both start at 0 V, with the "
+                       f"inputs held and only the rising output loaded. In a pipeline, where the other output "
+                       f"starts at the residual, the rise is slower than the table.")
 
     # write the input states, then setup and hold
     if len(spec.inputs) > 1:

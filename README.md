@@ -4,6 +4,8 @@ glideramp-pcells is a library of positive-feedback adiabatic logic (PFAL) cells 
 
 A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its power clock PC, with two nMOS evaluation networks that choose which output follows PC up. Inputs and outputs are dual rail. The only DC rail is VSS.
 
+The cells are characterised at tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), and checked from 25 °C to 125 °C at 1.08 V and 1.2 V with tt, ss and ff transistors. In that range every logic cell works at the first transition of each Liberty file, except with slow transistors at 1.08 V and 25 °C (see below). Below 25 °C nothing is characterised or checked, and slow transistors at 1.08 V fail at the ss file's first transition (`studies/first_transition`).
+
 ## Cells
 
 | Cell | Function | Area | Status |
@@ -90,7 +92,7 @@ signoff's lvs treats the ntap1 and ptap1 taps as wires. The unit tests therefore
 
 Each Liberty cell is a register that PC clocks and clears: `ff (IQ, IQN)` with `clocked_on : "PC"` and `clear : "!PC"`, Y is `IQ & PC` and Y_N is `IQN & PC`. Both outputs rise through a rising_edge arc from PC and fall through a combinational positive-unate arc from PC, so OpenSTA keeps the recovery in its hold checks with its default settings. An input of a cell with more than one input pair has one setup and one hold table for each side state, the levels of the other pairs under which it decides the output, named by the table's `when`. OpenSTA checks every one of them, and the Verilog model takes the largest. pfal_pcstrap, pfal_endcap and the spacers have Liberty cells with their area and pins, marked `dont_use` and `dont_touch`.
 
-The Verilog models have VSS as a port only when `USE_POWER_PINS` is defined, as the open-source libraries do; the block netlist connects VSS, so read it with `-DUSE_POWER_PINS`. A model judges its input pairs when PC rises: if a pair is not complementary, both outputs are X until PC falls.
+The Verilog models have VSS as a port only when `USE_POWER_PINS` is defined, as the open-source libraries do; the block netlist connects VSS, so read it with `-DUSE_POWER_PINS`. A model judges its input pairs when PC rises: if a pair is not complementary, both outputs are X until PC falls. The specify delays are the middle of the typical tables, so a simulation that uses them is right only where T is longer than those delays. For shorter ramps, annotate delays from the Liberty files or simulate without them.
 
 `make test` reads the block `blocks/every_cell` with each tool a user would use:
 
