@@ -99,6 +99,14 @@ of ad9d2fd with db2f1ea, which still ran each energy ramp in its own ngspice
 process, gave 1738 s against 1159 s and 1833 s against 1218 s (0.67 both
 times).
 
+A later pair on another host, which ran ad9d2fd in 794 s, ran 5703846 in 542 s
+(0.68), in the same way as above but without ``--durations``. 5703846 adds
+the first-ramp rows at 25 °C and 125 °C, 1.08 V and 1.2 V of each logic cell
+to the sign-off. Its steps took 65 s for the unit tests (1031 tests), 4 s for
+the layouts, views and extraction, 120 s for ``make liberty``, 192 s for ``make
+energy``, 1 s for the datasheets, 4 s for Verilog, the block and STA, and 153 s
+for the sign-off. ad9d2fd prints no time per step.
+
 Every step except the energy sweep is inside its row. The sweep of 6c67227
 took 429 s against 420 s, and on the slower host it would take about 11
 minutes. It runs the random chains at every ramp of every logic cell with a
