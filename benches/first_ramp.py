@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from glideramp.sim import fourphase  # noqa: E402
-from glideramp.views.libread import LibertyError, parse_liberty  # noqa: E402
+from glideramp.views.libread import LibertyError, delay_index, parse_liberty  # noqa: E402
 from glideramp.rules import load_rules  # noqa: E402
 from glideramp.spec import load_spec  # noqa: E402
 
@@ -23,11 +23,7 @@ def setting(name: str) -> str:
 
 def first_point(library_path: Path, cell: str) -> tuple[float, float]:
     library = parse_liberty(library_path.read_text())
-    templates = library.find("lu_table_template", "delay_template")
-    if len(templates) != 1:
-        raise LibertyError(f"{library_path}: expected one delay_template, found {len(templates)}")
-    transitions = [float(value) for value in templates[0].attributes["index_1"][0][0].split(",")]
-    loads = [float(value) for value in templates[0].attributes["index_2"][0][0].split(",")]
+    transitions, loads = delay_index(library, str(library_path))
 
     # take the largest load that the library allows on any output of the cell
     cells = library.find("cell", cell)

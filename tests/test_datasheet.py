@@ -1035,3 +1035,13 @@ def test_page_without_entries_of_the_cell_fails(tmp_path):
     shortest["ss"] = ("made_up_ss.csv", {("pfal_and2",) + key[1:]: value for key, value in shortest["ss"][1].items()})
     with pytest.raises(DatasheetError, match="no entry of pfal_buf"):
         made_up_page(tmp_path, shortest=shortest)
+
+
+def test_page_names_the_crossings_that_the_study_ran(tmp_path):
+    liberty = liberty_of(tmp_path)
+    shortest = made_up_shortest(liberty)
+    shortest["ss"] = ("made_up_ss.csv", {key: value for key, value in shortest["ss"][1].items() if key[3] == 25.0})
+    text = " ".join(made_up_page(tmp_path, shortest=shortest).split())
+    print(text[text.index("``studies/first_transition``"):][:300])
+    assert "ss transistors at 1.08 V and 1.2 V, at 25 °C, for the ss file" in text
+    assert "tt transistors at 1.08 V and 1.2 V, at 25 °C and 125 °C, for the tt file" in text

@@ -157,3 +157,13 @@ def test_discharge_networks_copy_each_network_to_vss():
                                               ["MXN1", "VSS", "A", "xn1"], ["MXN2", "xn1", "B", "Y_N"]]
     assert all("w=400.00n" in words for words in added)
     assert text.rstrip().endswith(".ENDS")
+
+
+@pytest.mark.parametrize("old, new", [('index_2 ("', 'index_3 ("'), ("index_1 (\"1.2,", "index_1 (\"fast,")])
+def test_garbled_delay_index_fails(tmp_path, old, new):
+    text = SLOW.read_text()
+    assert old in text
+    path = tmp_path / "glideramp_ss.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match="index_1 and index_2"):
+        pipeline.ramps_of(path)

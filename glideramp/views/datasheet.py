@@ -788,21 +788,28 @@ def constraint_lines(spec: CellSpec, liberty: dict) -> list[str]:
 def first_transition_lines(spec: CellSpec, liberty: dict, shortest: dict) -> list[str]:
     """The crossings of supply, temperature and transistors at which the cell misses its file's first
     transition, from the pipeline study of each corner's Liberty file."""
-    misses, paths = [], []
+    misses, paths, crossings = [], [], []
     for name in CORNERS:
         path, found = shortest[name]
         paths.append(f"``{path}``")
         entries = {key: value for key, value in found.items() if key[0] == spec.name}
         if not entries:
             raise DatasheetError(f"{path}: no entry of {spec.name}")
+
+        # name the crossings that the study ran for this file
+        processes, supplies, temperatures = ([key[index] for key in sorted(entries, key=lambda key: key[index])]
+                                             for index in (1, 2, 3))
+        crossings.append(f"{listing(list(dict.fromkeys(processes)))} transistors at "
+                         f"{listing([f'{number(vdd)} V' for vdd in dict.fromkeys(supplies)])}, at "
+                         f"{listing([f'{number(temp)} °C' for temp in dict.fromkeys(temperatures)])}, "
+                         f"for the {name} file")
         first = fourphase.ramp_of(liberty[name].transition)
         for (_, process, vdd, temp, data), ramp in sorted(entries.items()):
             if ramp is None or ramp > first * (1 + INDEX_TOLERANCE):
                 works = "none of the file's ramps" if ramp is None else f"{number(ramp)} ns"
                 misses.append([name, process, f"{number(vdd)} V", f"{number(temp)} °C", ARRANGEMENTS[data], works])
     lines = paragraph(f"``studies/first_transition`` runs the extracted cell at every ramp of each Liberty file, "
-                      f"with tt, ss and ff transistors at 1.08 V and 1.2 V for the ss file, with tt transistors at "
-                      f"1.2 V for the tt file, and at 25 °C and 125 °C, in three arrangements: ideal sources with "
+                      f"with {'; with '.join(crossings)}, in three arrangements: ideal sources with "
                       f"16 fF on each output as above, and a pipeline of real cells (pfal_buf drivers on the phase "
                       f"before, a copy of the cell on the phase after, 16 fF in all on each output and 200 ohm in "
                       f"series with each PC pin) with alternating data and with every ordered pair of input words. "

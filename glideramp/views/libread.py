@@ -97,3 +97,15 @@ def parse_liberty(text: str) -> Group:
 
 def table_values(group: Group) -> list[list[float]]:
     return [[float(value) for value in row.split(",")] for row in group.attributes["values"][0]]
+
+
+def delay_index(library: Group, where: str) -> tuple[list[float], list[float]]:
+    """The transitions and the loads of the library's one delay_template, as written."""
+    templates = library.find("lu_table_template", "delay_template")
+    if len(templates) != 1:
+        raise LibertyError(f"{where}: expected one delay_template, found {len(templates)}")
+    try:
+        return tuple([float(value) for value in templates[0].attributes[key][0][0].split(",")]
+                     for key in ("index_1", "index_2"))
+    except (KeyError, IndexError, ValueError):
+        raise LibertyError(f"{where}: the delay_template has no readable index_1 and index_2") from None

@@ -13,7 +13,7 @@ from pathlib import Path
 from glideramp.rules import load_rules
 from glideramp.sim import chain, fourphase, record, spice
 from glideramp.spec import CellSpec, load_spec
-from glideramp.views.libread import LibertyError, parse_liberty
+from glideramp.views.libread import delay_index, parse_liberty
 from glideramp.views.netlist import cdl_text, chains
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -143,17 +143,19 @@ def deck(spec: CellSpec, driver: CellSpec, orders: dict, includes: list[str], po
     return "\n".join(lines + control) + "\n"
 
 
-def netlist_of(cell: str, netlists: str, folder: Path) -> tuple[str, list[str]]:
-    text, include = chain.prepare(Path(netlists.format(cell=cell)), folder, f"{cell}.spice")
-    return text, include
-
-
 def simulate_ideal(spec: CellSpec, point: Point, netlists: str, folder: Path) -> dict:
     netlist = Path(netlists.format(cell=spec.name))
     run = fourphase.simulate(spec, netlist, header(point.process, point.vdd, point.temp), point.vdd, point.ramp_ns,
                              LOAD_FF, folder, spice.kit_init())
-    judged = list(zip(run.levels[1:], run.expected[1:]))
-    return {"point": point.__dict__, "judged": len(judged), "wrong": run.wrong(), "driver_wrong": [],
+    return outcome(point, run.levels, run.expected, run.wrong(), set())
+
+
+def outcome(point: Point, levels: tuple, expected: tuple, wrong: list[int], driver_wrong: set) -> dict:
+    """The row of one run: the cell's own wrong cycles, the cycles a driver got wrong, and the worst winning and
+    losing levels of the judged cycles as fractions of VDD."""
+    judged = list(zip(levels[1:], expected[1:]))
+    return {"point": point.__dict__, "judged": len(judged),
+            "wrong": [cycle for cycle in wrong if cycle not in driver_wrong], "driver_wrong": sorted(driver_wrong),
             "worst_winner": min((a if want else b) for (a, b), want in judged) / point.vdd,
             "worst_loser": max((b if want else a) for (a, b), want in judged) / point.vdd}
 
@@ -167,7 +169,7 @@ def simulate(point: Point, netlists: str, library: Path, folder: Path) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     orders, includes = {}, []
     for cell in dict.fromkeys((DRIVER, point.cell)):
-        text, include = netlist_of(cell, netlists, folder)
+        text, include = chain.prepare(Path(netlists.format(cell=cell)), folder, f"{cell}.spice")
         orders[cell] = chain.port_order(load_spec(ROOT / "cells" / f"{cell}.toml", rules), text)
         includes.append(include)
     words = words_of(spec, point.data)
@@ -186,10 +188,7 @@ def simulate(point: Point, netlists: str, library: Path, folder: Path) -> dict:
     for index in range(len(spec.inputs)):
         driven = tuple((found[f"d{index}_{cycle}"], found[f"d{index}n_{cycle}"]) for cycle in range(cycles))
         inputs_wrong.update(fourphase.judge(driven, tuple(word[index] for word in words), point.vdd))
-    return {"point": point.__dict__, "judged": cycles - 1, "wrong": [cycle for cycle in wrong if cycle not in inputs_wrong],
-            "driver_wrong": sorted(inputs_wrong),
-            "worst_winner": min((a if want else b) for (a, b), want in zip(levels[1:], expected[1:])) / point.vdd,
-            "worst_loser": max((b if want else a) for (a, b), want in zip(levels[1:], expected[1:])) / point.vdd}
+    return outcome(point, levels, expected, wrong, inputs_wrong)
 
 
 def run_point(arguments: tuple) -> dict:
@@ -237,12 +236,10 @@ def write_discharged(cells: list[str], width: float, folder: Path) -> str:
 def ramps_of(library: Path) -> list[float]:
     """The ramp of every transition of the Liberty file's delay tables, in ns."""
     try:
-        templates = parse_liberty(library.read_text()).find("lu_table_template", "delay_template")
+        transitions, _ = delay_index(parse_liberty(library.read_text()), str(library))
     except OSError as error:
         raise PipelineError(f"{library}: {error.strerror}") from None
-    if len(templates) != 1:
-        raise LibertyError(f"{library}: expected one delay_template, found {len(templates)}")
-    return [fourphase.ramp_of(float(value)) for value in templates[0].attributes["index_1"][0][0].split(",")]
+    return [fourphase.ramp_of(transition) for transition in transitions]
 
 
 def main(argv: list[str] | None = None) -> int:
