@@ -674,3 +674,10 @@ Faults found in use
      - high
      - None drawn yet; each datasheet gives the working ramp.
      - ``first_ramp*_ss_range_ok``; ``studies/first_transition``
+   * - 40
+     - Between 25 °C and 125 °C slow transistors at 1.08 V still fail the
+       ss file's first transition in four cells; the documents said the
+       cells work across the range.
+     - medium
+     - Documents name what ran.
+     - ``signoff/pending``

@@ -870,8 +870,9 @@ def datasheet_text(spec: CellSpec, sources: list[str], corners: dict, lef: LefFi
                        f"max_capacitance of the corner's Liberty file, and the ramps come from the characteriser's "
                        f"runs on ``{netlist}`` (``make liberty``, recorded in "
                        f"{listing([f'``{measured[name].measured_path}``' for name in CORNERS])}). The cells are "
-                       f"characterised and checked from 25 °C to 125 °C. Below 25 °C, slow transistors at 1.08 V "
-                       f"fail at the ss file's first transition.")
+                       f"characterised and checked at 25 °C and 125 °C. With slow transistors at 1.08 V, logic cells "
+                       f"fail the ss file's first transition at 25 °C and below, and some still fail it between "
+                       f"25 °C and 125 °C.")
     rows = [[name, f"{number(corners[name].vdd)} V", f"{number(corners[name].temp)} °C",
              f"{number(liberty[name].max_capacitance * 1e3)} fF", f"{measured[name].ramp_ns:g} ns"]
             for name in CORNERS]

@@ -4,7 +4,7 @@ glideramp-pcells is a library of positive-feedback adiabatic logic (PFAL) cells 
 
 A PFAL gate is a cross-coupled latch whose pMOS sources and bodies sit on its power clock PC, with two nMOS evaluation networks that choose which output follows PC up. Inputs and outputs are dual rail. The only DC rail is VSS.
 
-The cells are characterised at tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), and checked from 25 °C to 125 °C at 1.08 V and 1.2 V with tt, ss and ff transistors. In that range every logic cell works at the first transition of each Liberty file, except with slow transistors at 1.08 V and 25 °C (see below). Below 25 °C nothing is characterised or checked, and slow transistors at 1.08 V fail at the ss file's first transition (`studies/first_transition`).
+The cells are characterised at tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), and checked at 25 °C and 125 °C at 1.08 V and 1.2 V with tt, ss and ff transistors. At those two temperatures every logic cell works at the ss Liberty file's first transition, except with slow transistors at 1.08 V and 25 °C, and at the tt file's first transition with typical transistors at 1.2 V, the only crossing checked for that file. Between 25 °C and 125 °C, slow transistors at 1.08 V still fail the ss file's first transition in some logic cells (see below). Below 25 °C nothing is characterised or checked, and slow transistors at 1.08 V fail at the ss file's first transition (`studies/first_transition`).
 
 ## Cells
 
@@ -23,7 +23,7 @@ The cells are characterised at tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C), and 
 
 The cells still to come are listed in `signoff/pending`.
 
-With slow transistors at 1.08 V and 25 °C, no logic cell works at the ss Liberty file's first transition (T = 1.5 ns), in signoff's first_ramp bench or in a pipeline of real cells. Each datasheet gives the ramp from which the cell works there, from `studies/first_transition`, and `signoff/pending` lists each miss. With typical or fast transistors, at 1.2 V, or at 125 °C, every logic cell works at the first transition of each file.
+With slow transistors at 1.08 V and 25 °C, no logic cell works at the ss Liberty file's first transition (T = 1.5 ns), in signoff's first_ramp bench or in a pipeline of real cells. pfal_and2, pfal_and3, pfal_maj3 and pfal_mux2 still fail it with slow transistors at 1.08 V between 25 °C and 125 °C. Each datasheet gives the ramp from which the cell works with slow transistors at 1.08 V; those ramps come from runs at 25 °C (`studies/first_transition`), the project has run no temperature between 25 °C and 125 °C, and `signoff/pending` lists each miss. At 25 °C and 125 °C, with typical or fast transistors or at 1.2 V, and at 125 °C with slow transistors at 1.08 V, every logic cell works at the ss file's first transition; with typical transistors at 1.2 V it also works at the tt file's first transition (T = 0.7 ns).
 
 A PFAL cell holds both rails of its result and its own latch, so it is larger than the kit's static gate of the same function. The areas come from the LEF of each cell (`make lef`) and the kit's LEF.
 
