@@ -51,10 +51,9 @@ def header(process: str, vdd: float, temp: float) -> str:
         raise PipelineError(f"no transistor corner {process!r}; the corners are {', '.join(PARASITIC_CORNER)}")
     models = spice.model_folder() / "models"
     parasitic = PARASITIC_CORNER[process]
-    return "\n".join([f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-                      f".lib {models / 'cornerRES.lib'} res_{parasitic}",
-                      f".lib {models / 'cornerCAP.lib'} cap_{parasitic}",
-                      f".temp {temp:g}", f".param vdd={vdd:g}"]) + "\n"
+    return spice.corner_header(process, temp) + "\n".join([f".lib {models / 'cornerRES.lib'} res_{parasitic}",
+                                                           f".lib {models / 'cornerCAP.lib'} cap_{parasitic}",
+                                                           f".param vdd={vdd:g}"]) + "\n"
 
 
 def words_of(spec: CellSpec, data: str) -> list[tuple]:
@@ -168,9 +167,9 @@ def simulate(point: Point, netlists: str, library: Path, folder: Path) -> dict:
     driver = load_spec(ROOT / "cells" / f"{DRIVER}.toml", rules)
     folder.mkdir(parents=True, exist_ok=True)
     orders, includes = {}, []
-    for cell in dict.fromkeys((DRIVER, point.cell)):
-        text, include = chain.prepare(Path(netlists.format(cell=cell)), folder, f"{cell}.spice")
-        orders[cell] = chain.port_order(load_spec(ROOT / "cells" / f"{cell}.toml", rules), text)
+    for cell in {cell.name: cell for cell in (driver, spec)}.values():
+        text, include = chain.prepare(Path(netlists.format(cell=cell.name)), folder, f"{cell.name}.spice")
+        orders[cell.name] = chain.port_order(cell, text)
         includes.append(include)
     words = words_of(spec, point.data)
     input_ff = input_capacitance(library, spec.name, spec.inputs[0][0])
